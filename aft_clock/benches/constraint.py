@@ -1,0 +1,291 @@
+"""Constraint and pulse-width bisection"""
+
+from dataclasses import dataclass, field
+
+from aft_clock import measure, spice
+from aft_clock.bisect import BracketError, boundary
+from aft_clock.benches.core import BenchError
+from aft_clock.benches.flop import GAP, FlopTimeline
+from aft_clock.benches.states import asynchronous_pins, forced_value
+
+PUSHOUT = 0.10          # delay growth over the relaxed delay, as the kit's violation_delay_degrade_pct
+REACH = 0.90            # share of the new level the output must reach
+HOLD = 0.10             # largest move of a held node, share of the swing
+RELAXED = 1.0e-9        # margin between edges at the relaxed offset
+AFTER = 1.0e-9          # window after the last edge
+RESOLUTION = 0.5e-12
+SCAN_FRACTION = 0.1     # first scan step, share of the slower full ramp
+
+CHANGES = "changes"     # the output changes after the reference edge
+HOLDS = "holds"         # the output and the storage node hold
+
+OUTCOME = {"setup": CHANGES, "hold": CHANGES, "recovery": CHANGES, "min_pulse_width": CHANGES,
+           "removal": HOLDS}
+
+
+@dataclass
+class Table:
+    """One constraint table: a check, one edge or pulse, its states and grid."""
+
+    check: object
+    edge: str
+    states: list
+    related: list                  # related-pin transitions, s
+    constrained: list = None       # constrained-pin transitions, s (None for a pulse width)
+    results: list = field(default_factory=list)
+
+    def name(self):
+        return "%s_%s_%s_%s" % (self.check.kind, self.check.pin, self.check.related_pin, self.edge)
+
+
+@dataclass
+class Point:
+    """Times of one trial: the reference edge and the window."""
+
+    timeline: object
+    reference: float               # 50% time of the reference edge
+    reference_start: float
+    stop: float
+
+
+class Planner:
+    """Timelines of the flip-flop checks at a given offset."""
+
+    def __init__(self, bench, cell, element, fast_slew, load_pf):
+        self.flop = FlopTimeline(bench, cell, element, fast_slew)
+        self.element = element
+        self.cell = cell
+        self.load = load_pf
+        self.bench = bench
+
+    def relaxed(self, table, related, constrained):
+        ramps = self.flop.new().ramp(related) + self.flop.new().ramp(constrained or related)
+        if table.check.kind == "min_pulse_width":
+            return ramps + RELAXED
+        return ramps / 2 + RELAXED
+
+    def floor(self, table, related):
+        if table.check.kind == "min_pulse_width":
+            return self.flop.new().ramp(related)
+        return None
+
+    def point(self, table, state, related, constrained, offset):
+        kind = table.check.kind
+        if kind in ("setup", "hold"):
+            return self._data(table, state, related, constrained, offset)
+        if kind in ("recovery", "removal"):
+            return self._release(table, state, related, constrained, offset)
+        if kind == "min_pulse_width":
+            if table.check.pin == self.element.clock_pin:
+                return self._clock_pulse(table, state, related, offset)
+            return self._asynchronous_pulse(table, state, related, offset)
+        raise BenchError("no bench for %s checks yet" % kind)
+
+    def _data(self, table, state, related, constrained, offset):
+        flop, timeline = self.flop, self.flop.new()
+        pin = table.check.pin
+        settled = flop.store(timeline, state.stored, self.load)
+        new = 1 if table.edge == "rise" else 0
+        levels = dict(state.levels, **{pin: 1 - new})
+        base = flop.move(timeline, levels, settled) + GAP
+        half_related = timeline.ramp(related) / 2
+        half_constrained = timeline.ramp(constrained) / 2
+        if table.check.kind == "setup":
+            clock = base + half_related + half_constrained + max(offset, 0.0)
+            data = clock - offset
+        else:
+            clock = base + half_related + half_constrained + max(-offset, 0.0)
+            data = clock + offset
+        timeline.edge(flop.clock, clock, flop.active, related)
+        timeline.edge(pin, data, new, constrained)
+        stop = max(clock + half_related, data + half_constrained) + AFTER
+        return Point(timeline, clock, clock - half_related, stop)
+
+    def _release(self, table, state, related, constrained, offset):
+        flop, timeline = self.flop, self.flop.new()
+        pin = table.check.pin
+        settled = flop.force(timeline, pin, self.load)
+        for other, level in state.levels.items():
+            timeline.initial[other] = level
+        active = asynchronous_pins(self.element)[pin]
+        half_related = timeline.ramp(related) / 2
+        half_constrained = timeline.ramp(constrained) / 2
+        base = settled + GAP
+        if table.check.kind == "recovery":
+            clock = base + half_related + half_constrained + max(offset, 0.0)
+            release = clock - offset
+        else:
+            clock = base + half_related + half_constrained + max(-offset, 0.0)
+            release = clock + offset
+        timeline.edge(flop.clock, clock, flop.active, related)
+        timeline.edge(pin, release, 1 - active, constrained)
+        stop = max(clock + half_related, release + half_constrained) + AFTER
+        return Point(timeline, clock, clock - half_related, stop)
+
+    def _clock_pulse(self, table, state, related, width):
+        flop, timeline = self.flop, self.flop.new()
+        capture_first = (table.edge == "high") == (flop.active == 1)
+        settled = flop.store(timeline, state.stored, self.load, clock_high_after=not capture_first)
+        base = flop.move(timeline, state.levels, settled) + GAP
+        half = timeline.ramp(related) / 2
+        first = base + half
+        second = first + width
+        if capture_first:
+            timeline.edge(flop.clock, first, flop.active, related)
+            timeline.edge(flop.clock, second, 1 - flop.active, related)
+            reference = first
+        else:
+            timeline.edge(flop.clock, first, 1 - flop.active, related)
+            timeline.edge(flop.clock, second, flop.active, related)
+            reference = second
+        return Point(timeline, reference, reference - half, second + half + AFTER)
+
+    def _asynchronous_pulse(self, table, state, related, width):
+        flop, timeline = self.flop, self.flop.new()
+        pin = table.check.pin
+        active = asynchronous_pins(self.element)[pin]
+        settled = flop.store(timeline, state.stored, self.load)
+        base = flop.move(timeline, state.levels, settled) + GAP
+        half = timeline.ramp(related) / 2
+        first = base + half
+        timeline.edge(pin, first, active, related)
+        timeline.edge(pin, first + width, 1 - active, related)
+        return Point(timeline, first, first - half, first + width + half + AFTER)
+
+
+class Judge:
+    """Pass or fail of one trial by the outcome class of its check."""
+
+    def __init__(self, bench, output, storage, expected, outcome):
+        self.bench = bench
+        self.output = output
+        self.storage = storage          # output stage's gate, the inverse of the output
+        self.expected = expected        # new level (changes) or held level (holds) of the output
+        self.outcome = outcome
+        self.reference_delay = None
+
+    def delay(self, wave, point):
+        direction = 1 if self.expected else -1
+        vector = self.bench.node(self.output)
+        crossing = measure.crossing(wave["time"], wave[vector], self.bench.delay_threshold * self.bench.vdd,
+                                    direction, point.reference_start)
+        return None if crossing is None else crossing - point.reference
+
+    def changes(self, wave, point):
+        vector = self.bench.node(self.output)
+        delay = self.delay(wave, point)
+        if delay is None:
+            return False, None
+        direction = 1 if self.expected else -1
+        level = (REACH if self.expected else 1 - REACH) * self.bench.vdd
+        reached = measure.crossing(wave["time"], wave[vector], level, direction, point.reference + delay)
+        final = wave[vector][-1] / self.bench.vdd
+        holds = abs(final - self.expected) < HOLD
+        within = self.reference_delay is None or delay <= (1 + PUSHOUT) * self.reference_delay
+        return reached is not None and holds and within, delay
+
+    def holds(self, wave, point):
+        worst = 0.0
+        for node, level in ((self.output, self.expected), (self.storage, 1 - self.expected)):
+            vector = self.bench.node(node)
+            worst = max(worst, measure.largest_excursion(
+                wave["time"], wave[vector], level * self.bench.vdd, point.reference_start))
+        return worst < HOLD * self.bench.vdd, worst
+
+    def judge(self, wave, point):
+        if self.outcome == CHANGES:
+            return self.changes(wave, point)
+        return self.holds(wave, point)
+
+
+def deck_text(bench, table, load_pf):
+    title = {"check": "%s %s %s" % (table.check.timing_type, table.check.pin, table.edge)}
+    return bench.deck("pulse.sp" if table.constrained is None else "constraint.sp", title,
+                      {pin: load_pf for pin in bench.outputs})
+
+
+def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage):
+    """All points and states of one table in one ngspice process, worst state per point."""
+    planner = Planner(bench, cell, element, fast_slew, load_pf)
+    output = element.output
+    with spice.Session(deck_text(bench, table, load_pf), folder) as session:
+        vectors = [bench.node(output), bench.node(storage)]
+        outcome = OUTCOME[table.check.kind]
+        counter = [0]
+
+        def simulate(point):
+            bench.apply(session, point.timeline)
+            counter[0] += 1
+            return session.tran(bench.step, point.stop, vectors, "trial%d" % counter[0])
+
+        grid = [(i, j) for i in range(len(table.related))
+                for j in range(len(table.constrained) if table.constrained else 1)]
+        values = {}
+        trials = {}
+        log = []
+        guess = None
+        for i, j in _snake(grid):
+            related = table.related[i]
+            constrained = table.constrained[j] if table.constrained else None
+            worst_value = None
+            by_state = {}
+            for state in table.states:
+                state_outcome = HOLDS if state.holds else outcome
+                if state.holds:
+                    expected = state.stored
+                elif table.check.kind == "removal":
+                    expected = forced_value(element, table.check.pin)
+                elif table.check.kind == "min_pulse_width" and table.check.pin != element.clock_pin:
+                    expected = forced_value(element, table.check.pin)
+                else:
+                    expected = state.captured
+                judge = Judge(bench, output, storage, expected, state_outcome)
+                relaxed = planner.relaxed(table, related, constrained)
+                point = planner.point(table, state, related, constrained, relaxed)
+                wave = simulate(point)
+                passed, reference = judge.judge(wave, point)
+                if not passed:
+                    session.close(check=False)
+                    raise BenchError("%s: the relaxed offset %.4g s of %s (%s) does not give the expected outcome"
+                                     % (session.deck, relaxed, table.name(), state.label()))
+                if state_outcome == CHANGES:
+                    judge.reference_delay = reference
+
+                def trial(offset):
+                    point = planner.point(table, state, related, constrained, offset)
+                    passed, figure = judge.judge(simulate(point), point)
+                    log.append([i, j, state.label(), round(offset * 1e12, 3), bool(passed),
+                                None if figure is None else round(float(figure) * (1e12 if state_outcome == CHANGES else 1), 3)])
+                    return passed
+
+                ramp = planner.flop.new().ramp(max(related, constrained or related))
+                step = SCAN_FRACTION * ramp
+                try:
+                    value, tried = boundary(trial, 0.0, step, RESOLUTION,
+                                            guess=guess, floor=planner.floor(table, related))
+                except BracketError as error:
+                    session.close(check=False)
+                    raise BenchError("%s: %s (%s) at %.3g/%s s: %s" % (
+                        session.deck, table.name(), state.label(), related, constrained, error)) from None
+                if value > relaxed:
+                    session.close(check=False)
+                    raise BenchError("%s: %s value %.4g s lies beyond its relaxed offset %.4g s"
+                                     % (session.deck, table.name(), value, relaxed))
+                trials[(i, j, state.label())] = len(tried) + 1
+                by_state[state.label()] = value
+                if worst_value is None or value > worst_value[0]:
+                    worst_value = (value, state.label())
+            values[(i, j)] = (worst_value[0], worst_value[1], by_state)
+            guess = worst_value[0]
+        session.close()
+    return values, trials, log, session.usage()
+
+
+def _snake(grid):
+    """Grid points in an order where each follows a neighbour."""
+    rows = sorted({i for i, _ in grid})
+    order = []
+    for n, i in enumerate(rows):
+        row = sorted(j for k, j in grid if k == i)
+        order.extend((i, j) for j in (row if n % 2 == 0 else reversed(row)))
+    return order

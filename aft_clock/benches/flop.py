@@ -1,0 +1,56 @@
+"""Flip-flop timelines"""
+
+from aft_clock.benches.states import asynchronous_pins, storing_levels
+from aft_clock.benches.stimulus import Timeline
+
+PROLOGUE_EDGE = 0.1e-9     # first clock edge
+PROLOGUE_PULSE = 0.3e-9    # its pulse width
+GAP = 0.1e-9               # between consecutive set-up steps
+
+
+class FlopTimeline:
+    """Builds the earlier edges that put a flip-flop into a bench state."""
+
+    def __init__(self, bench, cell, element, fast_slew):
+        self.bench = bench
+        self.cell = cell
+        self.element = element
+        self.fast = fast_slew
+        self.clock = element.clock_pin
+        self.active = 0 if element.clock_inverted else 1
+
+    def new(self):
+        return Timeline(self.bench.vdd, self.bench.slew_span)
+
+    def store(self, timeline, stored, load_pf, clock_high_after=False):
+        """Store a value by one clock edge; returns the time when the output has settled."""
+        levels = storing_levels(self.cell, self.element, stored)
+        for pin in self.cell.inputs:
+            timeline.set(pin, levels.get(pin, 1 - self.active if pin == self.clock else 0))
+        timeline.edge(self.clock, PROLOGUE_EDGE, self.active, self.fast)
+        settled = PROLOGUE_EDGE + self.bench.settle(load_pf)
+        if not clock_high_after:
+            timeline.edge(self.clock, PROLOGUE_EDGE + PROLOGUE_PULSE, 1 - self.active, self.fast)
+            settled = max(settled, PROLOGUE_EDGE + PROLOGUE_PULSE + GAP)
+        return settled
+
+    def force(self, timeline, pin, load_pf):
+        """Start with an asynchronous pin active; returns the time when the output has settled."""
+        active = asynchronous_pins(self.element)[pin]
+        for other in self.cell.inputs:
+            timeline.set(other, 1 - self.active if other == self.clock else 0)
+        timeline.initial[pin] = active
+        for other, other_active in asynchronous_pins(self.element).items():
+            if other != pin:
+                timeline.initial[other] = 1 - other_active
+        return PROLOGUE_EDGE + self.bench.settle(load_pf)
+
+    def move(self, timeline, levels, time):
+        """Clock first, then the other pins, so that no set-up step captures new data."""
+        if self.clock in levels and timeline.level(self.clock) != levels[self.clock]:
+            timeline.edge(self.clock, time, levels[self.clock], self.fast)
+            time += GAP
+        for pin, level in levels.items():
+            if pin != self.clock:
+                timeline.drive(pin, level, time, self.fast)
+        return time + GAP

@@ -1,0 +1,88 @@
+"""Pin capacitance by charge"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from aft_clock import spice
+from aft_clock.benches.core import BenchError
+from aft_clock.benches.flop import GAP, FlopTimeline
+from aft_clock.benches.states import arc_states_asynchronous, arc_states_clock, asynchronous_pins
+
+CHARGE_WINDOW = 0.5e-9      # after an edge's ramp ends
+
+
+@dataclass
+class PinPlan:
+    pin: str
+    timeline: object
+    windows: dict          # "rise"/"fall" -> (start, stop), s
+    state: str = ""
+
+
+def charge(time, current, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise BenchError("no current samples between %.4g and %.4g s" % (start, stop))
+    return float(np.trapezoid(current[mask], time[mask]))
+
+
+def deck_text(bench, load_pf):
+    return bench.deck("pincap.sp", {}, {pin: load_pf for pin in bench.outputs})
+
+
+def measure_pins(bench, plans, folder, load_pf):
+    """Rise and fall capacitance of each planned pin, in pF, from one ngspice process."""
+    with spice.Session(deck_text(bench, load_pf), folder) as session:
+        results = {}
+        for number, plan in enumerate(plans):
+            bench.apply(session, plan.timeline)
+            vector = "i(v%s)" % plan.pin.lower()
+            stop = max(window[1] for window in plan.windows.values())
+            wave = session.tran(bench.step, stop, [vector], "pin%d" % number)
+            values = {}
+            for edge, (start, end) in plan.windows.items():
+                drawn = abs(charge(wave["time"], wave[vector], start, end))
+                values[edge] = drawn / bench.vdd * 1e12
+            results[plan.pin] = dict(values, state=plan.state)
+        session.close()
+    return results, session.usage()
+
+
+def edge_pair(timeline, pin, first_level, time, slew):
+    """A first edge to `first_level` and a second one back; returns both charge windows."""
+    ramp = timeline.ramp(slew)
+    first = time + ramp / 2
+    second = first + ramp + CHARGE_WINDOW + GAP
+    timeline.edge(pin, first, first_level, slew)
+    timeline.edge(pin, second, 1 - first_level, slew)
+    name = {1: "rise", 0: "fall"}
+    return {name[first_level]: (first - ramp / 2, first + ramp / 2 + CHARGE_WINDOW),
+            name[1 - first_level]: (second - ramp / 2, second + ramp / 2 + CHARGE_WINDOW)}
+
+
+def flop_plans(bench, cell, element, slew, fast_slew, load_pf):
+    """Each input in the state that its arcs use: the clock capturing new data, a data pin
+    while the clock is inactive, an asynchronous pin forcing the stored value."""
+    flop = FlopTimeline(bench, cell, element, fast_slew)
+    plans = []
+    for pin in cell.inputs:
+        timeline = flop.new()
+        if pin == element.clock_pin:
+            state = arc_states_clock(cell, element, "rise")[0]
+            settled = flop.store(timeline, state.stored, load_pf)
+            time = flop.move(timeline, state.levels, settled)
+            windows = edge_pair(timeline, pin, flop.active, time, slew)
+        elif pin in asynchronous_pins(element):
+            state = arc_states_asynchronous(cell, element, pin)[0]
+            settled = flop.store(timeline, state.stored, load_pf)
+            time = flop.move(timeline, state.levels, settled)
+            windows = edge_pair(timeline, pin, asynchronous_pins(element)[pin], time, slew)
+        else:
+            state = arc_states_clock(cell, element, "rise")[0]
+            settled = flop.store(timeline, state.stored, load_pf)
+            levels = {p: v for p, v in state.levels.items() if p != pin}
+            time = flop.move(timeline, levels, settled)
+            windows = edge_pair(timeline, pin, 1 - timeline.level(pin), time, slew)
+        plans.append(PinPlan(pin, timeline, windows, state.label()))
+    return plans

@@ -1,0 +1,380 @@
+"""Characterisation of cells at one corner"""
+
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from tqdm import tqdm
+
+from aft_clock import bisect, measure, spice
+from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
+from aft_clock.benches.core import Bench, BenchError, output_stage_gate
+from aft_clock.conditions import checks
+from aft_clock.equations import read_cell
+from aft_clock.kit import Kit
+
+BENCH_MODULES = (bisect, measure, spice, constraint, core, direct, flop, pincap, states, stimulus)
+CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
+
+
+class CharacterizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str                 # pincap, direct, constraint
+    cell_path: str
+    corner: str
+    netlist: str = ""         # an extracted netlist; empty for the kit's plain one
+    arc: str = ""             # direct: name of the arc and edge
+    check: int = -1           # constraint: position in the check list
+    edge: str = ""
+    folder: str = ""
+
+    def label(self):
+        cell = Path(self.cell_path).stem.replace("sky130_fd_sc_hd__", "")
+        return "%s %s %s%s" % (cell, self.kind, self.arc, "" if self.check < 0 else "check%d %s" % (self.check, self.edge))
+
+
+class Context:
+    """Cell model, kit data and bench of one cell at one corner."""
+
+    def __init__(self, cell_path, corner_name, netlist=""):
+        self.cell = read_cell(cell_path)
+        if len(self.cell.elements) != 1:
+            raise CharacterizeError("%s: one sequential element is supported, not %d"
+                                    % (cell_path, len(self.cell.elements)))
+        self.element = self.cell.elements[0]
+        if self.element.kind != "flipflop":
+            raise CharacterizeError("%s: latch benches are not built yet" % cell_path)
+        self.kit = Kit()
+        self.corner = self.kit.corner(corner_name)
+        self.info = self.kit.cell(self.cell.name, corner_name)
+        netlist_path = Path(netlist) if netlist else self.kit.spice
+        subckt, ports = self.kit.subckt(self.cell.name, netlist or None)
+        thresholds = self.info.thresholds
+        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                     "slew_upper_threshold_pct"):
+            if thresholds[name + "_rise"] != thresholds[name + "_fall"]:
+                raise CharacterizeError("%s differs for rise and fall in the kit" % name)
+        if thresholds["input_threshold_pct_rise"] != thresholds["output_threshold_pct_rise"]:
+            raise CharacterizeError("input and output delay thresholds differ in the kit")
+        outputs = [pin for pin in self.cell.outputs if pin in ports]
+        self.bench = Bench(
+            cell=self.cell.name, netlist=netlist_path, ports=ports, inputs=list(self.cell.inputs),
+            outputs=outputs, corner=self.corner.name, process=self.corner.process, vdd=self.corner.vdd,
+            temp=self.corner.temp, models=self.kit.model_library,
+            slew_lower=thresholds["slew_lower_threshold_pct_rise"] / 100,
+            slew_upper=thresholds["slew_upper_threshold_pct_rise"] / 100,
+            delay_threshold=thresholds["input_threshold_pct_rise"] / 100)
+        self.storage = output_stage_gate(subckt, self.element.output)
+        self.transitions = [t * 1e-9 for t in self.info.transitions]
+        self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
+        self.fast = self.transitions[0]
+        self.checks = checks(self.cell)
+
+    def loads(self, pin):
+        return self.info.loads[pin]
+
+    def arcs(self):
+        """Output arcs of the element, one per related edge and output edge."""
+        element = self.element
+        result = []
+        outputs = [element.output] + ([element.complement] if element.complement else [])
+        for output in outputs:
+            if output not in self.bench.outputs:
+                continue
+            invert = output != element.output
+            clock_edge = "fall" if element.clock_inverted else "rise"
+            timing = "falling_edge" if element.clock_inverted else "rising_edge"
+            for edge in ("rise", "fall"):
+                captured = edge if not invert else ("fall" if edge == "rise" else "rise")
+                arc = direct.Arc(output, element.clock_pin, timing, "non_unate", clock_edge, edge,
+                                 states.arc_states_clock(self.cell, element, captured))
+                result.append(arc)
+            for pin, active in states.asynchronous_pins(element).items():
+                forced = states.forced_value(element, pin)
+                level = forced if not invert else 1 - forced
+                edge = "rise" if level else "fall"
+                related_edge = "rise" if active else "fall"
+                sense = "positive_unate" if related_edge == edge else "negative_unate"
+                arc = direct.Arc(output, pin, "preset" if level else "clear", sense, related_edge, edge,
+                                 states.arc_states_asynchronous(self.cell, element, pin))
+                result.append(arc)
+        return result
+
+    def arc(self, name):
+        for arc in self.arcs():
+            if arc.name() == name:
+                return arc
+        raise CharacterizeError("%s has no arc %s" % (self.cell.name, name))
+
+    def table(self, number, edge):
+        check = self.checks[number]
+        cell, element = self.cell, self.element
+        if check.kind in ("setup", "hold"):
+            found = states.data_states(cell, element, check, edge)
+        elif check.kind in ("recovery", "removal"):
+            found = states.recovery_states(cell, element, check)
+        elif check.kind == "min_pulse_width" and check.pin == element.clock_pin:
+            found = states.clock_width_states(cell, element, check)
+        elif check.kind == "min_pulse_width":
+            found = states.asynchronous_width_states(cell, element, check)
+        else:
+            raise CharacterizeError("%s: no bench for %s checks yet" % (cell.name, check.kind))
+        if check.kind == "min_pulse_width":
+            return constraint.Table(check, edge, found, self.constraint_transitions)
+        return constraint.Table(check, edge, found, self.constraint_transitions, self.constraint_transitions)
+
+
+def jobs_for(cell_path, corner, netlist, run_root):
+    context = Context(cell_path, corner, netlist)
+    name = context.cell.name
+    base = Path(run_root) / corner / name
+    jobs = [Job("pincap", str(cell_path), corner, netlist, folder=str(base / "pincap"))]
+    for arc in context.arcs():
+        jobs.append(Job("direct", str(cell_path), corner, netlist, arc=arc.name(),
+                        folder=str(base / ("direct_" + arc.name()))))
+    for number, check in enumerate(context.checks):
+        for edge in check.edges:
+            folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
+            jobs.append(Job("constraint", str(cell_path), corner, netlist, check=number, edge=edge,
+                            folder=str(folder)))
+    return jobs
+
+
+def cache_key(job, context):
+    bench = context.bench
+    if job.kind == "pincap":
+        text = pincap.deck_text(bench, context.loads(bench.outputs[0])[0])
+    elif job.kind == "direct":
+        arc = context.arc(job.arc)
+        text = direct.deck_text(bench, arc, context.loads(arc.output))
+    else:
+        table = context.table(job.check, job.edge)
+        text = constraint.deck_text(bench, table, context.loads(context.element.output)[0])
+    parameters = asdict(job)
+    parameters.pop("folder")
+    parameters["cell_text"] = Path(job.cell_path).read_text()
+    parameters["code"] = spice.code_hash(*BENCH_MODULES)
+    return spice.deck_hash(text, parameters)
+
+
+def run_job(job, cache_dir):
+    """Run one job in its own folder, or take its result from the cache."""
+    context = Context(job.cell_path, job.corner, job.netlist)
+    key = cache_key(job, context)
+    cached = Path(cache_dir) / (key + ".json")
+    if cached.is_file():
+        result = json.loads(cached.read_text())
+        result["cached"] = True
+        return result
+    started = time.time()
+    bench = context.bench
+    folder = Path(job.folder)
+    if job.kind == "pincap":
+        load = context.loads(bench.outputs[0])[0]
+        slew = context.transitions[CAPACITANCE_SLEW_INDEX]
+        plans = pincap.flop_plans(bench, context.cell, context.element, slew, context.fast, load)
+        values, usage = pincap.measure_pins(bench, plans, folder, load)
+        result = {"pins": values, "slew_ns": slew * 1e9, "load_pf": load}
+    elif job.kind == "direct":
+        arc = context.arc(job.arc)
+        loads = context.loads(arc.output)
+        per_state, usage = direct.sweep(bench, context.cell, context.element, arc, context.transitions,
+                                        loads, folder, context.fast)
+        delay, transition, source = direct.worst(per_state)
+        result = {"arc": job.arc, "output": arc.output, "related_pin": arc.related_pin,
+                  "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                  "output_edge": arc.output_edge, "index_1": [t * 1e9 for t in context.transitions],
+                  "index_2": loads, "delay": _ns(delay), "transition": _ns(transition),
+                  "worst_state": source,
+                  "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
+                             for r in per_state]}
+    else:
+        table = context.table(job.check, job.edge)
+        load = context.loads(context.element.output)[0]
+        values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
+                                                     context.fast, load, context.storage)
+        check = table.check
+        rows = len(table.related)
+        columns = len(table.constrained) if table.constrained else 1
+        grid = [[values[(i, j)][0] * 1e9 for j in range(columns)] for i in range(rows)]
+        result = {"check": job.check, "kind": check.kind, "pin": check.pin, "related_pin": check.related_pin,
+                  "timing_type": check.timing_type, "edge": job.edge, "when": check.when,
+                  "sdf_cond": check.sdf_cond, "index_1": [t * 1e9 for t in table.related],
+                  "index_2": None if table.constrained is None else [t * 1e9 for t in table.constrained],
+                  "values": grid if table.constrained else [row[0] for row in grid],
+                  "worst_state": [[values[(i, j)][1] for j in range(columns)] for i in range(rows)],
+                  "by_state": [[{k: v * 1e9 for k, v in values[(i, j)][2].items()} for j in range(columns)]
+                               for i in range(rows)],
+                  "trials": sum(trials.values()), "load_pf": load, "log": log,
+                  "states": [state.label() for state in table.states]}
+    result["kind"] = job.kind if job.kind != "constraint" else "constraint"
+    result["usage"] = usage
+    result["wall_seconds"] = round(time.time() - started, 2)
+    result["deck"] = str(folder / "deck.sp")
+    result["deck_hash"] = key
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    cached.write_text(json.dumps(result, indent=1))
+    result["cached"] = False
+    return result
+
+
+def _ns(table):
+    return [[value * 1e9 for value in row] for row in table]
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def run_jobs(jobs, cache_dir, workers=None, executor=None):
+    """Run jobs on an executor with a progress bar; the first failure stops the run."""
+    workers = workers or cores()
+    own = executor is None
+    executor = executor or ProcessPoolExecutor(max_workers=workers)
+    results = {}
+    try:
+        futures = {executor.submit(run_job, job, str(cache_dir)): job for job in jobs}
+        with tqdm(total=len(futures), desc="ngspice runs", unit="run", file=sys.stderr,
+                  mininterval=5.0) as bar:
+            for future in as_completed(futures):
+                job = futures[future]
+                try:
+                    results[job] = future.result()
+                except Exception as error:
+                    for other in futures:
+                        other.cancel()
+                    raise CharacterizeError("%s failed: %s" % (job.label(), error)) from error
+                bar.set_postfix_str(job.label(), refresh=False)
+                bar.update(1)
+    finally:
+        if own:
+            executor.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+CONSTRAINT_TABLE = {"rise": "rise_constraint", "high": "rise_constraint",
+                    "fall": "fall_constraint", "low": "fall_constraint"}
+
+
+def cell_record(context, results):
+    """Liberty-ready record of one cell from its job results."""
+    from aft_clock.liberty import expression, sequential_groups
+
+    cell, element, info = context.cell, context.element, context.info
+    pincaps = [r for r in results if r["kind"] == "pincap"]
+    if len(pincaps) != 1:
+        raise CharacterizeError("%s has %d pin capacitance results" % (cell.name, len(pincaps)))
+    capacitance = pincaps[0]["pins"]
+    groups = sequential_groups(cell)
+    variables = {}
+    for group in groups:
+        variables[group["output"]] = group["variable1"]
+        if group["complement"]:
+            variables[group["complement"]] = group["variable2"]
+
+    pins = []
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise CharacterizeError("%s: no capacitance measured for %s" % (cell.name, pin))
+        pins.append({"name": pin, "direction": "input", "clock": pin == element.clock_pin,
+                     "rise_capacitance": capacitance[pin]["rise"], "fall_capacitance": capacitance[pin]["fall"],
+                     "max_transition": info.transitions[-1]})
+    for pin in context.bench.outputs:
+        if pin in variables:
+            function = variables[pin]
+        else:
+            function = expression(cell.function(pin), variables)
+        pins.append({"name": pin, "direction": "output", "function": function,
+                     "max_capacitance": info.loads[pin][-1]})
+
+    arcs = {}
+    for result in (r for r in results if r["kind"] == "direct"):
+        key = (result["output"], result["related_pin"], result["timing_type"])
+        arc = arcs.setdefault(key, {"pin": result["output"], "related_pin": result["related_pin"],
+                                    "timing_type": result["timing_type"],
+                                    "timing_sense": result["timing_sense"],
+                                    "index_1": result["index_1"], "index_2": result["index_2"]})
+        edge = result["output_edge"]
+        arc["cell_" + edge] = result["delay"]
+        arc[edge + "_transition"] = result["transition"]
+
+    checks = {}
+    for number, check in enumerate(context.checks):
+        checks[number] = {"pin": check.pin, "related_pin": check.related_pin, "timing_type": check.timing_type,
+                          "when": check.when, "sdf_cond": check.wire,
+                          "tables": sorted({CONSTRAINT_TABLE[edge] for edge in check.edges}, reverse=True)}
+    for result in sorted((r for r in results if r["kind"] == "constraint"), key=lambda r: (r["check"], r["edge"])):
+        check = checks[result["check"]]
+        check["index_1"], check["index_2"] = result["index_1"], result["index_2"]
+        if result["timing_type"] == "min_pulse_width":
+            check["related_output_pin"] = element.output
+        check[CONSTRAINT_TABLE[result["edge"]]] = result["values"]
+
+    return {"cell": cell.name, "area": info.area, "pg_pins": info.pg_pins, "sequential": groups,
+            "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}
+
+
+def measurement_path(build, corner, cell):
+    return Path(build) / "meas" / corner / (cell + ".json")
+
+
+def library_path(build, corner):
+    return Path(build) / "lib" / corner / ("aftclock_%s.lib" % corner)
+
+
+def characterize(cell_paths, corner, build="build", netlists=None, workers=None, command=""):
+    """Characterise cells at a corner, write their measurement files and the library."""
+    netlists = netlists or {}
+    started = time.time()
+    jobs = []
+    contexts = {}
+    for path in cell_paths:
+        name = read_cell(path).name
+        netlist = netlists.get(name, "")
+        contexts[path] = Context(path, corner, netlist)
+        jobs.extend(jobs_for(path, corner, netlist, Path(build) / "run"))
+    print("aft-clock: %d ngspice runs for %d cells at %s on %d cores"
+          % (len(jobs), len(cell_paths), corner, workers or cores()), file=sys.stderr)
+    results = run_jobs(jobs, Path(build) / "cache", workers)
+    for path, context in contexts.items():
+        own = [results[job] for job in jobs if job.cell_path == str(path)]
+        record = cell_record(context, own)
+        measurement = {"cell": context.cell.name, "corner": corner, "generated_by": command,
+                       "netlist": netlists.get(context.cell.name, "") or "plain",
+                       "record": record, "results": own}
+        target = measurement_path(build, corner, context.cell.name)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(json.dumps(measurement, indent=1))
+    print("aft-clock: characterisation took %.0f s on %d cores" % (time.time() - started, workers or cores()),
+          file=sys.stderr)
+    return write_library(corner, [read_cell(p).name for p in cell_paths], build, command)
+
+
+def write_library(corner, cells, build="build", command=""):
+    """Library of a corner from the cells' measurement files alone."""
+    from aft_clock.liberty import library_text, write_atomic
+
+    records = []
+    kit_cell = None
+    for name in cells:
+        path = measurement_path(build, corner, name)
+        if not path.is_file():
+            raise CharacterizeError("no measurement file %s; run aft-clock characterize first" % path)
+        records.append(json.loads(path.read_text())["record"])
+        if kit_cell is None:
+            kit = Kit()
+            kit_cell = kit.cell(name, corner)
+            corner_info = kit.corner(corner)
+    text = library_text("aftclock_%s" % corner, corner_info, kit_cell, records, command)
+    target = library_path(build, corner)
+    write_atomic(target, text)
+    print("aft-clock: wrote %s" % target, file=sys.stderr)
+    return target

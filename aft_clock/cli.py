@@ -1,0 +1,74 @@
+"""aft-clock command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from aft_clock import characterize as flow
+
+
+def canonical(args):
+    """The command as written into generated files, without options that do not change results."""
+    words = ["aft-clock", args.command]
+    if hasattr(args, "corner"):
+        words += ["--corner", args.corner]
+    for name in getattr(args, "extracted", []):
+        words += ["--extracted", name]
+    return " ".join(words + list(args.cells))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="aft-clock", description="Characterise sky130 sequential cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterize", help="run the benches and write the library")
+    run.add_argument("cells", nargs="+", help="equation files")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--build", default="build")
+    run.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: cores)")
+    run.add_argument("--extracted", action="append", default=[], metavar="CELL",
+                     help="read CELL from build/extracted/CELL.spice")
+
+    write = commands.add_parser("liberty", help="rewrite the library from the measurement files")
+    write.add_argument("cells", nargs="+")
+    write.add_argument("--corner", default="tt")
+    write.add_argument("--build", default="build")
+
+    report = commands.add_parser("report", help="write build/report/CORNER.md")
+    report.add_argument("cells", nargs="+")
+    report.add_argument("--corner", default="tt")
+    report.add_argument("--build", default="build")
+    report.add_argument("--signoff", default="build/signoff/aftclock/report.json")
+
+    conditions = commands.add_parser("conditions", help="print the constraint conditions of a cell")
+    conditions.add_argument("cells", nargs="+")
+
+    args = parser.parse_args(argv)
+    command = canonical(args)
+    try:
+        if args.command == "characterize":
+            netlists = {name: str(Path(args.build) / "extracted" / (name + ".spice")) for name in args.extracted}
+            flow.characterize(args.cells, args.corner, args.build, netlists, args.jobs, command)
+        elif args.command == "liberty":
+            from aft_clock.equations import read_cell
+            flow.write_library(args.corner, [read_cell(p).name for p in args.cells], args.build, command)
+        elif args.command == "report":
+            from aft_clock.report import write_report
+            write_report(args.cells, args.corner, args.build, args.signoff)
+        elif args.command == "conditions":
+            from aft_clock.conditions import checks
+            from aft_clock.equations import read_cell
+            for path in args.cells:
+                cell = read_cell(path)
+                for check in checks(cell):
+                    print("%-28s %-8s %-8s %-22s %s" % (cell.name, check.pin, check.related_pin,
+                                                        check.timing_type, check.when or "-"))
+    except Exception as error:
+        print("aft-clock: error: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,222 @@
+"""ngspice sessions and run folders"""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+
+# ngspice built with OpenMP evaluates devices on two threads unless num_threads says
+# otherwise, and OMP_NUM_THREADS alone does not change that
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# ngspice reports failures as text and goes on in pipe mode
+FAILURE = re.compile(
+    r"(?i)(\berror\b|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|"
+    r"no such vector|no such command|singular matrix|can't find|cannot open|unable to find|fatal)")
+
+_file_hashes = {}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def find_ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on the PATH")
+    return path
+
+
+def render(template, values):
+    """Fill a deck template's {name} fields; a field left unfilled is an error."""
+    path = DECKS / template
+    if not path.is_file():
+        raise SpiceError("deck template %s is missing" % path)
+    text = path.read_text()
+
+    def field(match):
+        name = match.group(1)
+        if name not in values:
+            raise SpiceError("deck template %s needs a value for {%s}" % (path, name))
+        return str(values[name])
+
+    return re.sub(r"\{([a-z_]+)\}", field, text)
+
+
+def _file_hash(path):
+    path = Path(path)
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key not in _file_hashes:
+        _file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_hashes[key]
+
+
+def included_files(deck_text, base=None, seen=None):
+    """Every file that a deck includes, followed through .include and .lib."""
+    seen = [] if seen is None else seen
+    for match in re.finditer(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', deck_text):
+        name = match.group(1)
+        path = Path(name)
+        if not path.is_absolute() and base is not None:
+            path = base / path
+        if not path.is_file():
+            # a .lib line that selects a section of an already named file
+            if match.group(0).strip().lower().startswith(".lib") and "/" not in name and "." not in name:
+                continue
+            raise SpiceError("included file %s is missing" % path)
+        if path in seen:
+            continue
+        seen.append(path)
+        included_files(path.read_text(errors="replace"), path.parent, seen)
+    return seen
+
+
+def deck_hash(deck_text, extra=None):
+    """Hash of a deck, every file that it includes and the bench's parameters."""
+    digest = hashlib.sha256(deck_text.encode())
+    for path in included_files(deck_text):
+        digest.update(str(path).encode())
+        digest.update(_file_hash(path).encode())
+    if extra is not None:
+        digest.update(json.dumps(extra, sort_keys=True, default=str).encode())
+    return digest.hexdigest()
+
+
+def code_hash(*modules):
+    """Hash of the Python sources that decide what a bench measures."""
+    digest = hashlib.sha256()
+    for module in modules:
+        digest.update(Path(module.__file__).read_bytes())
+    return digest.hexdigest()
+
+
+class Session:
+    """One ngspice process in pipe mode, driven command by command.
+
+    Every command goes to commands.txt in the run folder, so `ngspice -p deck.sp < commands.txt`
+    repeats the run by hand.
+    """
+
+    def __init__(self, deck_text, folder, name="deck.sp"):
+        self.folder = Path(folder)
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        self.deck = self.folder / name
+        self.deck.write_text(deck_text)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.transcript = open(self.folder / "commands.txt", "w")
+        self.output = open(self.folder / "ngspice.out", "w")
+        self.analyses = {}
+        self.cpu_seconds = 0.0
+        self.count = 0
+        env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder))
+        self.process = subprocess.Popen(
+            [find_ngspice(), "-p", name], cwd=self.folder, env=env, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
+
+    def fail(self, message, lines=()):
+        tail = "".join(lines[-12:])
+        self.close(check=False)
+        raise SpiceError("%s: %s\n%s" % (self.deck, message, tail))
+
+    def command(self, lines):
+        """Send commands and return ngspice's answer; any failure text is an error."""
+        self.count += 1
+        marker = "@@done%d" % self.count
+        text = "".join(line + "\n" for line in lines) + "echo %s\n" % marker
+        self.transcript.write(text)
+        self.transcript.flush()
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self.fail("ngspice stopped before the commands %s" % lines)
+        answer = []
+        for line in self.process.stdout:
+            self.output.write(line)
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        else:
+            self.output.flush()
+            self.fail("ngspice ended during %s" % (lines,), answer)
+        for line in answer:
+            if FAILURE.search(line) and not line.lstrip().startswith(("ngspice", "echo")):
+                self.output.flush()
+                self.fail("ngspice reported a failure during %s" % (lines,), answer)
+        return answer
+
+    def alter_pwl(self, source, points):
+        values = " ".join("%.6e %.6e" % point for point in points)
+        self.command(["alter @%s[pwl] = [ %s ]" % (source, values)])
+
+    def alter(self, device, value):
+        self.command(["alter %s %.6e" % (device, value)])
+
+    def tran(self, step, stop, vectors, label):
+        """Transient analysis; returns time and the named vectors as arrays."""
+        data = "%s.txt" % label
+        self.command(["tran %.4e %.6e" % (step, stop),
+                      "wrdata %s %s" % (data, " ".join(vectors)),
+                      "destroy all"])
+        self.analyses["tran"] = self.analyses.get("tran", 0) + 1
+        return self.read(self.folder / data, vectors)
+
+    def read(self, path, vectors):
+        if not path.is_file():
+            self.fail("ngspice wrote no %s" % path.name)
+        with open(path) as handle:
+            header = handle.readline().split()
+            try:
+                table = np.loadtxt(handle, ndmin=2)
+            except ValueError as error:
+                self.fail("garbled %s: %s" % (path.name, error))
+        if len(header) != len(vectors) + 1 or table.shape[1] != len(vectors) + 1 or table.shape[0] < 2:
+            self.fail("%s has columns %s for %s" % (path.name, header, vectors))
+        path.unlink()
+        result = {"time": table[:, 0]}
+        for k, vector in enumerate(vectors):
+            result[vector] = table[:, k + 1]
+        return result
+
+    def close(self, check=True):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            for line in self.process.stdout:
+                self.output.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0) if self.process.returncode is None else (0, 0, None)
+        if usage is not None:
+            self.cpu_seconds = usage.ru_utime + usage.ru_stime
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.transcript.close()
+        self.output.close()
+        if check and self.process.returncode != 0:
+            raise SpiceError("%s: ngspice exited with status %s" % (self.deck, self.process.returncode))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is not None and self.process.returncode is None:
+            self.close(check=False)
+        return False
+
+    def usage(self):
+        return {"processes": 1, "analyses": dict(self.analyses), "cpu_seconds": round(self.cpu_seconds, 3)}

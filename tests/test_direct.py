@@ -1,0 +1,252 @@
+"""Direct sweep tests"""
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from aft_clock.benches.core import BenchError, output_stage_gate, subckt_of
+from aft_clock.benches.direct import Arc, deck_text, sweep, timeline_for, worst
+from aft_clock.benches.flop import FlopTimeline
+from aft_clock.characterize import Context
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dfrtp_4.eqn"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+KIT_SPICE = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q"
+
+NS = 1e-9
+VDD = 1.8
+
+# grid point of the comparison (kit tt grid, third transition and third load)
+TRANSITION_NS = 0.0531329
+LOAD_PF = 0.0051650
+
+
+@pytest.fixture(scope="module")
+def context():
+    return Context(CELL_PATH, "tt")
+
+
+# Worst state
+
+def results_of(*tables):
+    return [{"state": name, "delay": delay, "transition": transition} for name, delay, transition in tables]
+
+
+def test_worst_takes_the_slower_state_at_each_point():
+    slow_first = ("a", [[3.0, 1.0]], [[30.0, 10.0]])
+    slow_second = ("b", [[2.0, 4.0]], [[20.0, 40.0]])
+    delay, transition, source = worst(results_of(slow_first, slow_second))
+    assert delay == [[3.0, 4.0]]
+    assert transition == [[30.0, 40.0]]
+    assert source == [["a", "b"]]
+
+
+def test_worst_is_the_same_in_either_order():
+    slow_first = ("a", [[3.0, 1.0]], [[30.0, 10.0]])
+    slow_second = ("b", [[2.0, 4.0]], [[20.0, 40.0]])
+    delay, transition, source = worst(results_of(slow_second, slow_first))
+    assert delay == [[3.0, 4.0]]
+    assert transition == [[30.0, 40.0]]
+    assert source == [["a", "b"]]
+
+
+def test_worst_of_one_state_is_a_copy():
+    only = results_of(("a", [[1.0]], [[2.0]]))
+    delay, transition, source = worst(only)
+    delay[0][0] = 9.0
+    assert only[0]["delay"] == [[1.0]]
+    assert transition == [[2.0]] and source == [["a"]]
+
+
+def test_worst_of_no_states_fails():
+    with pytest.raises(BenchError):
+        worst([])
+
+
+# Arcs, decks and timelines
+
+def test_arcs_of_dfrtp(context):
+    arcs = {arc.name(): arc for arc in context.arcs()}
+    assert sorted(arcs) == ["CLK_Q_fall", "CLK_Q_rise", "RESET_B_Q_fall"]
+    clear = arcs["RESET_B_Q_fall"]
+    assert (clear.timing_type, clear.timing_sense, clear.related_edge) == ("clear", "positive_unate", "fall")
+    assert [state.label() for state in arcs["CLK_Q_rise"].states] == ["D=1 RESET_B=1 stored 0 captures 1"]
+    assert [state.label() for state in arcs["CLK_Q_fall"].states] == ["D=0 RESET_B=1 stored 1 captures 0"]
+
+
+def test_deck_names_the_arc(context):
+    arc = context.arc("CLK_Q_rise")
+    text = deck_text(context.bench, arc, [LOAD_PF, 0.1])
+    assert text.splitlines()[0] == "* aft-clock direct sweep of delay and transition: %s CLK to Q rise at tt" % CELL
+    assert "cq q 0 5.165000e-15" in text.splitlines()
+    assert "xdut clk d reset_b vgnd vnb vpb vpwr q %s" % CELL in text.splitlines()
+
+
+def test_related_edge_of_a_timeline(context):
+    arc = context.arc("CLK_Q_rise")
+    flop = FlopTimeline(context.bench, context.cell, context.element, context.fast)
+    slew = TRANSITION_NS * NS
+    timeline, start = timeline_for(flop, arc, arc.states[0], slew, LOAD_PF)
+    last = timeline.edges["CLK"][-1]
+    assert (last.time, last.level, last.slew) == (start, 1, slew)
+    assert timeline.level("D", start) == 1 and timeline.level("RESET_B", start) == 1
+    assert timeline.level("CLK", start - timeline.ramp(slew)) == 0
+
+
+def test_output_stage_gate_of_dfrtp(context):
+    text = subckt_of(KIT_SPICE.read_text(), CELL)
+    assert output_stage_gate(text, "Q") == context.storage
+
+
+def test_output_stage_gate_with_two_gates_fails():
+    text = ("X0 Q a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            "X1 Q b VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    with pytest.raises(BenchError, match="gate nets"):
+        output_stage_gate(text, "Q")
+
+
+def test_output_stage_gate_without_a_stage_fails():
+    text = "X0 Q a net1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+    with pytest.raises(BenchError, match="none"):
+        output_stage_gate(text, "Q")
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(BenchError, match="no subcircuit nokit_cell"):
+        subckt_of(KIT_SPICE.read_text(), "nokit_cell")
+
+
+# Sweep against an independent ngspice deck
+
+def pwl(points):
+    return "pwl(%s)" % " ".join("%.6gn %.6g" % (t, v) for t, v in points)
+
+
+def ramp_points(edges, start_level):
+    """Straight ramps given as (50% time in ns, 20%-80% time in ns, new level)."""
+    points = [(0.0, start_level * VDD)]
+    level = start_level
+    for middle, slew, new in edges:
+        half = slew / 0.6 / 2
+        points.append((middle - half, level * VDD))
+        points.append((middle + half, new * VDD))
+        level = new
+    return points
+
+
+# Each instance stores the opposite value at 0.2 ns, sees D change at 1.0 ns and the measured
+# clock edge at 2.0 ns, far past any set-up time.
+MEASURED_EDGE_NS = 2.0
+
+
+def own_deck():
+    clock = pwl(ramp_points([(0.2, 0.02, 1), (0.6, 0.02, 0), (MEASURED_EDGE_NS, TRANSITION_NS, 1)], 0))
+    data_rise = pwl(ramp_points([(1.0, 0.02, 1)], 0))
+    data_fall = pwl(ramp_points([(1.0, 0.02, 0)], 1))
+    window = "td=%gn" % (MEASURED_EDGE_NS - 0.5)
+    return "\n".join([
+        "* Independent dfrtp_4 CLK to Q delay and transition at one grid point",
+        '.lib "%s" tt' % MODELS,
+        '.include "%s"' % KIT_SPICE,
+        ".temp 25",
+        ".options reltol=1e-4",
+        "vpwr vpwr 0 %g" % VDD,
+        "vgnd vgnd 0 0",
+        "vclk clk 0 %s" % clock,
+        "vdrise drise 0 %s" % data_rise,
+        "vdfall dfall 0 %s" % data_fall,
+        "xrise clk drise vpwr vgnd vgnd vpwr vpwr qrise %s" % CELL,
+        "xfall clk dfall vpwr vgnd vgnd vpwr vpwr qfall %s" % CELL,
+        "cqrise qrise 0 %gp" % LOAD_PF,
+        "cqfall qfall 0 %gp" % LOAD_PF,
+        ".tran 1p 3n 0 1p",
+        ".meas tran delay_rise trig v(clk) val=0.9 rise=1 %s targ v(qrise) val=0.9 rise=1 %s" % (window, window),
+        ".meas tran slew_rise trig v(qrise) val=0.36 rise=1 %s targ v(qrise) val=1.44 rise=1 %s" % (window, window),
+        ".meas tran delay_fall trig v(clk) val=0.9 rise=1 %s targ v(qfall) val=0.9 fall=1 %s" % (window, window),
+        ".meas tran slew_fall trig v(qfall) val=1.44 fall=1 %s targ v(qfall) val=0.36 fall=1 %s" % (window, window),
+        ".end",
+        ""])
+
+
+@pytest.fixture(scope="module")
+def own_run(tmp_path_factory):
+    """ngspice in batch mode on the independent deck, left running beside the sweep."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice is not on the PATH"
+    header = re.search(r"(?im)^\.subckt\s+%s\s+(.*)$" % CELL, KIT_SPICE.read_text())
+    assert header is not None and header.group(1).split() == PORTS.split()
+    folder = tmp_path_factory.mktemp("own_deck")
+    (folder / "own.sp").write_text(own_deck())
+    print("direct: independent ngspice -b deck in %s" % folder)
+    with open(folder / "own.out", "w") as output:
+        process = subprocess.Popen([ngspice, "-b", "own.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=dict(os.environ, HOME=str(folder)))
+    try:
+        yield process, folder
+    finally:
+        if process.poll() is None:
+            process.kill()
+        process.wait()
+
+
+@pytest.fixture(scope="module")
+def own_measurements(own_run):
+    """Delays and transitions in s from the independent deck."""
+    process, folder = own_run
+    started = time.time()
+    status = process.wait(timeout=600)
+    output = (folder / "own.out").read_text()
+    assert status == 0, output[-3000:]
+    values = {}
+    for name in ("delay_rise", "slew_rise", "delay_fall", "slew_fall"):
+        match = re.search(r"(?m)^%s\s*=\s*([-+0-9.eE]+)" % name, output)
+        assert match is not None, "no %s in the ngspice output:\n%s" % (name, output[-3000:])
+        values[name] = float(match.group(1))
+    print("direct: independent deck gave %s after %.1f s more" % (values, time.time() - started))
+    return values
+
+
+@pytest.fixture(scope="module")
+def swept_rise(context, own_run, tmp_path_factory):
+    """Delay and transition in s of CLK to Q rising from direct.sweep, run while the
+    independent deck runs, so that two ngspice processes run at a time."""
+    arc = context.arc("CLK_Q_rise")
+    folder = tmp_path_factory.mktemp("sweep") / "direct_CLK_Q_rise"
+    started = time.time()
+    print("direct: sweep of CLK_Q_rise in %s" % folder)
+    results, usage = sweep(context.bench, context.cell, context.element, arc, [TRANSITION_NS * NS],
+                           [LOAD_PF], folder, context.fast)
+    print("direct: sweep gave %s in %.1f s" % (results, time.time() - started))
+    assert usage["processes"] == 1
+    assert len(results) == 1
+    return results[0]
+
+
+def test_sweep_rise_delay_matches_own_deck(swept_rise, own_measurements):
+    assert swept_rise["state"] == "D=1 RESET_B=1 stored 0 captures 1"
+    assert swept_rise["delay"][0][0] == pytest.approx(own_measurements["delay_rise"], rel=0.01)
+
+
+def test_sweep_rise_transition_matches_own_deck(swept_rise, own_measurements):
+    assert swept_rise["transition"][0][0] == pytest.approx(own_measurements["slew_rise"], rel=0.01)
+
+
+def test_rise_and_fall_differ_beyond_the_tolerance(own_measurements):
+    """The 1% comparisons above would catch a swapped output edge only if the edges differ."""
+    rise, fall = own_measurements["delay_rise"], own_measurements["delay_fall"]
+    assert abs(rise - fall) > 0.03 * min(rise, fall)
+    rise, fall = own_measurements["slew_rise"], own_measurements["slew_fall"]
+    assert abs(rise - fall) > 0.03 * min(rise, fall)
+
+
+def test_own_deck_values_are_plausible(own_measurements):
+    for name, value in own_measurements.items():
+        assert 10e-12 < value < 2e-9, (name, value)

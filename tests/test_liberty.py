@@ -1,0 +1,422 @@
+"""Liberty writer tests"""
+
+import copy
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import sympy
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from aft_clock.characterize import CharacterizeError, Context, cell_record
+from aft_clock.liberty import expression, library_text, sequential_groups, write_atomic
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dfrtp_4.eqn"
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+LIBRARY = "aftclock_tt"
+COMMAND = "aft-clock characterize --corner tt cells/sky130_fd_sc_hd__dfrtp_4.eqn"
+
+
+# Synthetic job results in the form that run_job returns
+
+def delay_table(base, rows, columns):
+    return [[round(base + 0.01 * i + 0.1 * j, 6) for j in range(columns)] for i in range(rows)]
+
+
+def job_results(context):
+    """Made-up results whose tables all differ, so that a swapped table shows."""
+    capacitance = {pin: {"rise": 0.0017 + 0.0001 * k, "fall": 0.00165 + 0.0001 * k, "state": "made up"}
+                   for k, pin in enumerate(context.cell.inputs)}
+    results = [{"kind": "pincap", "pins": capacitance}]
+    transitions = [t * 1e9 for t in context.transitions]
+    for number, arc in enumerate(context.arcs()):
+        loads = context.loads(arc.output)
+        results.append({
+            "kind": "direct", "arc": arc.name(), "output": arc.output, "related_pin": arc.related_pin,
+            "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "output_edge": arc.output_edge,
+            "index_1": transitions, "index_2": loads,
+            "delay": delay_table(0.3 + 0.05 * number, len(transitions), len(loads)),
+            "transition": delay_table(0.02 + 0.003 * number, len(transitions), len(loads))})
+    related = [t * 1e9 for t in context.constraint_transitions]
+    for number, check in enumerate(context.checks):
+        for side, edge in enumerate(check.edges):
+            width = check.kind == "min_pulse_width"
+            base = 0.1 + 0.02 * number + 0.007 * side
+            results.append({
+                "kind": "constraint", "check": number, "pin": check.pin, "related_pin": check.related_pin,
+                "timing_type": check.timing_type, "edge": edge, "when": check.when, "sdf_cond": check.sdf_cond,
+                "index_1": related, "index_2": None if width else related,
+                "values": ([round(base + 0.01 * i, 6) for i in range(len(related))] if width
+                           else delay_table(base, len(related), len(related)))})
+    return results
+
+
+@pytest.fixture(scope="module")
+def context():
+    return Context(CELL_PATH, "tt")
+
+
+@pytest.fixture(scope="module")
+def results(context):
+    return job_results(context)
+
+
+@pytest.fixture(scope="module")
+def record(context, results):
+    return cell_record(context, results)
+
+
+def write_library(context, records, path):
+    write_atomic(path, library_text(LIBRARY, context.corner, context.info, records, COMMAND))
+    return path
+
+
+@pytest.fixture(scope="module")
+def library_file(context, record, tmp_path_factory):
+    path = write_library(context, [record], tmp_path_factory.mktemp("lib") / "aftclock_tt.lib")
+    print("liberty: wrote %s" % path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def library(library_file):
+    return parse_liberty(library_file.read_text())
+
+
+def text(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def attributes(group):
+    return {attribute.name: text(attribute.value) for attribute in group.attributes}
+
+
+def named(groups, name):
+    found = [group for group in groups if text(group.args[0]) == name]
+    assert len(found) == 1, (name, [group.args for group in groups])
+    return found[0]
+
+
+def cell_group(library):
+    return named(library.get_groups("cell"), CELL)
+
+
+def timings(library, pin, timing_type, related_pin=None):
+    groups = named(cell_group(library).get_groups("pin"), pin).get_groups("timing")
+    found = [group for group in groups if attributes(group)["timing_type"] == timing_type
+             and (related_pin is None or attributes(group)["related_pin"] == related_pin)]
+    assert found, (pin, timing_type)
+    return found
+
+
+def result_of(results, **keys):
+    found = [r for r in results if all(r.get(k) == v for k, v in keys.items())]
+    assert len(found) == 1, keys
+    return found[0]
+
+
+# Header
+
+def test_library_name_and_units(library, library_file):
+    assert library.group_name == "library" and text(library.args[0]) == LIBRARY
+    header = attributes(library)
+    assert header["time_unit"] == "1ns"
+    assert header["capacitive_load_unit"] == [1, "pf"]
+    assert header["voltage_unit"] == "1V"
+    assert "capacitive_load_unit (1, pf);" in library_file.read_text()
+
+
+def test_thresholds(library):
+    header = attributes(library)
+    for name in ("input_threshold_pct", "output_threshold_pct"):
+        assert header[name + "_rise"] == 50 and header[name + "_fall"] == 50
+    for edge in ("rise", "fall"):
+        assert header["slew_lower_threshold_pct_" + edge] == 20
+        assert header["slew_upper_threshold_pct_" + edge] == 80
+    assert header["slew_derate_from_library"] == 1
+
+
+def test_comment_names_the_command(library_file):
+    lines = library_file.read_text().splitlines()
+    assert lines[0] == "/* %s" % LIBRARY
+    assert lines[1].strip() == "Generated by aft-clock with: %s" % COMMAND
+
+
+# Cell
+
+def test_pg_pins(library):
+    pg_pins = {text(group.args[0]): attributes(group) for group in cell_group(library).get_groups("pg_pin")}
+    types = {pin: values["pg_type"] for pin, values in pg_pins.items()}
+    assert types == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    assert all(values["voltage_name"] == pin for pin, values in pg_pins.items())
+
+
+def test_ff_group(library):
+    ff = cell_group(library).get_groups("ff")
+    assert len(ff) == 1
+    assert [text(arg) for arg in ff[0].args] == ["IQ", "IQ_N"]
+    assert attributes(ff[0]) == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+
+
+def test_q_function(library):
+    assert attributes(named(cell_group(library).get_groups("pin"), "Q"))["function"] == "IQ"
+
+
+def test_input_capacitance(library, record):
+    pins = {pin["name"]: pin for pin in record["pins"]}
+    for name in ("CLK", "D", "RESET_B"):
+        written = attributes(named(cell_group(library).get_groups("pin"), name))
+        assert written["rise_capacitance"] == pytest.approx(pins[name]["rise_capacitance"])
+        assert written["fall_capacitance"] == pytest.approx(pins[name]["fall_capacitance"])
+    assert attributes(named(cell_group(library).get_groups("pin"), "CLK"))["clock"] == "true"
+
+
+def test_setup_group_with_condition(library, results):
+    setup = timings(library, "D", "setup_rising")
+    assert len(setup) == 1
+    written = attributes(setup[0])
+    assert written["related_pin"] == "CLK"
+    assert written["when"] == "RESET_B"
+    assert written["sdf_cond"] == "RESET_B == 1'b1"
+    rise = result_of(results, kind="constraint", timing_type="setup_rising", edge="rise")["values"]
+    fall = result_of(results, kind="constraint", timing_type="setup_rising", edge="fall")["values"]
+    assert np.allclose(setup[0].get_groups("rise_constraint")[0].get_array("values"), rise)
+    assert np.allclose(setup[0].get_groups("fall_constraint")[0].get_array("values"), fall)
+
+
+def test_min_pulse_width_groups(library, results):
+    clock = timings(library, "CLK", "min_pulse_width")
+    reset = timings(library, "RESET_B", "min_pulse_width")
+    assert len(clock) == 1 and len(reset) == 1
+    assert attributes(clock[0])["when"] == "RESET_B"
+    high = result_of(results, kind="constraint", pin="CLK", timing_type="min_pulse_width", edge="high")["values"]
+    low = result_of(results, kind="constraint", pin="CLK", timing_type="min_pulse_width", edge="low")["values"]
+    assert np.allclose(clock[0].get_groups("rise_constraint")[0].get_array("values"), [high])
+    assert np.allclose(clock[0].get_groups("fall_constraint")[0].get_array("values"), [low])
+    assert reset[0].get_groups("rise_constraint") == []
+    assert len(reset[0].get_groups("fall_constraint")) == 1
+
+
+def test_clock_arc_tables_are_not_swapped(library, results):
+    arcs = timings(library, "Q", "rising_edge", "CLK")
+    assert len(arcs) == 1
+    assert attributes(arcs[0])["timing_sense"] == "non_unate"
+    for edge in ("rise", "fall"):
+        result = result_of(results, kind="direct", arc="CLK_Q_" + edge)
+        assert np.allclose(arcs[0].get_groups("cell_" + edge)[0].get_array("values"), result["delay"])
+        assert np.allclose(arcs[0].get_groups(edge + "_transition")[0].get_array("values"), result["transition"])
+
+
+def test_clear_arc(library):
+    clear = timings(library, "Q", "clear", "RESET_B")
+    assert len(clear) == 1
+    assert attributes(clear[0])["timing_sense"] == "positive_unate"
+    assert clear[0].get_groups("cell_fall") and not clear[0].get_groups("cell_rise")
+
+
+# Readers
+
+def test_opensta_reads_without_warnings(library_file):
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on the PATH"
+    script = library_file.parent / "read.tcl"
+    script.write_text("read_liberty %s\n"
+                      "foreach pin [get_lib_pins %s/%s/*] { puts \"pin [get_full_name $pin]\" }\n"
+                      % (library_file, LIBRARY, CELL))
+    print("liberty: OpenSTA read_liberty")
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    problems = [line for line in output.splitlines() if re.search(r"(?i)\b(warning|error)\b", line)]
+    assert problems == []
+    pins = re.findall(r"(?m)^pin (\S+)$", run.stdout)
+    assert {"CLK", "D", "RESET_B", "Q"} <= set(pins), output
+
+
+def test_yosys_reads(library_file):
+    yosys = shutil.which("yosys")
+    assert yosys is not None, "yosys is not on the PATH"
+    print("liberty: Yosys read_liberty -lib")
+    run = subprocess.run([yosys, "-p", "read_liberty -lib %s" % library_file], capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Imported 1 cell types from liberty file." in run.stdout
+    assert not re.search(r"(?m)^(ERROR|Warning)", output), output
+
+
+# Garbled records
+
+def refuse(context, record, match, tmp_path):
+    """The writer must raise, and no library may appear."""
+    target = tmp_path / "garbled.lib"
+    with pytest.raises(Exception, match=match):
+        write_library(context, [record], target)
+    assert not target.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def arc_of(record, timing_type):
+    found = [arc for arc in record["arcs"] if arc["timing_type"] == timing_type]
+    assert len(found) == 1
+    return found[0]
+
+
+def check_of(record, timing_type):
+    found = [check for check in record["checks"] if check["timing_type"] == timing_type]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_missing_delay_table_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    del arc_of(garbled, "rising_edge")["cell_rise"]
+    refuse(context, garbled, "cell_rise", tmp_path)
+
+
+def test_missing_constraint_table_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    del check_of(garbled, "setup_rising")["fall_constraint"]
+    refuse(context, garbled, "fall_constraint", tmp_path)
+
+
+def test_delay_table_with_a_missing_row_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    arc_of(garbled, "rising_edge")["cell_fall"].pop()
+    refuse(context, garbled, "cell_fall", tmp_path)
+
+
+def test_delay_table_with_a_short_row_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    arc_of(garbled, "clear")["fall_transition"][2].pop()
+    refuse(context, garbled, "fall_transition", tmp_path)
+
+
+def test_width_table_of_the_wrong_length_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    width = [check for check in garbled["checks"] if check["timing_type"] == "min_pulse_width"][0]
+    width["rise_constraint"] = width["rise_constraint"][:-1]
+    refuse(context, garbled, "rise_constraint", tmp_path)
+
+
+def test_missing_capacitance_fails(context, record, tmp_path):
+    garbled = copy.deepcopy(record)
+    del garbled["pins"][0]["rise_capacitance"]
+    refuse(context, garbled, "rise_capacitance", tmp_path)
+
+
+def test_record_without_pin_capacitance_fails(context, results):
+    with pytest.raises(CharacterizeError, match="0 pin capacitance results"):
+        cell_record(context, [r for r in results if r["kind"] != "pincap"])
+
+
+def test_record_without_a_pin_fails(context, results):
+    garbled = copy.deepcopy(results)
+    del garbled[0]["pins"]["D"]
+    with pytest.raises(CharacterizeError, match="no capacitance measured for D"):
+        cell_record(context, garbled)
+
+
+# Atomic write
+
+def test_write_atomic_replaces_the_file(tmp_path):
+    target = tmp_path / "lib" / "aftclock_tt.lib"
+    write_atomic(target, "first\n")
+    write_atomic(target, "second\n")
+    assert target.read_text() == "second\n"
+    assert [path.name for path in target.parent.iterdir()] == ["aftclock_tt.lib"]
+
+
+def test_failed_write_leaves_no_partial_file(tmp_path):
+    target = tmp_path / "aftclock_tt.lib"
+    target.write_text("old library\n")
+
+    # an unencodable character after a long run of text fails part-way through the write
+    broken = "cell () {}\n" * 100000 + "\udc80"
+    with pytest.raises(UnicodeEncodeError):
+        write_atomic(target, broken)
+    assert target.read_text() == "old library\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["aftclock_tt.lib"]
+
+
+def test_failed_replace_leaves_no_partial_file(tmp_path, monkeypatch):
+    target = tmp_path / "aftclock_tt.lib"
+
+    def refuse_replace(source, destination):
+        raise OSError("replace refused")
+
+    monkeypatch.setattr("aft_clock.liberty.os.replace", refuse_replace)
+    with pytest.raises(OSError, match="replace refused"):
+        write_atomic(target, "library\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+# Boolean expressions
+
+A, B, C, D = sympy.symbols("A B C D")
+
+
+def same_logic(logic, written):
+    """Parse the Liberty text back with sympy and compare truth tables."""
+    parsed = sympy.sympify(written.replace("!", "~"), locals={str(s): s for s in (A, B, C, D)},
+                           convert_xor=False)
+    return sympy.simplify_logic(sympy.Xor(logic, parsed)) == sympy.false
+
+
+def test_symbol_and_constants():
+    assert expression(A) == "A"
+    assert expression(sympy.true) == "1"
+    assert expression(sympy.false) == "0"
+    assert expression(A, {"A": "IQ"}) == "IQ"
+
+
+def test_not_of_a_symbol_and_of_a_group():
+    assert expression(~A) == "!A"
+    assert expression(sympy.Not(A & B, evaluate=False)) == "!(A&B)"
+
+
+@pytest.mark.parametrize("logic, written", [
+    (sympy.And(A, sympy.Or(B, C)), "A&(B|C)"),
+    (sympy.Or(sympy.And(A, B), C), "(A&B)|C"),
+    (sympy.Xor(A, sympy.And(B, ~C)), "A^(B&!C)"),
+    (sympy.And(~A, sympy.Xor(B, C)), "(B^C)&!A"),
+])
+def test_nested_operators(logic, written):
+    assert expression(logic) == written
+    assert same_logic(logic, written)
+
+
+@pytest.mark.parametrize("first, second", [
+    (A, sympy.Or(B, C)),
+    (~D, sympy.And(A, B)),
+    (sympy.Xor(A, B), sympy.Or(C, ~D)),
+    (sympy.Or(A, sympy.And(B, C)), ~D),
+])
+def test_unequal_operands_in_both_orders(first, second):
+    for kind in (sympy.And, sympy.Or, sympy.Xor):
+        one = expression(kind(first, second, evaluate=False))
+        other = expression(kind(second, first, evaluate=False))
+        assert one == other
+        assert same_logic(kind(first, second), one)
+
+
+def test_deep_nesting_keeps_its_meaning():
+    logic = sympy.Or(sympy.And(A, ~sympy.Xor(B, C, evaluate=False)), sympy.And(~A, D), evaluate=False)
+    assert same_logic(logic, expression(logic))
+
+
+def test_no_liberty_form_fails():
+    with pytest.raises(ValueError, match="no Liberty form"):
+        expression(sympy.Implies(A, B))
+
+
+def test_sequential_groups_of_dfrtp(context):
+    groups = sequential_groups(context.cell)
+    assert groups == [{"kind": "ff", "variable1": "IQ", "variable2": "IQ_N",
+                       "attributes": [("clocked_on", "CLK"), ("next_state", "D"), ("clear", "!RESET_B")],
+                       "output": "Q", "complement": None}]

@@ -1,0 +1,94 @@
+"""Pin capacitance bench tests"""
+
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aft_clock.benches.core import Bench, BenchError
+from aft_clock.benches.pincap import PinPlan, charge, deck_text, measure_pins
+from aft_clock.benches.stimulus import Timeline
+
+CASES = Path(__file__).resolve().parent / "cases"
+MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+NS = 1e-9
+VDD = 1.8
+
+# tests/cases/known_cap.spice holds this capacitor from A to VGND
+KNOWN_PF = 0.002000
+LOAD_PF = 0.005
+
+
+def known_bench():
+    return Bench(
+        cell="aft_known_cap", netlist=CASES / "known_cap.spice",
+        ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"], inputs=["A"], outputs=["Y"],
+        corner="tt", process="tt", vdd=VDD, temp=25.0, models=MODELS)
+
+
+def known_plan():
+    """One rise at 1 ns and one fall at 2 ns, each with a window that covers its ramp."""
+    timeline = Timeline(VDD, 0.6)
+    timeline.set("A", 0)
+    timeline.edge("A", 1.0 * NS, 1, 0.1 * NS)
+    timeline.edge("A", 2.0 * NS, 0, 0.1 * NS)
+    windows = {"rise": (0.8 * NS, 1.5 * NS), "fall": (1.8 * NS, 2.5 * NS)}
+    return PinPlan("A", timeline, windows, "alone")
+
+
+# Charge integration
+
+def test_charge_of_a_constant_current():
+    time_points = np.linspace(0.0, 1.0 * NS, 101)
+    current = np.full_like(time_points, 2e-3)
+    assert charge(time_points, current, 0.2 * NS, 0.7 * NS) == pytest.approx(2e-3 * 0.5 * NS, rel=1e-9)
+
+
+def test_charge_keeps_its_sign():
+    time_points = np.linspace(0.0, 1.0 * NS, 101)
+    current = np.full_like(time_points, -1e-3)
+    assert charge(time_points, current, 0.0, 1.0 * NS) == pytest.approx(-1e-3 * NS)
+
+
+def test_charge_window_with_one_sample_fails():
+    time_points = np.linspace(0.0, 1.0 * NS, 11)
+    current = np.ones_like(time_points)
+    with pytest.raises(BenchError, match="no current samples"):
+        charge(time_points, current, 0.21 * NS, 0.29 * NS)
+
+
+def test_charge_window_outside_the_wave_fails():
+    time_points = np.linspace(0.0, 1.0 * NS, 11)
+    with pytest.raises(BenchError, match="no current samples"):
+        charge(time_points, np.ones_like(time_points), 2.0 * NS, 3.0 * NS)
+
+
+# Deck
+
+def test_deck_drives_the_pin_and_loads_the_output():
+    text = deck_text(known_bench(), LOAD_PF)
+    lines = text.splitlines()
+    assert lines[0].startswith("* aft-clock pin capacitance by charge: aft_known_cap")
+    assert "xdut a vgnd vnb vpb vpwr y aft_known_cap" in lines
+    assert "va a 0 pwl(0 0 1e-9 0)" in lines
+    assert "cy y 0 5.000000e-15" in lines
+    assert '.include "%s"' % (CASES / "known_cap.spice") in lines
+
+
+# Known capacitor through ngspice
+
+def test_known_capacitor_rise_and_fall(tmp_path):
+    started = time.time()
+    print("pincap: ngspice on tests/cases/known_cap.spice")
+    results, usage = measure_pins(known_bench(), [known_plan()], tmp_path / "pincap", LOAD_PF)
+    print("pincap: %s in %.1f s" % (results, time.time() - started))
+
+    assert set(results) == {"A"}
+    assert results["A"]["state"] == "alone"
+    assert results["A"]["rise"] == pytest.approx(KNOWN_PF, rel=0.01)
+    assert results["A"]["fall"] == pytest.approx(KNOWN_PF, rel=0.01)
+    assert usage["processes"] == 1
+    assert usage["analyses"] == {"tran": 1}
+    assert (tmp_path / "pincap" / "deck.sp").is_file()
+    assert "tran" in (tmp_path / "pincap" / "commands.txt").read_text()
