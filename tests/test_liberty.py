@@ -182,7 +182,8 @@ def test_setup_group_with_condition(library, results):
     written = attributes(setup[0])
     assert written["related_pin"] == "CLK"
     assert written["when"] == "RESET_B"
-    assert written["sdf_cond"] == "RESET_B == 1'b1"
+    # the SDF condition names the Verilog model's condition wire, so an annotator can match it
+    assert written["sdf_cond"] == "cond_setup_D"
     rise = result_of(results, kind="constraint", timing_type="setup_rising", edge="rise")["values"]
     fall = result_of(results, kind="constraint", timing_type="setup_rising", edge="fall")["values"]
     assert np.allclose(setup[0].get_groups("rise_constraint")[0].get_array("values"), rise)
