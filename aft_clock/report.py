@@ -14,14 +14,14 @@ PLAIN_ADMISSION_PCT = 24.0
 JOB_KINDS = {"pincap": "pin capacitance", "direct": "direct sweep", "constraint": "constraint bisection"}
 
 
-def table_text(index_1, index_2, values, unit="ps", scale=1000.0):
+def table_text(index_1, index_2, values, axes="transition (ns) \\ load (pF)", unit="ps", scale=1000.0):
     """Markdown table of a 2-D or 1-D grid in ps."""
     if index_2 is None:
         lines = ["| related transition (ns) | value (%s) |" % unit, "|---|---|"]
         for transition, value in zip(index_1, values):
             lines.append("| %.4g | %.1f |" % (transition, value * scale))
         return "\n".join(lines)
-    header = "| transition (ns) \\ second index | " + " | ".join("%.4g" % v for v in index_2) + " |"
+    header = "| %s | " % axes + " | ".join("%.4g" % v for v in index_2) + " |"
     lines = [header, "|---" * (len(index_2) + 1) + "|"]
     for transition, row in zip(index_1, values):
         lines.append("| %.4g | " % transition + " | ".join("%.1f" % (v * scale) for v in row) + " |")
@@ -116,7 +116,8 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             states = ", ".join(result["states"])
             lines += ["States bisected: %s. Condition: %s. %d transients." % (
                 states, result["when"] or "none", result["trials"]), ""]
-            lines += [table_text(result["index_1"], result["index_2"], result["values"]), ""]
+            lines += [table_text(result["index_1"], result["index_2"], result["values"],
+                                 "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
 
     lines += ["## ngspice runs", "", "| bench | processes | transients | CPU seconds | from cache |",
               "|---|---|---|---|---|"]
@@ -134,7 +135,7 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
         lines += ["## Against the kit's tables", "", "Figures from `signoff run` (verdict %s)." % verdict, "",
                   "| figure | value |", "|---|---|"]
         for name, value in sorted(medians.items()):
-            lines.append("| %s | %s |" % (name, value))
+            lines.append("| %s | %.2f |" % (name, value))
         lines.append("")
         admitted = plain_admission(medians, corner)
         lines += ["The plain class median, %.2f%%, is within the %.0f%% that admits plain netlists."

@@ -11,6 +11,7 @@ from aft_clock.equations import Binary, EquationError, Not, Signal, parse_text, 
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 CELLS = ROOT / "cells"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -386,7 +387,7 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_scan_fails():
-    path = CASES / "garbled_dtb10.eqn"
+    path = FIXTURES / "garbled_dtb10.eqn"
     with pytest.raises(EquationError) as info:
         read_cell(path)
     assert str(info.value).startswith(f"{path}:5:1: syntax error: unexpected 'CLRZ'")

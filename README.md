@@ -44,7 +44,10 @@ may use. A rerun with unchanged decks takes its results from `build/cache/`.
 
 The project's sign-off is `signoff run signoff/aftclock.toml`. It reads the library, simulates
 its arcs and constraints again in ngspice, compares the tables with the kit's own, and compares the
-committed sample `liberty/aftclock_tt.lib` with the library just built. Only a last line of
+committed sample `liberty/aftclock_tt.lib` with the library just built. It also runs the
+project's own review cases, the `[[spec]]` rows of `signoff/aftclock.toml`, which apply a pulse
+of the written width in every bench state and require the output to settle at its new level.
+Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`, which lists the cells, corners, studies and faults that are not built yet.
 
@@ -57,5 +60,5 @@ committed sample `liberty/aftclock_tt.lib` with the library just built. Only a l
 | `cells/` | equation files of the release cells |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
-| `doc/` | `results.md` and the design review table `design_review.rst` |
+| `doc/` | the user guide `guide.rst`, `results.md` and the design review table `design_review.rst` |
 | `liberty/` | the committed tt sample, made by `make lib` |
