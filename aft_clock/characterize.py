@@ -251,7 +251,8 @@ def run_jobs(jobs, cache_dir, workers=None, executor=None):
                 except Exception as error:
                     for other in futures:
                         other.cancel()
-                    raise CharacterizeError("%s failed: %s" % (job.label(), error)) from error
+                    deck = Path(job.folder) / "deck.sp"
+                    raise CharacterizeError("%s failed (deck %s): %s" % (job.label(), deck, error)) from error
                 bar.set_postfix_str(job.label(), refresh=False)
                 bar.update(1)
     finally:

@@ -42,7 +42,10 @@ def measure_pins(bench, plans, folder, load_pf):
             wave = session.tran(bench.step, stop, [vector], "pin%d" % number)
             values = {}
             for edge, (start, end) in plan.windows.items():
-                drawn = abs(charge(wave["time"], wave[vector], start, end))
+                try:
+                    drawn = abs(charge(wave["time"], wave[vector], start, end))
+                except BenchError as error:
+                    raise BenchError("%s: %s %s: %s" % (session.deck, plan.pin, edge, error)) from None
                 values[edge] = drawn / bench.vdd * 1e12
             results[plan.pin] = dict(values, state=plan.state)
         session.close()
