@@ -9,7 +9,7 @@ RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: setup lib test signoff report check clean
+.PHONY: setup lib test cases signoff report check clean
 
 $(BIN)/aft-clock: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,13 +25,16 @@ lib: setup
 test: setup
 	$(BIN)/pytest -q
 
+cases: lib
+	$(BIN)/aft-clock cases --corner $(CORNER) studies/review_cases.toml
+
 signoff: lib
 	signoff run signoff/aftclock.toml
 
 report: setup
 	$(BIN)/aft-clock report --corner $(CORNER) $(EQUATIONS)
 
-check: lib test signoff report
+check: lib test cases signoff report
 
 clean:
 	rm -rf build

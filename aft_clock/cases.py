@@ -1,8 +1,7 @@
-"""Review cases run under signoff"""
+"""Review cases at their written values"""
 
-import argparse
-import os
 import sys
+import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -12,10 +11,32 @@ from aft_clock.benches.constraint import HOLD, Planner
 from aft_clock.characterize import Context, library_path
 
 SETTLED = 2.0e-9         # window after the pulse's last edge
+CASE_KEYS = {"name", "review", "cell", "pin", "pulse"}
 
 
 class CaseError(RuntimeError):
     pass
+
+
+def read_cases(path):
+    """Cases of a review-case file; an unknown or missing key is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError("no case file %s" % path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError("%s: %s" % (path, error)) from None
+    cases = data.get("case")
+    if not isinstance(cases, list) or not cases or set(data) != {"case"}:
+        raise CaseError("%s must hold [[case]] tables and nothing else" % path)
+    for case in cases:
+        if set(case) != CASE_KEYS:
+            raise CaseError("%s: case %s has keys %s, not %s"
+                            % (path, case.get("name", "?"), sorted(case), sorted(CASE_KEYS)))
+        if case["pulse"] not in ("high", "low"):
+            raise CaseError("%s: case %s pulse must be high or low" % (path, case["name"]))
+    return cases
 
 
 def written_width(library, cell, pin, edge):
@@ -41,16 +62,17 @@ def written_width(library, cell, pin, edge):
     raise CaseError("%s has no %s min_pulse_width of %s in %s" % (cell, table_name, pin, library))
 
 
-def pulse_case(cell_path, pin, edge, build="build"):
-    """Every bench state of a pulse-width table at its written width: the output's distance
-    from its new level when the cell has settled, in V, one figure per state."""
-    corner = os.environ.get("SIGNOFF_CORNER")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not all((corner, header, netlist, folder)):
-        raise CaseError("run under signoff: SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR are needed")
-    context = Context(cell_path, corner)
+def judge(errors, vdd, share=HOLD):
+    """Names of the states whose output ends further than `share` of the swing from its level."""
+    limit = share * vdd
+    return [name for name, error in errors if not error <= limit]
+
+
+def pulse_case(case, corner, build="build"):
+    """Every bench state of a pulse-width table at its written width; returns each state's
+    distance of the settled output from its new level, in V."""
+    context = Context(case["cell"], corner)
+    pin, edge = case["pin"], case["pulse"]
     number = [k for k, check in enumerate(context.checks)
               if check.kind == "min_pulse_width" and check.pin == pin]
     if len(number) != 1:
@@ -58,45 +80,54 @@ def pulse_case(cell_path, pin, edge, build="build"):
     table = context.table(number[0], edge)
     width, related = written_width(library_path(build, corner), context.cell.name, pin, edge)
     bench = context.bench
-    bench.netlist = Path(netlist)
     load = context.loads(context.element.output)[0]
     planner = Planner(bench, context.cell, context.element, context.fast, load)
-    text = bench.deck("case.sp", {"case": "%s %s pulse" % (pin, edge), "header": header},
-                      {name: load for name in bench.outputs})
+    text = bench.deck("case.sp", {"case": "%s %s pulse" % (pin, edge)}, {name: load for name in bench.outputs})
     vector = bench.node(context.element.output)
-    figures = []
-    with spice.Session(text, Path(folder) / "run") as session:
-        for number, state in enumerate(table.states, start=1):
+    folder = Path(build) / "cases" / corner / case["name"]
+    errors = []
+    with spice.Session(text, folder) as session:
+        for state in table.states:
             point = planner.point(table, state, related, None, width)
             point.stop += SETTLED
             bench.apply(session, point.timeline)
-            wave = session.tran(bench.step, point.stop, [vector], "state%d" % number)
-            if context.element.clock_pin == pin:
-                expected = state.captured
-            else:
-                expected = 1 - state.stored
-            error = abs(wave[vector][-1] - expected * bench.vdd)
-            figures.append(("error_state%d" % number, error, state.label()))
+            wave = session.tran(bench.step, point.stop, [vector], "state%d" % (len(errors) + 1))
+            expected = state.captured if context.element.clock_pin == pin else 1 - state.stored
+            errors.append((state.label(), float(abs(wave[vector][-1] - expected * bench.vdd))))
         session.close()
-    print("%s %s pulse of %.2f ps at a %.0f ps ramp, output settled %.0f ns after it; limit %.2f V"
-          % (pin, edge, width * 1e12, related * 1e12, SETTLED * 1e9, HOLD * bench.vdd))
-    for name, error, label in figures:
-        print("* %s: %s" % (name, label))
-        print("%s = %.6g" % (name, error))
-    return figures
+    return width, related, bench.vdd, errors
+
+
+def run_cases(path, corner, build="build"):
+    """Run every case of a file; any state past the limit, or a case that cannot run, fails."""
+    failed = []
+    for case in read_cases(path):
+        width, related, vdd, errors = pulse_case(case, corner, build)
+        print("%s (%s): %s %s pulse of %.2f ps at a %.0f ps ramp, limit %.3f V"
+              % (case["name"], case["review"], case["pin"], case["pulse"], width * 1e12, related * 1e12,
+                 HOLD * vdd))
+        for label, error in errors:
+            print("    %-40s output %.3g V from its new level" % (label, error))
+        bad = judge(errors, vdd)
+        for label in bad:
+            failed.append("%s: %s" % (case["name"], label))
+    if failed:
+        raise CaseError("the output did not settle at its new level in: %s" % "; ".join(failed))
+    print("review cases: all states settled at their new level")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m aft_clock.cases")
-    parser.add_argument("cell")
-    parser.add_argument("pin")
-    parser.add_argument("edge", choices=["high", "low"])
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="aft-clock cases")
+    parser.add_argument("file")
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     try:
-        pulse_case(args.cell, args.pin, args.edge, args.build)
+        run_cases(args.file, args.corner, args.build)
     except Exception as error:
-        print("aft-clock case: error: %s" % error, file=sys.stderr)
+        print("aft-clock cases: error: %s" % error, file=sys.stderr)
         return 1
     return 0
 

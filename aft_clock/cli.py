@@ -14,7 +14,7 @@ def canonical(args):
         words += ["--corner", args.corner]
     for name in getattr(args, "extracted", []):
         words += ["--extracted", name]
-    return " ".join(words + list(args.cells))
+    return " ".join(words + list(getattr(args, "cells", [])))
 
 
 def main(argv=None):
@@ -41,6 +41,11 @@ def main(argv=None):
     report.add_argument("--build", default="build")
     report.add_argument("--signoff", default="build/signoff/aftclock/report.json")
 
+    cases = commands.add_parser("cases", help="run the review cases of a file at their written values")
+    cases.add_argument("file")
+    cases.add_argument("--corner", default="tt")
+    cases.add_argument("--build", default="build")
+
     conditions = commands.add_parser("conditions", help="print the constraint conditions of a cell")
     conditions.add_argument("cells", nargs="+")
 
@@ -56,6 +61,9 @@ def main(argv=None):
         elif args.command == "report":
             from aft_clock.report import write_report
             write_report(args.cells, args.corner, args.build, args.signoff)
+        elif args.command == "cases":
+            from aft_clock.cases import run_cases
+            run_cases(args.file, args.corner, args.build)
         elif args.command == "conditions":
             from aft_clock.conditions import checks
             from aft_clock.equations import read_cell

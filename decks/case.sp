@@ -1,7 +1,8 @@
 * aft-clock review case: {cell} {case} at {corner}
-* Filled by aft_clock.cases under signoff, with signoff's own header and netlist.
+* Filled by aft_clock.cases.
 
-.include "{header}"
+.lib "{models}" {process}
+.temp {temp}
 .include "{netlist}"
 .options {options}
 

@@ -3,7 +3,7 @@ Design review
 
 This table keeps every case raised against the design, with its severity, what was done and
 the test or run that covers it. Findings 1 to 11 are those of "Design review of the first plan".
-Cases R1 to R6 come from a second reading of the plan and the specification, and cases P1 to P9
+Cases R1 to R6 come from a second reading of the plan and the specification, and cases P1 to P10
 were found while building the first cell. "Not built yet" names the part that will carry the fix
 and the row of ``signoff/pending`` that holds it open.
 
@@ -92,8 +92,8 @@ and the row of ``signoff/pending`` that holds it open.
      - Fixed. Every satisfying assignment is a candidate, the first of each (captured, stored)
        pair is bisected and the worst is written. Measured on sdfxtp_1 at 10 ps and 10 ps: SCE
        rising setup 77.5 ps capturing 1 (the first assignment) against 177.1 ps capturing 0.
-     - ``tests/test_states.py``; dfrtp_4 CLK widths in both captured values in CI; rows
-       ``clock_high_pulse_capture_1`` and ``_0`` of ``signoff/aftclock.toml``.
+     - ``tests/test_states.py``; dfrtp_4 CLK widths in both captured values in CI; cases
+       ``clock_high_pulse`` and ``clock_low_pulse`` of ``studies/review_cases.toml``.
    * - R2
      - A reset pulse passes the delay criterion while Q reverts after the pulse.
      - high
@@ -102,7 +102,7 @@ and the row of ``signoff/pending`` that holds it open.
        Fixed: the output must still hold its new level when the window ends, and both clock
        levels are bisected. Floored points leave the constraint study's median, which is not
        built yet.
-     - Rows ``reset_pulse_clk_low`` and ``reset_pulse_clk_high`` of ``signoff/aftclock.toml``;
+     - Case ``reset_pulse`` of ``studies/review_cases.toml`` (both clock levels);
        ``spec:study:constraints``.
    * - R3
      - ``sdf_cond`` does not match the Verilog ``&&&`` condition, so SDF constraints are not
@@ -182,3 +182,10 @@ and the row of ``signoff/pending`` that holds it open.
      - Still open. The trials at 1.5 ns show a clean pass-fail boundary, and the cause is not
        known.
      - ``build/report/tt.md`` (trial log in the measurement file)
+   * - P10
+     - With any ``[[spec]]`` row in the configuration, ``signoff`` stops failing the ss and ff
+       present items although those corners have no library.
+     - medium
+     - No fix in the project. The review cases run as the project's own check,
+       ``aft-clock cases``, rather than as ``signoff`` spec rows.
+     - ``make check``; pending row ``spec:review_cases`` (tool).

@@ -88,7 +88,7 @@ direct.sp     delay and transition of an output arc                one arc and e
 constraint.sp setup, hold, recovery and removal by bisection       the nine points of a table
 pulse.sp      minimum pulse width by bisection                     the three points of a table
 pincap.sp     pin capacitance from the charge drawn over the swing every input of a cell
-case.sp       a review case at its written value, run by signoff   one case
+case.sp       a review case at its written value                   one case
 ============  ===================================================  ==========================
 
 Edges are straight ramps whose 20% to 80% time is the table's transition, as the kit's header
@@ -141,6 +141,9 @@ Path                                      Contents
 ``build/report/tt.md``                    tables, ngspice use and the kit medians
 ``build/signoff/aftclock/report.json``    the sign-off verdict and figures
 ========================================  ==============================================
+
+``aft-clock cases studies/review_cases.toml`` applies each listed pulse at its written width in
+every bench state and fails unless the output settles within 10% of the swing of its new level.
 
 ``aft-clock liberty --corner tt CELLS`` rewrites the library from the measurement files without
 running ngspice.

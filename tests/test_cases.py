@@ -2,9 +2,7 @@
 
 import pytest
 
-from aft_clock.cases import CaseError, main, pulse_case, written_width
-
-DFRTP = "cells/sky130_fd_sc_hd__dfrtp_4.eqn"
+from aft_clock.cases import CaseError, judge, read_cases, written_width
 
 LIBRARY = """library ("small") {
     cell ("one") {
@@ -25,6 +23,14 @@ LIBRARY = """library ("small") {
         }
     }
 }
+"""
+
+CASE = """[[case]]
+name = "reset_pulse"
+review = "R2"
+cell = "cells/sky130_fd_sc_hd__dfrtp_4.eqn"
+pin = "RESET_B"
+pulse = "low"
 """
 
 
@@ -60,9 +66,37 @@ def test_garbled_library_fails(tmp_path):
         written_width(path, "one", "CLK", "high")
 
 
-def test_outside_signoff_fails(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(CaseError, match="run under signoff"):
-        pulse_case(DFRTP, "RESET_B", "low")
-    assert main([DFRTP, "RESET_B", "low"]) == 1
+def test_judge_at_and_just_past_the_limit():
+    print("a settled output 10% of 1.8 V from its level passes, 0.1 mV more fails")
+    assert judge([("a", 0.18), ("b", 0.0)], 1.8) == []
+    assert judge([("a", 0.1801), ("b", 0.0)], 1.8) == ["a"]
+    assert judge([("b", 0.0), ("a", 0.1801)], 1.8) == ["a"]
+
+
+def test_judge_refuses_a_missing_figure():
+    assert judge([("a", float("nan"))], 1.8) == ["a"]
+
+
+def test_case_file(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text(CASE)
+    assert read_cases(path)[0]["pin"] == "RESET_B"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "must hold"),
+    ("[[case]\n", "cases.toml"),
+    (CASE.replace('pulse = "low"', 'pulse = "wide"'), "high or low"),
+    (CASE.replace('review = "R2"\n', ""), "has keys"),
+    (CASE + "extra = 1\n", "has keys"),
+])
+def test_garbled_case_file_fails(tmp_path, text, message):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(CaseError, match=message):
+        read_cases(path)
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(CaseError, match="no case file"):
+        read_cases(tmp_path / "none.toml")

@@ -37,17 +37,16 @@ each ngspice run keeps its deck, its commands and its output in a folder under `
 `JOBS=N` to limit the number of ngspice processes, which defaults to the cores that the process
 may use. A rerun with unchanged decks takes its results from `build/cache/`.
 
-`make check` runs pytest, then `signoff run signoff/aftclock.toml` on what `make lib` wrote, then
+`make check` runs pytest, then the review cases of `studies/review_cases.toml` (`aft-clock cases`
+applies each pulse at its written width in every bench state and fails unless the output settles
+at its new level), then `signoff run signoff/aftclock.toml` on what `make lib` wrote, then
 `aft-clock report`, which writes `build/report/tt.md`. CI runs `.ci/run`, which calls `make check`.
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/aftclock.toml`. It reads the library, simulates
 its arcs and constraints again in ngspice, compares the tables with the kit's own, and compares the
-committed sample `liberty/aftclock_tt.lib` with the library just built. It also runs the
-project's own review cases, the `[[spec]]` rows of `signoff/aftclock.toml`, which apply a pulse
-of the written width in every bench state and require the output to settle at its new level.
-Only a last line of
+committed sample `liberty/aftclock_tt.lib` with the library just built. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`, which lists the cells, corners, studies and faults that are not built yet.
 
