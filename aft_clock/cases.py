@@ -1,6 +1,5 @@
 """Review cases at their written values"""
 
-import sys
 import tomllib
 from pathlib import Path
 
@@ -115,22 +114,3 @@ def run_cases(path, corner, build="build"):
         raise CaseError("the output did not settle at its new level in: %s" % "; ".join(failed))
     print("review cases: all states settled at their new level")
 
-
-def main(argv=None):
-    import argparse
-
-    parser = argparse.ArgumentParser(prog="aft-clock cases")
-    parser.add_argument("file")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    try:
-        run_cases(args.file, args.corner, args.build)
-    except Exception as error:
-        print("aft-clock cases: error: %s" % error, file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

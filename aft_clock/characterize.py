@@ -12,7 +12,7 @@ from tqdm import tqdm
 
 from aft_clock import bisect, measure, spice
 from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
-from aft_clock.benches.core import Bench, BenchError, output_stage_gate
+from aft_clock.benches.core import Bench, output_stage_gate
 from aft_clock.conditions import checks
 from aft_clock.equations import read_cell
 from aft_clock.kit import Kit

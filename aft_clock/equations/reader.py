@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from lark import Lark, Token, Tree
-from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
+from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedToken
 
 from .model import Binary, Cell, Constant, Element, EquationError, Expr, Not, Signal
 
