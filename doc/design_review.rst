@@ -42,7 +42,7 @@ and the row of ``signoff/pending`` that holds it open.
      - high
      - Fixed. The nine points of one table run in one ngspice process, later points start from a
        bracket around their neighbour, and bisection stops at 0.5 ps. The 13 benches of dfrtp_4
-       take 367 ngspice CPU seconds.
+       took 406 ngspice CPU seconds in the CI run of doc/results.md.
      - CI time and core count printed by ``.ci/run``; the report's ngspice table.
    * - 5
      - Asynchronous and clock-gate arcs have no single input stage.

@@ -1,20 +1,21 @@
 # Results
 
-The figures below come from one CI run of commit 35167d2 on a clean clone, started with
+The figures below come from one CI run of commit 0e69ef1 on a clean clone, started with
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. That run characterised dfrtp_4 afresh with
-`aft-clock characterize --corner tt cells/sky130_fd_sc_hd__dfrtp_4.eqn`, ran `signoff run
-signoff/aftclock.toml` and wrote `build/report/tt.md`, which holds every table.
+`aft-clock characterize --corner tt cells/sky130_fd_sc_hd__dfrtp_4.eqn`, ran the tests, the
+review cases and `signoff run signoff/aftclock.toml`, and wrote `build/report/tt.md`, which holds
+every table.
 
 ## Run
 
 | figure | value |
 |---|---|
 | cores | 2 |
-| whole CI run | 284 s |
-| characterisation | 198 s |
-| ngspice processes | 13 |
+| whole CI run | 329 s |
+| characterisation | 211 s |
+| ngspice processes | 13 (and 3 for the review cases) |
 | transients | 1141 |
-| ngspice CPU seconds | 385 |
+| ngspice CPU seconds | 406 |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail) |
 
 ## ngspice use by bench
@@ -22,8 +23,8 @@ signoff/aftclock.toml` and wrote `build/report/tt.md`, which holds every table.
 | bench | processes | transients | CPU seconds |
 |---|---|---|---|
 | constraint bisection | 6 | 716 | 237 |
-| pulse-width bisection | 3 | 128 | 49 |
-| direct sweep | 3 | 294 | 93 |
+| pulse-width bisection | 3 | 128 | 53 |
+| direct sweep | 3 | 294 | 110 |
 | pin capacitance | 1 | 3 | 6 |
 
 The direct sweep of RESET_B to Q covers four side states (CLK and D), so it holds 196 of the
@@ -37,6 +38,7 @@ The direct sweep of RESET_B to Q covers four side states (CLK and D), so it hold
 | `signoff` reference, plain class median | 20.14% (bound 25%, admission 24%) |
 | constraints against the kit, median | 36.3% (not judged by `signoff`) |
 | `signoff` logic, liberty, rebuilt | pass (liberty open only on pending rows) |
+| review cases (`studies/review_cases.toml`) | 6 of 6 states settle at their new level |
 
 dfrtp_4 stays on its plain netlist, because the plain class median is under 24%, so no extracted
 netlist was characterised.
