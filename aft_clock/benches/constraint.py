@@ -48,6 +48,13 @@ class Point:
     stop: float
 
 
+def _place(base, half_related, half_constrained, offset, before):
+    """Clock edge and constrained edge times, the constrained edge `offset` before or after."""
+    lead = offset if before else -offset
+    clock = base + half_related + half_constrained + max(lead, 0.0)
+    return clock, clock - lead
+
+
 class Planner:
     """Timelines of the flip-flop checks at a given offset."""
 
@@ -90,12 +97,7 @@ class Planner:
         base = flop.move(timeline, levels, settled) + GAP
         half_related = timeline.ramp(related) / 2
         half_constrained = timeline.ramp(constrained) / 2
-        if table.check.kind == "setup":
-            clock = base + half_related + half_constrained + max(offset, 0.0)
-            data = clock - offset
-        else:
-            clock = base + half_related + half_constrained + max(-offset, 0.0)
-            data = clock + offset
+        clock, data = _place(base, half_related, half_constrained, offset, table.check.kind == "setup")
         timeline.edge(flop.clock, clock, flop.active, related)
         timeline.edge(pin, data, new, constrained)
         stop = max(clock + half_related, data + half_constrained) + AFTER
@@ -111,12 +113,7 @@ class Planner:
         half_related = timeline.ramp(related) / 2
         half_constrained = timeline.ramp(constrained) / 2
         base = settled + GAP
-        if table.check.kind == "recovery":
-            clock = base + half_related + half_constrained + max(offset, 0.0)
-            release = clock - offset
-        else:
-            clock = base + half_related + half_constrained + max(-offset, 0.0)
-            release = clock + offset
+        clock, release = _place(base, half_related, half_constrained, offset, table.check.kind == "recovery")
         timeline.edge(flop.clock, clock, flop.active, related)
         timeline.edge(pin, release, 1 - active, constrained)
         stop = max(clock + half_related, release + half_constrained) + AFTER
