@@ -8,8 +8,9 @@ JOBS ?=
 RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
+EXTRACTED_FLAGS := $(patsubst %,--extracted %,$(RELEASE_CELLS))
 
-.PHONY: setup lib test cases signoff report check clean
+.PHONY: setup pending extract lib test cases signoff report check clean
 
 $(BIN)/aft-clock: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,8 +20,19 @@ $(BIN)/aft-clock: pyproject.toml
 
 setup: $(BIN)/aft-clock
 
-lib: setup
-	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EQUATIONS)
+pending: setup
+	$(BIN)/aft-clock studies signoff/pending
+
+# a release cell is characterised from the netlist that signoff simulates
+extract:
+	@for cell in $(RELEASE_CELLS); do \
+	    rm -f build/extracted/$$cell.spice; \
+	    signoff extract signoff/aftclock.toml $$cell || { echo "make lib: extraction of $$cell failed" >&2; exit 1; }; \
+	    test -s build/extracted/$$cell.spice || { echo "make lib: signoff extract wrote no netlist for $$cell" >&2; exit 1; }; \
+	done
+
+lib: setup extract
+	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(EQUATIONS)
 
 test: setup
 	$(BIN)/pytest -q
@@ -34,7 +46,7 @@ signoff: lib
 report: setup
 	$(BIN)/aft-clock report --corner $(CORNER) $(EQUATIONS)
 
-check: lib test cases signoff report
+check: pending lib test cases signoff report
 
 clean:
 	rm -rf build

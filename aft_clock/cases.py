@@ -3,7 +3,7 @@
 import tomllib
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from aft_clock import spice
 from aft_clock.benches.constraint import HOLD, Planner
@@ -42,7 +42,10 @@ def written_width(library, cell, pin, edge):
     """First point of a written min_pulse_width table, in s, with its related transition."""
     if not Path(library).is_file():
         raise CaseError("no library %s" % library)
-    parsed = parse_liberty(Path(library).read_text())
+    try:
+        parsed = parse_liberty(Path(library).read_text())
+    except LibertyParserError as error:
+        raise CaseError("cannot parse %s: %s" % (library, getattr(error, "e", error))) from None
     table_name = "rise_constraint" if edge == "high" else "fall_constraint"
     for group in parsed.get_groups("cell"):
         if str(group.args[0]).strip('"') != cell:
@@ -81,9 +84,9 @@ def pulse_case(case, corner, build="build"):
     bench = context.bench
     load = context.loads(context.element.output)[0]
     planner = Planner(bench, context.cell, context.element, context.fast, load)
-    text = bench.deck("case.sp", {"case": "%s %s pulse" % (pin, edge)}, {name: load for name in bench.outputs})
     vector = bench.node(context.element.output)
     folder = Path(build) / "cases" / corner / case["name"]
+    text = bench.deck("review case %s %s pulse" % (pin, edge), {name: load for name in bench.outputs}, folder)
     errors = []
     with spice.Session(text, folder) as session:
         for state in table.states:

@@ -1,5 +1,6 @@
 """Characterisation of cells at one corner"""
 
+import hashlib
 import json
 import os
 import sys
@@ -8,16 +9,20 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+import sympy
 from tqdm import tqdm
 
-from aft_clock import bisect, measure, spice
+from aft_clock import bisect, conditions, kit, measure, spice
 from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
-from aft_clock.benches.core import Bench, output_stage_gate
+from aft_clock.benches.core import Bench
 from aft_clock.conditions import checks
-from aft_clock.equations import read_cell
+from aft_clock.equations import model, read_cell, reader
 from aft_clock.kit import Kit
+from aft_clock.surrogate import stages as stage_finder
 
-BENCH_MODULES = (bisect, measure, spice, constraint, core, direct, flop, pincap, states, stimulus)
+# every module that shapes a deck or reads a result
+CODE_MODULES = (bisect, conditions, kit, measure, spice, constraint, core, direct, flop, pincap, states,
+                stimulus, model, reader, stage_finder, sys.modules[__name__])
 CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
 
 
@@ -55,6 +60,9 @@ class Context:
         self.kit = Kit()
         self.corner = self.kit.corner(corner_name)
         self.info = self.kit.cell(self.cell.name, corner_name)
+        if netlist and not Path(netlist).is_file():
+            raise CharacterizeError("%s: no extracted netlist %s; run signoff extract first"
+                                    % (self.cell.name, netlist))
         netlist_path = Path(netlist) if netlist else self.kit.spice
         subckt, ports = self.kit.subckt(self.cell.name, netlist or None)
         thresholds = self.info.thresholds
@@ -72,7 +80,7 @@ class Context:
             slew_lower=thresholds["slew_lower_threshold_pct_rise"] / 100,
             slew_upper=thresholds["slew_upper_threshold_pct_rise"] / 100,
             delay_threshold=thresholds["input_threshold_pct_rise"] / 100)
-        self.storage = output_stage_gate(subckt, self.element.output)
+        self.storage = stage_finder.output_stage_gate(subckt, self.element.output)
         self.transitions = [t * 1e-9 for t in self.info.transitions]
         self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
         self.fast = self.transitions[0]
@@ -148,21 +156,43 @@ def jobs_for(cell_path, corner, netlist, run_root):
     return jobs
 
 
-def cache_key(job, context):
+def deck_of(job, context):
     bench = context.bench
     if job.kind == "pincap":
-        text = pincap.deck_text(bench, context.loads(bench.outputs[0])[0])
-    elif job.kind == "direct":
+        return pincap.deck_text(bench, context.loads(bench.outputs[0])[0], job.folder)
+    if job.kind == "direct":
         arc = context.arc(job.arc)
-        text = direct.deck_text(bench, arc, context.loads(arc.output))
-    else:
-        table = context.table(job.check, job.edge)
-        text = constraint.deck_text(bench, table, context.loads(context.element.output)[0])
-    parameters = asdict(job)
-    parameters.pop("folder")
-    parameters["cell_text"] = Path(job.cell_path).read_text()
-    parameters["code"] = spice.code_hash(*BENCH_MODULES)
-    return spice.deck_hash(text, parameters)
+        return direct.deck_text(bench, arc, context.loads(arc.output), job.folder)
+    table = context.table(job.check, job.edge)
+    return constraint.deck_text(bench, table, context.loads(context.element.output)[0], job.folder)
+
+
+def key_inputs(job, context):
+    """Everything a job's result depends on, by value or by content hash."""
+    bench = context.bench
+    fields = asdict(job)
+    fields.pop("folder")
+    fields.pop("netlist")
+    return {
+        "deck": spice.deck_hash(deck_of(job, context), base=job.folder),
+        "job": fields,
+        "cell_text": Path(job.cell_path).read_text(),
+        "transitions": context.transitions,
+        "constraint_transitions": context.constraint_transitions,
+        "loads": context.info.loads,
+        "thresholds": [bench.slew_lower, bench.delay_threshold, bench.slew_upper],
+        "supply": [bench.vdd, bench.temp, bench.process],
+        "liberty": spice.file_hash(context.info.liberty),
+        "netlist": spice.file_hash(bench.netlist),
+        "template": spice.file_hash(spice.DECKS / core.TEMPLATE),
+        "grammar": spice.file_hash(reader.GRAMMAR),
+        "code": spice.code_hash(*CODE_MODULES),
+    }
+
+
+def cache_key(job, context):
+    text = json.dumps(key_inputs(job, context), sort_keys=True, default=str)
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def run_job(job, cache_dir):
@@ -186,14 +216,13 @@ def run_job(job, cache_dir):
     elif job.kind == "direct":
         arc = context.arc(job.arc)
         loads = context.loads(arc.output)
-        per_state, usage = direct.sweep(bench, context.cell, context.element, arc, context.transitions,
-                                        loads, folder, context.fast)
-        delay, transition, source = direct.worst(per_state)
+        per_state, grid, added, usage = direct.sweep(bench, context.cell, context.element, arc,
+                                                     context.transitions, loads, folder, context.fast)
         result = {"arc": job.arc, "output": arc.output, "related_pin": arc.related_pin,
                   "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
-                  "output_edge": arc.output_edge, "index_1": [t * 1e9 for t in context.transitions],
-                  "index_2": loads, "delay": _ns(delay), "transition": _ns(transition),
-                  "worst_state": source,
+                  "output_edge": arc.output_edge, "index_1": [t * 1e9 for t in grid],
+                  "added_transitions": [t * 1e9 for t in added],
+                  "index_2": loads, "groups": side_groups(context, arc, per_state),
                   "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
                              for r in per_state]}
     else:
@@ -224,6 +253,32 @@ def run_job(job, cache_dir):
     cached.write_text(json.dumps(result, indent=1))
     result["cached"] = False
     return result
+
+
+def side_groups(context, arc, per_state):
+    """One written arc per group of agreeing side states, each with its condition."""
+    groups = direct.group_states(per_state)
+    written = []
+    for number, group in enumerate(groups, 1):
+        delay, transition, source = direct.worst(group)
+        when = None
+        if len(groups) > 1:
+            when = group_condition(context.cell, [r["levels"] for r in group], [r["levels"] for r in per_state])
+        written.append({"states": [r["state"] for r in group],
+                        "when": None if when is None else when.liberty(),
+                        "sdf_cond": None if when is None else "cond_%s_%s_%d" % (arc.related_pin, arc.output, number),
+                        "delay": _ns(delay), "transition": _ns(transition), "worst_state": source})
+    return written
+
+
+def group_condition(cell, members, everyone):
+    """Minimised condition that holds in a group's states and in no other swept state."""
+    def minterm(levels):
+        return sympy.And(*[sympy.Symbol(pin) if level else ~sympy.Symbol(pin) for pin, level in levels.items()])
+
+    group = sympy.Or(*[minterm(levels) for levels in members])
+    care = sympy.Or(*[minterm(levels) for levels in everyone])
+    return conditions.minimise(group | ~care, conditions.condition_order(cell))
 
 
 def _ns(table):
@@ -298,14 +353,18 @@ def cell_record(context, results):
 
     arcs = {}
     for result in (r for r in results if r["kind"] == "direct"):
-        key = (result["output"], result["related_pin"], result["timing_type"])
-        arc = arcs.setdefault(key, {"pin": result["output"], "related_pin": result["related_pin"],
-                                    "timing_type": result["timing_type"],
-                                    "timing_sense": result["timing_sense"],
-                                    "index_1": result["index_1"], "index_2": result["index_2"]})
-        edge = result["output_edge"]
-        arc["cell_" + edge] = result["delay"]
-        arc[edge + "_transition"] = result["transition"]
+        for group in result["groups"]:
+            key = (result["output"], result["related_pin"], result["timing_type"], group["when"])
+            arc = arcs.setdefault(key, {"pin": result["output"], "related_pin": result["related_pin"],
+                                        "timing_type": result["timing_type"],
+                                        "timing_sense": result["timing_sense"],
+                                        "when": group["when"], "sdf_cond": group["sdf_cond"],
+                                        "index_1": result["index_1"], "index_2": result["index_2"]})
+            edge = result["output_edge"]
+            arc["cell_" + edge] = group["delay"]
+            arc[edge + "_transition"] = group["transition"]
+            indices = arc.setdefault("indices", {})
+            indices["cell_" + edge] = indices[edge + "_transition"] = (result["index_1"], result["index_2"])
 
     checks = {}
     for number, check in enumerate(context.checks):

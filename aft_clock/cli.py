@@ -46,6 +46,9 @@ def main(argv=None):
     cases.add_argument("--corner", default="tt")
     cases.add_argument("--build", default="build")
 
+    studies = commands.add_parser("studies", help="check that no built accuracy study stands on the pending list")
+    studies.add_argument("pending", help="the pending list, signoff/pending")
+
     conditions = commands.add_parser("conditions", help="print the constraint conditions of a cell")
     conditions.add_argument("cells", nargs="+")
 
@@ -64,6 +67,11 @@ def main(argv=None):
         elif args.command == "cases":
             from aft_clock.cases import run_cases
             run_cases(args.file, args.corner, args.build)
+        elif args.command == "studies":
+            from aft_clock.studies import check_pending
+            for key in check_pending(args.pending):
+                print("studies: not built yet: %s" % key)
+            print("studies: no built study stands on %s" % args.pending)
         elif args.command == "conditions":
             from aft_clock.conditions import checks
             from aft_clock.equations import read_cell

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import sympy
 from sympy.logic.boolalg import Boolean, simplify_logic
 
-from .equations.model import Cell, Element, Expr, Not, Signal, chain
+from .equations.model import Cell, Element, ElementError, Expr, Not, PinReference, Signal, chain
 
 KINDS = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold", "min_pulse_width")
 _WIRE_KIND = {"min_pulse_width": "mpw"}
@@ -145,62 +145,43 @@ def _satisfiable(function: Boolean) -> bool:
     return sympy.satisfiable(function) is not False
 
 
-def _reference(cell: Cell, element: Element) -> tuple[str, bool]:
+def _reference(element: Element) -> tuple[str, bool]:
     """Input pin and polarity of an element's clock or enable."""
-    clock = cell.expand(element.clock)
-    inverted = False
-    if isinstance(clock, sympy.Not):
-        clock, inverted = clock.args[0], True
-    pins = set(cell.inputs) | set(cell.inouts)
-    if not isinstance(clock, sympy.Symbol) or clock.name not in pins:
-        field_name = "ENABLE" if element.kind == "latch" else "CLOCK"
-        raise ValueError(
-            f"{cell.name}: {field_name} of {element.output} is {cell.expand(element.clock)}, "
-            "not a single input pin, so its checks cannot be generated"
-        )
-    return clock.name, inverted
+    try:
+        reference = element.clock_reference
+    except ElementError as error:
+        raise ElementError(f"{error}, so its checks cannot be generated") from error
+    return reference.pin, reference.inverted
 
 
 class _Asynchronous:
-    """One pin of a set or reset function."""
+    """The pin of a set or reset field."""
 
-    def __init__(self, cell: Cell, element: Element, pin: str, role: str):
-        self.pin = pin
+    def __init__(self, element: Element, reference: PinReference, role: str):
+        self.pin = reference.pin
         self.role = role
-        self.function = element.set_function() if role == "set" else element.reset_function()
         self.other = element.reset_function() if role == "set" else element.set_function()
         self.forced = sympy.true if role == "set" else sympy.false
-
-        high = _cofactor(self.function, pin, True)
-        low = _cofactor(self.function, pin, False)
-        if not _satisfiable(high & ~low):
-            self.active, self.released = False, True
-        elif not _satisfiable(low & ~high):
-            self.active, self.released = True, False
-        else:
-            raise ValueError(f"{cell.name}: {role.upper()} of {element.output} is binate in {pin}")
-
-        # Other pins of the same function must leave it to this pin
-        self.sensitive = _cofactor(self.function, pin, self.active) & ~_cofactor(self.function, pin, self.released)
+        self.active = bool(reference.active)
+        self.released = not self.active
         self.release_edge = "rise" if self.released else "fall"
         self.pulse = "high" if self.active else "low"
 
 
 def _asynchronous_pins(cell: Cell, element: Element) -> list[_Asynchronous]:
+    found = {}
+    for role, reference in (("set", element.set_reference), ("reset", element.reset_reference)):
+        if reference is None:
+            continue
+        if reference.pin in found:
+            raise ValueError(f"{cell.name}: {reference.pin} drives both SET and RESET of {element.output}")
+        found[reference.pin] = _Asynchronous(element, reference, role)
     pins = list(cell.inputs) + list(cell.inouts)
-    roles = {}
-    for role, function in (("set", element.set_function()), ("reset", element.reset_function())):
-        for symbol in function.free_symbols:
-            if symbol.name not in pins:
-                raise ValueError(f"{cell.name}: {role.upper()} of {element.output} depends on {symbol.name}, not an input pin")
-            if symbol.name in roles:
-                raise ValueError(f"{cell.name}: {symbol.name} drives both SET and RESET of {element.output}")
-            roles[symbol.name] = role
-    return [_Asynchronous(cell, element, pin, roles[pin]) for pin in pins if pin in roles]
+    return [found[pin] for pin in pins if pin in found]
 
 
 def _element_checks(cell: Cell, element: Element) -> list[tuple]:
-    clock, inverted = _reference(cell, element)
+    clock, inverted = _reference(element)
     if element.kind == "flipflop":
         edge = "falling" if inverted else "rising"
         clock_pulses = ("high", "low")
@@ -229,11 +210,11 @@ def _element_checks(cell: Cell, element: Element) -> list[tuple]:
 
     # Asynchronous pins against the clock, and their own pulses
     for item in asynchronous:
-        release = ~item.other & item.sensitive & sympy.Xor(next_state, item.forced)
+        release = ~item.other & sympy.Xor(next_state, item.forced)
         if _satisfiable(release):
             for kind in ("recovery", "removal"):
                 found.append((kind, item.pin, clock, f"{kind}_{edge}", (item.release_edge,), release))
-        pulse = ~item.other & item.sensitive
+        pulse = ~item.other
         found.append(("min_pulse_width", item.pin, item.pin, "min_pulse_width", (item.pulse,), pulse))
 
     # Release of set against reset decides the stored value
@@ -242,9 +223,8 @@ def _element_checks(cell: Cell, element: Element) -> list[tuple]:
             if related.role == item.role:
                 continue
             related_edge = "rising" if related.release_edge == "rise" else "falling"
-            condition = item.sensitive & related.sensitive
             for kind in ("non_seq_setup", "non_seq_hold"):
-                found.append((kind, item.pin, related.pin, f"{kind}_{related_edge}", (item.release_edge,), condition))
+                found.append((kind, item.pin, related.pin, f"{kind}_{related_edge}", (item.release_edge,), sympy.true))
 
     # Clock pulses
     found.append(("min_pulse_width", clock, clock, "min_pulse_width", clock_pulses, inactive))

@@ -51,18 +51,19 @@ def sequential_groups(cell):
         variable1, variable2 = "IQ" + suffix, "IQ_N" + suffix
         rename = {element.output: variable1}
         attributes = []
-        clock = element.clock.sympy()
+        clock = expression(element.clock_reference.sympy())
+        clear, preset = element.reset_reference, element.set_reference
         if element.kind == "flipflop":
-            attributes.append(("clocked_on", expression(clock)))
+            attributes.append(("clocked_on", clock))
             attributes.append(("next_state", expression(cell.expand(element.next_state()), rename)))
         else:
-            attributes.append(("enable", expression(clock)))
+            attributes.append(("enable", clock))
             attributes.append(("data_in", expression(cell.expand(element.next_state()), rename)))
-        if element.reset is not None:
-            attributes.append(("clear", expression(element.reset.sympy())))
-        if element.set is not None:
-            attributes.append(("preset", expression(element.set.sympy())))
-        if element.reset is not None and element.set is not None:
+        if clear is not None:
+            attributes.append(("clear", expression(clear.sympy())))
+        if preset is not None:
+            attributes.append(("preset", expression(preset.sympy())))
+        if clear is not None and preset is not None:
             output, complement = element.dominance()
             attributes.append(("clear_preset_var1", "H" if output else "L"))
             attributes.append(("clear_preset_var2", "H" if complement else "L"))
@@ -123,9 +124,11 @@ def templates(cells):
     shapes = {}
     for cell in cells:
         for arc in cell["arcs"]:
-            shape = ("delay", len(arc["index_1"]), len(arc["index_2"]))
-            shapes[shape] = ("delay_%dx%d" % shape[1:],
-                             ["input_net_transition", "total_output_net_capacitance"])
+            for name in ARC_TABLES.get(arc["timing_type"], ()):
+                index_1, index_2 = arc_index(arc, name)
+                shape = ("delay", len(index_1), len(index_2))
+                shapes[shape] = ("delay_%dx%d" % shape[1:],
+                                 ["input_net_transition", "total_output_net_capacitance"])
         for check in cell["checks"]:
             if check.get("index_2") is None:
                 shape = ("width", len(check["index_1"]), 0)
@@ -261,11 +264,18 @@ def write_arc(out, arc, shapes):
     out.attribute("timing_type", arc["timing_type"], quote=False)
     out.attribute("timing_sense", arc["timing_sense"], quote=False)
     write_condition(out, arc)
-    template = template_of(shapes, "delay", arc["index_1"], arc["index_2"])
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         if name in arc:
-            out.table(name, template, arc["index_1"], arc[name], arc["index_2"])
+            index_1, index_2 = arc_index(arc, name)
+            template = template_of(shapes, "delay", index_1, index_2)
+            out.table(name, template, index_1, arc[name], index_2)
     out.close()
+
+
+def arc_index(arc, table):
+    """Indices of one table of an arc; a table whose grid gained points carries its own."""
+    index_1, index_2 = arc.get("indices", {}).get(table, (arc["index_1"], arc["index_2"]))
+    return index_1, index_2
 
 
 ARC_TABLES = {
@@ -298,10 +308,11 @@ def check_record(cell):
         where = "%s %s to %s %s" % (name, arc["related_pin"], arc["pin"], arc["timing_type"])
         if arc["timing_type"] not in ARC_TABLES:
             raise RecordError("%s: no tables are known for this timing type" % where)
-        wanted = (len(arc["index_1"]), len(arc["index_2"]), True)
         for table in ARC_TABLES[arc["timing_type"]]:
             if table not in arc:
                 raise RecordError("%s has no %s" % (where, table))
+            index_1, index_2 = arc_index(arc, table)
+            wanted = (len(index_1), len(index_2), True)
             if _shape(arc[table]) != wanted:
                 raise RecordError("%s: %s is not %d by %d" % (where, table, wanted[0], wanted[1]))
     for check in cell["checks"]:

@@ -12,6 +12,8 @@ def _checked(time, wave):
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.size < 2 or time.shape != wave.shape:
         raise MeasureError("waveform has %d time points and %d values" % (time.size, wave.size))
+    if not (np.isfinite(time).all() and np.isfinite(wave).all()):
+        raise MeasureError("waveform holds a value that is not a number")
     return time, wave
 
 

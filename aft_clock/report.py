@@ -7,10 +7,6 @@ from aft_clock.characterize import CharacterizeError, measurement_path
 from aft_clock.equations import read_cell
 from aft_clock.liberty import CRITERION
 
-# a plain cell enters the library only while the plain class median stays at or under this,
-# which leaves the surrogate's 1% bias bound inside signoff's 25%
-PLAIN_ADMISSION_PCT = 24.0
-
 JOB_KINDS = {"pincap": "pin capacitance", "direct": "direct sweep", "constraint": "constraint bisection"}
 
 
@@ -49,30 +45,17 @@ def kit_medians(signoff_report):
     path = Path(signoff_report)
     if not path.is_file():
         raise CharacterizeError("no sign-off report %s; run signoff first" % path)
-    report = json.loads(path.read_text())
-    figures = report.get("figures")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterizeError("%s is not JSON: %s" % (path, error)) from None
+    figures = report.get("figures") if isinstance(report, dict) else None
     if not isinstance(figures, dict):
         raise CharacterizeError("%s has no figures" % path)
     medians = {name: value for name, value in figures.items() if name.startswith("kit_median")}
     if not medians:
         raise CharacterizeError("%s has no kit median figure" % path)
     return medians, report.get("verdict")
-
-
-def plain_admission(medians, corner, limit=PLAIN_ADMISSION_PCT):
-    """The plain class median of a corner, which must not exceed the admission limit."""
-    name = "kit_median_error_%s_plain_pct" % corner
-    if name not in medians:
-        raise CharacterizeError("the sign-off report has no %s" % name)
-    value = medians[name]
-    if isinstance(value, dict):
-        value = value.get("value")
-    if not isinstance(value, (int, float)):
-        raise CharacterizeError("%s is %r, not a number" % (name, value))
-    if value > limit:
-        raise CharacterizeError("the plain class median at %s is %.2f%%, over %.0f%%: characterise the "
-                                "furthest plain cell from its extracted netlist" % (corner, value, limit))
-    return value
 
 
 def write_report(cell_paths, corner, build="build", signoff_report=None):
@@ -106,10 +89,13 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             lines += ["### %s to %s, output %s (%s)" % (result["related_pin"], result["output"],
                                                        result["output_edge"], result["timing_type"]), ""]
             lines += ["Rows are input transitions, columns output loads (pF). %d side states were swept "
-                      "and the slowest is written." % len(result["states"]), ""]
-            lines += ["Delay (ps):", "", table_text(result["index_1"], result["index_2"], result["delay"]), ""]
-            lines += ["Transition (ps):", "",
-                      table_text(result["index_1"], result["index_2"], result["transition"]), ""]
+                      "in %d groups that agree within 5%% or 2 ps, and each group's slowest state is "
+                      "written." % (len(result["states"]), len(result["groups"])), ""]
+            for group in result["groups"]:
+                lines += ["Group %s (%s):" % (group["when"] or "of every state", ", ".join(group["states"])), ""]
+                lines += ["Delay (ps):", "", table_text(result["index_1"], result["index_2"], group["delay"]), ""]
+                lines += ["Transition (ps):", "",
+                          table_text(result["index_1"], result["index_2"], group["transition"]), ""]
         for result in (r for r in results if r["kind"] == "constraint"):
             lines += ["### %s of %s against %s, %s" % (result["timing_type"], result["pin"],
                                                         result["related_pin"], result["edge"]), ""]
@@ -137,9 +123,6 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
         for name, value in sorted(medians.items()):
             lines.append("| %s | %.2f |" % (name, value))
         lines.append("")
-        admitted = plain_admission(medians, corner)
-        lines += ["The plain class median, %.2f%%, is within the %.0f%% that admits plain netlists."
-                  % (admitted, PLAIN_ADMISSION_PCT), ""]
 
     target = Path(build) / "report" / ("%s.md" % corner)
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -22,7 +22,7 @@ FAILURE = re.compile(
     r"(?i)(\berror\b|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|"
     r"no such vector|no such command|singular matrix|can't find|cannot open|unable to find|fatal)")
 
-_file_hashes = {}
+file_hashes = {}
 
 
 class SpiceError(RuntimeError):
@@ -52,26 +52,43 @@ def render(template, values):
     return re.sub(r"\{([a-z_]+)\}", field, text)
 
 
-def _file_hash(path):
+def file_hash(path):
+    """Content hash of one file, kept while its size and time stamp stay."""
     path = Path(path)
     stat = path.stat()
     key = (str(path), stat.st_mtime_ns, stat.st_size)
-    if key not in _file_hashes:
-        _file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _file_hashes[key]
+    if key not in file_hashes:
+        file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return file_hashes[key]
+
+
+INCLUDE = re.compile(r'(?im)^(\s*\.(?:include|inc|lib)\s+)("?)([^"\s]+)("?)')
+
+
+def _resolve(name, base):
+    # lexical, so that a run folder that does not exist yet still resolves
+    path = Path(name)
+    if not path.is_absolute() and base is not None:
+        path = Path(os.path.normpath(Path(base) / path))
+    return path
+
+
+def _is_section(line, name):
+    """A .lib line that selects a section of an already named file."""
+    return line.strip().lower().startswith(".lib") and "/" not in name and "." not in name
 
 
 def included_files(deck_text, base=None, seen=None):
-    """Every file that a deck includes, followed through .include and .lib."""
+    """Every file that a deck includes, followed through .include and .lib.
+
+    Relative paths are taken from `base`, the folder that ngspice runs in.
+    """
     seen = [] if seen is None else seen
-    for match in re.finditer(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', deck_text):
-        name = match.group(1)
-        path = Path(name)
-        if not path.is_absolute() and base is not None:
-            path = base / path
+    for match in INCLUDE.finditer(deck_text):
+        name = match.group(3)
+        path = _resolve(name, base)
         if not path.is_file():
-            # a .lib line that selects a section of an already named file
-            if match.group(0).strip().lower().startswith(".lib") and "/" not in name and "." not in name:
+            if _is_section(match.group(0), name):
                 continue
             raise SpiceError("included file %s is missing" % path)
         if path in seen:
@@ -81,12 +98,21 @@ def included_files(deck_text, base=None, seen=None):
     return seen
 
 
-def deck_hash(deck_text, extra=None):
-    """Hash of a deck, every file that it includes and the bench's parameters."""
-    digest = hashlib.sha256(deck_text.encode())
-    for path in included_files(deck_text):
-        digest.update(str(path).encode())
-        digest.update(_file_hash(path).encode())
+def deck_hash(deck_text, extra=None, base=None):
+    """Hash of a deck, every file that it includes and the bench's parameters.
+
+    Paths are replaced by the hash of the file that they name, so the same deck filled in
+    another checkout, or in a copy of this one, has the same hash.
+    """
+    def content(match):
+        path = _resolve(match.group(3), base)
+        if not path.is_file():
+            return match.group(0)
+        return match.group(1) + file_hash(path)
+
+    digest = hashlib.sha256(INCLUDE.sub(content, deck_text).encode())
+    for path in included_files(deck_text, base):
+        digest.update(file_hash(path).encode())
     if extra is not None:
         digest.update(json.dumps(extra, sort_keys=True, default=str).encode())
     return digest.hexdigest()
@@ -185,6 +211,9 @@ class Session:
                 self.fail("garbled %s: %s" % (path.name, error))
         if len(header) != len(vectors) + 1 or table.shape[1] != len(vectors) + 1 or table.shape[0] < 2:
             self.fail("%s has columns %s for %s" % (path.name, header, vectors))
+        named = [name.lower() for name in header[1:]]
+        if header[0].lower() != "time" or named != [vector.lower() for vector in vectors]:
+            self.fail("%s has columns %s, not time and %s in that order" % (path.name, header, vectors))
         path.unlink()
         result = {"time": table[:, 0]}
         for k, vector in enumerate(vectors):

@@ -62,7 +62,7 @@ def test_missing_library_fails(tmp_path):
 def test_garbled_library_fails(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text(LIBRARY.replace("values(", "values(((", 1))
-    with pytest.raises(Exception):
+    with pytest.raises(CaseError, match="cannot parse .*garbled.lib"):
         written_width(path, "one", "CLK", "high")
 
 

@@ -7,12 +7,16 @@ import subprocess
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from aft_clock.benches.core import BenchError, output_stage_gate, subckt_of
-from aft_clock.benches.direct import Arc, deck_text, sweep, timeline_for, worst
+from aft_clock.benches.core import BenchError
+from aft_clock.benches.core import Bench
+from aft_clock.benches.direct import (MAX_WINDOW_DOUBLINGS, Arc, OldLevelError, SettleError, agree, deck_text,
+                                      examine, group_states, settled_run, sweep, timeline_for, worst)
 from aft_clock.benches.flop import FlopTimeline
 from aft_clock.characterize import Context
+from aft_clock.surrogate.stages import output_stage_gate, subckt_of
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dfrtp_4.eqn"
@@ -71,6 +75,124 @@ def test_worst_of_no_states_fails():
         worst([])
 
 
+# Side-state groups
+
+PS = 1e-12
+
+
+def state(name, delay, transition, levels=None):
+    return {"state": name, "levels": levels or {}, "delay": [[delay]], "transition": [[transition]]}
+
+
+def test_states_just_inside_five_percent_agree():
+    print("400 ps against 419.9 ps is 4.98% of the smaller")
+    assert agree(state("a", 400 * PS, 50 * PS), state("b", 419.9 * PS, 50 * PS))
+    assert agree(state("a", 400 * PS, 50 * PS), state("b", 420.0 * PS, 50 * PS))
+
+
+def test_states_just_past_five_percent_differ():
+    assert not agree(state("a", 400 * PS, 50 * PS), state("b", 420.1 * PS, 50 * PS))
+    assert not agree(state("b", 420.1 * PS, 50 * PS), state("a", 400 * PS, 50 * PS))
+    assert not agree(state("a", 400 * PS, 60 * PS), state("b", 400 * PS, 63.1 * PS))
+
+
+def test_states_within_two_picoseconds_agree_where_that_is_larger():
+    print("20 ps against 22 ps is 10% but only 2 ps")
+    assert agree(state("a", 20 * PS, 10 * PS), state("b", 21.99 * PS, 11.99 * PS))
+    assert not agree(state("a", 20 * PS, 10 * PS), state("b", 22.01 * PS, 10 * PS))
+    assert not agree(state("a", 20 * PS, 10 * PS), state("b", 20 * PS, 12.01 * PS))
+
+
+def test_groups_split_on_transition_alone():
+    low = state("CLK=0", 913 * PS, 83.3 * PS, {"CLK": 0})
+    high = state("CLK=1", 922.8 * PS, 64.0 * PS, {"CLK": 1})
+    for order in ([low, high], [high, low]):
+        groups = group_states(order)
+        assert sorted([member["state"] for member in group] for group in groups) == [["CLK=0"], ["CLK=1"]]
+
+
+def test_groups_join_agreeing_states_in_either_order():
+    first = state("a", 400 * PS, 50 * PS)
+    second = state("b", 410 * PS, 51 * PS)
+    third = state("c", 500 * PS, 50 * PS)
+    for order in ([first, second, third], [third, second, first]):
+        groups = group_states(order)
+        names = sorted(sorted(member["state"] for member in group) for group in groups)
+        assert names == [["a", "b"], ["c"]]
+
+
+def test_group_of_no_states_fails():
+    with pytest.raises(BenchError):
+        group_states([])
+
+
+def test_each_group_writes_its_own_slowest_state(context):
+    from aft_clock.characterize import side_groups
+    arc = context.arc("RESET_B_Q_fall")
+    per_state = [state("CLK=0 D=0", 913 * PS, 83.3 * PS, {"CLK": 0, "D": 0}),
+                 state("CLK=0 D=1", 913.5 * PS, 83.0 * PS, {"CLK": 0, "D": 1}),
+                 state("CLK=1 D=0", 922.8 * PS, 64.0 * PS, {"CLK": 1, "D": 0}),
+                 state("CLK=1 D=1", 922.5 * PS, 63.4 * PS, {"CLK": 1, "D": 1})]
+    groups = side_groups(context, arc, per_state)
+    by_when = {group["when"]: group for group in groups}
+    assert sorted(by_when) == ["!CLK", "CLK"]
+    assert by_when["!CLK"]["delay"] == [[pytest.approx(0.9135)]]
+    assert by_when["!CLK"]["transition"] == [[pytest.approx(0.0830)]]
+    assert by_when["CLK"]["transition"] == [[pytest.approx(0.0640)]]
+    assert {group["sdf_cond"] for group in groups} == {"cond_RESET_B_Q_1", "cond_RESET_B_Q_2"}
+
+
+def test_one_group_has_no_condition(context):
+    from aft_clock.characterize import side_groups
+    arc = context.arc("RESET_B_Q_fall")
+    per_state = [state("CLK=0", 913 * PS, 83.3 * PS, {"CLK": 0}), state("CLK=1", 914 * PS, 83.0 * PS, {"CLK": 1})]
+    groups = side_groups(context, arc, per_state)
+    assert len(groups) == 1 and groups[0]["when"] is None and groups[0]["sdf_cond"] is None
+
+
+# Guards of a direct run
+
+GUARD_BENCH = Bench(cell="aft_guard", netlist=Path("/nokit/cells.spice"), ports=["A", "Y"], inputs=["A"],
+                    outputs=["Y"], corner="tt", process="tt", vdd=VDD, temp=25.0, models=Path("/nokit/models.lib"))
+
+
+def falling_wave(before, final):
+    """Y falls from `before` (V) at 1.0 ns to `final` (V) by 1.2 ns."""
+    time_points = np.array([0.0, 1.0, 1.1, 1.2, 2.0]) * NS
+    return {"time": time_points, "v(y)": np.array([before, before, 0.5 * (before + final), final, final])}
+
+
+def test_output_just_inside_its_old_level_is_measured():
+    wave = falling_wave(VDD * (1 - 0.0199), 0.0)
+    delay, transition = examine(wave, "v(y)", GUARD_BENCH, -1, 1.05 * NS, 0.05 * NS)
+    assert delay > 0 and transition > 0
+
+
+def test_output_just_past_its_old_level_fails():
+    wave = falling_wave(VDD * (1 - 0.0201), 0.0)
+    with pytest.raises(OldLevelError, match="not at its old level"):
+        examine(wave, "v(y)", GUARD_BENCH, -1, 1.05 * NS, 0.05 * NS)
+
+
+def test_output_just_short_of_settled_asks_for_more_time():
+    assert examine(falling_wave(VDD, VDD * 0.0201), "v(y)", GUARD_BENCH, -1, 1.05 * NS, 0.05 * NS) is None
+    assert examine(falling_wave(VDD, VDD * 0.0199), "v(y)", GUARD_BENCH, -1, 1.05 * NS, 0.05 * NS) is not None
+
+
+def test_run_that_never_settles_fails_after_three_doublings():
+    stops = []
+    with pytest.raises(SettleError, match="did not settle by 8e-09"):
+        settled_run(lambda stop: stops.append(stop), 1.0 * NS, lambda wave: None)
+    assert stops == [1.0 * NS * 2 ** k for k in range(MAX_WINDOW_DOUBLINGS + 1)]
+
+
+def test_run_that_settles_on_the_last_doubling_is_kept():
+    stops = []
+    found = settled_run(lambda stop: stops.append(stop) or stop, 1.0 * NS,
+                        lambda stop: (1.0, 2.0) if stop >= 8.0 * NS else None)
+    assert found == (1.0, 2.0) and len(stops) == MAX_WINDOW_DOUBLINGS + 1
+
+
 # Arcs, decks and timelines
 
 def test_arcs_of_dfrtp(context):
@@ -82,10 +204,10 @@ def test_arcs_of_dfrtp(context):
     assert [state.label() for state in arcs["CLK_Q_fall"].states] == ["D=0 RESET_B=1 stored 1 captures 0"]
 
 
-def test_deck_names_the_arc(context):
+def test_deck_names_the_arc(context, tmp_path):
     arc = context.arc("CLK_Q_rise")
-    text = deck_text(context.bench, arc, [LOAD_PF, 0.1])
-    assert text.splitlines()[0] == "* aft-clock direct sweep of delay and transition: %s CLK to Q rise at tt" % CELL
+    text = deck_text(context.bench, arc, [LOAD_PF, 0.1], tmp_path / "run")
+    assert text.splitlines()[0] == "* aft-clock direct sweep of CLK to Q rise: %s at tt" % CELL
     assert "cq q 0 5.165000e-15" in text.splitlines()
     assert "xdut clk d reset_b vgnd vnb vpb vpwr q %s" % CELL in text.splitlines()
 
@@ -102,26 +224,8 @@ def test_related_edge_of_a_timeline(context):
 
 
 def test_output_stage_gate_of_dfrtp(context):
-    text = subckt_of(KIT_SPICE.read_text(), CELL)
-    assert output_stage_gate(text, "Q") == context.storage
-
-
-def test_output_stage_gate_with_two_gates_fails():
-    text = ("X0 Q a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
-            "X1 Q b VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
-    with pytest.raises(BenchError, match="gate nets"):
-        output_stage_gate(text, "Q")
-
-
-def test_output_stage_gate_without_a_stage_fails():
-    text = "X0 Q a net1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
-    with pytest.raises(BenchError, match="none"):
-        output_stage_gate(text, "Q")
-
-
-def test_missing_subckt_fails():
-    with pytest.raises(BenchError, match="no subcircuit nokit_cell"):
-        subckt_of(KIT_SPICE.read_text(), "nokit_cell")
+    text, _ = subckt_of(KIT_SPICE.read_text(), CELL)
+    assert output_stage_gate(text, "Q") == context.storage == "a_1283_21#"
 
 
 # Sweep against an independent ngspice deck
@@ -143,7 +247,8 @@ def ramp_points(edges, start_level):
 
 
 # Each instance stores the opposite value at 0.2 ns, sees D change at 1.0 ns and the measured
-# clock edge at 2.0 ns, far past any set-up time.
+# clock edge at 2.0 ns, far past any set-up time. The reset instance stores 1, has D fall at
+# 1.0 ns with its own clock low, and sees RESET_B fall at 2.0 ns.
 MEASURED_EDGE_NS = 2.0
 
 
@@ -151,6 +256,8 @@ def own_deck():
     clock = pwl(ramp_points([(0.2, 0.02, 1), (0.6, 0.02, 0), (MEASURED_EDGE_NS, TRANSITION_NS, 1)], 0))
     data_rise = pwl(ramp_points([(1.0, 0.02, 1)], 0))
     data_fall = pwl(ramp_points([(1.0, 0.02, 0)], 1))
+    clock_reset = pwl(ramp_points([(0.2, 0.02, 1), (0.6, 0.02, 0)], 0))
+    reset = pwl(ramp_points([(MEASURED_EDGE_NS, TRANSITION_NS, 0)], 1))
     window = "td=%gn" % (MEASURED_EDGE_NS - 0.5)
     return "\n".join([
         "* Independent dfrtp_4 CLK to Q delay and transition at one grid point",
@@ -165,6 +272,10 @@ def own_deck():
         "vdfall dfall 0 %s" % data_fall,
         "xrise clk drise vpwr vgnd vgnd vpwr vpwr qrise %s" % CELL,
         "xfall clk dfall vpwr vgnd vgnd vpwr vpwr qfall %s" % CELL,
+        "vclkreset clkreset 0 %s" % clock_reset,
+        "vreset reset 0 %s" % reset,
+        "xreset clkreset dfall reset vgnd vgnd vpwr vpwr qreset %s" % CELL,
+        "cqreset qreset 0 %gp" % LOAD_PF,
         "cqrise qrise 0 %gp" % LOAD_PF,
         "cqfall qfall 0 %gp" % LOAD_PF,
         ".tran 1p 3n 0 1p",
@@ -172,6 +283,9 @@ def own_deck():
         ".meas tran slew_rise trig v(qrise) val=0.36 rise=1 %s targ v(qrise) val=1.44 rise=1 %s" % (window, window),
         ".meas tran delay_fall trig v(clk) val=0.9 rise=1 %s targ v(qfall) val=0.9 fall=1 %s" % (window, window),
         ".meas tran slew_fall trig v(qfall) val=1.44 fall=1 %s targ v(qfall) val=0.36 fall=1 %s" % (window, window),
+        ".meas tran delay_reset trig v(reset) val=0.9 fall=1 %s targ v(qreset) val=0.9 fall=1 %s" % (window, window),
+        ".meas tran slew_reset trig v(qreset) val=1.44 fall=1 %s targ v(qreset) val=0.36 fall=1 %s"
+        % (window, window),
         ".end",
         ""])
 
@@ -206,7 +320,7 @@ def own_measurements(own_run):
     output = (folder / "own.out").read_text()
     assert status == 0, output[-3000:]
     values = {}
-    for name in ("delay_rise", "slew_rise", "delay_fall", "slew_fall"):
+    for name in ("delay_rise", "slew_rise", "delay_fall", "slew_fall", "delay_reset", "slew_reset"):
         match = re.search(r"(?m)^%s\s*=\s*([-+0-9.eE]+)" % name, output)
         assert match is not None, "no %s in the ngspice output:\n%s" % (name, output[-3000:])
         values[name] = float(match.group(1))
@@ -222,12 +336,42 @@ def swept_rise(context, own_run, tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep") / "direct_CLK_Q_rise"
     started = time.time()
     print("direct: sweep of CLK_Q_rise in %s" % folder)
-    results, usage = sweep(context.bench, context.cell, context.element, arc, [TRANSITION_NS * NS],
-                           [LOAD_PF], folder, context.fast)
+    results, grid, added, usage = sweep(context.bench, context.cell, context.element, arc,
+                                        [TRANSITION_NS * NS], [LOAD_PF], folder, context.fast)
     print("direct: sweep gave %s in %.1f s" % (results, time.time() - started))
     assert usage["processes"] == 1
+    assert grid == [TRANSITION_NS * NS] and added == []
     assert len(results) == 1
     return results[0]
+
+
+@pytest.fixture(scope="module")
+def swept_reset(context, own_run, tmp_path_factory):
+    """RESET_B to Q falling from direct.sweep in the state CLK=0 D=0 stored 1."""
+    arc = context.arc("RESET_B_Q_fall")
+    arc.states = [state for state in arc.states if state.levels == {"CLK": 0, "D": 0}]
+    assert len(arc.states) == 1
+    folder = tmp_path_factory.mktemp("sweep") / "direct_RESET_B_Q_fall"
+    print("direct: sweep of RESET_B_Q_fall in %s" % folder)
+    results, grid, added, usage = sweep(context.bench, context.cell, context.element, arc,
+                                        [TRANSITION_NS * NS], [LOAD_PF], folder, context.fast)
+    print("direct: sweep gave %s" % results)
+    return results[0]
+
+
+def test_sweep_reset_delay_matches_own_deck(swept_reset, own_measurements):
+    assert swept_reset["state"] == "CLK=0 D=0 stored 1 captures 0"
+    assert swept_reset["delay"][0][0] == pytest.approx(own_measurements["delay_reset"], rel=0.01)
+
+
+def test_sweep_reset_transition_matches_own_deck(swept_reset, own_measurements):
+    assert swept_reset["transition"][0][0] == pytest.approx(own_measurements["slew_reset"], rel=0.01)
+
+
+def test_reset_and_clock_arcs_differ_beyond_the_tolerance(own_measurements):
+    """A reset arc measured from the clock edge, or the reverse, would miss by more than 1%."""
+    reset, fall = own_measurements["delay_reset"], own_measurements["delay_fall"]
+    assert abs(reset - fall) > 0.03 * min(reset, fall)
 
 
 def test_sweep_rise_delay_matches_own_deck(swept_rise, own_measurements):

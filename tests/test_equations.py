@@ -8,6 +8,7 @@ import pytest
 import sympy
 
 from aft_clock.equations import Binary, EquationError, Not, Signal, parse_text, read_cell
+from aft_clock.equations.model import ElementError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -212,12 +213,14 @@ def test_feedback_through_latch_is_not_a_loop():
     assert cell.function("Y") == sympy.Symbol("L") & sympy.Symbol("A")
 
 
-def test_temp_clock_from_inputs_is_accepted():
+def test_temp_clock_of_two_inputs_is_read_but_has_no_clock_pin():
     cell = parse_text(
         "NAME = t;\nINORDER = CLK EN D;\nOUTORDER = Q;\nTEMP = C;\nEQUATION\n"
         "C = CLK * EN;\nQ = FLIPFLOP(DATA = D, CLOCK = C);\nENDEQUATION;\n", "t.eqn")
-    assert cell.elements[0].clock_pin == "C"
+    assert cell.elements[0].clock_signal == "C"
     assert cell.expand(cell.elements[0].clock) == sympy.Symbol("CLK") & sympy.Symbol("EN")
+    with pytest.raises(ElementError, match="CLOCK of Q is C, which expands to CLK \\* EN"):
+        cell.elements[0].clock_pin
 
 
 def test_inouts_and_cell_fields():

@@ -40,8 +40,9 @@ def job_results(context):
             "kind": "direct", "arc": arc.name(), "output": arc.output, "related_pin": arc.related_pin,
             "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "output_edge": arc.output_edge,
             "index_1": transitions, "index_2": loads,
-            "delay": delay_table(0.3 + 0.05 * number, len(transitions), len(loads)),
-            "transition": delay_table(0.02 + 0.003 * number, len(transitions), len(loads))})
+            "groups": [{"states": ["all"], "when": None, "sdf_cond": None,
+                        "delay": delay_table(0.3 + 0.05 * number, len(transitions), len(loads)),
+                        "transition": delay_table(0.02 + 0.003 * number, len(transitions), len(loads))}]})
     related = [t * 1e9 for t in context.constraint_transitions]
     for number, check in enumerate(context.checks):
         for side, edge in enumerate(check.edges):
@@ -209,8 +210,8 @@ def test_clock_arc_tables_are_not_swapped(library, results):
     assert attributes(arcs[0])["timing_sense"] == "non_unate"
     for edge in ("rise", "fall"):
         result = result_of(results, kind="direct", arc="CLK_Q_" + edge)
-        assert np.allclose(arcs[0].get_groups("cell_" + edge)[0].get_array("values"), result["delay"])
-        assert np.allclose(arcs[0].get_groups(edge + "_transition")[0].get_array("values"), result["transition"])
+        assert np.allclose(arcs[0].get_groups("cell_" + edge)[0].get_array("values"), result["groups"][0]["delay"])
+        assert np.allclose(arcs[0].get_groups(edge + "_transition")[0].get_array("values"), result["groups"][0]["transition"])
 
 
 def test_clear_arc(library):

@@ -1,5 +1,6 @@
 """Pin capacitance bench tests"""
 
+import os
 import time
 from pathlib import Path
 
@@ -66,14 +67,15 @@ def test_charge_window_outside_the_wave_fails():
 
 # Deck
 
-def test_deck_drives_the_pin_and_loads_the_output():
-    text = deck_text(known_bench(), LOAD_PF)
+def test_deck_drives_the_pin_and_loads_the_output(tmp_path):
+    folder = tmp_path / "run" / "pincap"
+    text = deck_text(known_bench(), LOAD_PF, folder)
     lines = text.splitlines()
     assert lines[0].startswith("* aft-clock pin capacitance by charge: aft_known_cap")
     assert "xdut a vgnd vnb vpb vpwr y aft_known_cap" in lines
     assert "va a 0 pwl(0 0 1e-9 0)" in lines
     assert "cy y 0 5.000000e-15" in lines
-    assert '.include "%s"' % (CASES / "known_cap.spice") in lines
+    assert '.include "%s"' % os.path.relpath(CASES / "known_cap.spice", folder) in lines
 
 
 # Known capacitor through ngspice

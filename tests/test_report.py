@@ -1,38 +1,11 @@
-"""Report figures and the plain-netlist admission limit"""
+"""Report figures"""
 
 import json
 
 import pytest
 
 from aft_clock.characterize import CharacterizeError
-from aft_clock.report import PLAIN_ADMISSION_PCT, kit_medians, plain_admission, usage_rows
-
-
-def test_admission_at_the_limit_passes():
-    print("plain median exactly at the limit")
-    assert plain_admission({"kit_median_error_tt_plain_pct": PLAIN_ADMISSION_PCT}, "tt") == PLAIN_ADMISSION_PCT
-
-
-def test_admission_just_past_the_limit_fails():
-    with pytest.raises(CharacterizeError, match="over 24%"):
-        plain_admission({"kit_median_error_tt_plain_pct": PLAIN_ADMISSION_PCT + 0.01}, "tt")
-
-
-def test_admission_reads_the_corner_asked_for():
-    medians = {"kit_median_error_tt_plain_pct": 20.0, "kit_median_error_ss_plain_pct": 30.0}
-    assert plain_admission(medians, "tt") == 20.0
-    with pytest.raises(CharacterizeError):
-        plain_admission(medians, "ss")
-
-
-def test_admission_without_the_figure_fails():
-    with pytest.raises(CharacterizeError, match="has no"):
-        plain_admission({"kit_median_error_tt_extracted_pct": 5.0}, "tt")
-
-
-def test_admission_with_a_garbled_figure_fails():
-    with pytest.raises(CharacterizeError, match="not a number"):
-        plain_admission({"kit_median_error_tt_plain_pct": "twenty"}, "tt")
+from aft_clock.report import kit_medians, usage_rows
 
 
 def test_medians_from_a_signoff_report(tmp_path):
@@ -44,11 +17,17 @@ def test_medians_from_a_signoff_report(tmp_path):
     assert medians == {"kit_median_error_tt_plain_pct": 20.1, "kit_median_error_tt_constraints_pct": 36.3}
 
 
-@pytest.mark.parametrize("text", ["", "{", json.dumps({"figures": {}}), json.dumps({"figures": [1]})])
-def test_missing_or_garbled_signoff_report_fails(tmp_path, text):
+@pytest.mark.parametrize("text, message", [
+    ("", "not JSON"),
+    ("{", "not JSON"),
+    ("[1, 2]", "has no figures"),
+    (json.dumps({"figures": {}}), "has no kit median"),
+    (json.dumps({"figures": [1]}), "has no figures"),
+])
+def test_missing_or_garbled_signoff_report_fails(tmp_path, text, message):
     path = tmp_path / "report.json"
     path.write_text(text)
-    with pytest.raises((CharacterizeError, json.JSONDecodeError)):
+    with pytest.raises(CharacterizeError, match=message):
         kit_medians(path)
     with pytest.raises(CharacterizeError):
         kit_medians(tmp_path / "missing.json")

@@ -30,21 +30,21 @@ def template_values():
     return {"cell": "aft_known_cap", "corner": "tt", "models": "/nokit/models.lib", "process": "tt",
             "netlist": "/nokit/cells.spice", "temp": 25.0, "options": "reltol=1e-4", "vdd": 1.8,
             "sources": "va a 0 0", "ports": "a vgnd vnb vpb vpwr y", "loads": "cy y 0 1e-15",
-            "arc": "A to Y rise"}
+            "title": "direct sweep of A to Y rise", "more": ""}
 
 
 def test_render_fills_every_field():
-    text = render("direct.sp", template_values())
+    text = render("bench.sp", template_values())
     assert "{" not in text and "}" not in text
-    assert text.splitlines()[0] == "* aft-clock direct sweep of delay and transition: aft_known_cap A to Y rise at tt"
+    assert text.splitlines()[0] == "* aft-clock direct sweep of A to Y rise: aft_known_cap at tt"
     assert "xdut a vgnd vnb vpb vpwr y aft_known_cap" in text.splitlines()
 
 
 def test_render_with_an_unfilled_field_fails():
     values = template_values()
     del values["loads"]
-    with pytest.raises(SpiceError, match=r"direct\.sp needs a value for \{loads\}"):
-        render("direct.sp", values)
+    with pytest.raises(SpiceError, match=r"bench\.sp needs a value for \{loads\}"):
+        render("bench.sp", values)
 
 
 def test_render_of_a_missing_template_fails():
@@ -208,3 +208,67 @@ def test_data_file_columns_are_read_by_name(tmp_path):
     assert list(wave["v(b)"]) == [1.0, 0.9]
     assert list(wave["time"]) == [0.0, 1e-10]
     assert not data.exists()
+
+
+def test_swapped_columns_fail(tmp_path):
+    data = write(tmp_path / "swapped.txt", " time v(b) v(a)\n 0 1 0\n 1e-10 0.9 0.1\n")
+    with pytest.raises(SpiceError, match=r"not time and \['v\(a\)', 'v\(b\)'\] in that order"):
+        Unstarted(tmp_path).read(data, ["v(a)", "v(b)"])
+
+
+def test_column_other_than_time_first_fails(tmp_path):
+    data = write(tmp_path / "scale.txt", " frequency v(a)\n 0 0\n 1e-10 0.1\n")
+    with pytest.raises(SpiceError, match="not time and"):
+        Unstarted(tmp_path).read(data, ["v(a)"])
+
+
+# Relative includes and checkout-independent hashes
+
+NETLIST = """* a resistor and a capacitor
+.subckt aft_rc a y
+r1 a y 1k
+c1 y 0 1p
+.ends aft_rc
+"""
+
+
+def checkout(root):
+    """A project folder with an extracted netlist and a bench deck filled in its run folder."""
+    netlist = write_path(root / "build" / "extracted" / "aft_rc.spice", NETLIST)
+    folder = root / "build" / "run" / "tt" / "aft_rc" / "direct"
+    relative = os.path.relpath(netlist, folder)
+    deck = ('* aft-clock relative include\n.include "%s"\nva a 0 pwl(0 0 1e-9 1)\nxdut a y aft_rc\n.end\n'
+            % relative)
+    return deck, folder
+
+
+def write_path(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return write(path, text)
+
+
+def test_deck_runs_from_its_own_folder(tmp_path):
+    deck, folder = checkout(tmp_path / "one")
+    assert '.include "../../../../extracted/aft_rc.spice"' in deck
+    print("spice: ngspice on a deck that includes its netlist by a relative path")
+    with Session(deck, folder) as session:
+        wave = session.tran(1e-11, 2e-9, ["v(y)"], "rc")
+        session.close()
+    assert wave["v(y)"][-1] > 0.5
+
+
+def test_same_deck_in_two_checkouts_has_one_hash(tmp_path):
+    first_deck, first_folder = checkout(tmp_path / "first")
+    second_deck, second_folder = checkout(tmp_path / "elsewhere" / "second")
+    assert first_folder != second_folder
+    first = deck_hash(first_deck, base=first_folder)
+    assert first == deck_hash(second_deck, base=second_folder)
+
+    write(tmp_path / "elsewhere" / "second" / "build" / "extracted" / "aft_rc.spice", NETLIST + "* edited\n")
+    assert deck_hash(second_deck, base=second_folder) != first
+
+
+def test_hash_does_not_see_where_an_include_lies(tmp_path):
+    one = write_path(tmp_path / "a" / "cell.sp", "c1 a 0 2f\n")
+    two = write_path(tmp_path / "b" / "c" / "cell.sp", "c1 a 0 2f\n")
+    assert deck_hash('.include "%s"\n' % one) == deck_hash('.include "%s"\n' % two)

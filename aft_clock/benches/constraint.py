@@ -5,13 +5,12 @@ from dataclasses import dataclass, field
 from aft_clock import measure, spice
 from aft_clock.bisect import BracketError, boundary
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import GAP, FlopTimeline
+from aft_clock.benches.flop import RELAXED, FlopTimeline
 from aft_clock.benches.states import asynchronous_pins, forced_value
 
 PUSHOUT = 0.10          # delay growth over the relaxed delay, as the kit's violation_delay_degrade_pct
 REACH = 0.90            # share of the new level the output must reach
 HOLD = 0.10             # largest move of a held node, share of the swing
-RELAXED = 1.0e-9        # margin between edges at the relaxed offset
 AFTER = 1.0e-9          # window after the last edge
 RESOLUTION = 0.5e-12
 SCAN_FRACTION = 0.1     # first scan step, share of the slower full ramp
@@ -94,7 +93,7 @@ class Planner:
         settled = flop.store(timeline, state.stored, self.load)
         new = 1 if table.edge == "rise" else 0
         levels = dict(state.levels, **{pin: 1 - new})
-        base = flop.move(timeline, levels, settled) + GAP
+        base = flop.move(timeline, levels, settled)
         half_related = timeline.ramp(related) / 2
         half_constrained = timeline.ramp(constrained) / 2
         clock, data = _place(base, half_related, half_constrained, offset, table.check.kind == "setup")
@@ -112,7 +111,7 @@ class Planner:
         active = asynchronous_pins(self.element)[pin]
         half_related = timeline.ramp(related) / 2
         half_constrained = timeline.ramp(constrained) / 2
-        base = settled + GAP
+        base = settled
         clock, release = _place(base, half_related, half_constrained, offset, table.check.kind == "recovery")
         timeline.edge(flop.clock, clock, flop.active, related)
         timeline.edge(pin, release, 1 - active, constrained)
@@ -123,7 +122,7 @@ class Planner:
         flop, timeline = self.flop, self.flop.new()
         capture_first = (table.edge == "high") == (flop.active == 1)
         settled = flop.store(timeline, state.stored, self.load, clock_high_after=not capture_first)
-        base = flop.move(timeline, state.levels, settled) + GAP
+        base = flop.move(timeline, state.levels, settled)
         half = timeline.ramp(related) / 2
         first = base + half
         second = first + width
@@ -142,7 +141,7 @@ class Planner:
         pin = table.check.pin
         active = asynchronous_pins(self.element)[pin]
         settled = flop.store(timeline, state.stored, self.load)
-        base = flop.move(timeline, state.levels, settled) + GAP
+        base = flop.move(timeline, state.levels, settled)
         half = timeline.ramp(related) / 2
         first = base + half
         timeline.edge(pin, first, active, related)
@@ -190,22 +189,25 @@ class Judge:
         return worst < HOLD * self.bench.vdd, worst
 
     def judge(self, wave, point):
+        for node in (self.output, self.storage):
+            if self.bench.node(node) not in wave:
+                raise BenchError("the waveform has no %s" % self.bench.node(node))
         if self.outcome == CHANGES:
             return self.changes(wave, point)
         return self.holds(wave, point)
 
 
-def deck_text(bench, table, load_pf):
-    title = {"check": "%s %s %s" % (table.check.timing_type, table.check.pin, table.edge)}
-    return bench.deck("pulse.sp" if table.constrained is None else "constraint.sp", title,
-                      {pin: load_pf for pin in bench.outputs})
+def deck_text(bench, table, load_pf, folder):
+    kind = "pulse-width" if table.constrained is None else "constraint"
+    title = "%s bisection of %s %s %s" % (kind, table.check.timing_type, table.check.pin, table.edge)
+    return bench.deck(title, {pin: load_pf for pin in bench.outputs}, folder)
 
 
 def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage):
     """All points and states of one table in one ngspice process, worst state per point."""
     planner = Planner(bench, cell, element, fast_slew, load_pf)
     output = element.output
-    with spice.Session(deck_text(bench, table, load_pf), folder) as session:
+    with spice.Session(deck_text(bench, table, load_pf, folder), folder) as session:
         vectors = [bench.node(output), bench.node(storage)]
         outcome = OUTCOME[table.check.kind]
         counter = [0]

@@ -1,12 +1,13 @@
 """Bench set-up shared by every deck"""
 
-import re
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from aft_clock import spice
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
+TEMPLATE = "bench.sp"
 
 # settling allowance of an output after its input edge ends, per pF of load
 SETTLE_BASE = 0.4e-9
@@ -48,21 +49,23 @@ class Bench:
             return "v(%s)" % name.lower()
         return "v(xdut.%s)" % name.lower()
 
-    def deck(self, template, title, loads, extra=None):
-        """Filled deck text with a PWL source on every input and a capacitor on every output."""
+    def deck(self, title, loads, folder, more=""):
+        """Filled deck text with a PWL source on every input and a capacitor on every output.
+
+        The netlist is included by a path relative to `folder`, where ngspice runs; a file
+        of the kit keeps its absolute path under the PDK root.
+        """
         sources = "\n".join("v%s %s 0 pwl(0 0 1e-9 0)" % (pin.lower(), pin.lower()) for pin in self.inputs)
         load_lines = "\n".join("c%s %s 0 %.6e" % (pin.lower(), pin.lower(), loads[pin] * 1e-12)
                                for pin in self.outputs)
         ports = " ".join(SUPPLIES.get(port, port.lower()) for port in self.ports)
         values = {
-            "cell": self.cell, "corner": self.corner, "models": self.models, "process": self.process,
-            "netlist": self.netlist, "temp": self.temp, "options": self.options, "vdd": self.vdd,
-            "sources": sources, "ports": ports, "loads": load_lines,
+            "title": title, "cell": self.cell, "corner": self.corner, "models": self.models,
+            "process": self.process, "netlist": include_path(self.netlist, folder), "temp": self.temp,
+            "options": self.options, "vdd": self.vdd, "sources": sources, "ports": ports,
+            "loads": load_lines, "more": more,
         }
-        values.update(title)
-        if extra:
-            values.update(extra)
-        return spice.render(template, values)
+        return spice.render(TEMPLATE, values)
 
     def apply(self, session, timeline):
         for pin in self.inputs:
@@ -72,25 +75,14 @@ class Bench:
         return SETTLE_BASE + SETTLE_PER_PF * load_pf
 
 
-def output_stage_gate(subckt, output):
-    """Common gate net of the devices between an output and a supply rail."""
-    gates = set()
-    for line in subckt.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].upper().startswith(("X", "M")) or len(fields) < 5:
-            continue
-        drain, gate, source = fields[1], fields[2], fields[3]
-        channel = {drain, source}
-        if output in channel and (channel - {output}) <= set(SUPPLIES):
-            gates.add(gate)
-    if len(gates) != 1:
-        raise BenchError("output %s has gate nets %s in its output stage; one was expected"
-                         % (output, sorted(gates) or "none"))
-    return gates.pop()
+def include_path(path, folder):
+    """Path by which a deck run in `folder` includes a netlist."""
+    path = Path(path)
+    if path.is_absolute() and is_kit_file(path):
+        return str(path)
+    return os.path.relpath(os.path.abspath(path), os.path.abspath(folder))
 
 
-def subckt_of(netlist_text, cell):
-    match = re.search(r"(?ims)^\.subckt\s+%s\s.*?^\.ends" % re.escape(cell), netlist_text)
-    if match is None:
-        raise BenchError("no subcircuit %s" % cell)
-    return match.group(0)
+def is_kit_file(path):
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk").resolve()
+    return root in Path(path).resolve().parents

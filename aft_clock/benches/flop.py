@@ -5,11 +5,16 @@ from aft_clock.benches.stimulus import Timeline
 
 PROLOGUE_EDGE = 0.1e-9     # first clock edge
 PROLOGUE_PULSE = 0.3e-9    # its pulse width
-GAP = 0.1e-9               # between consecutive set-up steps
+RELAXED = 1.0e-9           # margin between edges at the relaxed offset
 
 
 class FlopTimeline:
-    """Builds the earlier edges that put a flip-flop into a bench state."""
+    """Builds the earlier edges that put a flip-flop into a bench state.
+
+    Set-up steps are spaced by the relaxed offset of the constraint benches: the next edge's
+    ramp starts RELAXED after the previous edge's ramp ends, so no set-up step is timed
+    against a setup or hold limit (a scan mux needs far more than 100 ps).
+    """
 
     def __init__(self, bench, cell, element, fast_slew):
         self.bench = bench
@@ -22,17 +27,21 @@ class FlopTimeline:
     def new(self):
         return Timeline(self.bench.vdd, self.bench.slew_span)
 
+    def ready(self, edge_time):
+        """Earliest start of the next ramp after a fast edge at `edge_time`."""
+        return edge_time + self.new().ramp(self.fast) / 2 + RELAXED
+
     def store(self, timeline, stored, load_pf, clock_high_after=False):
-        """Store a value by one clock edge; returns the time when the output has settled."""
+        """Store a value by one clock edge; returns the earliest start of the next ramp."""
         levels = storing_levels(self.cell, self.element, stored)
         for pin in self.cell.inputs:
             timeline.set(pin, levels.get(pin, 1 - self.active if pin == self.clock else 0))
         timeline.edge(self.clock, PROLOGUE_EDGE, self.active, self.fast)
         settled = PROLOGUE_EDGE + self.bench.settle(load_pf)
-        if not clock_high_after:
-            timeline.edge(self.clock, PROLOGUE_EDGE + PROLOGUE_PULSE, 1 - self.active, self.fast)
-            settled = max(settled, PROLOGUE_EDGE + PROLOGUE_PULSE + GAP)
-        return settled
+        if clock_high_after:
+            return max(settled, self.ready(PROLOGUE_EDGE))
+        timeline.edge(self.clock, PROLOGUE_EDGE + PROLOGUE_PULSE, 1 - self.active, self.fast)
+        return max(settled, self.ready(PROLOGUE_EDGE + PROLOGUE_PULSE))
 
     def force(self, timeline, pin, load_pf):
         """Start with an asynchronous pin active; returns the time when the output has settled."""
@@ -45,12 +54,18 @@ class FlopTimeline:
                 timeline.initial[other] = 1 - other_active
         return PROLOGUE_EDGE + self.bench.settle(load_pf)
 
-    def move(self, timeline, levels, time):
-        """Clock first, then the other pins, so that no set-up step captures new data."""
+    def move(self, timeline, levels, start):
+        """Clock first, then the other pins, so that no set-up step captures new data.
+
+        `start` is the earliest start of a ramp; returns the same for the next edge.
+        """
+        half = timeline.ramp(self.fast) / 2
         if self.clock in levels and timeline.level(self.clock) != levels[self.clock]:
-            timeline.edge(self.clock, time, levels[self.clock], self.fast)
-            time += GAP
+            timeline.edge(self.clock, start + half, levels[self.clock], self.fast)
+            start = self.ready(start + half)
+        moved = False
         for pin, level in levels.items():
-            if pin != self.clock:
-                timeline.drive(pin, level, time, self.fast)
-        return time + GAP
+            if pin != self.clock and timeline.level(pin) != int(level):
+                timeline.edge(pin, start + half, level, self.fast)
+                moved = True
+        return self.ready(start + half) if moved else start

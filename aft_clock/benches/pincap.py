@@ -6,10 +6,11 @@ import numpy as np
 
 from aft_clock import spice
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import GAP, FlopTimeline
+from aft_clock.benches.flop import FlopTimeline
 from aft_clock.benches.states import arc_states_asynchronous, arc_states_clock, asynchronous_pins
 
 CHARGE_WINDOW = 0.5e-9      # after an edge's ramp ends
+SPACING = 0.1e-9            # between one charge window and the next ramp
 
 
 @dataclass
@@ -27,13 +28,13 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(current[mask], time[mask]))
 
 
-def deck_text(bench, load_pf):
-    return bench.deck("pincap.sp", {}, {pin: load_pf for pin in bench.outputs})
+def deck_text(bench, load_pf, folder):
+    return bench.deck("pin capacitance by charge", {pin: load_pf for pin in bench.outputs}, folder)
 
 
 def measure_pins(bench, plans, folder, load_pf):
     """Rise and fall capacitance of each planned pin, in pF, from one ngspice process."""
-    with spice.Session(deck_text(bench, load_pf), folder) as session:
+    with spice.Session(deck_text(bench, load_pf, folder), folder) as session:
         results = {}
         for number, plan in enumerate(plans):
             bench.apply(session, plan.timeline)
@@ -56,7 +57,7 @@ def edge_pair(timeline, pin, first_level, time, slew):
     """A first edge to `first_level` and a second one back; returns both charge windows."""
     ramp = timeline.ramp(slew)
     first = time + ramp / 2
-    second = first + ramp + CHARGE_WINDOW + GAP
+    second = first + ramp + CHARGE_WINDOW + SPACING
     timeline.edge(pin, first, first_level, slew)
     timeline.edge(pin, second, 1 - first_level, slew)
     name = {1: "rise", 0: "fall"}

@@ -40,33 +40,30 @@ def symbol(name):
 def asynchronous_pins(element):
     """Active levels of the element's set and reset pins, as {pin: active level}."""
     pins = {}
-    for expr in (element.set, element.reset):
-        if expr is None:
+    for reference in (element.set_reference, element.reset_reference):
+        if reference is None:
             continue
-        logic = expr.sympy()
-        names = sorted(str(s) for s in logic.free_symbols)
-        if len(names) != 1:
-            raise StateError("asynchronous input %s must name one pin" % logic)
-        name = names[0]
-        active = 1 if bool(logic.subs(symbol(name), True)) else 0
-        pins[name] = active
+        if reference.pin in pins:
+            raise StateError("%s drives both set and reset of %s" % (reference.pin, element.output))
+        pins[reference.pin] = reference.active
     return pins
 
 
 def inactive(element):
     """Expression that holds while the element's set and reset are inactive."""
     expr = sympy.true
-    for field_expr in (element.set, element.reset):
-        if field_expr is not None:
-            expr = expr & ~field_expr.sympy()
+    for reference in (element.set_reference, element.reset_reference):
+        if reference is not None:
+            expr = expr & ~reference.sympy()
     return expr
 
 
 def forced_value(element, pin):
     """Value of the output while one asynchronous pin is active."""
-    if element.reset is not None and pin in {str(s) for s in element.reset.sympy().free_symbols}:
+    clear, preset = element.reset_reference, element.set_reference
+    if clear is not None and clear.pin == pin:
         return 0
-    if element.set is not None and pin in {str(s) for s in element.set.sympy().free_symbols}:
+    if preset is not None and preset.pin == pin:
         return 1
     raise StateError("%s is neither set nor reset of %s" % (pin, element.output))
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import sympy
-from sympy.logic.boolalg import Boolean
+from sympy.logic.boolalg import Boolean, simplify_logic
 
 
 class EquationError(Exception):
@@ -17,6 +17,10 @@ class EquationError(Exception):
         self.column = column
         self.reason = reason
         super().__init__(f"{self.filename}:{line}:{column}: {reason}")
+
+
+class ElementError(ValueError):
+    """Clock, enable, set or reset of an element that is not one input pin."""
 
 
 # Precedence of each dialect, tightest last
@@ -219,6 +223,46 @@ def chain(op: str, operands: list[Expr]) -> Expr:
     return result
 
 
+@dataclass(frozen=True)
+class PinReference:
+    """Input pin that a field of an element comes down to, and whether the field inverts it."""
+
+    pin: str
+    inverted: bool
+
+    @property
+    def active(self) -> int:
+        """Pin level at which the field is true."""
+        return 0 if self.inverted else 1
+
+    def sympy(self) -> Boolean:
+        symbol = sympy.Symbol(self.pin)
+        return ~symbol if self.inverted else symbol
+
+
+def _literal(function: Boolean) -> tuple[str, bool] | None:
+    if isinstance(function, sympy.Symbol):
+        return function.name, False
+    if isinstance(function, sympy.Not) and isinstance(function.args[0], sympy.Symbol):
+        return function.args[0].name, True
+    return None
+
+
+def _from_sympy(function: Boolean) -> Expr:
+    if function is sympy.true or function is sympy.false:
+        return Constant(function is sympy.true)
+    if isinstance(function, sympy.Symbol):
+        return Signal(function.name)
+    if isinstance(function, sympy.Not):
+        return Not(_from_sympy(function.args[0]))
+    operators = {sympy.And: "and", sympy.Or: "or", sympy.Xor: "xor"}
+    for kind, op in operators.items():
+        if isinstance(function, kind):
+            operands = sorted(function.args, key=str)
+            return chain(op, [_from_sympy(operand) for operand in operands])
+    raise ValueError(f"no equation form for {function}")
+
+
 @dataclass
 class Element:
     """Sequential element: a FLIPFLOP or LATCH statement."""
@@ -236,15 +280,69 @@ class Element:
     cell: Cell | None = field(default=None, repr=False, compare=False)
 
     @property
-    def clock_pin(self) -> str:
+    def clock_field(self) -> str:
+        return "ENABLE" if self.kind == "latch" else "CLOCK"
+
+    @property
+    def clock_signal(self) -> str:
+        """Signal named in the clock or enable field itself, which may be a TEMP."""
         node = self.clock
         while isinstance(node, Not):
             node = node.operand
         return node.name
 
+    def resolve(self, field_name: str) -> PinReference | None:
+        """Input pin and polarity of a CLOCK, ENABLE, SET or RESET field, None for an absent one."""
+        field_name = field_name.upper()
+        if field_name in ("CLOCK", "ENABLE"):
+            if field_name != self.clock_field:
+                raise ElementError(f"{self.kind} {self.output} has no {field_name} field")
+            expr = self.clock
+        elif field_name in ("SET", "RESET"):
+            expr = self.set if field_name == "SET" else self.reset
+            if expr is None:
+                return None
+        else:
+            raise ElementError(f"{field_name} is not a clock, enable, set or reset field")
+
+        if self.cell is None:
+            raise ElementError(f"{field_name} of {self.output} is read before its cell is known")
+
+        function = self.cell.expand(expr)
+        found = _literal(function)
+        if found is None and function not in (sympy.true, sympy.false):
+            found = _literal(simplify_logic(function))
+        pins = set(self.cell.inputs) | set(self.cell.inouts)
+        if found is None or found[0] not in pins:
+            expanded = _from_sympy(function).equation()
+            written = expr.equation()
+            described = expanded if written == expanded else f"{written}, which expands to {expanded}"
+            raise ElementError(
+                f"{self.cell.name}: {field_name} of {self.output} is {described}, not a single input pin"
+            )
+        return PinReference(*found)
+
+    @property
+    def clock_reference(self) -> PinReference:
+        return self.resolve(self.clock_field)
+
+    @property
+    def clock_pin(self) -> str:
+        """Input pin of the clock or enable."""
+        return self.clock_reference.pin
+
     @property
     def clock_inverted(self) -> bool:
-        return isinstance(self.clock, Not)
+        """True when a flip-flop captures on the falling edge, or a latch is transparent while low."""
+        return self.clock_reference.inverted
+
+    @property
+    def set_reference(self) -> PinReference | None:
+        return self.resolve("SET")
+
+    @property
+    def reset_reference(self) -> PinReference | None:
+        return self.resolve("RESET")
 
     @property
     def enable(self) -> Expr:

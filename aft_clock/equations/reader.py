@@ -366,7 +366,7 @@ class _Builder:
     def check_clocks(self):
         for element in self.elements:
             field = "ENABLE" if element.kind == "latch" else "CLOCK"
-            source = element.clock_pin
+            source = element.clock_signal
             own = set(element.outputs)
             reference = element.clock.operand if isinstance(element.clock, Not) else element.clock
             if source in own:

@@ -1,4 +1,4 @@
-* aft-clock constraint bisection: {cell} {check} at {corner}
+* aft-clock {title}: {cell} at {corner}
 * Filled by aft_clock.benches; the .control commands come through ngspice's pipe and are kept
 * in commands.txt beside the filled deck.
 
@@ -21,5 +21,5 @@ xdut {ports} {cell}
 
 * loads
 {loads}
-
+{more}
 .end

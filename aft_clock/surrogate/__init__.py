@@ -1,0 +1,5 @@
+"""Current-source surrogate"""
+
+
+class SurrogateError(RuntimeError):
+    pass

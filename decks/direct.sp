@@ -1,25 +1,0 @@
-* aft-clock direct sweep of delay and transition: {cell} {arc} at {corner}
-* Filled by aft_clock.benches; the .control commands come through ngspice's pipe and are kept
-* in commands.txt beside the filled deck.
-
-.lib "{models}" {process}
-.include "{netlist}"
-.temp {temp}
-.options {options}
-
-* supplies
-vvpwr vpwr 0 {vdd}
-vvpb vpb 0 {vdd}
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-
-* inputs
-{sources}
-
-* device under test
-xdut {ports} {cell}
-
-* loads
-{loads}
-
-.end

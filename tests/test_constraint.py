@@ -1,0 +1,636 @@
+"""Constraint bench tests"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aft_clock import spice
+from aft_clock.benches.constraint import (
+    AFTER,
+    CHANGES,
+    HOLDS,
+    RESOLUTION,
+    Judge,
+    Planner,
+    Point,
+    Table,
+    _place,
+    run_table,
+)
+from aft_clock.benches.core import Bench, BenchError
+from aft_clock.benches.states import (
+    asynchronous_pins,
+    data_states,
+    evaluate,
+    forced_value,
+    next_state,
+    recovery_states,
+)
+from aft_clock.conditions import checks
+from aft_clock.equations import read_cell
+from aft_clock.measure import MeasureError
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
+STORAGE = "a_1283_21"
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+
+# judge waveforms
+REFERENCE = 2.0 * NS
+REFERENCE_START = REFERENCE - 30 * PS
+STOP = 4.0 * NS
+RELAXED_DELAY = 300 * PS
+OUTPUT_RAMP = 80 * PS
+SAMPLE = 5 * PS
+
+# planner and run_table grid
+FAST = 20 * PS
+LOAD = 0.005
+RELATED = [50 * PS, 200 * PS]
+CONSTRAINED = [80 * PS]
+
+# Rounding of the bisection midpoints may add a few ulps to the final bracket
+SLACK = 1e-9 * RESOLUTION
+
+
+def cell_of(short):
+    cell = read_cell(CELLS / f"sky130_fd_sc_hd__{short}.eqn")
+    assert len(cell.elements) == 1
+    return cell, cell.elements[0]
+
+
+def bench_of(cell):
+    return Bench(cell=cell.name, netlist=Path("unused.spice"),
+                 ports=list(cell.inputs) + SUPPLY_PORTS + list(cell.outputs),
+                 inputs=list(cell.inputs), outputs=list(cell.outputs), corner="tt", process="tt",
+                 vdd=VDD, temp=25.0, models=Path("unused.lib.spice"))
+
+
+def find(cell, kind, pin):
+    found = [check for check in checks(cell) if check.kind == kind and check.pin == pin]
+    assert len(found) == 1, found
+    return found[0]
+
+
+@pytest.fixture(scope="module")
+def bench():
+    cell, _ = cell_of("dfrtp_4")
+    return bench_of(cell)
+
+
+# Judge waveforms
+
+def window():
+    return Point(None, REFERENCE, REFERENCE_START, STOP)
+
+
+def level(time, corners):
+    return np.interp(time, [t for t, _ in corners], [share * VDD for _, share in corners])
+
+
+def waves(bench, output, storage):
+    """Output and storage samples every 5 ps and at every corner, from (time, share of VDD) corners."""
+    corners = [t for t, _ in output] + [t for t, _ in storage]
+    time = np.union1d(np.arange(0.0, STOP, SAMPLE), corners + [STOP])
+    return {"time": time, bench.node("Q"): level(time, output), bench.node(STORAGE): level(time, storage)}
+
+
+def change(old, new, delay, reach=1.0, kept=None):
+    """Corners of an output ramp centred `delay` after the reference, to `reach` of the swing.
+
+    The output keeps `kept` of the swing from 0.3 ns before the window ends.
+    """
+    peak = old + reach * (new - old)
+    end = peak if kept is None else old + kept * (new - old)
+    middle = REFERENCE + delay
+    return [(0.0, old), (middle - OUTPUT_RAMP / 2, old), (middle + OUTPUT_RAMP / 2, peak),
+            (STOP - 0.5 * NS, peak), (STOP - 0.3 * NS, end), (STOP, end)]
+
+
+def inverse(corners):
+    return [(t, 1 - share) for t, share in corners]
+
+
+def steady(held):
+    return [(0.0, held), (STOP, held)]
+
+
+def glitch(held, move, at):
+    """Corners of a node at `held` that moves `move` of the swing towards the other rail."""
+    toward = held + move * (1 - 2 * held)
+    return [(0.0, held), (at - 50 * PS, held), (at, toward), (at + 50 * PS, held), (STOP, held)]
+
+
+# Pushout
+
+@pytest.mark.parametrize("expected", [1, 0])
+@pytest.mark.parametrize("growth, passes", [(1.0999, True), (1.1001, False)], ids=["just_inside", "just_past"])
+def test_pushout_limit(bench, expected, growth, passes):
+    print("pushout: delay %.4f of the relaxed delay, output to %d" % (growth, expected))
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    judge.reference_delay = RELAXED_DELAY
+    output = change(1 - expected, expected, growth * RELAXED_DELAY)
+    passed, delay = judge.judge(waves(bench, output, inverse(output)), window())
+    assert delay == pytest.approx(growth * RELAXED_DELAY, abs=1e-3 * PS)
+    assert bool(passed) is passes
+
+
+@pytest.mark.parametrize("expected", [1, 0])
+def test_relaxed_trial_gives_the_reference_delay(bench, expected):
+    print("relaxed trial: any delay passes and is returned")
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    output = change(1 - expected, expected, 5 * RELAXED_DELAY)
+    passed, delay = judge.judge(waves(bench, output, inverse(output)), window())
+    assert bool(passed) is True
+    assert delay == pytest.approx(5 * RELAXED_DELAY, abs=1e-3 * PS)
+
+
+# Level reached and held
+
+@pytest.mark.parametrize("expected", [1, 0])
+@pytest.mark.parametrize("reach, passes", [(0.9001, True), (0.8999, False)], ids=["reach_0.9001", "reach_0.8999"])
+def test_output_must_reach_ninety_percent(bench, expected, reach, passes):
+    print("reach: output to %d stops at %.4f of the swing" % (expected, reach))
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    judge.reference_delay = RELAXED_DELAY
+    output = change(1 - expected, expected, RELAXED_DELAY, reach=reach)
+    passed, delay = judge.judge(waves(bench, output, inverse(output)), window())
+    assert delay is not None
+    assert bool(passed) is passes
+
+
+@pytest.mark.parametrize("expected", [1, 0])
+@pytest.mark.parametrize("kept, passes", [(1.0, True), (0.9001, True), (0.8999, False)],
+                         ids=["kept_1", "kept_0.9001", "kept_0.8999"])
+def test_output_must_still_hold_at_the_end(bench, expected, kept, passes):
+    print("held: output to %d keeps %.4f of the swing at the end" % (expected, kept))
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    judge.reference_delay = RELAXED_DELAY
+    output = change(1 - expected, expected, RELAXED_DELAY, kept=kept)
+    passed, _ = judge.judge(waves(bench, output, inverse(output)), window())
+    assert bool(passed) is passes
+
+
+# Removal
+
+@pytest.mark.parametrize("held", [0, 1])
+@pytest.mark.parametrize("node", ["output", "storage"])
+@pytest.mark.parametrize("move, passes", [(0.0999, True), (0.1001, False)], ids=["move_0.0999", "move_0.1001"])
+def test_removal_limit(bench, held, node, move, passes):
+    print("removal: %s of an output held at %d moves %.4f of the swing" % (node, held, move))
+    judge = Judge(bench, "Q", STORAGE, held, HOLDS)
+    at = REFERENCE + 200 * PS
+    output = glitch(held, move, at) if node == "output" else steady(held)
+    storage = glitch(1 - held, move, at) if node == "storage" else steady(1 - held)
+    passed, worst = judge.judge(waves(bench, output, storage), window())
+    assert worst == pytest.approx(move * VDD)
+    assert bool(passed) is passes
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_removal_counts_both_nodes(bench, held):
+    print("removal: the larger of two unequal moves decides, output held at %d" % held)
+    judge = Judge(bench, "Q", STORAGE, held, HOLDS)
+    small, large = glitch(held, 0.05, REFERENCE + 200 * PS), glitch(1 - held, 0.2, REFERENCE + 400 * PS)
+    for output, storage in ((small, large), (inverse(large), inverse(small))):
+        passed, worst = judge.judge(waves(bench, output, storage), window())
+        assert worst == pytest.approx(0.2 * VDD)
+        assert bool(passed) is False
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_removal_ignores_moves_before_the_reference_edge(bench, held):
+    print("removal: a move that ends before the reference edge starts is outside the window")
+    judge = Judge(bench, "Q", STORAGE, held, HOLDS)
+    output = glitch(held, 0.5, REFERENCE_START - 60 * PS)
+    passed, worst = judge.judge(waves(bench, output, steady(1 - held)), window())
+    assert worst == pytest.approx(0.0)
+    assert bool(passed) is True
+
+
+# Missing or garbled waveforms
+
+@pytest.mark.parametrize("expected", [1, 0])
+def test_output_without_crossing_fails(bench, expected):
+    print("changes: an output that never moves fails without a delay")
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    judge.reference_delay = RELAXED_DELAY
+    output = steady(1 - expected)
+    assert judge.judge(waves(bench, output, inverse(output)), window()) == (False, None)
+
+
+@pytest.mark.parametrize("expected", [1, 0])
+def test_output_moving_the_wrong_way_fails(bench, expected):
+    print("changes: an output that moves away from its new level fails")
+    judge = Judge(bench, "Q", STORAGE, expected, CHANGES)
+    output = change(expected, 1 - expected, RELAXED_DELAY)
+    assert judge.judge(waves(bench, output, inverse(output)), window()) == (False, None)
+
+
+def test_changes_window_past_the_waveform_fails(bench):
+    print("changes: a waveform that ends before the reference edge fails")
+    judge = Judge(bench, "Q", STORAGE, 1, CHANGES)
+    output = change(0, 1, RELAXED_DELAY)
+    late = Point(None, STOP + 1 * NS, STOP + 1 * NS - 30 * PS, STOP + 2 * NS)
+    assert judge.judge(waves(bench, output, inverse(output)), late) == (False, None)
+
+
+@pytest.mark.parametrize("outcome", [CHANGES, HOLDS])
+def test_missing_output_vector_raises(bench, outcome):
+    print("%s: a waveform without v(q) raises" % outcome)
+    judge = Judge(bench, "Q", STORAGE, 1, outcome)
+    output = change(0, 1, RELAXED_DELAY)
+    wave = waves(bench, output, inverse(output))
+    del wave[bench.node("Q")]
+    with pytest.raises(BenchError, match="no v\\(q\\)"):
+        judge.judge(wave, window())
+
+
+def test_missing_storage_vector_raises(bench):
+    print("holds: a waveform without the storage node raises")
+    judge = Judge(bench, "Q", STORAGE, 1, HOLDS)
+    wave = waves(bench, steady(1), steady(0))
+    del wave[bench.node(STORAGE)]
+    with pytest.raises(BenchError, match="the waveform has no"):
+        judge.judge(wave, window())
+
+
+@pytest.mark.parametrize("node", ["Q", STORAGE])
+def test_removal_with_a_sample_that_is_not_a_number_fails(bench, node):
+    print("holds: one NaN sample in %s must not pass" % node)
+    judge = Judge(bench, "Q", STORAGE, 0, HOLDS)
+    wave = waves(bench, steady(0), steady(1))
+    vector = wave[bench.node(node)].copy()
+    vector[len(vector) // 2] = np.nan
+    wave[bench.node(node)] = vector
+    with pytest.raises(MeasureError, match="not a number"):
+        judge.judge(wave, window())
+
+
+def test_change_with_a_sample_that_is_not_a_number_fails(bench):
+    print("changes: one NaN sample after the output reaches its level must not pass")
+    judge = Judge(bench, "Q", STORAGE, 1, CHANGES)
+    output = change(0, 1, RELAXED_DELAY)
+    wave = waves(bench, output, inverse(output))
+    vector = wave[bench.node("Q")].copy()
+    vector[-5] = np.nan
+    wave[bench.node("Q")] = vector
+    with pytest.raises(MeasureError, match="not a number"):
+        judge.judge(wave, window())
+
+
+@pytest.mark.parametrize("outcome", [CHANGES, HOLDS])
+def test_garbled_waveform_raises(bench, outcome):
+    print("%s: time and value vectors of unequal length raise" % outcome)
+    judge = Judge(bench, "Q", STORAGE, 1, outcome)
+    wave = waves(bench, change(0, 1, RELAXED_DELAY), steady(0))
+    wave["time"] = wave["time"][:-1]
+    with pytest.raises(MeasureError):
+        judge.judge(wave, window())
+
+
+@pytest.mark.parametrize("outcome", [CHANGES, HOLDS])
+def test_single_sample_raises(bench, outcome):
+    print("%s: a waveform of one sample raises" % outcome)
+    judge = Judge(bench, "Q", STORAGE, 1, outcome)
+    wave = {"time": np.array([REFERENCE]), bench.node("Q"): np.array([VDD]),
+            bench.node(STORAGE): np.array([0.0])}
+    with pytest.raises(MeasureError):
+        judge.judge(wave, window())
+
+
+def test_removal_window_past_the_waveform_raises(bench):
+    print("holds: a waveform that ends before the reference edge raises")
+    judge = Judge(bench, "Q", STORAGE, 1, HOLDS)
+    late = Point(None, STOP + 1 * NS, STOP + 1 * NS - 30 * PS, STOP + 2 * NS)
+    with pytest.raises(MeasureError):
+        judge.judge(waves(bench, steady(1), steady(0)), late)
+
+
+# Edge placement
+
+BASE = 3.0 * NS
+
+PLACEMENTS = [
+    # before, offset, sign of (constrained - clock)
+    (True, 60 * PS, -1),
+    (True, -60 * PS, 1),
+    (False, 60 * PS, 1),
+    (False, -60 * PS, -1),
+]
+
+
+@pytest.mark.parametrize("half_related, half_constrained", [(20 * PS, 45 * PS), (45 * PS, 20 * PS)],
+                         ids=["slower_constrained", "slower_related"])
+@pytest.mark.parametrize("before, offset, sign", PLACEMENTS,
+                         ids=["before_+60ps", "before_-60ps", "after_+60ps", "after_-60ps"])
+def test_place(before, offset, sign, half_related, half_constrained):
+    side = "before" if before else "after"
+    print("place: offset %+.0f ps %s the clock, half ramps %.0f and %.0f ps"
+          % (offset / PS, side, half_related / PS, half_constrained / PS))
+    clock, constrained = _place(BASE, half_related, half_constrained, offset, before)
+    assert np.sign(constrained - clock) == sign
+    assert abs(constrained - clock) == pytest.approx(abs(offset), abs=1e-6 * PS)
+    lead = clock - constrained
+    assert lead == pytest.approx(offset if before else -offset, abs=1e-6 * PS)
+    assert clock - half_related >= BASE - 1e-6 * PS
+    assert constrained - half_constrained >= BASE - 1e-6 * PS
+
+
+@pytest.mark.parametrize("before", [True, False])
+def test_place_zero_offset(before):
+    print("place: zero offset puts both edges together")
+    clock, constrained = _place(BASE, 20 * PS, 45 * PS, 0.0, before)
+    assert clock == constrained
+    assert clock - 45 * PS >= BASE - 1e-6 * PS
+
+
+def placed(kind, pin, edge, offset, related=RELATED[0], constrained=CONSTRAINED[0]):
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, kind, pin)
+    if kind in ("setup", "hold"):
+        found = data_states(cell, element, check, edge)
+    else:
+        found = recovery_states(cell, element, check)
+    table = Table(check, edge, found, [related], [constrained])
+    planner = Planner(bench, cell, element, FAST, LOAD)
+    return planner, table, planner.point(table, found[0], related, constrained, offset)
+
+
+CHECKS = [
+    ("setup", "D", "rise"),
+    ("setup", "D", "fall"),
+    ("hold", "D", "rise"),
+    ("hold", "D", "fall"),
+    ("recovery", "RESET_B", "rise"),
+    ("removal", "RESET_B", "rise"),
+]
+
+
+@pytest.mark.parametrize("offset", [70 * PS, -70 * PS], ids=["+70ps", "-70ps"])
+@pytest.mark.parametrize("kind, pin, edge", CHECKS)
+def test_planner_side_of_the_constrained_edge(kind, pin, edge, offset):
+    print("planner: %s of %s %s at %+.0f ps" % (kind, pin, edge, offset / PS))
+    planner, table, point = placed(kind, pin, edge, offset)
+    timeline = point.timeline
+    clock, moved = timeline.edges["CLK"][-1], timeline.edges[pin][-1]
+    assert clock.level == 1
+    assert moved.level == (1 if edge == "rise" else 0)
+    lead = clock.time - moved.time
+    if kind in ("setup", "recovery"):
+        assert lead == pytest.approx(offset, abs=1e-6 * PS)
+    else:
+        assert lead == pytest.approx(-offset, abs=1e-6 * PS)
+    half_related = timeline.ramp(RELATED[0]) / 2
+    half_constrained = timeline.ramp(CONSTRAINED[0]) / 2
+    assert point.reference == clock.time
+    assert point.reference_start == pytest.approx(clock.time - half_related, abs=1e-6 * PS)
+    ends = max(clock.time + half_related, moved.time + half_constrained)
+    assert point.stop == pytest.approx(ends + AFTER, abs=1e-6 * PS)
+    earlier = [e.time + timeline.ramp(e.slew) / 2 for edges in timeline.edges.values()
+               for e in edges if e is not clock and e is not moved]
+    assert min(clock.time - half_related, moved.time - half_constrained) >= max(earlier, default=0.0)
+
+
+@pytest.mark.parametrize("kind, pin, edge", CHECKS)
+def test_planner_relaxed_offset_keeps_the_side(kind, pin, edge):
+    print("planner: %s of %s %s at the relaxed offset" % (kind, pin, edge))
+    planner, table, _ = placed(kind, pin, edge, 0.0)
+    relaxed = planner.relaxed(table, RELATED[0], CONSTRAINED[0])
+    assert relaxed > (planner.flop.new().ramp(RELATED[0]) + planner.flop.new().ramp(CONSTRAINED[0])) / 2
+    _, _, point = placed(kind, pin, edge, relaxed)
+    clock, moved = point.timeline.edges["CLK"][-1], point.timeline.edges[pin][-1]
+    if kind in ("setup", "recovery"):
+        assert moved.time < clock.time
+    else:
+        assert moved.time > clock.time
+
+
+def test_pulse_width_floor_is_the_full_ramp():
+    print("planner: a pulse width is never tried below the full ramp of its edges")
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    planner = Planner(bench, cell, element, FAST, LOAD)
+    width = find(cell, "min_pulse_width", "CLK")
+    setup = find(cell, "setup", "D")
+    assert planner.floor(Table(width, "high", [], RELATED), RELATED[1]) == pytest.approx(RELATED[1] / bench.slew_span)
+    assert planner.floor(Table(setup, "rise", [], RELATED, CONSTRAINED), RELATED[1]) is None
+
+
+# Fake flip-flop and session
+
+@dataclass
+class FakeFlop:
+    """Made-up flip-flop that answers a transient from the PWL points of its inputs.
+
+    An input that moves within (setup, hold) of an active clock edge makes the output glitch
+    halfway and return. Otherwise the output follows the next-state function 150 ps after the
+    clock, and it keeps the forced value while a set or reset pin is active at the clock.
+    """
+
+    bench: Bench
+    element: object
+    windows: object                 # input levels at the clock edge -> (setup, hold), s
+    clock_to_q: float = 150 * PS
+    ramp: float = 60 * PS
+
+    def edges(self, points):
+        """(50% time, new level) of every ramp of a PWL source."""
+        found = []
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                found.append(((t0 + t1) / 2, int(v1 > self.bench.vdd / 2)))
+        return found
+
+    def respond(self, sources, step, stop, vectors):
+        pins = self.bench.inputs
+        missing = [pin for pin in pins if "v" + pin.lower() not in sources]
+        if missing:
+            raise AssertionError("no PWL points for %s" % missing)
+        initial = {pin: int(sources["v" + pin.lower()][0][1] > self.bench.vdd / 2) for pin in pins}
+        edges = {pin: self.edges(sources["v" + pin.lower()]) for pin in pins}
+
+        def level_at(pin, time):
+            value = initial[pin]
+            for middle, new in edges[pin]:
+                if middle <= time:
+                    value = new
+            return value
+
+        asynchronous = asynchronous_pins(self.element)
+        for pin, active in asynchronous.items():
+            if any(new == active for _, new in edges[pin]):
+                raise AssertionError("the fake flop does not model %s becoming active" % pin)
+        forced = [forced_value(self.element, pin) for pin, active in asynchronous.items()
+                  if initial[pin] == active]
+        stored = forced[0] if forced else 0
+        clock = self.element.clock_pin
+        active = 0 if self.element.clock_inverted else 1
+
+        # output moves as (50% time, share of VDD)
+        start, moves = stored, []
+        for time, new in edges[clock]:
+            if new != active:
+                continue
+            levels = {pin: level_at(pin, time) for pin in pins if pin != clock}
+            setup, hold = self.windows(levels)
+            if any(time - setup < middle < time + hold for pin in levels for middle, _ in edges[pin]):
+                moves.append((time + self.clock_to_q, 0.5))
+                moves.append((time + self.clock_to_q + 2 * self.ramp, stored))
+                continue
+            if any(levels[pin] == level for pin, level in asynchronous.items()):
+                continue
+            captured = evaluate(next_state(self.element, stored), levels)
+            if captured != stored:
+                moves.append((time + self.clock_to_q, captured))
+                stored = captured
+
+        # build output and storage
+        corners, present = [(0.0, start)], start
+        for middle, share in moves:
+            corners.append((middle - self.ramp / 2, present))
+            corners.append((middle + self.ramp / 2, share))
+            present = share
+        times = [t for t, _ in corners if t <= stop]
+        time = np.union1d(np.arange(0.0, stop, step), times + [stop])
+        output = level(time, corners)
+        return {"time": time, vectors[0]: output, vectors[1]: self.bench.vdd - output}
+
+
+class FakeSession:
+    """Stands in for spice.Session and answers every transient from a FakeFlop."""
+
+    def __init__(self, flop, deck_text, folder):
+        self.flop = flop
+        self.text = deck_text
+        self.deck = Path(folder) / "deck.sp"
+        self.sources = {}
+        self.transients = 0
+        self.closed = False
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return False
+
+    def alter_pwl(self, source, points):
+        self.sources[source] = list(points)
+
+    def tran(self, step, stop, vectors, label):
+        expected = [self.flop.bench.node(self.flop.element.output), self.flop.bench.node(STORAGE)]
+        if list(vectors) != expected:
+            raise AssertionError("transient asks for %s, not %s" % (vectors, expected))
+        self.transients += 1
+        return self.flop.respond(self.sources, step, stop, vectors)
+
+    def close(self, check=True):
+        self.closed = True
+
+    def usage(self):
+        return {"processes": 1, "analyses": {"tran": self.transients}, "cpu_seconds": 0.0}
+
+
+def install(monkeypatch, flop):
+    sessions = []
+
+    def start(deck_text, folder):
+        session = FakeSession(flop, deck_text, folder)
+        sessions.append(session)
+        return session
+
+    monkeypatch.setattr(spice, "Session", start)
+    return sessions
+
+
+def assert_bisected(value, boundary):
+    assert boundary - SLACK <= value <= boundary + RESOLUTION + SLACK, (
+        "value %.4f ps is not within the resolution above %.4f ps" % (value / PS, boundary / PS))
+
+
+# Worst state
+
+SLOW = (70 * PS, 55 * PS)
+QUICK = (40 * PS, 30 * PS)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed", "reversed"])
+@pytest.mark.parametrize("slower", [0, 1], ids=["slower_D0", "slower_D1"])
+@pytest.mark.parametrize("kind, edge, side", [("setup", "rise", 0), ("hold", "fall", 1)])
+def test_run_table_writes_the_greater_state(monkeypatch, tmp_path, kind, edge, side, slower, reverse):
+    cell, element = cell_of("edfxtp_1")
+    bench = bench_of(cell)
+    check = find(cell, kind, "DE")
+    states = data_states(cell, element, check, edge)
+    assert len(states) == 2 and not any(state.holds for state in states)
+    if reverse:
+        states = states[::-1]
+    windows = {slower: SLOW, 1 - slower: QUICK}
+    print("run_table: %s of DE %s, states %s, slower state D=%d"
+          % (kind, edge, [state.label() for state in states], slower))
+    sessions = install(monkeypatch, FakeFlop(bench, element, lambda levels: windows[levels["D"]]))
+    table = Table(check, edge, states, RELATED, CONSTRAINED)
+    values, trials, log, usage = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    print("run_table: %d trials, values %s" % (
+        sum(trials.values()), {key: "%.2f ps" % (value[0] / PS) for key, value in values.items()}))
+    assert len(sessions) == 1 and sessions[0].closed
+    assert usage["analyses"]["tran"] == sessions[0].transients == sum(trials.values())
+    slow_label = next(state.label() for state in states if state.levels["D"] == slower)
+    quick_label = next(state.label() for state in states if state.levels["D"] != slower)
+    assert sorted(values) == [(0, 0), (1, 0)]
+    for value, label, by_state in values.values():
+        assert_bisected(by_state[slow_label], SLOW[side])
+        assert_bisected(by_state[quick_label], QUICK[side])
+        assert label == slow_label
+        assert value == by_state[slow_label]
+
+
+@pytest.mark.parametrize("kind, side", [("recovery", 0), ("removal", 1)])
+def test_run_table_release_of_reset(monkeypatch, tmp_path, kind, side):
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, kind, "RESET_B")
+    states = recovery_states(cell, element, check)
+    reset_window = (65 * PS, 35 * PS)
+    print("run_table: %s of RESET_B, window %s ps" % (kind, [round(w / PS) for w in reset_window]))
+    sessions = install(monkeypatch, FakeFlop(bench, element, lambda levels: reset_window))
+    table = Table(check, "rise", states, RELATED, CONSTRAINED)
+    values, trials, _, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    print("run_table: %d trials" % sum(trials.values()))
+    assert sessions[0].closed
+    for value, label, by_state in values.values():
+        assert_bisected(value, reset_window[side])
+        assert label == states[0].label()
+
+
+def test_run_table_relaxed_end_with_wrong_outcome_fails(monkeypatch, tmp_path):
+    print("run_table: a flop that fails at the relaxed offset stops the table")
+    cell, element = cell_of("edfxtp_1")
+    bench = bench_of(cell)
+    check = find(cell, "setup", "DE")
+    states = data_states(cell, element, check, "rise")
+    sessions = install(monkeypatch, FakeFlop(bench, element, lambda levels: (20 * NS, 30 * PS)))
+    table = Table(check, "rise", states, RELATED, CONSTRAINED)
+    with pytest.raises(BenchError, match="relaxed offset"):
+        run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    assert sessions[0].closed
+    assert sessions[0].transients == 1
+
+
+def test_run_table_removal_that_never_holds_fails(monkeypatch, tmp_path):
+    print("run_table: a removal whose output moves at the relaxed offset stops the table")
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, "removal", "RESET_B")
+    states = recovery_states(cell, element, check)
+    sessions = install(monkeypatch, FakeFlop(bench, element, lambda levels: (65 * PS, 20 * NS)))
+    table = Table(check, "rise", states, RELATED, CONSTRAINED)
+    with pytest.raises(BenchError, match="relaxed offset"):
+        run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    assert sessions[0].closed
