@@ -10,7 +10,7 @@ EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 EXTRACTED_FLAGS := $(patsubst %,--extracted %,$(RELEASE_CELLS))
 
-.PHONY: setup pending extract lib test cases signoff report check clean
+.PHONY: setup pending extract lib test cases signoff unseen study-unseen report check clean
 
 $(BIN)/aft-clock: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -43,10 +43,20 @@ cases: lib
 signoff: lib
 	signoff run signoff/aftclock.toml
 
+# the surrogate against direct ngspice at the study's points, and at the grid points that the
+# sign-off run simulated
+unseen: signoff
+	$(BIN)/aft-clock unseen --corner $(CORNER) $(JOBS_FLAG) --signoff build/signoff/aftclock/report.json \
+	    studies/unseen/points.toml $(EQUATIONS)
+
+# the same study alone, on what make lib built
+study-unseen: lib
+	$(BIN)/aft-clock unseen --corner $(CORNER) $(JOBS_FLAG) studies/unseen/points.toml $(EQUATIONS)
+
 report: setup
 	$(BIN)/aft-clock report --corner $(CORNER) $(EQUATIONS)
 
-check: pending lib test cases signoff report
+check: pending lib test cases signoff unseen report
 
 clean:
 	rm -rf build

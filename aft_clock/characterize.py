@@ -18,11 +18,12 @@ from aft_clock.benches.core import Bench
 from aft_clock.conditions import checks
 from aft_clock.equations import model, read_cell, reader
 from aft_clock.kit import Kit
+from aft_clock.surrogate import session as fit_session
 from aft_clock.surrogate import stages as stage_finder
 
 # every module that shapes a deck or reads a result
 CODE_MODULES = (bisect, conditions, kit, measure, spice, constraint, core, direct, flop, pincap, states,
-                stimulus, model, reader, stage_finder, sys.modules[__name__])
+                stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
 CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
 
 
@@ -32,7 +33,7 @@ class CharacterizeError(RuntimeError):
 
 @dataclass(frozen=True)
 class Job:
-    kind: str                 # pincap, direct, constraint
+    kind: str                 # pincap, direct, reference, surrogate, study, constraint
     cell_path: str
     corner: str
     netlist: str = ""         # an extracted netlist; empty for the kit's plain one
@@ -40,6 +41,7 @@ class Job:
     check: int = -1           # constraint: position in the check list
     edge: str = ""
     folder: str = ""
+    points: tuple = ()        # study: (transition ns, load pF) pairs
 
     def label(self):
         cell = Path(self.cell_path).stem.replace("sky130_fd_sc_hd__", "")
@@ -85,6 +87,8 @@ class Context:
         self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
         self.fast = self.transitions[0]
         self.checks = checks(self.cell)
+        settings = fit_session.settings_path(cell_path)
+        self.settings = fit_session.read_settings(settings) if settings.is_file() else None
 
     def loads(self, pin):
         return self.info.loads[pin]
@@ -116,6 +120,21 @@ class Context:
                 result.append(arc)
         return result
 
+    def direct_arcs(self):
+        """Arcs written from the direct sweep: every arc of a cell without surrogate settings,
+        else those that its settings name with their reason."""
+        names = [arc.name() for arc in self.arcs()]
+        if self.settings is None:
+            return names
+        unknown = sorted(set(self.settings.direct) - set(names))
+        if unknown:
+            raise CharacterizeError("%s: settings name arcs %s, which the cell lacks" % (self.cell.name, unknown))
+        return [name for name in names if name in self.settings.direct]
+
+    def surrogate_arcs(self):
+        direct_names = self.direct_arcs()
+        return [arc.name() for arc in self.arcs() if arc.name() not in direct_names]
+
     def arc(self, name):
         for arc in self.arcs():
             if arc.name() == name:
@@ -145,9 +164,14 @@ def jobs_for(cell_path, corner, netlist, run_root):
     name = context.cell.name
     base = Path(run_root) / corner / name
     jobs = [Job("pincap", str(cell_path), corner, netlist, folder=str(base / "pincap"))]
-    for arc in context.arcs():
-        jobs.append(Job("direct", str(cell_path), corner, netlist, arc=arc.name(),
-                        folder=str(base / ("direct_" + arc.name()))))
+    for name in context.direct_arcs():
+        jobs.append(Job("direct", str(cell_path), corner, netlist, arc=name, folder=str(base / ("direct_" + name))))
+    if context.settings is not None:
+        jobs.append(Job("surrogate", str(cell_path), corner, netlist, folder=str(base / "surrogate")))
+        reference = context.settings.count_arc
+        if reference:
+            jobs.append(Job("reference", str(cell_path), corner, netlist, arc=reference,
+                            folder=str(base / ("reference_" + reference))))
     for number, check in enumerate(context.checks):
         for edge in check.edges:
             folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
@@ -160,9 +184,12 @@ def deck_of(job, context):
     bench = context.bench
     if job.kind == "pincap":
         return pincap.deck_text(bench, context.loads(bench.outputs[0])[0], job.folder)
-    if job.kind == "direct":
+    if job.kind in ("direct", "reference", "study"):
         arc = context.arc(job.arc)
         return direct.deck_text(bench, arc, context.loads(arc.output), job.folder)
+    if job.kind == "surrogate":
+        plan = fit_session.Plan(context, context.settings)
+        return plan.deck(plan.write_forced(forced_path(job)), job.folder)
     table = context.table(job.check, job.edge)
     return constraint.deck_text(bench, table, context.loads(context.element.output)[0], job.folder)
 
@@ -177,6 +204,7 @@ def key_inputs(job, context):
         "deck": spice.deck_hash(deck_of(job, context), base=job.folder),
         "job": fields,
         "cell_text": Path(job.cell_path).read_text(),
+        "settings": None if context.settings is None else asdict(context.settings),
         "transitions": context.transitions,
         "constraint_transitions": context.constraint_transitions,
         "loads": context.info.loads,
@@ -188,6 +216,12 @@ def key_inputs(job, context):
         "grammar": spice.file_hash(reader.GRAMMAR),
         "code": spice.code_hash(*CODE_MODULES),
     }
+
+
+def forced_path(job):
+    """The copy of the subcircuit with its solved nets as ports, beside the run folders."""
+    folder = Path(job.folder)
+    return folder.parent / ("%s.forced.spice" % folder.parent.name)
 
 
 def cache_key(job, context):
@@ -213,6 +247,26 @@ def run_job(job, cache_dir):
         plans = pincap.flop_plans(bench, context.cell, context.element, slew, context.fast, load)
         values, usage = pincap.measure_pins(bench, plans, folder, load)
         result = {"pins": values, "slew_ns": slew * 1e9, "load_pf": load}
+    elif job.kind == "surrogate":
+        plan = fit_session.Plan(context, context.settings)
+        data = fit_session.run(plan, plan.write_forced(forced_path(job)), folder)
+        usage = data.pop("usage")
+        result = {"session": data}
+    elif job.kind == "study":
+        arc = context.arc(job.arc)
+        pairs = [(slew * 1e-9, load) for slew, load in job.points]
+        per_state, usage = direct.run_points(bench, context.cell, context.element, arc, pairs, folder, context.fast)
+        result = {"arc": job.arc, "points": [list(pair) for pair in job.points], "states": per_state}
+    elif job.kind == "reference":
+        arc = context.arc(job.arc)
+        loads = context.loads(arc.output)
+        arc.states = arc.states[:1]
+        per_state, grid, added, usage = direct.sweep(bench, context.cell, context.element, arc,
+                                                     context.transitions, loads, folder, context.fast,
+                                                     refine=False)
+        result = {"arc": job.arc, "state": per_state[0]["state"], "index_1": [t * 1e9 for t in grid],
+                  "index_2": loads, "delay": _ns(per_state[0]["delay"]),
+                  "transition": _ns(per_state[0]["transition"])}
     elif job.kind == "direct":
         arc = context.arc(job.arc)
         loads = context.loads(arc.output)
@@ -244,7 +298,7 @@ def run_job(job, cache_dir):
                                for i in range(rows)],
                   "trials": sum(trials.values()), "load_pf": load, "log": log,
                   "states": [state.label() for state in table.states]}
-    result["kind"] = job.kind if job.kind != "constraint" else "constraint"
+    result["kind"] = job.kind
     result["usage"] = usage
     result["wall_seconds"] = round(time.time() - started, 2)
     result["deck"] = str(folder / "deck.sp")
@@ -352,7 +406,7 @@ def cell_record(context, results):
                      "max_capacitance": info.loads[pin][-1]})
 
     arcs = {}
-    for result in (r for r in results if r["kind"] == "direct"):
+    for result in (r for r in results if r["kind"] in ("direct", "surrogate_arc")):
         for group in result["groups"]:
             key = (result["output"], result["related_pin"], result["timing_type"], group["when"])
             arc = arcs.setdefault(key, {"pin": result["output"], "related_pin": result["related_pin"],
@@ -382,6 +436,85 @@ def cell_record(context, results):
             "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}
 
 
+def model_path(build, corner, cell):
+    return Path(build) / "surrogate" / ("%s_%s.json" % (cell, corner))
+
+
+def surrogate_results(context, data, build):
+    """Tables of the arcs that the surrogate writes, from its model, with the solver's time."""
+    from aft_clock.surrogate import model as surrogate_model
+    from aft_clock.surrogate.predict import Predictor
+
+    model = surrogate_model.build(data)
+    surrogate_model.write(model, model_path(build, context.corner.name, context.cell.name))
+    bench = context.bench
+    thresholds = (bench.slew_lower, bench.delay_threshold, bench.slew_upper)
+    results = []
+    for name in context.surrogate_arcs():
+        arc = context.arc(name)
+        predictor = Predictor(model, name, bench.slew_span, thresholds)
+        loads = context.loads(arc.output)
+        started = time.process_time()
+        grid, added, per_state = surrogate_grid(predictor, arc, context.transitions, loads)
+        results.append({
+            "kind": "surrogate_arc", "arc": name, "output": arc.output, "related_pin": arc.related_pin,
+            "timing_type": arc.timing_type, "timing_sense": arc.timing_sense, "output_edge": arc.output_edge,
+            "index_1": [t * 1e9 for t in grid], "index_2": loads, "added_transitions": [t * 1e9 for t in added],
+            "groups": side_groups(context, arc, per_state),
+            "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
+                       for r in per_state],
+            "solver": {"cpu_seconds": round(time.process_time() - started, 4),
+                       "table_cpu_seconds": round(predictor.table_seconds, 4), **predictor.counts},
+            "usage": {"processes": 0, "analyses": {}, "cpu_seconds": 0.0}})
+    return results
+
+
+def surrogate_grid(predictor, arc, transitions, loads):
+    """Every state's tables on the kit's grid, with the middle of a transition interval added
+    wherever linear interpolation misses the surrogate's own value there by more than half the
+    arc bound."""
+    from aft_clock.surrogate.predict import table
+
+    def rows_at(label, slews):
+        delay, transition = table(predictor, slews, loads, label)
+        return {slew: list(zip(delay[k], transition[k])) for k, slew in enumerate(slews)}
+
+    tables = {}
+    kept = set(transitions)
+    for number, state in enumerate(arc.states):
+        label = state.label()
+        started = time.process_time()
+        rows = rows_at(label, list(transitions))
+        if number == 0:
+            predictor.table_seconds = time.process_time() - started
+        pending = list(zip(transitions, transitions[1:]))
+        for _ in range(direct.REFINE_LEVELS):
+            if not pending:
+                break
+            rows.update(rows_at(label, [0.5 * (low + high) for low, high in pending]))
+            needed = []
+            for low, high in pending:
+                middle = 0.5 * (low + high)
+                if any(direct._misses(rows, low, high, middle, j, rows[middle][j]) for j in range(len(loads))):
+                    needed.append((low, high))
+                    kept.add(middle)
+            pending = [pair for low, high in needed
+                       for pair in ((low, 0.5 * (low + high)), (0.5 * (low + high), high))]
+        tables[label] = rows
+
+    grid = sorted(kept)
+    per_state = []
+    for state in arc.states:
+        rows = tables[state.label()]
+        missing = [slew for slew in grid if slew not in rows]
+        if missing:
+            rows.update(rows_at(state.label(), missing))
+        per_state.append({"state": state.label(), "levels": dict(state.levels),
+                          "delay": [[value[0] for value in rows[slew]] for slew in grid],
+                          "transition": [[value[1] for value in rows[slew]] for slew in grid]})
+    return grid, [slew for slew in grid if slew not in transitions], per_state
+
+
 def measurement_path(build, corner, cell):
     return Path(build) / "meas" / corner / (cell + ".json")
 
@@ -406,6 +539,9 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
     results = run_jobs(jobs, Path(build) / "cache", workers)
     for path, context in contexts.items():
         own = [results[job] for job in jobs if job.cell_path == str(path)]
+        sessions = [r for r in own if r["kind"] == "surrogate"]
+        if sessions:
+            own += surrogate_results(context, sessions[0]["session"], build)
         record = cell_record(context, own)
         measurement = {"cell": context.cell.name, "corner": corner, "generated_by": command,
                        "netlist": netlists.get(context.cell.name, "") or "plain",

@@ -46,6 +46,23 @@ def main(argv=None):
     cases.add_argument("--corner", default="tt")
     cases.add_argument("--build", default="build")
 
+    unseen = commands.add_parser("unseen", help="compare the surrogate with direct ngspice at the study's points")
+    unseen.add_argument("points", help="the point list, studies/unseen/points.toml")
+    unseen.add_argument("cells", nargs="+", help="equation files")
+    unseen.add_argument("--corner", default="tt")
+    unseen.add_argument("--build", default="build")
+    unseen.add_argument("--jobs", type=int, default=None)
+    unseen.add_argument("--pending", default="signoff/pending")
+    unseen.add_argument("--signoff", default=None, metavar="REPORT",
+                        help="also fail unless every grid point that signoff simulated is listed")
+
+    predict = commands.add_parser("predict", help="delay and transition of an arc for any input waveform")
+    predict.add_argument("model", help="a surrogate model, build/surrogate/CELL_CORNER.json")
+    predict.add_argument("arc", help="arc and edge, such as CLK_Q_rise")
+    predict.add_argument("waveform", help="the related pin's waveform: lines of time (s) and voltage (V)")
+    predict.add_argument("--load", type=float, action="append", required=True, metavar="PF")
+    predict.add_argument("--state", default=None, help="side state label (default: the arc's first)")
+
     studies = commands.add_parser("studies", help="check that no built accuracy study stands on the pending list")
     studies.add_argument("pending", help="the pending list, signoff/pending")
 
@@ -67,6 +84,18 @@ def main(argv=None):
         elif args.command == "cases":
             from aft_clock.cases import run_cases
             run_cases(args.file, args.corner, args.build)
+        elif args.command == "unseen":
+            from aft_clock.studies import unseen as study
+            points = study.read_points(args.points)
+            if args.signoff:
+                study.check_signoff(points, args.signoff)
+                print("unseen: every grid point that signoff simulated is in %s" % args.points)
+            study.run(args.points, args.corner, args.build, args.pending, args.jobs, args.cells)
+        elif args.command == "predict":
+            from aft_clock.surrogate.predict import predict_file
+            for load, delay, transition in predict_file(args.model, args.arc, args.waveform, args.load, args.state):
+                print("%s load %.6g pF: delay %.2f ps, transition %.2f ps" % (args.arc, load, delay * 1e12,
+                                                                           transition * 1e12))
         elif args.command == "studies":
             from aft_clock.studies import check_pending
             for key in check_pending(args.pending):

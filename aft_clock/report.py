@@ -7,8 +7,6 @@ from aft_clock.characterize import CharacterizeError, measurement_path
 from aft_clock.equations import read_cell
 from aft_clock.liberty import CRITERION
 
-JOB_KINDS = {"pincap": "pin capacitance", "direct": "direct sweep", "constraint": "constraint bisection"}
-
 
 def table_text(index_1, index_2, values, axes="transition (ns) \\ load (pF)", unit="ps", scale=1000.0):
     """Markdown table of a 2-D or 1-D grid in ps."""
@@ -58,6 +56,72 @@ def kit_medians(signoff_report):
     return medians, report.get("verdict")
 
 
+def add_usage(*usages):
+    total = {"processes": 0, "analyses": {}, "cpu_seconds": 0.0}
+    for usage in usages:
+        total["processes"] += usage["processes"]
+        total["cpu_seconds"] += usage["cpu_seconds"]
+        for kind, count in usage["analyses"].items():
+            total["analyses"][kind] = total["analyses"].get(kind, 0) + count
+    return total
+
+
+def surrogate_count(results, study_usage):
+    """ngspice analyses by kind and CPU seconds of the surrogate (its fit session and the study's
+    qualifying runs) and of a direct sweep of the same tables, which is the measured direct sweep
+    of the count arc scaled by the number of tables; and the solver's time for that arc's table
+    against ngspice's for the same transients."""
+    sessions = [r for r in results if r["kind"] == "surrogate"]
+    references = [r for r in results if r["kind"] == "reference"]
+    written = [r for r in results if r["kind"] == "surrogate_arc"]
+    if len(sessions) != 1 or len(references) != 1:
+        raise CharacterizeError("the count needs one fit session and one reference sweep, not %d and %d"
+                                % (len(sessions), len(references)))
+    reference = references[0]
+    points = len(reference["index_1"]) * len(reference["index_2"])
+    transients = reference["usage"]["analyses"].get("tran", 0)
+    if transients < points:
+        raise CharacterizeError("the reference sweep of %s ran %d transients for %d grid points"
+                                % (reference["arc"], transients, points))
+    solved = [r for r in written if r["arc"] == reference["arc"]]
+    if len(solved) != 1:
+        raise CharacterizeError("the surrogate wrote no table of the count arc %s" % reference["arc"])
+    tables = sum(len(r["states"]) for r in written)
+    surrogate = add_usage(sessions[0]["usage"], study_usage)
+    direct = {"processes": tables * reference["usage"]["processes"], "analyses": {"tran": tables * transients},
+              "cpu_seconds": tables * reference["usage"]["cpu_seconds"]}
+    solver = solved[0]["solver"]["table_cpu_seconds"]
+    return {"tables": tables, "reference_arc": reference["arc"], "reference_transients": transients,
+            "reference_points": points,
+            "reference_cpu_seconds": reference["usage"]["cpu_seconds"], "surrogate": surrogate, "direct": direct,
+            "cpu_ratio": direct["cpu_seconds"] / surrogate["cpu_seconds"],
+            "analyses_ratio": sum(direct["analyses"].values()) / sum(surrogate["analyses"].values()),
+            "solver_cpu_seconds": solver, "solver_speedup": reference["usage"]["cpu_seconds"] / solver}
+
+
+def count_lines(cell, count):
+    kinds = ("dc", "ac", "tran")
+
+    def row(name, usage):
+        return "| %s | %s | %.1f |" % (name, " | ".join(str(usage["analyses"].get(kind, 0)) for kind in kinds),
+                                       usage["cpu_seconds"])
+
+    return ["### Surrogate against the direct sweep", "",
+            "The direct side is measured, not run in full: CI sweeps %s of %s directly (%d grid points, "
+            "%d transients with the windows that had to be doubled, %.1f CPU seconds) and scales that by "
+            "the %d tables that the surrogate writes."
+            % (count["reference_arc"], cell, count["reference_points"], count["reference_transients"],
+               count["reference_cpu_seconds"], count["tables"]), "",
+            "| flow | DC sweeps | AC analyses | transients | ngspice CPU seconds |", "|---|---|---|---|---|",
+            row("surrogate (fit session and the study's qualifying runs)", count["surrogate"]),
+            row("direct sweep of the same tables (scaled)", count["direct"]), "",
+            "CPU seconds, direct over surrogate: %.2f. Analyses of every kind, direct over surrogate: %.2f. "
+            "The solver took %.3f CPU seconds for the %s table, %.0f times less than ngspice's %d transients "
+            "of the same table in this run." % (count["cpu_ratio"], count["analyses_ratio"],
+                                                count["solver_cpu_seconds"], count["reference_arc"],
+                                                count["solver_speedup"], count["reference_transients"]), ""]
+
+
 def write_report(cell_paths, corner, build="build", signoff_report=None):
     measurements = []
     for path in cell_paths:
@@ -85,9 +149,15 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
                 lines.append("| %s | %.3f | %.3f |" % (pin["name"], pin["rise_capacitance"] * 1000,
                                                        pin["fall_capacitance"] * 1000))
         lines.append("")
-        for result in (r for r in results if r["kind"] == "direct"):
-            lines += ["### %s to %s, output %s (%s)" % (result["related_pin"], result["output"],
-                                                       result["output_edge"], result["timing_type"]), ""]
+        for result in (r for r in results if r["kind"] in ("direct", "surrogate_arc")):
+            source = "the surrogate" if result["kind"] == "surrogate_arc" else "the direct sweep"
+            lines += ["### %s to %s, output %s (%s), from %s" % (result["related_pin"], result["output"],
+                                                                 result["output_edge"], result["timing_type"],
+                                                                 source), ""]
+            if result["added_transitions"]:
+                lines += ["Grid points added to the transition axis, where linear interpolation missed the "
+                          "middle of an interval by more than half the arc bound: %s ns."
+                          % ", ".join("%.4g" % t for t in result["added_transitions"]), ""]
             lines += ["Rows are input transitions, columns output loads (pF). %d side states were swept "
                       "in %d groups that agree within 5%% or 2 ps, and each group's slowest state is "
                       "written." % (len(result["states"]), len(result["groups"])), ""]
@@ -104,6 +174,15 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
                 states, result["when"] or "none", result["trials"]), ""]
             lines += [table_text(result["index_1"], result["index_2"], result["values"],
                                  "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
+
+    study = Path(build) / "report" / ("unseen_%s.json" % corner)
+    if study.is_file():
+        figures = json.loads(study.read_text())
+        for measurement in measurements:
+            usage = figures["usage_by_cell"].get(measurement["cell"])
+            if usage is None or not any(r["kind"] == "surrogate" for r in measurement["results"]):
+                continue
+            lines += count_lines(measurement["cell"], surrogate_count(measurement["results"], usage))
 
     lines += ["## ngspice runs", "", "| bench | processes | transients | CPU seconds | from cache |",
               "|---|---|---|---|---|"]

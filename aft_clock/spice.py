@@ -200,7 +200,54 @@ class Session:
         self.analyses["tran"] = self.analyses.get("tran", 0) + 1
         return self.read(self.folder / data, vectors)
 
-    def read(self, path, vectors):
+    def dc(self, inner, outer, vectors, label):
+        """Nested DC sweep of two sources, each given as (source, start, stop, points).
+
+        Returns the vectors as arrays shaped (outer points, inner points).
+        """
+        words = []
+        for source, start, stop, points in (inner, outer):
+            # the stop lies a quarter step past the last point, so that rounding in ngspice's
+            # sweep neither drops nor adds a point
+            step = (stop - start) / (points - 1)
+            words += [source, "%.12g" % start, "%.12g" % (stop + 0.25 * step), "%.12g" % step]
+        data = "%s.txt" % label
+        self.command(["dc " + " ".join(words), "wrdata %s %s" % (data, " ".join(vectors)), "destroy all"])
+        self.analyses["dc"] = self.analyses.get("dc", 0) + 1
+        found = self.read(self.folder / data, vectors, scale="v-sweep")
+        shape = (outer[3], inner[3])
+        if found["v-sweep"].size != shape[0] * shape[1]:
+            self.fail("%s has %d points, not %d by %d" % (data, found["v-sweep"].size, shape[0], shape[1]))
+        swept = found["v-sweep"][:inner[3]]
+        wanted = np.linspace(inner[1], inner[2], inner[3])
+        if np.max(np.abs(swept - wanted)) > 1e-6:
+            self.fail("%s swept %s from %.6g to %.6g, not %.6g to %.6g" % (data, inner[0], swept[0], swept[-1],
+                                                                        wanted[0], wanted[-1]))
+        return {name: values.reshape(shape) for name, values in found.items()}
+
+    def ac_points(self, frequency, settings, vectors, label):
+        """One small-signal analysis per setting, each a list of alter commands, in one exchange.
+
+        Returns the complex vectors, one row per setting.
+        """
+        lines = []
+        for number, commands in enumerate(settings):
+            lines += list(commands)
+            lines += ["ac lin 1 %.6g %.6g" % (frequency, frequency),
+                      "wrdata %s_%d.txt %s" % (label, number, " ".join(vectors)), "destroy all"]
+        self.command(lines)
+        self.analyses["ac"] = self.analyses.get("ac", 0) + len(settings)
+        rows = {vector: [] for vector in vectors}
+        for number in range(len(settings)):
+            found = self.read(self.folder / ("%s_%d.txt" % (label, number)), vectors, scale="frequency",
+                              complex_values=True, least_rows=1)
+            for vector in vectors:
+                rows[vector].append(found[vector][0])
+        return {vector: np.array(values) for vector, values in rows.items()}
+
+    def read(self, path, vectors, scale="time", complex_values=False, least_rows=2):
+        """Columns of a wrdata file by name; a complex vector is written as a real and an
+        imaginary column under one name."""
         if not path.is_file():
             self.fail("ngspice wrote no %s" % path.name)
         with open(path) as handle:
@@ -209,15 +256,20 @@ class Session:
                 table = np.loadtxt(handle, ndmin=2)
             except ValueError as error:
                 self.fail("garbled %s: %s" % (path.name, error))
-        if len(header) != len(vectors) + 1 or table.shape[1] != len(vectors) + 1 or table.shape[0] < 2:
+        width = 2 if complex_values else 1
+        columns = 1 + width * len(vectors)
+        if len(header) != columns or table.shape[1] != columns or table.shape[0] < least_rows:
             self.fail("%s has columns %s for %s" % (path.name, header, vectors))
-        named = [name.lower() for name in header[1:]]
-        if header[0].lower() != "time" or named != [vector.lower() for vector in vectors]:
-            self.fail("%s has columns %s, not time and %s in that order" % (path.name, header, vectors))
+        expected = [vector.lower() for vector in vectors for _ in range(width)]
+        if header[0].lower() != scale or [name.lower() for name in header[1:]] != expected:
+            self.fail("%s has columns %s, not %s and %s in that order" % (path.name, header, scale, vectors))
         path.unlink()
-        result = {"time": table[:, 0]}
+        result = {scale: table[:, 0]}
         for k, vector in enumerate(vectors):
-            result[vector] = table[:, k + 1]
+            if complex_values:
+                result[vector] = table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k]
+            else:
+                result[vector] = table[:, k + 1]
         return result
 
     def close(self, check=True):

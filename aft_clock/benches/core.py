@@ -10,7 +10,7 @@ SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 TEMPLATE = "bench.sp"
 
 # settling allowance of an output after its input edge ends, per pF of load
-SETTLE_BASE = 0.4e-9
+SETTLE_BASE = 0.8e-9
 SETTLE_PER_PF = 9e-9
 
 

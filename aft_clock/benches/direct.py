@@ -78,6 +78,53 @@ class SettleError(BenchError):
     pass
 
 
+class Runner:
+    """Delay and transition of single points of one arc, in one ngspice session."""
+
+    def __init__(self, bench, cell, element, arc, session, fast_slew):
+        self.bench = bench
+        self.arc = arc
+        self.session = session
+        self.flop = FlopTimeline(bench, cell, element, fast_slew)
+        self.direction = 1 if arc.output_edge == "rise" else -1
+        self.vector = bench.node(arc.output)
+        self.count = 0
+
+    def point(self, state, slew, load):
+        bench, arc, session = self.bench, self.arc, self.session
+        session.alter("c%s" % arc.output.lower(), load * 1e-12)
+        timeline, start = timeline_for(self.flop, arc, state, slew, load)
+        bench.apply(session, timeline)
+        half = timeline.ramp(slew) / 2
+        self.count += 1
+        label = "run%d" % self.count
+
+        def run(stop):
+            return session.tran(bench.step, stop, [self.vector], label)
+
+        try:
+            return settled_run(run, start + half + bench.settle(load),
+                               lambda wave: examine(wave, self.vector, bench, self.direction, start, half))
+        except BenchError as error:
+            session.close(check=False)
+            raise BenchError("%s: %s %s at slew %.3g s, load %.3g pF (%s): %s"
+                             % (session.deck, arc.output, arc.output_edge, slew, load, state.label(),
+                                error)) from None
+
+
+def run_points(bench, cell, element, arc, pairs, folder, fast_slew):
+    """Delay and transition (s) of every state at each (transition s, load pF) pair, one process."""
+    with spice.Session(deck_text(bench, arc, [pairs[0][1]], folder), folder) as session:
+        runner = Runner(bench, cell, element, arc, session, fast_slew)
+        results = []
+        for state in arc.states:
+            values = [runner.point(state, slew, load) for slew, load in pairs]
+            results.append({"state": state.label(), "delay": [value[0] for value in values],
+                            "transition": [value[1] for value in values]})
+        session.close()
+    return results, session.usage()
+
+
 def sweep(bench, cell, element, arc, transitions, loads, folder, fast_slew, refine=True):
     """Every grid point and side state of one arc in one ngspice process.
 
@@ -86,31 +133,8 @@ def sweep(bench, cell, element, arc, transitions, loads, folder, fast_slew, refi
     transition interval is run at the first, middle and last load, and an interval whose linear
     interpolation misses it by more than half the arc bound gains its middle as a grid point.
     """
-    flop = FlopTimeline(bench, cell, element, fast_slew)
-    direction = 1 if arc.output_edge == "rise" else -1
-    vector = bench.node(arc.output)
-    counter = [0]
-
     with spice.Session(deck_text(bench, arc, loads, folder), folder) as session:
-        def point(state, slew, load):
-            session.alter("c%s" % arc.output.lower(), load * 1e-12)
-            timeline, start = timeline_for(flop, arc, state, slew, load)
-            bench.apply(session, timeline)
-            half = timeline.ramp(slew) / 2
-            counter[0] += 1
-
-            def run(stop):
-                return session.tran(bench.step, stop, [vector], "run%d" % counter[0])
-
-            try:
-                return settled_run(run, start + half + bench.settle(load),
-                                   lambda wave: examine(wave, vector, bench, direction, start, half))
-            except BenchError as error:
-                session.close(check=False)
-                raise BenchError("%s: %s %s at slew %.3g s, load %.3g pF (%s): %s"
-                                 % (session.deck, arc.output, arc.output_edge, slew, load, state.label(),
-                                    error)) from None
-
+        point = Runner(bench, cell, element, arc, session, fast_slew).point
         grid = list(transitions)
         tables = {number: {} for number in range(len(arc.states))}
         for number, state in enumerate(arc.states):

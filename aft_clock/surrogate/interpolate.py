@@ -97,11 +97,7 @@ class Bicubic:
         self.axes = axes
         self.label = label
         self.coefficients = coefficients
-        self._inner_x = np.ascontiguousarray(x[1:-1])
-        self._inner_y = np.ascontiguousarray(y[1:-1])
-        self._inverse_x = 1.0 / np.diff(x)
-        self._inverse_y = 1.0 / np.diff(y)
-        self._columns = y.size - 1
+        self._joint = None
 
     @property
     def bounds(self):
@@ -113,55 +109,25 @@ class Bicubic:
         return self.names.index(name)
 
     def _check(self, values, axis, grid):
-        inside = (values >= grid[0]) & (values <= grid[-1])
-        if inside.all():
+        if values.size and values.min() >= grid[0] and values.max() <= grid[-1]:
             return
-        wrong = values[~inside]
-        shown = ", ".join("%.6g" % value for value in wrong[:6]) + (" and %d more" % (wrong.size - 6) if wrong.size > 6 else "")
+        wrong = values[~((values >= grid[0]) & (values <= grid[-1]))]
+        shown = ", ".join("%.6g" % value for value in wrong[:6])
+        if wrong.size > 6:
+            shown += " and %d more" % (wrong.size - 6)
         raise OutsideTable("table set %s: %s = %s outside %.6g to %.6g"
                            % (self.label, self.axes[axis], shown, grid[0], grid[-1]),
                            self.label, self.axes[axis], wrong)
 
     def _evaluate(self, x, y):
         """Value and derivatives as (n, 2, k, 2), indexed by the orders of d/dx and d/dy."""
-        x = np.asarray(x, dtype=float)
-        y = np.asarray(y, dtype=float)
-        if x.ndim == 0 and y.ndim == 0:
-            x, y = x[None], y[None]
-        if x.ndim != 1 or x.shape != y.shape:
-            raise TableError("table set %s: points have shapes %s and %s, not two equal vectors"
-                             % (self.label, x.shape, y.shape))
-        self._check(x, 0, self.x)
-        self._check(y, 1, self.y)
-
-        i = np.searchsorted(self._inner_x, x, side="right")
-        j = np.searchsorted(self._inner_y, y, side="right")
-        patch = self.coefficients[i * self._columns + j]
-
-        # Powers of both local coordinates and their derivatives in one array
-        n, k = x.size, len(self.names)
-        scale = np.empty((2, n))
-        scale[0] = self._inverse_x[i]
-        scale[1] = self._inverse_y[j]
-        local = np.empty((2, n))
-        np.subtract(x, self.x[i], out=local[0])
-        np.subtract(y, self.y[j], out=local[1])
-        local *= scale
-        basis = np.empty((2, n, 2, 4))
-        basis[..., 0, 0] = 1.0
-        basis[..., 0, 1] = local
-        np.multiply(local, local, out=basis[..., 0, 2])
-        np.multiply(basis[..., 0, 2], local, out=basis[..., 0, 3])
-        basis[..., 1, 0] = 0.0
-        basis[..., 1, 1] = scale
-        np.multiply(local, 2.0 * scale, out=basis[..., 1, 2])
-        np.multiply(basis[..., 0, 2], 3.0 * scale, out=basis[..., 1, 3])
-        rows = basis[0]
-        columns = basis[1].transpose(0, 2, 1)
-
-        # Contract w first, so that both products are one small matrix per point
-        partial = (patch @ columns).reshape(n, 4, 2 * k)
-        return (rows @ partial).reshape(n, 2, k, 2)
+        x, y = _points(x, y, self.label)
+        if self._joint is None:
+            self._joint = Joint([self])
+        coordinates = np.empty((2, x.size))
+        coordinates[0] = x
+        coordinates[1] = y
+        return self._joint.evaluate(coordinates, (x.size,))
 
     def __call__(self, x, y):
         """Values, d/dx and d/dy of every table at n points, each shaped (k, n)."""
@@ -171,6 +137,138 @@ class Bicubic:
     def __repr__(self):
         return "Bicubic(%s: %s over %s %d by %d)" % (
             self.label, ", ".join(self.names), " and ".join(self.axes), self.x.size, self.y.size)
+
+
+def _points(x, y, label):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim == 0 and y.ndim == 0:
+        x, y = x[None], y[None]
+    if x.ndim != 1 or x.shape != y.shape:
+        raise TableError("table set %s: points have shapes %s and %s, not two equal vectors"
+                         % (label, x.shape, y.shape))
+    return x, y
+
+
+def _contract(patch, local, scale, k):
+    """Patches (n, 4 k, 4) at local coordinates (2, n) as (n, 2, k, 2)."""
+    n = local.shape[1]
+    local *= scale
+    basis = np.empty((2, n, 2, 4))
+    basis[..., 0, 0] = 1.0
+    basis[..., 0, 1] = local
+    np.multiply(local, local, out=basis[..., 0, 2])
+    np.multiply(basis[..., 0, 2], local, out=basis[..., 0, 3])
+    basis[..., 1, 0] = 0.0
+    basis[..., 1, 1] = scale
+    np.multiply(local, 2.0 * scale, out=basis[..., 1, 2])
+    np.multiply(basis[..., 0, 2], 3.0 * scale, out=basis[..., 1, 3])
+
+    # Contract w first, so that both products are one small matrix per point
+    partial = (patch @ basis[1].transpose(0, 2, 1)).reshape(n, 4, 2 * k)
+    return (basis[0] @ partial).reshape(n, 2, k, 2)
+
+
+class Joint:
+    """Several table sets, each at its own points, in one vectorised pass.
+
+    Each result is shaped (n, 2, width, 2) as Bicubic._evaluate gives it, with the sets padded
+    to the widest set's number of tables.
+    """
+
+    def __init__(self, sets):
+        self.sets = tuple(sets)
+        if not self.sets or not all(isinstance(item, Bicubic) for item in self.sets):
+            raise TableError("a joint evaluation needs Bicubic table sets, not %r" % (sets,))
+        self.width = max(len(item.names) for item in self.sets)
+        blocks, patch_offsets = [], []
+        offset = 0
+        for item in self.sets:
+            k = len(item.names)
+            if k == self.width:
+                blocks.append(item.coefficients)
+            else:
+                block = np.zeros((item.coefficients.shape[0], 4, self.width, 4))
+                block[:, :, :k] = item.coefficients.reshape(-1, 4, k, 4)
+                blocks.append(block.reshape(-1, 4 * self.width, 4))
+            patch_offsets.append(offset)
+            offset += item.coefficients.shape[0]
+        self.coefficients = blocks[0] if len(blocks) == 1 else np.concatenate(blocks)
+
+        # Every axis of every set is shifted onto its own stretch of one line, with a separator
+        # node after it, so that one search finds the cells of all coordinates
+        grids = [item.x for item in self.sets] + [item.y for item in self.sets]
+        gap = 1.0 + max(abs(grid[0]) + abs(grid[-1]) for grid in grids)
+        inner, starts, inverses, shifts, bases = [], [], [], [], []
+        position = 0.0
+        for grid in grids:
+            shift = position - grid[0]
+            shifts.append(shift)
+            bases.append(sum(part.size for part in inner))
+            inner += [grid[1:-1] + shift, np.array([grid[-1] + shift + 0.5 * gap])]
+            starts.append(grid[:-1])
+            inverses.append(1.0 / np.diff(grid))
+            position = grid[-1] + shift + gap
+        self._inner = np.concatenate(inner)
+        self._starts = np.concatenate(starts)
+        self._inverses = np.concatenate(inverses)
+        count = len(self.sets)
+        self._shifts = np.array(shifts).reshape(2, count)
+        self._lows = np.array([[item.x[0] for item in self.sets], [item.y[0] for item in self.sets]])
+        self._highs = np.array([[item.x[-1] for item in self.sets], [item.y[-1] for item in self.sets]])
+
+        # Patch of every pair of x and y cells that belong to one set
+        bases = np.array(bases).reshape(2, count)
+        self._patches = np.full((self._inner.size + 1, self._inner.size + 1), -1, dtype=np.intp)
+        for number, item in enumerate(self.sets):
+            rows = bases[0, number] + np.arange(item.x.size - 1)
+            columns = bases[1, number] + np.arange(item.y.size - 1)
+            cells = np.arange((item.x.size - 1) * (item.y.size - 1)).reshape(item.x.size - 1, item.y.size - 1)
+            self._patches[np.ix_(rows, columns)] = patch_offsets[number] + cells
+        self._layouts = {}
+
+    def layout(self, sizes):
+        """Per-point shifts and limits, and the slice of each set, for one split of the points."""
+        sizes = tuple(sizes)
+        if sizes not in self._layouts:
+            if len(sizes) != len(self.sets) or min(sizes) < 0:
+                raise TableError("a joint evaluation of %d table sets cannot take %r points"
+                                 % (len(self.sets), sizes))
+            ends = np.cumsum(sizes)
+            self._layouts[sizes] = (np.repeat(self._shifts, sizes, axis=1), np.repeat(self._lows, sizes, axis=1),
+                                    np.repeat(self._highs, sizes, axis=1),
+                                    [slice(end - size, end) for end, size in zip(ends, sizes)])
+        return self._layouts[sizes]
+
+    def evaluate(self, coordinates, sizes):
+        """All sets at coordinates (2, n) whose columns run through the sets in order.
+
+        Returns (n, 2, width, 2) for all points; `sizes` gives the points of each set.
+        """
+        shifts, lows, highs, parts = self.layout(sizes)
+        if coordinates.shape != shifts.shape:
+            raise TableError("joint coordinates have shape %s, not %s" % (coordinates.shape, shifts.shape))
+        if not ((coordinates >= lows).all() and (coordinates <= highs).all()):
+            for item, part in zip(self.sets, parts):
+                item._check(coordinates[0, part], 0, item.x)
+                item._check(coordinates[1, part], 1, item.y)
+        cell = np.searchsorted(self._inner, coordinates + shifts, side="right")
+        local = coordinates - self._starts[cell]
+        patch = self.coefficients[self._patches[cell[0], cell[1]]]
+        return _contract(patch, local, self._inverses[cell], self.width)
+
+    def __call__(self, *points):
+        if len(points) != len(self.sets):
+            raise TableError("a joint evaluation of %d table sets got %d point sets" % (len(self.sets), len(points)))
+        pairs = [_points(x, y, item.label) for item, (x, y) in zip(self.sets, points)]
+        sizes = tuple(x.size for x, _ in pairs)
+        parts = self.layout(sizes)[3]
+        coordinates = np.empty((2, sum(sizes)))
+        for (x, y), part in zip(pairs, parts):
+            coordinates[0, part] = x
+            coordinates[1, part] = y
+        result = self.evaluate(coordinates, sizes)
+        return [result[part] for part in parts]
 
 
 def _labels(names, axes, label):

@@ -1,35 +1,44 @@
 """Surrogate transient solver"""
 
+import bisect
 from dataclasses import dataclass
 from typing import Protocol
 
 import numpy as np
 
 from . import SurrogateError
-from .interpolate import Bicubic, OutsideTable, TableError, merge
+from .interpolate import Bicubic, Joint, OutsideTable, TableError, merge
 
 VOLTAGE_TOLERANCE = 1e-6
 CURRENT_TOLERANCE = 1e-9
 MAX_ITERATIONS = 20
 MAX_HALVINGS = 30
 
-# Local truncation error allowed on any node in one step (V)
-TRUNCATION_TOLERANCE = 20e-6
+# Local truncation error allowed on any node in one step: 100 uV, or the change of the node in
+# 0.02 ps at its present slope where that is larger. A crossing moves by the voltage error over
+# the slope, so a fast edge can take the looser limit.
+TRUNCATION_TOLERANCE = 100e-6
+TRUNCATION_TIME = 0.02e-12
 
 # Step changes after a truncation error estimate
-SAFETY = 0.9
+SAFETY = 0.8
 MOST_GROWTH = 2.0
-LEAST_CUT = 0.2
+LEAST_CUT = 0.02
 
-# Safeguarded Newton steps on a cubic crossing, each at least a bisection
+# Safeguarded Newton steps on a cubic crossing, and the step in a fraction of the interval
+# that ends them
 HERMITE_ITERATIONS = 60
+HERMITE_RESOLUTION = 1e-12
 
 # Longest step unless the caller sets one, as a fraction of the window
-WINDOW_FRACTION = 0.01
+WINDOW_FRACTION = 0.05
 
 DRIVER_TABLES = ("current", "input", "coupling")
-OUTPUT_TABLES = ("current", "miller_in", "miller_out", "output")
+OUTPUT_TABLES = ("current", "miller_in", "miller_out", "output", "gate")
 STAGE_TABLES = ("current", "input", "coupling")
+
+# Drive values kept, enough for a step and the step that follows it
+DRIVE_TIMES_KEPT = 4
 
 PS = 1e-12
 
@@ -51,7 +60,8 @@ class System(Protocol):
 
     `evaluate(t, v, points)` takes v shaped (p, m) for the points indexed by `points` (all points
     when None) and returns F (p, m), dF/dv (p, m, m), C (p, m, m) and dC/dv (p, m, m, m), where
-    dC[:, i, j, l] is the derivative of C[:, i, j] by v[:, l].
+    dC[:, i, j, l] is the derivative of C[:, i, j] by v[:, l]. The time t is one number, or an
+    array of one time per row when the rows belong to two steps; a point may then appear twice.
     """
 
     size: int
@@ -86,41 +96,64 @@ def _load(load):
 
 
 class _Drive:
-    """A drive's voltage and slope, checked and kept for the last time asked."""
+    """A drive's voltage and slope, checked and kept for the last few times asked."""
 
     def __init__(self, drive, count):
         if not callable(drive):
             raise SolverError("drive must be callable as drive(t), not %r" % (drive,))
         self.drive = drive
         self.count = count
-        self.time = None
+        self.kept = {}
+
+    def _at(self, t):
+        if t in self.kept:
+            return self.kept[t]
+        try:
+            voltage, slope = self.drive(t)
+        except (TypeError, ValueError) as error:
+            raise SolverError("drive at t = %.4f ps did not give a voltage and a slope: %s" % (t / PS, error)) from None
+        voltage = np.asarray(voltage, dtype=float)
+        slope = np.asarray(slope, dtype=float)
+        if voltage.shape != (self.count,) or slope.shape != (self.count,):
+            raise SolverError("drive at t = %.4f ps gave shapes %s and %s, not (%d,)"
+                              % (t / PS, voltage.shape, slope.shape, self.count))
+        if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(slope))):
+            raise SolverError("drive at t = %.4f ps gave a value that is not finite" % (t / PS))
+        if len(self.kept) >= DRIVE_TIMES_KEPT:
+            self.kept.pop(next(iter(self.kept)))
+        self.kept[t] = (voltage, slope)
+        return voltage, slope
 
     def __call__(self, t, points):
-        if t != self.time:
-            try:
-                voltage, slope = self.drive(t)
-            except (TypeError, ValueError) as error:
-                raise SolverError("drive at t = %.4f ps did not give a voltage and a slope: %s"
-                                  % (t / PS, error)) from None
-            voltage = np.asarray(voltage, dtype=float)
-            slope = np.asarray(slope, dtype=float)
-            if voltage.shape != (self.count,) or slope.shape != (self.count,):
-                raise SolverError("drive at t = %.4f ps gave shapes %s and %s, not (%d,)"
-                                  % (t / PS, voltage.shape, slope.shape, self.count))
-            if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(slope))):
-                raise SolverError("drive at t = %.4f ps gave a value that is not finite" % (t / PS))
-            self.time, self.voltage, self.slope = t, voltage, slope
+        """Voltage and slope of the chosen points (all when None) at one time or one time per row."""
+        if np.ndim(t) == 0:
+            voltage, slope = self._at(float(t))
+            if points is None:
+                return voltage, slope
+            return voltage[points], slope[points]
         if points is None:
-            return self.voltage, self.slope
-        return self.voltage[points], self.slope[points]
+            points = np.arange(self.count)
+        first, last = float(t[0]), float(t[-1])
+        split = int(np.searchsorted(t, last))
+        if split and t[split - 1] == first and (t[:split] == first).all() and (t[split:] == last).all():
+            early, late = self._at(first), self._at(last)
+            head, tail = points[:split], points[split:]
+            return (np.concatenate((early[0][head], late[0][tail])),
+                    np.concatenate((early[1][head], late[1][tail])))
+        voltage = np.empty(points.size)
+        slope = np.empty(points.size)
+        for time in np.unique(t).tolist():
+            rows = t == time
+            voltage[rows], slope[rows] = (value[points[rows]] for value in self._at(time))
+        return voltage, slope
 
 
-def _map(tables, terms, outputs):
-    """Constant matrix from a table set's flattened (n, 2, k, 2) result to the outputs.
+def _map(tables, terms, outputs, width):
+    """Constant matrix from a table set's flattened (n, 2, width, 2) result to the outputs.
 
     Each term is (output, table name, d/dx order, d/dy order, coefficient).
     """
-    matrix = np.zeros((2, len(tables.names), 2, outputs))
+    matrix = np.zeros((2, width, 2, outputs))
     for output, name, along_x, along_y, coefficient in terms:
         matrix[along_x, tables.index(name), along_y, output] += coefficient
     return matrix.reshape(-1, outputs)
@@ -148,10 +181,10 @@ OUTPUT_TERMS = [
     (1, "current", 0, 0, 1.0),
     (4, "current", 1, 0, 1.0),
     (5, "current", 0, 1, 1.0),
-    (6, "miller_in", 0, 0, 1.0), (7, "miller_in", 0, 0, -1.0),
+    (6, "gate", 0, 0, 1.0), (6, "miller_in", 0, 0, 1.0), (7, "miller_in", 0, 0, -1.0),
     (8, "miller_out", 0, 0, -1.0), (9, "miller_out", 0, 0, 1.0), (9, "output", 0, 0, 1.0),
-    (10, "miller_in", 1, 0, 1.0),
-    (11, "miller_in", 0, 1, 1.0),
+    (10, "gate", 1, 0, 1.0), (10, "miller_in", 1, 0, 1.0),
+    (11, "gate", 0, 1, 1.0), (11, "miller_in", 0, 1, 1.0),
     (12, "miller_in", 1, 0, -1.0),
     (13, "miller_in", 0, 1, -1.0),
     (14, "miller_out", 1, 0, -1.0),
@@ -165,7 +198,15 @@ LOAD_OUTPUT = 9
 
 
 class TwoStage:
-    """Driver stage into the output stage's gate node vi, and the output stage into vo."""
+    """Driver stage into the output stage's gate node vi, and the output stage into vo.
+
+    (Ci + Cg + Cmi + Cd) dvi/dt - Cmi dvo/dt = Id + Cd dvd/dt
+    -Cmo dvi/dt + (CL + Co + Cmo) dvo/dt = I
+
+    Id, Ci and Cd are the driver's current, input and coupling tables over (vd, vi); I, Cg, Cmi,
+    Cmo and Co are the output's current, gate, miller_in, miller_out and output tables over
+    (vi, vo); CL is the load of each point.
+    """
 
     size = 2
 
@@ -181,20 +222,22 @@ class TwoStage:
             raise TableError("the driver's %s range and the output's %s range do not overlap"
                              % (self.driver.axes[1], self.output.axes[0]))
         self.bounds = np.array([[low, high], [self.output.y[0], self.output.y[-1]]])
-        self._driver_map = _map(self.driver, DRIVER_TERMS, TWO_STAGE_OUTPUTS)
-        self._slope_map = _map(self.driver, SLOPE_TERMS, TWO_STAGE_OUTPUTS)
-        self._output_map = _map(self.output, OUTPUT_TERMS, TWO_STAGE_OUTPUTS)
-        self._load_row = np.zeros(TWO_STAGE_OUTPUTS)
-        self._load_row[LOAD_OUTPUT] = 1.0
+        self._tables = Joint([self.driver, self.output])
+        width = self._tables.width
+        self._map = np.concatenate([_map(self.driver, DRIVER_TERMS, TWO_STAGE_OUTPUTS, width),
+                                    _map(self.output, OUTPUT_TERMS, TWO_STAGE_OUTPUTS, width),
+                                    _map(self.driver, SLOPE_TERMS, TWO_STAGE_OUTPUTS, width)])
 
     def evaluate(self, t, v, points=None):
         drive, drive_slope = self.drive(t, points)
-        load = self.load if points is None else self.load[points]
         n = v.shape[0]
-        driver = self.driver._evaluate(drive, v[:, 0]).reshape(n, -1)
-        output = self.output._evaluate(v[:, 0], v[:, 1]).reshape(n, -1)
-        result = (driver @ self._driver_map + (driver * drive_slope[:, None]) @ self._slope_map
-                  + output @ self._output_map + load[:, None] * self._load_row)
+        coordinates = np.empty((2, 2 * n))
+        coordinates[0, :n] = drive
+        coordinates[1, :n] = v[:, 0]
+        coordinates[:, n:] = v.T
+        tables = self._tables.evaluate(coordinates, (n, n)).reshape(2, n, -1)
+        result = np.concatenate((tables[0], tables[1], tables[0] * drive_slope[:, None]), axis=1) @ self._map
+        result[:, LOAD_OUTPUT] += self.load if points is None else self.load[points]
         return (result[:, 0:2], result[:, 2:6].reshape(n, 2, 2), result[:, 6:10].reshape(n, 2, 2),
                 result[:, 10:18].reshape(n, 2, 2, 2))
 
@@ -216,12 +259,12 @@ class OneStage:
         drive, drive_slope = self.drive(t, points)
         load = self.load if points is None else self.load[points]
         value, _, by_out = self.stage(drive, v[:, 0])
-        current, input, coupling = (value[row] for row in self._rows)
-        current_out, input_out, coupling_out = (by_out[row] for row in self._rows)
+        current, own, coupling = (value[row] for row in self._rows)
+        current_out, own_out, coupling_out = (by_out[row] for row in self._rows)
         return ((current + coupling * drive_slope)[:, None],
                 (current_out + coupling_out * drive_slope)[:, None, None],
-                (input + coupling + load)[:, None, None],
-                (input_out + coupling_out)[:, None, None, None])
+                (own + coupling + load)[:, None, None],
+                (own_out + coupling_out)[:, None, None, None])
 
 
 @dataclass
@@ -245,6 +288,7 @@ class Ramp:
             raise SolverError("ramp durations must be positive, not %s" % self.duration)
         self.rate = (self.end - self.begin) / self.duration
         self.finish = self.start + self.duration
+        self._inverse = 1.0 / self.duration
 
     @property
     def breakpoints(self):
@@ -255,25 +299,27 @@ class Ramp:
         return self.start + 0.5 * self.duration
 
     def __call__(self, t):
-        moving = (t > self.start) & (t < self.finish)
-        fraction = np.clip((t - self.start) / self.duration, 0.0, 1.0)
+        fraction = np.clip((t - self.start) * self._inverse, 0.0, 1.0)
+        moving = (fraction > 0.0) & (fraction < 1.0)
         return self.begin + (self.end - self.begin) * fraction, np.where(moving, self.rate, 0.0)
 
 
 def _solve(matrix, vector):
-    """Batched solution of small linear systems, written out for one and two unknowns."""
+    """Batched solution of small linear systems, written out for one and two unknowns.
+
+    A singular matrix gives values that are not finite; the callers set np.errstate.
+    """
     size = vector.shape[1]
-    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        if size == 1:
-            return vector / matrix[:, 0]
-        if size == 2:
-            a, b = matrix[:, 0, 0], matrix[:, 0, 1]
-            c, d = matrix[:, 1, 0], matrix[:, 1, 1]
-            determinant = a * d - b * c
-            result = np.empty_like(vector)
-            result[:, 0] = (d * vector[:, 0] - b * vector[:, 1]) / determinant
-            result[:, 1] = (a * vector[:, 1] - c * vector[:, 0]) / determinant
-            return result
+    if size == 1:
+        return vector / matrix[:, 0]
+    if size == 2:
+        a, b = matrix[:, 0, 0], matrix[:, 0, 1]
+        c, d = matrix[:, 1, 0], matrix[:, 1, 1]
+        determinant = a * d - b * c
+        result = np.empty_like(vector)
+        result[:, 0] = (d * vector[:, 0] - b * vector[:, 1]) / determinant
+        result[:, 1] = (a * vector[:, 1] - c * vector[:, 0]) / determinant
+        return result
     try:
         return np.linalg.solve(matrix, vector[..., None])[..., 0]
     except np.linalg.LinAlgError:
@@ -281,7 +327,7 @@ def _solve(matrix, vector):
 
 
 @dataclass
-class Newton:
+class _Newton:
     """Result of one damped Newton solve over all points."""
 
     v: np.ndarray
@@ -291,44 +337,52 @@ class Newton:
     edge: np.ndarray
 
 
+def _newton_step(current, update, residual, low, high):
+    """Newton trial of every row, held inside the bounds.
+
+    Each voltage of a trial that would leave its table stops at the edge, so that the other
+    voltages of the point still move. Returns the new values, the undamped trials, the rows that
+    converged and the rows held at an edge (None when no row is); a held row cannot converge.
+    """
+    trial = current - update
+    small = (np.abs(update).max(axis=1) < VOLTAGE_TOLERANCE) & (np.abs(residual).max(axis=1) < CURRENT_TOLERANCE)
+    if (trial >= low).all() and (trial <= high).all():
+        return trial, trial, small, None
+    finite = np.all(np.isfinite(update), axis=1)
+    values = np.clip(np.where(finite[:, None], trial, current), low, high)
+    inside = np.all((trial >= low) & (trial <= high), axis=1)
+    return values, trial, inside & small, finite & ~inside
+
+
 def _newton(equations, guess, bounds):
     """Newton per point on residual(v) = 0, with trials held inside the bounds.
 
     `equations(v, points)` returns the residual (p, m) and its Jacobian (p, m, m) for the points
-    indexed by `points`. Points that have converged drop out of later iterations.
+    indexed by `points`, or for all points when it is None. Points that have converged drop out
+    of later iterations.
     """
     v = guess.copy()
     target = guess.copy()
     edge = np.zeros(v.shape[0], dtype=bool)
     low, high = bounds[:, 0], bounds[:, 1]
-    active = np.arange(v.shape[0])
+    active = None
     iterations = 0
-    while active.size and iterations < MAX_ITERATIONS:
+    while iterations < MAX_ITERATIONS:
         iterations += 1
-        current = v[active]
+        rows = slice(None) if active is None else active
+        current = v[rows]
         residual, jacobian = equations(current, active)
-        update = -_solve(jacobian, residual)
-        trial = current + update
-        inside = np.all((trial >= low) & (trial <= high), axis=1)
-        small = (np.abs(update).max(axis=1) < VOLTAGE_TOLERANCE) & (np.abs(residual).max(axis=1) < CURRENT_TOLERANCE)
-        if inside.all():
-            v[active] = trial
-            edge[active] = False
-            active = active[~small]
-            continue
-
-        # Scale each trial back to the nearest table edge that it would cross
-        finite = np.all(np.isfinite(update), axis=1)
-        update[~finite] = 0.0
-        with np.errstate(divide="ignore", invalid="ignore"):
-            room = np.where(update > 0, (high - current) / update,
-                            np.where(update < 0, (low - current) / update, np.inf))
-        fraction = np.minimum(1.0, room.min(axis=1))
-        v[active] = current + fraction[:, None] * update
-        target[active] = trial
-        edge[active] = finite & ~inside
-        active = active[~(inside & small)]
-    return Newton(v, target, iterations, active, edge[active])
+        values, trial, converged, held = _newton_step(current, _solve(jacobian, residual), residual, low, high)
+        v[rows] = values
+        if held is None:
+            edge[rows] = False
+        else:
+            edge[rows] = held
+            target[rows] = trial
+        active = np.nonzero(~converged)[0] if active is None else active[~converged]
+        if not active.size:
+            break
+    return _Newton(v, target, iterations, active, edge[active])
 
 
 def _describe(points, values, limit=4):
@@ -355,7 +409,8 @@ def _evaluate(system, t, v, points=None):
     try:
         return system.evaluate(t, v, points)
     except OutsideTable as error:
-        raise OutsideTable("at t = %.4f ps: %s" % (t / PS, error), error.label, error.axis, error.values) from None
+        when = "t = %.4f ps" % (t / PS) if np.ndim(t) == 0 else "t = %.4f to %.4f ps" % (np.min(t) / PS, np.max(t) / PS)
+        raise OutsideTable("at %s: %s" % (when, error), error.label, error.axis, error.values) from None
 
 
 def _checked_state(system, v, what):
@@ -382,7 +437,8 @@ def operating_point(system, t, guess):
         current_total, conductance, _, _ = _evaluate(system, t, current, points)
         return current_total, conductance
 
-    result = _newton(equations, v, bounds)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        result = _newton(equations, v, bounds)
     if result.failed.size:
         raise _failure(result, t, bounds, "operating point")
     return result.v
@@ -393,7 +449,8 @@ class Transient:
     """Solution on one time axis: v[k, point, unknown] at time[k].
 
     `slope` is dv/dt at time[k] as the step that ends there leaves it, and `slope_after` is dv/dt
-    as the next step starts; they differ where the drive's slope jumps.
+    as the next step starts; they differ where the drive's slope jumps. `iterations` counts the
+    Newton iterations of every step tried and `evaluations` the calls of the system's evaluate.
     """
 
     time: np.ndarray
@@ -403,6 +460,36 @@ class Transient:
     steps: int
     rejected: int
     iterations: int
+    evaluations: int
+
+    def edges(self, unknown, vdd, direction, after, thresholds=(0.2, 0.5, 0.8)):
+        """Middle crossing time and transition of one unknown at every point, from cubic pieces."""
+        return measure_edges(self.time, self.v[:, :, unknown], vdd, direction, after, thresholds,
+                             self.slope[:, :, unknown], self.slope_after[:, :, unknown])
+
+
+@dataclass
+class _Trial:
+    """One step being tried from `start` to `end`, with its Newton state."""
+
+    start: float
+    end: float
+    length: float
+    solve_time: float
+    trapezoid: bool
+    at_break: bool
+    rate: float
+    origin: np.ndarray
+    carried: np.ndarray
+    predicted: np.ndarray
+    v: np.ndarray
+    target: np.ndarray
+    edge: np.ndarray
+    active: np.ndarray = None
+    iterations: int = 0
+    ratio: float = 0.0
+    jacobian: np.ndarray = None
+    capacitance: np.ndarray = None
 
 
 def _slope(system, t, v):
@@ -410,12 +497,281 @@ def _slope(system, t, v):
     return _solve(capacitance, current_total)
 
 
+class _Integration:
+    """Accepted points of one transient solve and the steps being tried."""
+
+    def __init__(self, system, v, start, stop, marks, tolerance, longest, fixed):
+        self.system = system
+        self.bounds = np.asarray(system.bounds, dtype=float)
+        self.low, self.high = self.bounds[:, 0], self.bounds[:, 1]
+        self.count = v.shape[0]
+        self.everything = np.arange(self.count)
+        self.stop = stop
+        self.marks = marks
+        self.tolerance = tolerance
+        self.longest = longest
+        self.fixed = fixed
+
+        # The drive's slope may jump at a breakpoint, so the step that ends on one takes the slope
+        # from just before it and the next step starts from the slope just after it
+        self.t, self.v = start, v
+        self.slope = _slope(system, np.nextafter(start, np.inf), v)
+        self.times, self.states, self.slopes, self.slopes_after = [start], [v], [self.slope], [self.slope]
+        self.previous_slope = self.previous_step = None
+        self._restart()
+        self.length = longest if fixed else longest * WINDOW_FRACTION
+        self.halvings = 0
+        self.held = None
+        self.cut = False
+        self.steps = self.rejected = self.iterations = self.evaluations = 0
+
+    def _restart(self):
+        """Start the divided differences afresh at the present point, with its slope as a repeated node."""
+        self.restart = True
+        self.nodes = (None, self.t)
+        self.first, self.second = self.slope, None
+
+    def _differences(self, end, v):
+        """First, second and third divided differences that a new point at (end, v) adds."""
+        first = (v - self.v) / (end - self.t)
+        second = (first - self.first) / (end - self.nodes[1])
+        third = None if self.second is None else (second - self.second) / (end - self.nodes[0])
+        return first, second, third
+
+    def _trial(self, t, v, slope, previous_slope, previous_step, restart, length):
+        """A step of about `length` from state (t, v), shortened to land on the next breakpoint."""
+        mark = bisect.bisect_right(self.marks, t)
+        target = self.marks[mark]
+        remaining = target - t
+        landing = length >= remaining
+        if landing:
+            length = remaining
+        elif 2.0 * length > remaining:
+            length = 0.5 * remaining
+        end = target if landing else t + length
+        if not end > t:
+            raise NoConvergence("step at t = %.4f ps fell below the time resolution after %d halvings: %s"
+                                % (t / PS, self.halvings, _describe(self.everything, v)))
+        at_break = landing and mark < len(self.marks) - 1
+        if restart:
+            rate, carried = 1.0 / length, np.zeros_like(v)
+            predicted = v + length * slope
+        else:
+            rate, carried = 2.0 / length, slope
+            predicted = v + length * slope + (0.5 * length * length / previous_step) * (slope - previous_slope)
+        guess = np.clip(predicted, self.low, self.high)
+        return _Trial(t, end, length, np.nextafter(end, -np.inf) if at_break else end, not restart, at_break,
+                      rate, v, carried, predicted, guess, np.empty_like(guess),
+                      np.zeros(self.count, dtype=bool))
+
+    def _iterate(self, trials):
+        """One Newton iteration of every unconverged point of one or two trials, in one evaluation.
+
+        The second trial follows the first before the first has converged, so a point that the
+        first trial still moves cannot converge in the second on this iteration.
+        """
+        trial = trials[0]
+        if len(trials) == 1:
+            points = trial.active
+            rows = slice(None) if points is None else points
+            current = trial.v[rows]
+            current_total, conductance, capacitance, slope_by_v = _evaluate(self.system, trial.solve_time,
+                                                                            current, points)
+            rate = trial.rate
+            origin, carried = trial.origin[rows], trial.carried[rows]
+            jacobian = rate * capacitance
+        else:
+            follower = trials[1]
+            rows = trial.active
+            split = rows.size
+            points = np.concatenate((rows, self.everything))
+            current = np.concatenate((trial.v[rows], follower.v))
+            times = np.empty(points.size)
+            times[:split] = trial.solve_time
+            times[split:] = follower.solve_time
+            current_total, conductance, capacitance, slope_by_v = _evaluate(self.system, times, current, points)
+            rate = np.empty((points.size, 1))
+            rate[:split] = trial.rate
+            rate[split:] = follower.rate
+            origin = np.concatenate((trial.origin[rows], follower.origin))
+            carried = np.concatenate((trial.carried[rows], follower.carried))
+            jacobian = rate[:, :, None] * capacitance
+        self.evaluations += 1
+
+        # The difference from the start is taken first, since the rate may be 1e21 per second
+        derivative = rate * (current - origin) - carried
+        residual = np.einsum("nij,nj->ni", capacitance, derivative) - current_total
+        jacobian += (derivative[:, None, None, :] @ slope_by_v)[:, :, 0] - conductance
+        values, target, converged, edge = _newton_step(current, _solve(jacobian, residual), residual,
+                                                       self.low, self.high)
+        if len(trials) == 1:
+            self._settle(trial, rows, values, target, converged, edge)
+            return
+        head, tail = slice(None, split), slice(split, None)
+        self._settle(trial, rows, values[head], target[head], converged[head], None if edge is None else edge[head])
+        converged = converged[tail]
+        converged[rows] = False
+        self._settle(follower, slice(None), values[tail], target[tail], converged,
+                     None if edge is None else edge[tail])
+        follower.jacobian, follower.capacitance = jacobian[tail], capacitance[tail]
+
+    def _settle(self, trial, rows, values, target, converged, edge):
+        trial.v[rows] = values
+        if edge is None:
+            trial.edge[rows] = False
+        else:
+            trial.edge[rows] = edge
+            trial.target[rows] = target
+        trial.active = np.nonzero(~converged)[0] if trial.active is None else trial.active[~converged]
+        trial.iterations += 1
+        self.iterations += 1
+
+    def _ratio(self, trial):
+        """Local truncation error of a trial's present solution over its limit, worst point.
+
+        The trapezoidal estimate takes the third divided difference of the solution itself, not
+        of its slopes, so that the rule's decaying ringing on a stiff node does not shrink the step.
+        """
+        if self.fixed:
+            return 0.0
+        if not trial.trapezoid:
+            error = 0.5 * np.abs(trial.v - trial.predicted)
+        else:
+            error = 0.5 * trial.length ** 3 * np.abs(self._differences(trial.end, trial.v)[2])
+        allowed = np.abs(trial.v - self.v) * (TRUNCATION_TIME / trial.length)
+        np.maximum(allowed, self.tolerance, out=allowed)
+        return (error / allowed).max()
+
+    def _proposal(self, trial):
+        """Length of the step after an accepted trial."""
+        if self.fixed:
+            return self.longest
+        order = 3.0 if trial.trapezoid else 2.0
+        growth = SAFETY * trial.ratio ** (-1.0 / order) if trial.ratio > 0 else MOST_GROWTH
+        if self.cut:
+            return min(trial.length, trial.length * growth)
+        return min(self.longest, trial.length * min(MOST_GROWTH, growth))
+
+    def _reject(self, trial):
+        self.rejected += 1
+        order = 3.0 if trial.trapezoid else 2.0
+        self.length = trial.length * min(SAFETY, max(LEAST_CUT, SAFETY * trial.ratio ** (-1.0 / order)))
+
+    def _fail(self, trial):
+        """Halve the step after a trial that did not converge, or give up.
+
+        A run of halvings ends only with a step that converges at the length first tried, so a
+        node that creeps towards a table edge or a jump in its current also reaches the limit.
+        Such steps shrink until the voltages no longer resolve the 1 nA residual, and those last
+        trials fail without a point held at the edge, so the error names the last failure of
+        the run that held a point at an edge, if any.
+        """
+        self.rejected += 1
+        self.halvings += 1
+        self.cut = True
+        result = _Newton(trial.v, trial.target, trial.iterations, trial.active, trial.edge[trial.active])
+        if result.edge.any():
+            self.held = (result, trial.start, trial.end)
+        if self.halvings > MAX_HALVINGS:
+            result, start, end = (result, trial.start, trial.end) if self.held is None else self.held
+            raise _failure(result, end, self.bounds,
+                           "step from t = %.4f ps after %d halvings" % (start / PS, MAX_HALVINGS))
+        self.length = 0.5 * trial.length
+
+    def _first_iteration_done(self, trial):
+        """Reject, accept or keep a trial after its first iteration; returns the trial if kept."""
+        trial.ratio = self._ratio(trial)
+        if trial.ratio > 1.0:
+            self._reject(trial)
+            return None
+        if trial.active.size:
+            return trial
+        self._accept(trial)
+        return None
+
+    def _accept(self, trial):
+        self.steps += 1
+        first, second, _ = self._differences(trial.end, trial.v)
+        self.nodes = (self.nodes[1], self.t)
+        self.first, self.second = first, second
+        self.previous_slope, self.previous_step = self.slope, trial.length
+        self.slope = trial.rate * (trial.v - trial.origin) - trial.carried
+        self.t, self.v = trial.end, trial.v
+        self.times.append(self.t)
+        self.states.append(self.v)
+        self.slopes.append(self.slope)
+        self.restart = trial.at_break
+        if trial.at_break:
+            self.slope = _slope(self.system, np.nextafter(self.t, np.inf), self.v)
+            self._restart()
+        self.slopes_after.append(self.slope)
+        self.length = self._proposal(trial)
+        if not self.cut:
+            self.halvings = 0
+            self.held = None
+        self.cut = False
+
+    def _converged(self, trial):
+        """Accept a trial whose every point has converged, unless its error has grown past the limit."""
+        if trial.iterations > 2:
+            trial.ratio = self._ratio(trial)
+            if trial.ratio > 1.0:
+                self._reject(trial)
+                return False
+        self._accept(trial)
+        return True
+
+    def _rebase(self, trial):
+        """Move a following trial's first iterate to the start that its step has now converged to.
+
+        The iterate is linear in the start through the residual, so the Jacobian of the shared
+        iteration gives the change without another evaluation.
+        """
+        shift = trial.rate * (self.v - trial.origin) + self.slope - trial.carried
+        trial.origin, trial.carried = self.v, self.slope
+        change = _solve(trial.jacobian, np.einsum("nij,nj->ni", trial.capacitance, shift))
+        np.clip(trial.v + change, self.low, self.high, out=trial.v)
+
+    def run(self):
+        pending = None
+        while pending is not None or self.t < self.stop:
+            if pending is None:
+                trial = self._trial(self.t, self.v, self.slope, self.previous_slope, self.previous_step,
+                                    self.restart, self.length)
+                self._iterate([trial])
+                pending = self._first_iteration_done(trial)
+                continue
+
+            # The next step starts from the present iterate while this one converges, so that
+            # both share one evaluation; a step that ends on a breakpoint is not followed
+            follower = None
+            if not pending.at_break and pending.end < self.stop:
+                follower = self._trial(pending.end, pending.v.copy(),
+                                       pending.rate * (pending.v - pending.origin) - pending.carried,
+                                       self.slope, pending.length, False, self._proposal(pending))
+            self._iterate([pending] if follower is None else [pending, follower])
+            if pending.active.size:
+                if pending.iterations >= MAX_ITERATIONS:
+                    self._fail(pending)
+                    pending = None
+                continue
+            if not self._converged(pending) or follower is None:
+                pending = None
+                continue
+            self._rebase(follower)
+            pending = self._first_iteration_done(follower)
+
+        return Transient(np.array(self.times), np.array(self.states), np.array(self.slopes),
+                         np.array(self.slopes_after), self.steps, self.rejected, self.iterations, self.evaluations)
+
+
 def transient(system, v0, stop, breakpoints=(), start=0.0, tolerance=TRUNCATION_TOLERANCE,
               max_step=None, step=None):
     """Integrate C(t, v) dv/dt = F(t, v) of all points from `start` to `stop`.
 
-    Steps land on every breakpoint, where the drive's slope may jump. `step` fixes the step
-    length and turns off the truncation error control.
+    Steps land on every breakpoint, where the drive's slope may jump. `tolerance` is the voltage
+    part of the truncation error limit. `step` fixes the step length and turns off the
+    truncation error control.
     """
     v = _checked_state(system, v0, "initial state")
     bounds = np.asarray(system.bounds, dtype=float)
@@ -425,115 +781,20 @@ def transient(system, v0, stop, breakpoints=(), start=0.0, tolerance=TRUNCATION_
         raise OutsideTable("initial state leaves the tables: %s" % _describe(wrong, v[wrong]), values=v[wrong].ravel())
     if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
         raise SolverError("window from %r to %r s is empty or not finite" % (start, stop))
-    window = stop - start
     fixed = step is not None
     if fixed and not step > 0:
         raise SolverError("fixed step must be positive, not %r" % (step,))
-    longest = step if fixed else (window * WINDOW_FRACTION if max_step is None else max_step)
+    longest = step if fixed else ((stop - start) * WINDOW_FRACTION if max_step is None else max_step)
     if not longest > 0:
         raise SolverError("longest step must be positive, not %r" % (longest,))
+    if not tolerance > 0:
+        raise SolverError("tolerance must be positive, not %r" % (tolerance,))
     marks = np.asarray(breakpoints, dtype=float).ravel()
     if not np.all(np.isfinite(marks)):
         raise SolverError("breakpoints hold a value that is not finite")
-    marks = list(np.unique(marks[(marks > start) & (marks < stop)])) + [stop]
-
-    # The drive's slope may jump at a breakpoint, so the step that ends on one takes the slope
-    # from just before it and the next step starts from the slope just after it
-    slope = _slope(system, np.nextafter(start, np.inf), v)
-    times, states, slopes, slopes_after = [start], [v], [slope], [slope]
-    t = start
-    h = longest if fixed else longest * WINDOW_FRACTION
-    previous_slope = previous_step = None
-    restart = True
-    mark = 0
-    halvings = 0
-    cut = False
-    steps = rejected = iterations = 0
-
-    while t < stop:
-        while marks[mark] <= t:
-            mark += 1
-        remaining = marks[mark] - t
-        landing = h >= remaining
-        if landing:
-            h = remaining
-        elif 2.0 * h > remaining:
-            h = 0.5 * remaining
-        t_next = marks[mark] if landing else t + h
-        if not t_next > t:
-            raise NoConvergence("step at t = %.4f ps fell below the time resolution after %d halvings: %s"
-                                % (t / PS, halvings, _describe(np.arange(v.shape[0]), v)))
-        at_break = landing and mark < len(marks) - 1
-        t_solve = np.nextafter(t_next, -np.inf) if at_break else t_next
-
-        trapezoid = not restart
-        if trapezoid:
-            rate, history = 2.0 / h, slope
-            predicted = v + h * slope + (0.5 * h * h / previous_step) * (slope - previous_slope)
-        else:
-            rate, history = 1.0 / h, 0.0 * slope
-            predicted = v + h * slope
-        start_state = v
-
-        def equations(current, points):
-            current_total, conductance, capacitance, slope_by_v = _evaluate(system, t_solve, current, points)
-            derivative = rate * (current - start_state[points]) - history[points]
-            residual = np.einsum("nij,nj->ni", capacitance, derivative) - current_total
-            jacobian = (rate * capacitance + np.einsum("nijl,nj->nil", slope_by_v, derivative)
-                        - conductance)
-            return residual, jacobian
-
-        result = _newton(equations, np.clip(predicted, low, high), bounds)
-        iterations += result.iterations
-        if result.failed.size:
-            rejected += 1
-            halvings += 1
-            cut = True
-            if halvings > MAX_HALVINGS:
-                raise _failure(result, t_next, bounds, "step from t = %.4f ps after %d halvings"
-                               % (t / PS, MAX_HALVINGS))
-            h *= 0.5
-            continue
-
-        new_v = result.v
-        growth = MOST_GROWTH
-        if not fixed:
-            if trapezoid:
-                error = np.abs(new_v - predicted).max() / (3.0 * (1.0 + previous_step / h))
-                order = 3.0
-            else:
-                error = 0.5 * np.abs(new_v - predicted).max()
-                order = 2.0
-            ratio = error / tolerance
-            growth = SAFETY * ratio ** (-1.0 / order) if ratio > 0 else MOST_GROWTH
-            if ratio > 1.0:
-                rejected += 1
-                h *= min(SAFETY, max(LEAST_CUT, growth))
-                continue
-
-        steps += 1
-        previous_slope, previous_step = slope, h
-        slope = rate * (new_v - v) - history
-        t, v = t_next, new_v
-        times.append(t)
-        states.append(v)
-        slopes.append(slope)
-        restart = at_break
-        if at_break:
-            slope = _slope(system, np.nextafter(t, np.inf), v)
-        slopes_after.append(slope)
-        if not cut:
-            halvings = 0
-        if fixed:
-            h = step
-        elif cut:
-            h = min(h, h * growth)
-        else:
-            h = min(longest, h * min(MOST_GROWTH, growth))
-        cut = False
-
-    return Transient(np.array(times), np.array(states), np.array(slopes), np.array(slopes_after),
-                     steps, rejected, iterations)
+    marks = np.unique(marks[(marks > start) & (marks < stop)]).tolist() + [float(stop)]
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        return _Integration(system, v, float(start), float(stop), marks, tolerance, longest, fixed).run()
 
 
 def _crossings(time, waves, level, direction, slope, slope_after):
@@ -545,13 +806,13 @@ def _crossings(time, waves, level, direction, slope, slope_after):
     shifted = (waves - level) * direction
     hit = (shifted[:-1] < 0) & (shifted[1:] >= 0)
     crossing = np.full(hit.shape, np.nan)
-    step, point = np.nonzero(hit)
-    low, high = shifted[step, point], shifted[step + 1, point]
+    interval, point = np.nonzero(hit)
+    low, high = shifted[interval, point], shifted[interval + 1, point]
     fraction = low / (low - high)
-    length = time[step + 1] - time[step]
+    length = time[interval + 1] - time[interval]
     if slope is not None:
-        start = slope_after[step, point] * direction * length
-        end = slope[step + 1, point] * direction * length
+        start = slope_after[interval, point] * direction * length
+        end = slope[interval + 1, point] * direction * length
         below, above = np.zeros_like(fraction), np.ones_like(fraction)
         for _ in range(HERMITE_ITERATIONS):
             square = fraction * fraction
@@ -563,10 +824,13 @@ def _crossings(time, waves, level, direction, slope, slope_after):
             below = np.where(value < 0, fraction, below)
             above = np.where(value >= 0, fraction, above)
             with np.errstate(divide="ignore", invalid="ignore"):
-                trial = fraction - value / derivative
+                correction = value / derivative
+            trial = fraction - correction
             inside = np.isfinite(trial) & (trial > below) & (trial < above)
             fraction = np.where(inside, trial, 0.5 * (below + above))
-    crossing[step, point] = time[step] + fraction * length
+            if np.all(inside & (np.abs(correction) < HERMITE_RESOLUTION)):
+                break
+    crossing[interval, point] = time[interval] + fraction * length
     return crossing
 
 

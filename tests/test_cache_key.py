@@ -1,0 +1,101 @@
+"""Cache key of a characterisation job"""
+
+import copy
+import shutil
+from pathlib import Path
+
+import pytest
+
+from aft_clock import characterize
+from aft_clock.characterize import Context, Job, cache_key
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dfrtp_4.eqn"
+
+
+@pytest.fixture(scope="module")
+def context():
+    return Context(CELL_PATH, "tt")
+
+
+@pytest.fixture
+def job(tmp_path):
+    return Job("direct", str(CELL_PATH), "tt", arc="CLK_Q_rise", folder=str(tmp_path / "run" / "direct"))
+
+
+def variant(context):
+    other = copy.copy(context)
+    other.bench = copy.copy(context.bench)
+    other.info = copy.copy(context.info)
+    return other
+
+
+def test_key_is_stable(context, job):
+    print("cache key: the same job twice")
+    assert cache_key(job, context) == cache_key(job, context)
+
+
+def test_key_follows_the_transition_grid(context, job):
+    other = variant(context)
+    other.transitions = [2 * t for t in context.transitions]
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+def test_key_follows_the_constraint_grid(context, job):
+    other = variant(context)
+    other.constraint_transitions = context.constraint_transitions[:-1] + [2e-9]
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+def test_key_follows_every_load(context, job):
+    other = variant(context)
+    loads = dict(context.info.loads)
+    loads["Q"] = loads["Q"][:-1] + [loads["Q"][-1] * 1.01]
+    other.info.loads = loads
+    print("cache key: only the last load changed")
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+@pytest.mark.parametrize("name", ["slew_lower", "delay_threshold", "slew_upper"])
+def test_key_follows_the_thresholds(context, job, name):
+    other = variant(context)
+    setattr(other.bench, name, getattr(context.bench, name) + 0.05)
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+def test_key_follows_the_kit_liberty(context, job, tmp_path):
+    other = variant(context)
+    copied = tmp_path / "kit.lib"
+    shutil.copy(context.info.liberty, copied)
+    other.info.liberty = copied
+    assert cache_key(job, other) == cache_key(job, context)
+    with open(copied, "a") as handle:
+        handle.write("\n/* edited */\n")
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+def test_key_follows_the_netlist(context, job, tmp_path):
+    other = variant(context)
+    copied = tmp_path / "cells.spice"
+    copied.write_text(Path(context.bench.netlist).read_text().replace("w=420000u", "w=430000u", 1))
+    other.bench.netlist = copied
+    assert cache_key(job, other) != cache_key(job, context)
+
+
+def test_key_follows_the_code(context, job, monkeypatch, tmp_path):
+    first = cache_key(job, context)
+    edited = tmp_path / "measure.py"
+    edited.write_text(Path(characterize.measure.__file__).read_text() + "\n# edited\n")
+    monkeypatch.setattr(characterize.measure, "__file__", str(edited))
+    print("cache key: measure.py, which reads every result, edited")
+    assert cache_key(job, context) != first
+
+
+def test_code_list_holds_every_bench_and_reader_module():
+    names = {module.__name__ for module in characterize.CODE_MODULES}
+    for name in ("aft_clock.measure", "aft_clock.spice", "aft_clock.bisect", "aft_clock.kit", "aft_clock.conditions",
+                 "aft_clock.benches.constraint", "aft_clock.benches.direct", "aft_clock.benches.flop",
+                 "aft_clock.benches.pincap", "aft_clock.benches.states", "aft_clock.benches.stimulus",
+                 "aft_clock.benches.core", "aft_clock.equations.model", "aft_clock.equations.reader",
+                 "aft_clock.surrogate.session", "aft_clock.surrogate.stages", "aft_clock.characterize"):
+        assert name in names
