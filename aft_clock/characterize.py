@@ -483,6 +483,10 @@ def surrogate_grid(predictor, arc, transitions, loads):
     kept = set(transitions)
     for number, state in enumerate(arc.states):
         label = state.label()
+
+        # keying the recordings is the model's own preparation, once per state, not the table's
+        if not predictor.arc["vd_is_pin"]:
+            predictor.family(predictor.state(label))
         started = time.process_time()
         rows = rows_at(label, list(transitions))
         if number == 0:

@@ -92,6 +92,7 @@ def surrogate_count(results, study_usage):
               "cpu_seconds": tables * reference["usage"]["cpu_seconds"]}
     solver = solved[0]["solver"]["table_cpu_seconds"]
     return {"tables": tables, "reference_arc": reference["arc"], "reference_transients": transients,
+            "session": sessions[0]["usage"], "session_expected": sessions[0].get("session", {}).get("expected_analyses"),
             "reference_points": points,
             "reference_cpu_seconds": reference["usage"]["cpu_seconds"], "surrogate": surrogate, "direct": direct,
             "cpu_ratio": direct["cpu_seconds"] / surrogate["cpu_seconds"],
@@ -113,11 +114,15 @@ def count_lines(cell, count):
             % (count["reference_arc"], cell, count["reference_points"], count["reference_transients"],
                count["reference_cpu_seconds"], count["tables"]), "",
             "| flow | DC sweeps | AC analyses | transients | ngspice CPU seconds |", "|---|---|---|---|---|",
+            row("surrogate fit session", count["session"]),
             row("surrogate (fit session and the study's qualifying runs)", count["surrogate"]),
             row("direct sweep of the same tables (scaled)", count["direct"]), "",
+            "The plan of the fit session counts %s analyses without window doublings. "
             "CPU seconds, direct over surrogate: %.2f. Analyses of every kind, direct over surrogate: %.2f. "
             "The solver took %.3f CPU seconds for the %s table, %.0f times less than ngspice's %d transients "
-            "of the same table in this run." % (count["cpu_ratio"], count["analyses_ratio"],
+            "of the same table in this run." % (", ".join("%s %s" % (n, k) for k, n in
+                                                          sorted((count["session_expected"] or {}).items())),
+                                                count["cpu_ratio"], count["analyses_ratio"],
                                                 count["solver_cpu_seconds"], count["reference_arc"],
                                                 count["solver_speedup"], count["reference_transients"]), ""]
 

@@ -2,10 +2,12 @@ Design review
 =============
 
 This table keeps every case raised against the design, with its severity, what was done and
-the test or run that covers it. Findings 1 to 11 are those of "Design review of the first plan".
-Cases R1 to R6 come from a second reading of the plan and the specification, and cases P1 to P10
-were found while building the first cell. "Not built yet" names the part that will carry the fix
-and the row of ``signoff/pending`` that holds it open.
+the test or run that covers it. Findings 1 to 14 are those of "Design review of the first plan"
+and its second part, "Review of the netlist change after the first cell". Cases R1 to R6 come
+from a second reading of the plan and the specification, cases P1 to P23 were found while
+building and repairing the first cell, and cases S1 to S8 while building the surrogate. "Not
+built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
+it open. "The CI run" is the run that doc/results.md describes.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +37,10 @@ and the row of ``signoff/pending`` that holds it open.
    * - 3
      - An internal node recorded at one load misses the bound at other loads.
      - high
-     - Not built yet. The output arcs come from the direct sweep.
-     - ``spec:surrogate:output_arcs``
+     - Fixed. Vi is solved from the driver's current table and coupled to the output through
+       Cm, and Vd, one stage back, is recorded at the reference load (53.4 fF). The session also
+       records Vd at the smallest and largest loads and keeps those waveforms in the model.
+     - ``studies/unseen``: worst clock-arc point 0.67% in the CI run; the dropped-Miller fault.
    * - 4
      - Constraint bisection does not fit CI.
      - high
@@ -47,8 +51,12 @@ and the row of ``signoff/pending`` that holds it open.
    * - 5
      - Asynchronous and clock-gate arcs have no single input stage.
      - medium
-     - Not built yet (surrogate).
-     - ``spec:surrogate:output_arcs``
+     - Fixed in the stage finder. Vd is the driver stage's gate net nearest the related pin in
+       stages, and a tie is an error that names the nets. On dfbbp_1, RESET_B reaches Q_N's driver
+       through the inverter that drives a_942_21, so Vd is internal there although the arc is
+       asynchronous. The exponential-tail and driving-cell studies are not built yet.
+     - ``tests/test_stages.py`` on dfrtp_4, dfbbp_1 and dlclkp_4; ``spec:study:exponential_tail``,
+       ``spec:study:driving_cell``.
    * - 6
      - No non-sequential check between set and reset.
      - medium
@@ -70,21 +78,26 @@ and the row of ``signoff/pending`` that holds it open.
    * - 9
      - The kit medians leave no room for the surrogate's bias.
      - medium
-     - Fixed for the plain class. ``aft-clock report`` fails when the plain class median from
-       ``signoff`` exceeds 24%. dfrtp_4 plain measured 20.1%, so it stays plain. The bias gate
-       comes with the surrogate.
-     - ``tests/test_report.py``; every CI run. Bias: ``spec:study:unseen_points``.
+     - Fixed. The unseen-point study gates the signed median error per arc class at 1%. The 24%
+       admission of plain cells is retired, because every release cell is extracted, and the
+       report no longer judges a figure that ``signoff`` judges.
+     - ``studies/unseen`` in every CI run; ``tests/test_unseen.py``.
    * - 10
      - The simulations-saved figure is unmeasured and mixes units.
      - medium
-     - Partly built. The report gives ngspice processes, transients and CPU seconds by bench
-       kind. The comparison with the surrogate is not built yet.
-     - ``build/report/tt.md``; ``spec:surrogate:simulation_count``
+     - Fixed. The report gives both flows in ngspice analyses by kind and in CPU seconds. The
+       surrogate side counts its fit session and the study's qualifying runs. The direct side is
+       the measured sweep of dfrtp_4 CLK to Q rising (49 grid points), scaled by the number of
+       tables, and the report says so.
+     - ``tests/test_count.py`` (hand counts); ``build/report/tt.md``.
    * - 11
      - A scalar Python solver misses the 100x speed target.
      - low
-     - Not built yet.
-     - ``spec:surrogate:output_arcs``
+     - Fixed in structure. Every point of a table is solved on one time axis with batched 2 by 2
+       Newton steps and a shared table evaluation. The speed against ngspice is measured in every
+       CI run and given in doc/results.md; it is near the 100x target and not above it in every
+       run.
+     - ``tests/test_solver.py`` (speed test); ``build/report/tt.md``.
    * - R1
      - A constraint is timed in one state but written for every state its condition allows
        (sdfxtp_1 SCE setup, condition D ^ SCD).
@@ -128,9 +141,10 @@ and the row of ``signoff/pending`` that holds it open.
      - The surrogate holds the storage node fixed during the reset arc that flips it.
      - high
      - Held in simulation: in all 18 cases (CLK low and high, 10 ps to 1.5 ns, 5 fF to 550 fF) the
-       slave node crosses 50% between Vi's 20% and 80% points. Holding it slows Q by 8.9 to 13%
-       and widens the transition by up to 118% with CLK high at 1.5 ns. Not built yet.
-     - ``spec:surrogate:output_arcs``
+       slave node crosses 50% between Vi's 20% and 80% points. The two-node model of RESET_B to Q
+       misses by up to 38% on transition in the unseen-point study, so the arc is written from the
+       direct sweep of both side-state groups. The model with the storage loop inside is not built.
+     - ``studies/unseen``; ``spec:surrogate:sky130_fd_sc_hd__dfrtp_4/RESET_B_Q_fall``.
    * - P1
      - ngspice 45 evaluates devices on two OpenMP threads, and ``OMP_NUM_THREADS=1`` does not
        stop it, so every run used two cores.
@@ -176,12 +190,14 @@ and the row of ``signoff/pending`` that holds it open.
      - Fixed in the measurement code.
      - ``tests/test_measure.py``
    * - P9
-     - dfrtp_4 D rising setup is 44 ps at a 1.5 ns clock ramp and 11 ps at 0.5 ns, while the
-       kit's falls with the clock ramp.
-     - low
-     - Still open. The trials at 1.5 ns show a clean pass-fail boundary, and the cause is not
-       known.
-     - ``build/report/tt.md`` (trial log in the measurement file)
+     - The plain netlist's clock path is fast. Between a 10 ps and a 1.5 ns clock transition the
+       kit's CLK to Q rise grows from 357 to 611 ps and the plain netlist's only from 223 to 341
+       ps, and every constraint table shifts by about that difference (figures of the review run
+       of commit 5f0ed92).
+     - high
+     - Fixed by characterising every release cell from its Magic-extracted netlist. The extracted
+       dfrtp_4 gives 412 to 595 ps over the same transitions at 0.5 fF in the CI run.
+     - ``signoff`` reference (extracted median 2.8% in the CI run).
    * - P10
      - With any ``[[spec]]`` row in the configuration, ``signoff`` stops failing the ss and ff
        present items although those corners have no library.
@@ -189,3 +205,135 @@ and the row of ``signoff/pending`` that holds it open.
      - No fix in the project. The review cases run as the project's own check,
        ``aft-clock cases``, rather than as ``signoff`` spec rows.
      - ``make check``; pending row ``spec:review_cases`` (tool).
+   * - P11
+     - The plain netlist misses the 50 ps plain constraint bound in recovery (188.6 ps), removal
+       (175.1 ps) and pulse width (78.5 ps).
+     - high
+     - Fixed. ``make lib`` runs ``signoff extract`` for each release cell and stops with the cell's
+       name when it fails, and the deck includes the netlist by a path relative to its run folder.
+       The extracted dfrtp_4 differs from the kit by 16.4 ps (setup), 10.9 ps (hold), 11.1 ps
+       (recovery), 13.4 ps (removal) and 22.8 ps (pulse width) at the median.
+     - Every CI run; ``tests/test_spice.py`` (a deck run from its own folder).
+   * - P12
+     - ``direct.worst`` wrote the slowest state's delay with that state's transition. On RESET_B to
+       Q at 1.5 ns and 0.5 fF the CLK-high transition is 64 ps and the CLK-low one 83 ps.
+     - high
+     - Fixed. Side states that agree within 5% or 2 ps in delay and transition share an arc, and
+       each group gets its own with ``when`` and ``sdf_cond``; RESET_B to Q splits on CLK. An
+       interval whose middle misses linear interpolation by half the arc bound gains its middle
+       as a grid point (0.863 and 1.075 ns on RESET_B to Q).
+     - ``tests/test_direct.py`` (groups, 5% and 2 ps edges); ``signoff`` arcs on both groups.
+   * - P13
+     - No test imported the constraint bench's judge, planner or table runner.
+     - high
+     - Fixed with tests on made-up waveforms. Each of four planted mutations (data edge on the
+       wrong side, 999% pushout, least state kept, every removal passing) fails at least two of
+       them.
+     - ``tests/test_constraint.py``; ``tests/test_mutations.py`` with ``tests/faults/mutation_*.patch``.
+   * - P14
+     - The cache key missed the grids, most loads, the thresholds, the kit Liberty, the netlist and
+       the code of modules that read results.
+     - high
+     - Fixed. The key hashes each of these by value or content, and a deck's paths by the content
+       of the files that they name.
+     - ``tests/test_cache_key.py``; ``tests/test_spice.py`` (two checkouts, one hash).
+   * - P15
+     - Waveform columns were read by position, so swapped columns went unnoticed.
+     - medium
+     - Fixed. The header names must match the vectors asked for, in order.
+     - ``tests/test_spice.py``
+   * - P16
+     - A clock, set or reset given through a TEMP signal was written and driven as the TEMP.
+     - medium
+     - Fixed. The element resolves each to one input pin and its polarity, and the writer,
+       conditions and benches use that.
+     - ``tests/test_temp_clock.py`` (dfrtn_1 through ngspice).
+   * - P17
+     - Two tests accepted any exception.
+     - low
+     - Fixed. Each matches the project's own error and message.
+     - ``tests/test_cases.py``, ``tests/test_report.py``
+   * - P18
+     - Set-up steps 100 ps apart left sdfxtp_1's scan mux short of set-up time.
+     - medium
+     - Fixed. Set-up steps are placed at the constraint bench's relaxed offset.
+     - ``tests/test_scan_settles.py`` (the case that stopped, run through ngspice).
+   * - P19
+     - ``aft-clock report`` failed on a figure that ``signoff`` judges.
+     - low
+     - Fixed. The report prints ``signoff``'s figures and judges none.
+     - ``tests/test_report.py``
+   * - P20
+     - Five deck templates differed only in their title line.
+     - low
+     - Fixed. One template with a title field.
+     - ``tests/test_spice.py``
+   * - P21
+     - An accuracy study's pending row could stand after the study was built.
+     - medium
+     - Fixed. The package lists each study with its pending key and module, and ``make check``
+       fails when a built study's row stands.
+     - ``tests/test_studies.py``; every CI run.
+   * - P22
+     - A sample that is not a number let a removal trial pass.
+     - medium
+     - Fixed. Every measurement refuses such a waveform.
+     - ``tests/test_constraint.py``
+   * - P23
+     - The 90% level of the pushout criterion never decides a trial, because the output must
+       also end within 10% of its new level.
+     - low
+     - No change. Both parts are the specification's criterion, and the 90% test still catches
+       a level raised above 90%.
+     - ``tests/test_constraint.py``
+   * - S1
+     - Nodes run past the planned 0.1 V sweep margin: the CLK inverter's output reaches 1.92 V
+       at a 10 ps clock ramp, and Vd -0.095 V.
+     - high
+     - Fixed. The sweeps reach 0.25 V past each rail, and a solved voltage outside them is an
+       error.
+     - ``tests/test_solver.py`` (outside-table errors); every CI run.
+   * - S2
+     - Vi's own capacitance changes with Vo by more than its Miller part (about 1 fF of 11 fF with
+       Vi low), so CLK to Q fall came out 18 ps slow with the recorded Vd driving the model.
+     - high
+     - Fixed. The output grid keeps that share as a gate table Cg(Vi, Vo) beside Cm.
+     - ``studies/unseen``
+   * - S3
+     - Sweeps held at the levels before the clock edge have the keeper on and the master's path
+       cut, the reverse of the switching state; CLK to Q fall was 4% slow.
+     - high
+     - Fixed. A clock arc's sweeps hold the levels at the window's end; an asynchronous arc's keep
+       those before its edge.
+     - ``studies/unseen``
+   * - S4
+     - The input stage's model put V1 5 to 18 ps late on CLK to Q fall, and the recorded Vd moved
+       with it.
+     - high
+     - Fixed. The recordings are keyed by the model's own V1 for each fit ramp, so its error
+       cancels and a fit ramp returns its recording.
+     - ``tests/test_surrogate_model.py``; ``studies/unseen``
+   * - S5
+     - V1's transition stops following a fast input, so two recordings share one key.
+     - medium
+     - Fixed. Recordings within 0.2% are one, and V1 up to 1% faster than the fastest recording is
+       that recording.
+     - ``tests/test_surrogate_model.py``
+   * - S6
+     - DC sweeps started from forced levels that no state has needed gmin stepping at every
+       point (50 s a sweep).
+     - medium
+     - Fixed. Every forced net is held at its recorded level in the arc's state (9 s a sweep).
+     - Every CI run (session CPU seconds in the report).
+   * - S7
+     - ngspice's DC sweep dropped its last point to rounding of the step.
+     - medium
+     - Fixed. The stop lies a quarter step past the last point, and the swept values are checked.
+     - Every CI run.
+   * - S8
+     - The settle allowance of 0.4 ns was shorter than the extracted cell's delay at small loads,
+       so 6 of 49 reference transients ran twice.
+     - low
+     - Fixed. The allowance is 0.8 ns plus 9 ns per pF.
+     - ``build/report/tt.md`` (reference transients).
+

@@ -71,31 +71,53 @@ The ``sdf_cond`` names the condition wire rather than the pins, because an SDF a
 matches a conditional check by the text of its condition. The Verilog model that declares the
 wires is not built yet.
 
+Netlists
+--------
+
+A release cell is characterised from exactly the netlist that ``signoff`` simulates: Magic's
+extraction of the kit's layout with C-only parasitics. ``make lib`` writes it with
+``signoff extract signoff/aftclock.toml CELL`` to ``build/extracted/CELL.spice`` and passes
+``--extracted CELL`` to ``aft-clock characterize``. A deck includes the netlist by a path relative
+to its run folder, and every hash is taken over the content of the files that a deck names, so a
+measurement made in one checkout is found again in another. A cell without a layout can still be
+read plain from the kit's ``sky130_fd_sc_hd.spice`` by leaving out ``--extracted``.
+
 Benches
 -------
 
-Every bench is a SPICE template in ``decks/`` that includes the kit's model library and netlist
-by path. Each ngspice process runs many transients, and aft-clock drives it through ngspice's
-pipe. The commands go to ``commands.txt`` in the run folder, so you can repeat a run by hand::
+Every bench fills the one SPICE template ``decks/bench.sp``, which includes the kit's model
+library and the netlist by path, with a title line that names the bench. Each ngspice process runs
+many analyses, and aft-clock drives it through ngspice's pipe. The commands go to
+``commands.txt`` in the run folder, so you can repeat a run by hand::
 
     cd build/run/tt/sky130_fd_sc_hd__dfrtp_4/setup_D_CLK_rise
     ngspice -p deck.sp < commands.txt
 
-============  ===================================================  ==========================
-Template      Measures                                             One ngspice process holds
-============  ===================================================  ==========================
-direct.sp     delay and transition of an output arc                one arc and edge, all states
-constraint.sp setup, hold, recovery and removal by bisection       the nine points of a table
-pulse.sp      minimum pulse width by bisection                     the three points of a table
-pincap.sp     pin capacitance from the charge drawn over the swing every input of a cell
-case.sp       a review case at its written value                   one case
-============  ===================================================  ==========================
+==========================  ===================================================  ============================
+Bench                       Measures                                             One ngspice process holds
+==========================  ===================================================  ============================
+direct sweep                delay and transition of an output arc                one arc and edge, all states
+constraint bisection        setup, hold, recovery and removal                    the nine points of a table
+pulse-width bisection       minimum pulse width                                  the three points of a table
+pin capacitance             charge drawn over the swing                          every input of a cell
+surrogate fit session       DC sweeps, AC capacitances and recordings            one cell
+review case                 a review case at its written value                   one case
+==========================  ===================================================  ============================
 
 Edges are straight ramps whose 20% to 80% time is the table's transition, as the kit's header
 states. A bench sets its state by earlier clock edges or an asynchronous pulse, never by
-``.ic``. Every state that a condition allows and that differs in the captured or stored value
-is bisected, and the worst value is written. An output arc with no ``when`` is swept in every
-side state, and the slowest state's delay is written with that state's transition.
+``.ic``, and spaces those set-up edges by the relaxed offset of the constraint benches. Every
+state that a condition allows and that differs in the captured or stored value is bisected, and
+the worst value is written.
+
+An output arc is swept in every side state of its other inputs and stored value. States that
+agree within 5% or 2 ps in delay and in transition at every grid point share one arc, which
+carries the slowest state's tables. Each other group of states gets an arc of its own with
+``when`` and ``sdf_cond``, so a transition is never taken from another state than its delay.
+RESET_B to Q of dfrtp_4 splits this way on CLK. After the grid, the middle of every transition
+interval is run at the first, middle and last load, and an interval whose linear interpolation
+misses it by more than half the arc bound gains its middle as a grid point; the report lists the
+points added.
 
 Pass criterion
 --------------
@@ -119,14 +141,55 @@ to 0.5 ps and writes the passing end. A minimum pulse width is never less than t
 its edges. A scan that finds no change, a relaxed end with the wrong outcome, a failed ngspice
 run or a missing measurement stops the run with the deck's path.
 
+The surrogate
+-------------
+
+The surrogate writes an output arc from a model of the two stages before the output. For each
+arc the stage finder reads the netlist and names the output stage's gate node Vi, the driver
+stage and its switching input Vd, and for a clock arc the input stage that the clock gates and
+its output V1. One ngspice session per cell and corner then sweeps the currents of the output
+stage I(Vi, Vo), of each driver stage Id(Vd, Vi) and of each input stage over 39 by 39 points
+from 0.25 V below ground to 0.25 V above VDD, takes the transcapacitances by AC analysis at 7 by
+7 bias points, and records Vd and V1 of the full cell at the fit transitions and the reference
+load. A cell's settings file ``cells/CELL.toml`` names the fit transitions and the reference load
+by grid index, the arc whose direct sweep is the count's reference, and each arc that is written
+from the direct sweep with its reason. The model goes to ``build/surrogate/CELL_CORNER.json``.
+
+The solver integrates the two nodes Vi and Vo with the trapezoidal rule, backward Euler on the
+first step and after a breakpoint, Newton iteration on bicubic tables and a step set by the local
+truncation error of the worst point. A step converges when the update is under 1 uV and the
+residual under 1 nA within 20 iterations, and it is halved at most 30 times. All points of a
+table are solved together. A voltage outside the tables and a step that does not converge are
+errors that give the time and the voltages.
+
+For a clock arc, the input stage's own model gives V1 for the input waveform, and V1's 50% time
+and transition select and place the recorded Vd. You can predict an arc for any input waveform,
+given as lines of time and voltage::
+
+    .venv/bin/aft-clock predict build/surrogate/sky130_fd_sc_hd__dfrtp_4_tt.json CLK_Q_rise clock.txt --load 0.01
+
 Accuracy gates
 --------------
 
-The bounds are the specification's and are never widened. ``signoff`` checks the tables against
-fresh ngspice runs (5% or 2 ps) and against the kit (25% median for plain netlists). Because the
-surrogate may add up to 1% of bias, ``aft-clock report`` fails when the plain class median
-exceeds 24%, and a cell that would push it over must be read from its extracted netlist. An arc
-that misses its bound is left out of the library and listed in ``signoff/pending``.
+The bounds are the specification's and are never widened.
+
+=============================  ===========================================  ======================
+Gate                           Bound                                        Checked by
+=============================  ===========================================  ======================
+grid and between points        5% or 2 ps against fresh ngspice             ``signoff`` arcs
+kit median, extracted          10% against the kit's tables                 ``signoff`` reference
+unseen points                  worst point 5% or 2 ps against direct        ``aft-clock unseen``
+                               ngspice
+surrogate bias                 signed median error per arc class 1%         ``aft-clock unseen``
+=============================  ===========================================  ======================
+
+The unseen-point study runs direct ngspice at the points of ``studies/unseen/points.toml``: for
+each arc, points off the kit's grid in both axes and inside the last interval of each, and the
+grid points that ``signoff`` simulated. It prints every point and fails when an arc that the
+surrogate writes misses either gate. An arc written from the direct sweep must stand on
+``signoff/pending`` as ``spec:surrogate:CELL/ARC`` with its measured error, and the study prints
+that error. An arc or cell that misses its bound is left out of the library and listed in
+``signoff/pending``.
 
 Files of a run
 --------------
@@ -137,8 +200,11 @@ Path                                      Contents
 ``build/lib/tt/aftclock_tt.lib``          the library
 ``build/meas/tt/CELL.json``               tables per state, bisection trials, ngspice use
 ``build/run/tt/CELL/BENCH/``              deck, commands and ngspice output of one run
-``build/cache/``                          results by hash of deck, includes and bench code
-``build/report/tt.md``                    tables, ngspice use and the kit medians
+``build/cache/``                          results by hash of deck, includes, grids and code
+``build/extracted/CELL.spice``            the extracted netlist that ``signoff extract`` wrote
+``build/surrogate/CELL_tt.json``          the surrogate model
+``build/report/unseen_tt.json``           the unseen-point study's figures
+``build/report/tt.md``                    tables, ngspice use, the count and the kit medians
 ``build/signoff/aftclock/report.json``    the sign-off verdict and figures
 ========================================  ==============================================
 

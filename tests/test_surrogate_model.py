@@ -18,7 +18,8 @@ def small_model():
     ac = list(np.linspace(-0.25, 2.05, 4))
     square = lambda n: [[0.0] * n for _ in range(n)]
     return {
-        "format": FORMAT, "cell": "nokit_cell", "corner": "tt", "vdd": VDD, "dc_axis": dc, "ac_axis": ac,
+        "format": FORMAT, "cell": "nokit_cell", "corner": "tt", "vdd": VDD, "slew_span": 0.6,
+        "thresholds": [0.2, 0.5, 0.8], "dc_axis": dc, "ac_axis": ac,
         "outputs": {"Q": {"vi": "a", "current": square(5), "miller_in": square(4), "miller_out": square(4),
                           "output": square(4), "gate": square(4)}},
         "drivers": {"d": {"vd": "b", "vi": "a", "current": square(5), "input": square(4), "coupling": square(4)}},

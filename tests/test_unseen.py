@@ -99,6 +99,13 @@ BETWEEN = {"name": "sky130_fd_sc_hd__dfrtp_4/tt/delay/CLK-Q/rise/between",
            "text": "the table gives 1143 ps at slew 202.4 ps (a straight ramp), load 361.3 fF; ngspice 1147 ps"}
 
 
+def test_conditional_arc_item_names_its_arc(tmp_path):
+    item = {"name": "sky130_fd_sc_hd__dfrtp_4/tt/delay/RESET_B-Q@!CLK/fall",
+            "text": "the table gives 348.8 ps at slew 53.13 ps (a straight ramp), load 16.6 fF; ngspice 348.8 ps"}
+    (cell, arc, transition, load), = signoff_points(report(tmp_path, [item]))
+    assert arc == "RESET_B_Q_fall" and transition == pytest.approx(0.05313)
+
+
 def test_signoff_points_are_read_from_its_items(tmp_path):
     found = signoff_points(report(tmp_path, [ITEM, BETWEEN, {"name": "x/tt/capacitance/CLK", "text": "..."}]))
     assert len(found) == 1

@@ -132,7 +132,8 @@ def signoff_points(report_path):
         match = pattern.search(item.get("text", ""))
         if match is None:
             raise StudyError("cannot read the point of sign-off item %s: %r" % (item["name"], item.get("text")))
-        related, output = pins.split("-")
+        # a conditional arc's item carries its condition after '@'
+        related, output = pins.split("@")[0].split("-")
         found.add((cell, "%s_%s_%s" % (related, output, edge), float(match.group(1)) / 1000,
                    float(match.group(2)) / 1000))
     if not found:
@@ -205,10 +206,13 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
         thresholds = (bench.slew_lower, bench.delay_threshold, bench.slew_upper)
         for job in jobs:
             result = results[job]
-            for kind, value in result["usage"]["analyses"].items():
-                usage["analyses"][kind] = usage["analyses"].get(kind, 0) + value
-            usage["processes"] += result["usage"]["processes"]
-            usage["cpu_seconds"] += result["usage"]["cpu_seconds"]
+
+            # only the runs that qualify a table the surrogate writes count for the surrogate
+            if job.arc in written:
+                for kind, value in result["usage"]["analyses"].items():
+                    usage["analyses"][kind] = usage["analyses"].get(kind, 0) + value
+                usage["processes"] += result["usage"]["processes"]
+                usage["cpu_seconds"] += result["usage"]["cpu_seconds"]
             predictor = Predictor(model, job.arc, bench.slew_span, thresholds)
             arc_points = [p for p in cell_points if p.arc == job.arc]
             for state in result["states"]:

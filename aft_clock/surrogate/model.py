@@ -30,6 +30,7 @@ def build(data):
     dc = np.array(data["dc_axis"], dtype=float)
     ac = np.array(data["ac_axis"], dtype=float)
     model = {"format": FORMAT, "cell": data["cell"], "corner": data["corner"], "vdd": data["vdd"],
+             "slew_span": data["slew_span"], "thresholds": data["thresholds"],
              "dc_axis": dc.tolist(), "ac_axis": ac.tolist(), "outputs": {}, "drivers": {}, "inputs": {},
              "arcs": {}}
 
@@ -135,7 +136,8 @@ def read(path):
 def check(model, where="the model"):
     if not isinstance(model, dict) or model.get("format") != FORMAT:
         raise ModelError("%s is not an %s model" % (where, FORMAT))
-    for key in ("cell", "corner", "vdd", "dc_axis", "ac_axis", "outputs", "drivers", "inputs", "arcs"):
+    for key in ("cell", "corner", "vdd", "slew_span", "thresholds", "dc_axis", "ac_axis", "outputs", "drivers",
+                "inputs", "arcs"):
         if key not in model:
             raise ModelError("%s has no %s" % (where, key))
     dc, ac = len(model["dc_axis"]), len(model["ac_axis"])

@@ -148,15 +148,15 @@ class Waveform:
 class Predictor:
     """Predictions of one arc of a model, for any set of points."""
 
-    def __init__(self, model, arc_name, slew_span=0.6, thresholds=THRESHOLDS):
+    def __init__(self, model, arc_name, slew_span=None, thresholds=None):
         if arc_name not in model["arcs"]:
             raise ModelError("the model has no arc %s (it has %s)" % (arc_name, ", ".join(model["arcs"])))
         self.model = model
         self.name = arc_name
         self.arc = model["arcs"][arc_name]
         self.vdd = model["vdd"]
-        self.thresholds = thresholds
-        self.slew_span = slew_span
+        self.thresholds = tuple(thresholds or model["thresholds"])
+        self.slew_span = slew_span or model["slew_span"]
         self.sets = tables(model)
         self.output = merge(self.sets["outputs"][self.arc["output"]], label="output " + self.arc["output"])
         self.input = None
@@ -232,11 +232,11 @@ class Predictor:
 
     def _recorded(self, drive, middle, breakpoints, count, state):
         """Vd from V1, which the input stage's own model gives for the input waveform."""
-        family = self._family(state)
+        family = self.family(state)
         v1_middle, v1_transition = self._v1(drive, middle, breakpoints, count, family.v1_direction)
         return family.select(v1_transition, v1_middle)
 
-    def _family(self, state):
+    def family(self, state):
         """A state's recordings, keyed by the input stage model's V1 for each fit ramp."""
         if state["state"] not in self.families:
             members = state["family"]

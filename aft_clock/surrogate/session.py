@@ -259,6 +259,23 @@ class Recorder:
                 "after": settled}
 
 
+def expected_analyses(plan):
+    """Analyses that a session of the plan runs when no window has to be doubled: a DC sweep
+    per output stage, driver stage and input stage, two AC analyses per bias point of each,
+    and the recordings."""
+    outputs = {p.arc.output for p in plan.arcs}
+    drivers = {(p.stages.vd, p.stages.vi, p.stages.side_inputs) for p in plan.arcs}
+    inputs = {(p.stages.related_pin, p.stages.v1) for p in plan.arcs if not p.stages.vd_is_pin}
+    sweeps = len(outputs) + len(drivers) + len(inputs)
+    transients = 0
+    for arc_plan in plan.arcs:
+        if arc_plan.stages.vd_is_pin:
+            transients += len(arc_plan.arc.states)
+        else:
+            transients += len(arc_plan.arc.states) * len(plan.fit_transitions) + 2
+    return {"dc": sweeps, "ac": 2 * AC_POINTS * AC_POINTS * sweeps, "tran": transients}
+
+
 def run(plan, forced_path, folder):
     """Every analysis of the surrogate in one ngspice process."""
     context = plan.context
@@ -267,6 +284,8 @@ def run(plan, forced_path, folder):
     data = {"cell": context.cell.name, "corner": context.corner.name, "vdd": vdd,
             "dc_axis": axis(vdd, DC_POINTS).tolist(), "ac_axis": axis(vdd, AC_POINTS).tolist(),
             "ac_frequency": AC_FREQUENCY, "fit_transitions": plan.fit_transitions,
+            "expected_analyses": expected_analyses(plan), "slew_span": bench.slew_span,
+            "thresholds": [bench.slew_lower, bench.delay_threshold, bench.slew_upper],
             "outputs": {}, "drivers": {}, "inputs": {}, "arcs": {}}
     with spice.Session(plan.deck(forced_path, folder), folder) as session:
         recorder = Recorder(plan, session)

@@ -6,9 +6,12 @@ the constraint conditions, drives ngspice benches on the kit's transistor netlis
 that those conditions name, and writes a Liberty library that OpenSTA and Yosys read.
 Every number in the library comes from the project's own ngspice runs.
 
-The first cell is `sky130_fd_sc_hd__dfrtp_4` at the tt corner. Its output arcs come from a direct
-ngspice sweep over the kit's grid, and its setup, hold, recovery, removal and pulse-width tables
-come from bisection.
+The first cell is `sky130_fd_sc_hd__dfrtp_4` at the tt corner, characterised from its
+Magic-extracted netlist. Its CLK to Q arcs come from a current-source surrogate, which a few DC
+sweeps, AC capacitances and recorded transients fit and the project's own solver integrates. Its
+RESET_B to Q arc comes from a direct ngspice sweep of every side state, split into one arc per
+group of agreeing states, because the surrogate does not model it yet. Its setup, hold, recovery,
+removal and pulse-width tables come from bisection.
 
 ## Setting up and running
 
@@ -19,7 +22,7 @@ You need the tools below on the PATH and the sky130A kit under `$PDK_ROOT` (defa
 | ngspice | every measurement |
 | sta (OpenSTA) | reading the written Liberty in the tests |
 | yosys | read by `signoff` |
-| signoff | the project's sign-off command, which simulates the written library again |
+| signoff | the project's sign-off command: `signoff extract` writes the extracted netlists, and `signoff run` simulates the written library again |
 | python3 (3.11) | the package, in a virtual environment that `make` creates |
 
 Two commands do all the set-up on a fresh machine:
@@ -27,37 +30,53 @@ Two commands do all the set-up on a fresh machine:
     make lib      # characterises the release cells into build/lib/tt/
     make check    # the tests, the studies that exist and signoff run
 
-`make lib` creates `.venv`, installs the package and its Python dependencies from PyPI (numpy,
-scipy, sympy, lark, liberty-parser, tqdm, matplotlib and pytest), and runs
+`make lib` creates `.venv` and installs the package and its Python dependencies from PyPI
+(numpy, scipy, sympy, lark, liberty-parser, tqdm, matplotlib and pytest). It then extracts each
+release cell with `signoff extract signoff/aftclock.toml CELL`, which writes
+`build/extracted/CELL.spice` and stops `make lib` with the cell's name when it fails, and runs
 
-    aft-clock characterize --corner tt cells/sky130_fd_sc_hd__dfrtp_4.eqn
+    aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 cells/sky130_fd_sc_hd__dfrtp_4.eqn
 
-The library goes to `build/lib/tt/aftclock_tt.lib`, the measurement files to `build/meas/tt/`, and
-each ngspice run keeps its deck, its commands and its output in a folder under `build/run/`. Set
-`JOBS=N` to limit the number of ngspice processes, which defaults to the cores that the process
-may use. A rerun with unchanged decks takes its results from `build/cache/`.
+The library goes to `build/lib/tt/aftclock_tt.lib`, the measurement files to `build/meas/tt/`,
+the surrogate model to `build/surrogate/CELL_tt.json`, and each ngspice run keeps its deck, its
+commands and its output in a folder under `build/run/`. Set `JOBS=N` to limit the number of
+ngspice processes, which defaults to the cores that the process may use. A rerun with unchanged
+decks, netlists, grids and code takes its results from `build/cache/`.
 
-`make check` runs pytest, then the review cases of `studies/review_cases.toml` (`aft-clock cases`
-applies each pulse at its written width in every bench state and fails unless the output settles
-at its new level), then `signoff run signoff/aftclock.toml` on what `make lib` wrote, then
-`aft-clock report`, which writes `build/report/tt.md`. CI runs `.ci/run`, which calls `make check`.
+`make check` runs these steps in order.
+
+| step | what it does |
+|---|---|
+| `aft-clock studies signoff/pending` | fails when a built accuracy study still stands on the pending list, and names the studies not built yet |
+| `make lib` | extraction and characterisation, as above |
+| `pytest` | the tests |
+| `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
+| `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
+| `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
+| `aft-clock report` | writes `build/report/tt.md` |
+
+CI runs `.ci/run`, which calls `make check`.
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/aftclock.toml`. It reads the library, simulates
 its arcs and constraints again in ngspice, compares the tables with the kit's own, and compares the
-committed sample `liberty/aftclock_tt.lib` with the library just built. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
-`signoff/pending`, which lists the cells, corners, studies and faults that are not built yet.
+committed sample `liberty/aftclock_tt.lib` with the library just built. It also plants the faults
+of `[[fault]]` in a copy and requires each to fail; the dropped-Miller fault must fail the
+unseen-point study. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which lists the cells, corners, studies and
+faults that are not built yet, and the arcs written from the direct sweep with their measured
+surrogate error.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `aft_clock/` | the package (`equations/`, `conditions.py`, `kit.py`, `benches/`, `spice.py`, `liberty.py`, `cli.py`) |
-| `decks/` | SPICE deck templates |
-| `cells/` | equation files of the release cells |
+| `aft_clock/` | the package (`equations/`, `conditions.py`, `kit.py`, `benches/`, `surrogate/`, `studies/`, `spice.py`, `liberty.py`, `cli.py`) |
+| `decks/` | the SPICE deck template |
+| `cells/` | equation files of the release cells, and `CELL.toml` with a cell's surrogate settings |
+| `studies/` | the review cases and the unseen-point study's points |
 | `signoff/` | sign-off configuration and the pending list |
-| `tests/` | pytest; `tests/cases/` holds inputs written here |
+| `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere and `tests/faults/` the planted faults |
 | `doc/` | the user guide `guide.rst`, `results.md` and the design review table `design_review.rst` |
 | `liberty/` | the committed tt sample, made by `make lib` |
