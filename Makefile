@@ -6,11 +6,12 @@ BIN := $(VENV)/bin
 CORNER := tt
 JOBS ?=
 RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 EXTRACTED_FLAGS := $(patsubst %,--extracted %,$(RELEASE_CELLS))
 
-.PHONY: setup pending extract lib test cases signoff unseen study-unseen report check clean
+.PHONY: setup pending extract lib test cases signoff unseen study-unseen constraints histograms report check clean
 
 $(BIN)/aft-clock: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -53,10 +54,17 @@ unseen: signoff
 study-unseen: lib
 	$(BIN)/aft-clock unseen --corner $(CORNER) $(JOBS_FLAG) studies/unseen/points.toml $(EQUATIONS)
 
+# constraint tables against the kit's, and the CI sample's between grid points against bisection
+constraints: lib
+	$(BIN)/aft-clock constraints --corner $(CORNER) $(JOBS_FLAG) $(patsubst %,--sample %,$(SAMPLE_CELLS)) $(EQUATIONS)
+
+histograms: signoff constraints
+	$(BIN)/aft-clock histograms --corner $(CORNER) --constraints build/report/constraints_$(CORNER).json
+
 report: setup
 	$(BIN)/aft-clock report --corner $(CORNER) $(EQUATIONS)
 
-check: pending lib test cases signoff unseen report
+check: pending lib test cases signoff unseen constraints histograms report
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ class CharacterizeError(RuntimeError):
 
 @dataclass(frozen=True)
 class Job:
-    kind: str                 # pincap, direct, reference, surrogate, study, constraint
+    kind: str                 # pincap, direct, reference, surrogate, study, constraint, between
     cell_path: str
     corner: str
     netlist: str = ""         # an extracted netlist; empty for the kit's plain one
@@ -41,7 +41,7 @@ class Job:
     check: int = -1           # constraint: position in the check list
     edge: str = ""
     folder: str = ""
-    points: tuple = ()        # study: (transition ns, load pF) pairs
+    points: tuple = ()        # study: (transition ns, load pF) pairs; between: related and constrained ns
 
     def label(self):
         cell = Path(self.cell_path).stem.replace("sky130_fd_sc_hd__", "")
@@ -85,6 +85,7 @@ class Context:
         self.storage = stage_finder.output_stage_gate(subckt, self.element.output)
         self.transitions = [t * 1e-9 for t in self.info.transitions]
         self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
+        self.constraint_grid = with_middles(self.constraint_transitions)
         self.fast = self.transitions[0]
         self.checks = checks(self.cell)
         settings = fit_session.settings_path(cell_path)
@@ -141,7 +142,8 @@ class Context:
                 return arc
         raise CharacterizeError("%s has no arc %s" % (self.cell.name, name))
 
-    def table(self, number, edge):
+    def table(self, number, edge, related=None, constrained=None):
+        """Bench table of a check on the kit's constraint grid, or on given transitions (s)."""
         check = self.checks[number]
         cell, element = self.cell, self.element
         if check.kind in ("setup", "hold"):
@@ -154,9 +156,17 @@ class Context:
             found = states.asynchronous_width_states(cell, element, check)
         else:
             raise CharacterizeError("%s: no bench for %s checks yet" % (cell.name, check.kind))
+        related = list(related or self.constraint_grid)
         if check.kind == "min_pulse_width":
-            return constraint.Table(check, edge, found, self.constraint_transitions)
-        return constraint.Table(check, edge, found, self.constraint_transitions, self.constraint_transitions)
+            return constraint.Table(check, edge, found, related)
+        return constraint.Table(check, edge, found, related, list(constrained or self.constraint_grid))
+
+
+def with_middles(grid):
+    """A constraint axis with the middle of each interval added: the kit's three points leave
+    up to 31 ps between points on dfrtp_4's recovery, against a 10 ps bound."""
+    middles = [0.5 * (low + high) for low, high in zip(grid, grid[1:])]
+    return sorted(set(grid) | set(middles))
 
 
 def jobs_for(cell_path, corner, netlist, run_root):
@@ -190,8 +200,16 @@ def deck_of(job, context):
     if job.kind == "surrogate":
         plan = fit_session.Plan(context, context.settings)
         return plan.deck(plan.write_forced(forced_path(job)), job.folder)
-    table = context.table(job.check, job.edge)
+    table = context.table(job.check, job.edge, *job_grid(job))
     return constraint.deck_text(bench, table, context.loads(context.element.output)[0], job.folder)
+
+
+def job_grid(job):
+    """Related and constrained transitions (s) of a between-points job; None for the kit's grid."""
+    if job.kind != "between":
+        return None, None
+    related, constrained = job.points
+    return [t * 1e-9 for t in related], [t * 1e-9 for t in constrained] or None
 
 
 def key_inputs(job, context):
@@ -280,22 +298,24 @@ def run_job(job, cache_dir):
                   "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
                              for r in per_state]}
     else:
-        table = context.table(job.check, job.edge)
+        table = context.table(job.check, job.edge, *job_grid(job))
         load = context.loads(context.element.output)[0]
         values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
-                                                     context.fast, load, context.storage)
+                                                          context.fast, load, context.storage,
+                                                          refine=job.kind == "constraint")
         check = table.check
-        rows = len(table.related)
-        columns = len(table.constrained) if table.constrained else 1
-        grid = [[values[(i, j)][0] * 1e9 for j in range(columns)] for i in range(rows)]
+        columns = table.constrained or [None]
+        added = sorted(set(table.related) - set(context.constraint_transitions))
+        grid = [[values[(r, c)][0] * 1e9 for c in columns] for r in table.related]
         result = {"check": job.check, "kind": check.kind, "pin": check.pin, "related_pin": check.related_pin,
                   "timing_type": check.timing_type, "edge": job.edge, "when": check.when,
                   "sdf_cond": check.sdf_cond, "index_1": [t * 1e9 for t in table.related],
                   "index_2": None if table.constrained is None else [t * 1e9 for t in table.constrained],
+                  "added_transitions": [t * 1e9 for t in added],
                   "values": grid if table.constrained else [row[0] for row in grid],
-                  "worst_state": [[values[(i, j)][1] for j in range(columns)] for i in range(rows)],
-                  "by_state": [[{k: v * 1e9 for k, v in values[(i, j)][2].items()} for j in range(columns)]
-                               for i in range(rows)],
+                  "worst_state": [[values[(r, c)][1] for c in columns] for r in table.related],
+                  "by_state": [[{k: v * 1e9 for k, v in values[(r, c)][2].items()} for c in columns]
+                               for r in table.related],
                   "trials": sum(trials.values()), "load_pf": load, "log": log,
                   "states": [state.label() for state in table.states]}
     result["kind"] = job.kind
@@ -430,7 +450,9 @@ def cell_record(context, results):
         check["index_1"], check["index_2"] = result["index_1"], result["index_2"]
         if result["timing_type"] == "min_pulse_width":
             check["related_output_pin"] = element.output
-        check[CONSTRAINT_TABLE[result["edge"]]] = result["values"]
+        name = CONSTRAINT_TABLE[result["edge"]]
+        check[name] = result["values"]
+        check.setdefault("indices", {})[name] = (result["index_1"], result["index_2"])
 
     return {"cell": cell.name, "area": info.area, "pg_pins": info.pg_pins, "sequential": groups,
             "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}

@@ -56,6 +56,14 @@ def main(argv=None):
     unseen.add_argument("--signoff", default=None, metavar="REPORT",
                         help="also fail unless every grid point that signoff simulated is listed")
 
+    study = commands.add_parser("constraints", help="constraint tables against the kit and between grid points")
+    study.add_argument("cells", nargs="+", help="equation files")
+    study.add_argument("--corner", default="tt")
+    study.add_argument("--build", default="build")
+    study.add_argument("--jobs", type=int, default=None)
+    study.add_argument("--sample", action="append", default=[], metavar="CELL",
+                       help="bisect this cell's tables between grid points too")
+
     predict = commands.add_parser("predict", help="delay and transition of an arc for any input waveform")
     predict.add_argument("model", help="a surrogate model, build/surrogate/CELL_CORNER.json")
     predict.add_argument("arc", help="arc and edge, such as CLK_Q_rise")
@@ -65,6 +73,13 @@ def main(argv=None):
 
     studies = commands.add_parser("studies", help="check that no built accuracy study stands on the pending list")
     studies.add_argument("pending", help="the pending list, signoff/pending")
+
+    histograms = commands.add_parser("histograms", help="error histograms against the kit's tables per arc class")
+    histograms.add_argument("--corner", default="tt")
+    histograms.add_argument("--build", default="build")
+    histograms.add_argument("--constraints", default=None, metavar="FILE",
+                            help="the constraint study's figures, build/report/constraints_CORNER.json "
+                                 "(default: the delay classes only)")
 
     conditions = commands.add_parser("conditions", help="print the constraint conditions of a cell")
     conditions.add_argument("cells", nargs="+")
@@ -91,6 +106,9 @@ def main(argv=None):
                 study.check_signoff(points, args.signoff)
                 print("unseen: every grid point that signoff simulated is in %s" % args.points)
             study.run(args.points, args.corner, args.build, args.pending, args.jobs, args.cells)
+        elif args.command == "constraints":
+            from aft_clock.studies import constraints as study
+            study.run(args.cells, args.corner, args.build, args.sample, args.jobs)
         elif args.command == "predict":
             from aft_clock.surrogate.predict import predict_file
             for load, delay, transition in predict_file(args.model, args.arc, args.waveform, args.load, args.state):
@@ -101,6 +119,11 @@ def main(argv=None):
             for key in check_pending(args.pending):
                 print("studies: not built yet: %s" % key)
             print("studies: no built study stands on %s" % args.pending)
+        elif args.command == "histograms":
+            from aft_clock.histograms import error_histograms, markdown_table
+            reference = Path(args.build) / "signoff" / "aftclock" / "models" / ("reference.%s.csv" % args.corner)
+            result = error_histograms(reference, args.constraints, Path(args.build) / "report", args.corner)
+            print(markdown_table(result), end="")
         elif args.command == "conditions":
             from aft_clock.conditions import checks
             from aft_clock.equations import read_cell

@@ -130,13 +130,15 @@ def templates(cells):
                 shapes[shape] = ("delay_%dx%d" % shape[1:],
                                  ["input_net_transition", "total_output_net_capacitance"])
         for check in cell["checks"]:
-            if check.get("index_2") is None:
-                shape = ("width", len(check["index_1"]), 0)
-                shapes[shape] = ("width_%d" % shape[1], ["related_pin_transition"])
-            else:
-                shape = ("constraint", len(check["index_1"]), len(check["index_2"]))
-                shapes[shape] = ("constraint_%dx%d" % shape[1:],
-                                 ["related_pin_transition", "constrained_pin_transition"])
+            for name in check.get("tables", ()):
+                index_1, index_2 = arc_index(check, name)
+                if index_2 is None:
+                    shape = ("width", len(index_1), 0)
+                    shapes[shape] = ("width_%d" % shape[1], ["related_pin_transition"])
+                else:
+                    shape = ("constraint", len(index_1), len(index_2))
+                    shapes[shape] = ("constraint_%dx%d" % shape[1:],
+                                     ["related_pin_transition", "constrained_pin_transition"])
     return shapes
 
 
@@ -249,12 +251,11 @@ def write_check(out, check, shapes):
     if check.get("related_output_pin"):
         out.attribute("related_output_pin", check["related_output_pin"])
     write_condition(out, check)
-    width = check.get("index_2") is None
-    kind = "width" if width else "constraint"
-    template = template_of(shapes, kind, check["index_1"], check.get("index_2"))
     for name in ("rise_constraint", "fall_constraint"):
         if name in check:
-            out.table(name, template, check["index_1"], check[name], check.get("index_2"))
+            index_1, index_2 = arc_index(check, name)
+            template = template_of(shapes, "width" if index_2 is None else "constraint", index_1, index_2)
+            out.table(name, template, index_1, check[name], index_2)
     out.close()
 
 
@@ -272,9 +273,9 @@ def write_arc(out, arc, shapes):
     out.close()
 
 
-def arc_index(arc, table):
-    """Indices of one table of an arc; a table whose grid gained points carries its own."""
-    index_1, index_2 = arc.get("indices", {}).get(table, (arc["index_1"], arc["index_2"]))
+def arc_index(group, table):
+    """Indices of one table of an arc or check; a table whose grid gained points carries its own."""
+    index_1, index_2 = group.get("indices", {}).get(table, (group["index_1"], group.get("index_2")))
     return index_1, index_2
 
 
@@ -321,11 +322,11 @@ def check_record(cell):
             raise RecordError("%s names no tables" % where)
         if "index_1" not in check:
             raise RecordError("%s has no measured table" % where)
-        index_2 = check.get("index_2")
-        wanted = (len(check["index_1"]), len(index_2) if index_2 is not None else 0, True)
         for table in check["tables"]:
             if table not in check:
                 raise RecordError("%s has no %s" % (where, table))
+            index_1, index_2 = arc_index(check, table)
+            wanted = (len(index_1), len(index_2) if index_2 is not None else 0, True)
             if _shape(check[table]) != wanted:
                 raise RecordError("%s: %s has the wrong size" % (where, table))
 

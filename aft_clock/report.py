@@ -177,6 +177,9 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             states = ", ".join(result["states"])
             lines += ["States bisected: %s. Condition: %s. %d transients." % (
                 states, result["when"] or "none", result["trials"]), ""]
+            if result.get("added_transitions"):
+                lines += ["Grid points added to the kit's related transitions: %s ns."
+                          % ", ".join("%.4g" % t for t in result["added_transitions"]), ""]
             lines += [table_text(result["index_1"], result["index_2"], result["values"],
                                  "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
 

@@ -5,7 +5,8 @@ This table keeps every case raised against the design, with its severity, what w
 the test or run that covers it. Findings 1 to 14 are those of "Design review of the first plan"
 and its second part, "Review of the netlist change after the first cell". Cases R1 to R6 come
 from a second reading of the plan and the specification, cases P1 to P23 were found while
-building and repairing the first cell, and cases S1 to S8 while building the surrogate. "Not
+building and repairing the first cell, cases S1 to S8 while building the surrogate, and cases C1
+and C2 while building the constraint study. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -336,4 +337,18 @@ it open. "The CI run" is the run that doc/results.md describes.
      - low
      - Fixed. The allowance is 0.8 ns plus 9 ns per pF.
      - ``build/report/tt.md`` (reference transients).
+   * - C1
+     - On the kit's 3 by 3 constraint grid, bisection at 0.206 and 1.1 ns differs from the written
+       table by up to 31 ps (recovery), 25 ps (removal) and 14 ps (setup), against a 10 ps bound.
+     - high
+     - Fixed. Every constraint axis holds the kit's points and the middle of each interval (5 by 5
+       at tt); the worst point is then 5.5 ps.
+     - ``aft-clock constraints`` in every CI run.
+   * - C2
+     - A pulse width follows the cell up to the full ramp of its edges and the ramp beyond, so
+       linear interpolation across that kink was 130 ps off at 0.206 ns.
+     - high
+     - Fixed. A pulse-width table gains the middle of each interval that interpolation misses by
+       more than 5 ps, three levels deep; dfrtp_4's tables gained 4 to 6 points each.
+     - ``tests/test_constraint.py`` (refinement); ``aft-clock constraints``.
 

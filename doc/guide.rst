@@ -134,6 +134,13 @@ output holds               removal, enable checks whose      output and output-s
                            data must not pass                less than 10% of the swing
 =========================  ================================  ==================================
 
+A constraint table holds the kit's three transitions on each axis and the middle of each
+interval (0.01, 0.255, 0.5, 1.0 and 1.5 ns at tt), because the kit's three points alone leave up to
+31 ps between points. A pulse-width table is also bisected at the middle of each interval, and a
+middle that linear interpolation misses by more than 5 ps joins the table, at most three levels
+deep, because the full-ramp floor puts a kink between the points. The report lists the points
+added.
+
 The relaxed offset leaves 1 ns between the edges. A table's first point scans outward from zero
 in steps that start at a tenth of the slower full ramp and double, for at most 14 steps. Later
 points start one step either side of their neighbour's value. Bisection then halves the bracket
@@ -173,15 +180,19 @@ Accuracy gates
 
 The bounds are the specification's and are never widened.
 
-=============================  ===========================================  ======================
+=============================  ===========================================  ==========================
 Gate                           Bound                                        Checked by
-=============================  ===========================================  ======================
+=============================  ===========================================  ==========================
 grid and between points        5% or 2 ps against fresh ngspice             ``signoff`` arcs
 kit median, extracted          10% against the kit's tables                 ``signoff`` reference
 unseen points                  worst point 5% or 2 ps against direct        ``aft-clock unseen``
                                ngspice
 surrogate bias                 signed median error per arc class 1%         ``aft-clock unseen``
-=============================  ===========================================  ======================
+constraints against the kit    median absolute difference per class 25 ps   ``aft-clock constraints``
+                               (extracted), 50 ps (plain)
+constraints between points     worst point per class 10 ps against          ``aft-clock constraints``
+                               bisection
+=============================  ===========================================  ==========================
 
 The unseen-point study runs direct ngspice at the points of ``studies/unseen/points.toml``: for
 each arc, points off the kit's grid in both axes and inside the last interval of each, and the
@@ -190,6 +201,16 @@ surrogate writes misses either gate. An arc written from the direct sweep must s
 ``signoff/pending`` as ``spec:surrogate:CELL/ARC`` with its measured error, and the study prints
 that error. An arc or cell that misses its bound is left out of the library and listed in
 ``signoff/pending``.
+
+The constraint study compares every constraint table of the library with the kit's table of
+the same cell, check, pin, related pin and edge at the kit's grid points. A pulse-width point
+where both libraries hold the full ramp of the edges is left out of the median and counted. For
+the CI sample, each table is also bisected at 0.206 and 1.1 ns, inside the first and the last
+interval of each axis, and compared with the written table interpolated linearly in each index,
+as OpenSTA does. ``aft-clock histograms`` then bins the error of every point against the kit per
+arc class, from ``signoff``'s ``models/reference.tt.csv`` and the constraint study's
+``build/report/constraints_tt.json``, and writes one PNG per class to ``build/report/``. The
+kit's constraint values are read by the study alone and never reach a written library.
 
 Files of a run
 --------------
@@ -204,6 +225,8 @@ Path                                      Contents
 ``build/extracted/CELL.spice``            the extracted netlist that ``signoff extract`` wrote
 ``build/surrogate/CELL_tt.json``          the surrogate model
 ``build/report/unseen_tt.json``           the unseen-point study's figures
+``build/report/constraints_tt.json``      the constraint study's points and figures
+``build/report/histogram_tt_*.png``       error histograms per arc class
 ``build/report/tt.md``                    tables, ngspice use, the count and the kit medians
 ``build/signoff/aftclock/report.json``    the sign-off verdict and figures
 ========================================  ==============================================

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from aft_clock import spice
-from aft_clock.benches.constraint import (
+from aft_clock.benches.constraint import (refine_axis, 
     AFTER,
     CHANGES,
     HOLDS,
@@ -583,7 +583,7 @@ def test_run_table_writes_the_greater_state(monkeypatch, tmp_path, kind, edge, s
     assert usage["analyses"]["tran"] == sessions[0].transients == sum(trials.values())
     slow_label = next(state.label() for state in states if state.levels["D"] == slower)
     quick_label = next(state.label() for state in states if state.levels["D"] != slower)
-    assert sorted(values) == [(0, 0), (1, 0)]
+    assert sorted(values) == [(RELATED[0], CONSTRAINED[0]), (RELATED[1], CONSTRAINED[0])]
     for value, label, by_state in values.values():
         assert_bisected(by_state[slow_label], SLOW[side])
         assert_bisected(by_state[quick_label], QUICK[side])
@@ -634,3 +634,44 @@ def test_run_table_removal_that_never_holds_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="relaxed offset"):
         run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
     assert sessions[0].closed
+
+
+# Pulse-width axis refinement
+
+def floored_width(real, slew_span=0.6):
+    """A made-up minimum width: a real width that grows slowly, or the full ramp where longer."""
+    return lambda x: max(real + 0.2 * x, x / slew_span)
+
+
+def test_refinement_adds_points_near_the_floor_kink_only():
+    width = floored_width(200 * PS)
+    axis = [10 * PS, 255 * PS, 500 * PS, 1000 * PS, 1500 * PS]
+    measured = []
+
+    def measure(x, guess):
+        measured.append(x)
+        return width(x)
+
+    refined = refine_axis(measure, {x: width(x) for x in axis}, axis)
+    print("refine: %s ps" % [round(x / PS, 1) for x in refined])
+    added = [x for x in refined if x not in axis]
+    assert added and all(10 * PS < x < 255 * PS for x in added)
+    for low, high in zip(refined, refined[1:]):
+        middle = 0.5 * (low + high)
+        assert abs(0.5 * (width(low) + width(high)) - width(middle)) <= 5 * PS + 1e-18
+
+
+def test_refinement_of_a_straight_axis_adds_nothing():
+    axis = [10 * PS, 500 * PS, 1500 * PS]
+    refined = refine_axis(lambda x, guess: 3 * x + 40 * PS, {x: 3 * x + 40 * PS for x in axis}, axis)
+    assert refined == axis
+
+
+def test_refinement_just_past_the_tolerance():
+    axis = [0.0, 100 * PS]
+    bumps = {5.01 * PS: True, 4.99 * PS: False}
+    for bump, added in bumps.items():
+        refined = refine_axis(lambda x, guess: bump if x == 50 * PS else 0.0, {0.0: 0.0, 100 * PS: 0.0}, axis,
+                              levels=1)
+        print("refine: a %.2f ps bump in the middle %s" % (bump / PS, "adds it" if added else "adds nothing"))
+        assert (50 * PS in refined) == added

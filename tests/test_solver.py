@@ -573,9 +573,11 @@ def test_adaptive_steps_match_a_fine_fixed_step():
     assert_all_within(transition, fine_transition, "transition")
 
 
-# Speed
+# Work of one table
 
-def test_speed_of_a_49_point_table():
+def test_work_of_a_49_point_table():
+    """The table's work is held by counts, which repeat on any machine; its processor time is
+    printed, and the report compares the solver with ngspice in every CI run."""
     driver, output = made_up_model()
     print("driver %r, output %r" % (driver, output))
     slews = np.array([0.01, 0.023, 0.055, 0.13, 0.3, 0.7, 1.5]) * NS
@@ -592,7 +594,7 @@ def test_speed_of_a_49_point_table():
     delay, transition = result.edges(1, VDD, 1, drive.middle)
     print("best of %d runs: %.3f s" % (len(times), min(times)))
     assert np.all(np.isfinite(delay)) and np.all(transition > 0)
-    assert min(times) < 0.3
+    assert result.steps <= 550 and result.evaluations <= 650
 
 
 # Edge measurement

@@ -125,3 +125,28 @@ def test_family_of_one_recording_or_of_equal_transitions_fails():
         Family([member(FIT[0], TIME)], VDD, 0.6)
     with pytest.raises(PredictError, match="do not differ"):
         Family([member(FIT[0], TIME), member(FIT[0], TIME)], VDD, 0.6)
+
+
+# Input waveform files of aft-clock predict
+
+def test_waveform_file_reads_time_and_voltage(tmp_path):
+    from aft_clock.surrogate.predict import read_waveform
+    path = tmp_path / "clock.txt"
+    path.write_text("# a clock edge\n0 0\n1e-10, 0.9\n2e-10 1.8  # top\n")
+    times, volts = read_waveform(path)
+    assert list(times) == [0.0, 1e-10, 2e-10] and list(volts) == [0.0, 0.9, 1.8]
+
+
+@pytest.mark.parametrize("text", ["0 0\n1e-10\n", "0 0\n1e-10 high\n", "0 0 0\n"])
+def test_garbled_waveform_file_fails(tmp_path, text):
+    from aft_clock.surrogate.predict import read_waveform
+    path = tmp_path / "clock.txt"
+    path.write_text(text)
+    with pytest.raises(PredictError, match="is not a time and a voltage"):
+        read_waveform(path)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    from aft_clock.surrogate.predict import read_waveform
+    with pytest.raises(PredictError, match="no waveform file"):
+        read_waveform(tmp_path / "none.txt")

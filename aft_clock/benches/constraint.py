@@ -203,29 +203,31 @@ def deck_text(bench, table, load_pf, folder):
     return bench.deck(title, {pin: load_pf for pin in bench.outputs}, folder)
 
 
-def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage):
-    """All points and states of one table in one ngspice process, worst state per point."""
+def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, refine=True):
+    """All points and states of one table in one ngspice process, worst state per point.
+
+    Values are keyed by (related, constrained) transition, constrained None for a pulse width.
+    With `refine`, a pulse-width table is bisected at the middle of each interval as well, and
+    a middle that linear interpolation misses by more than REFINE_SECONDS joins the grid, at most
+    REFINE_LEVELS deep, because the full-ramp floor puts a kink between the kit's points.
+    """
     planner = Planner(bench, cell, element, fast_slew, load_pf)
     output = element.output
     with spice.Session(deck_text(bench, table, load_pf, folder), folder) as session:
         vectors = [bench.node(output), bench.node(storage)]
         outcome = OUTCOME[table.check.kind]
         counter = [0]
+        values = {}
+        trials = {}
+        log = []
 
         def simulate(point):
             bench.apply(session, point.timeline)
             counter[0] += 1
             return session.tran(bench.step, point.stop, vectors, "trial%d" % counter[0])
 
-        grid = [(i, j) for i in range(len(table.related))
-                for j in range(len(table.constrained) if table.constrained else 1)]
-        values = {}
-        trials = {}
-        log = []
-        guess = None
-        for i, j in _snake(grid):
-            related = table.related[i]
-            constrained = table.constrained[j] if table.constrained else None
+        def measure(related, constrained, guess):
+            """Worst state's value at one point, bisected in every state."""
             worst_value = None
             by_state = {}
             for state in table.states:
@@ -253,7 +255,8 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage):
                 def trial(offset):
                     point = planner.point(table, state, related, constrained, offset)
                     passed, figure = judge.judge(simulate(point), point)
-                    log.append([i, j, state.label(), round(offset * 1e12, 3), bool(passed),
+                    log.append([related * 1e9, None if constrained is None else constrained * 1e9, state.label(),
+                                round(offset * 1e12, 3), bool(passed),
                                 None if figure is None else round(float(figure) * (1e12 if state_outcome == CHANGES else 1), 3)])
                     return passed
 
@@ -270,14 +273,53 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage):
                     session.close(check=False)
                     raise BenchError("%s: %s value %.4g s lies beyond its relaxed offset %.4g s"
                                      % (session.deck, table.name(), value, relaxed))
-                trials[(i, j, state.label())] = len(tried) + 1
+                trials[(related, constrained, state.label())] = len(tried) + 1
                 by_state[state.label()] = value
                 if worst_value is None or value > worst_value[0]:
                     worst_value = (value, state.label())
-            values[(i, j)] = (worst_value[0], worst_value[1], by_state)
-            guess = worst_value[0]
+            values[(related, constrained)] = (worst_value[0], worst_value[1], by_state)
+            return worst_value[0]
+
+        grid = [(i, j) for i in range(len(table.related))
+                for j in range(len(table.constrained) if table.constrained else 1)]
+        guess = None
+        for i, j in _snake(grid):
+            guess = measure(table.related[i], table.constrained[j] if table.constrained else None, guess)
+
+        if refine and table.constrained is None:
+            table.related = refine_axis(lambda x, guess: measure(x, None, guess),
+                                        {x: values[(x, None)][0] for x in table.related}, table.related)
+            for key in [key for key in values if key[0] not in table.related]:
+                del values[key]
         session.close()
     return values, trials, log, session.usage()
+
+
+REFINE_LEVELS = 3
+REFINE_SECONDS = 5e-12          # half the 10 ps bound between points
+
+
+def refine_axis(measure, known, axis, levels=REFINE_LEVELS, tolerance=REFINE_SECONDS):
+    """An axis with the middle of each interval added where linear interpolation misses the
+    value measured there by more than `tolerance`, recursing into the halves `levels` deep.
+
+    `measure(x, guess)` returns the value at x; `known` holds the values at the axis points.
+    """
+    axis = sorted(axis)
+    pending = list(zip(axis, axis[1:]))
+    for _ in range(levels):
+        needed = []
+        for low, high in pending:
+            middle = 0.5 * (low + high)
+            estimate = 0.5 * (known[low] + known[high])
+            known[middle] = measure(middle, estimate)
+            if abs(known[middle] - estimate) > tolerance:
+                needed.append((low, high))
+                axis.append(middle)
+        pending = [pair for low, high in needed for pair in ((low, 0.5 * (low + high)), (0.5 * (low + high), high))]
+        if not pending:
+            break
+    return sorted(axis)
 
 
 def _snake(grid):

@@ -111,6 +111,7 @@ class Recorded:
         self.middle = np.asarray(middle, dtype=float)
         self.width = np.asarray(width, dtype=float)
         self.shapes = np.asarray(shapes, dtype=float)
+        self.rises = np.diff(self.shapes, axis=1)
         self.units = units
         self.step = units[1] - units[0]
         self.rows = np.arange(self.middle.size)
@@ -118,12 +119,11 @@ class Recorded:
     def __call__(self, t):
         position = ((t - self.middle) / self.width - self.units[0]) / self.step
         inside = (position >= 0) & (position <= self.units.size - 1)
-        index = np.clip(np.floor(position).astype(int), 0, self.units.size - 2)
+        index = np.clip(position.astype(int), 0, self.units.size - 2)
         fraction = np.clip(position - index, 0.0, 1.0)
-        low = self.shapes[self.rows, index]
-        high = self.shapes[self.rows, index + 1]
-        slope = np.where(inside, (high - low) / (self.step * self.width), 0.0)
-        return low + (high - low) * fraction, slope
+        rise = self.rises[self.rows, index]
+        slope = np.where(inside, rise / (self.step * self.width), 0.0)
+        return self.shapes[self.rows, index] + rise * fraction, slope
 
     def end(self):
         return self.middle + self.units[-1] * self.width
@@ -231,10 +231,21 @@ class Predictor:
         return crossing - middle, transition
 
     def _recorded(self, drive, middle, breakpoints, count, state):
-        """Vd from V1, which the input stage's own model gives for the input waveform."""
+        """Vd from V1, which the input stage's own model gives for the input waveform. V1 does
+        not see the output's load, so it is solved once for each distinct input."""
         family = self.family(state)
-        v1_middle, v1_transition = self._v1(drive, middle, breakpoints, count, family.v1_direction)
-        return family.select(v1_transition, v1_middle)
+        if isinstance(drive, Ramp):
+            inputs = np.stack([drive.start, drive.duration, drive.begin, drive.end], axis=1)
+            distinct, back = np.unique(inputs, axis=0, return_inverse=True)
+            back = back.reshape(-1)
+            ramp = Ramp(*distinct.T)
+            v1_middle, v1_transition = self._v1(ramp, middle[:len(distinct)] * 0 + middle.max(), ramp.breakpoints,
+                                                len(distinct), family.v1_direction)
+        else:
+            back = np.zeros(count, dtype=int)
+            single = Waveform(drive.times, drive.volts, 1)
+            v1_middle, v1_transition = self._v1(single, middle[:1], breakpoints, 1, family.v1_direction)
+        return family.select(v1_transition[back], v1_middle[back])
 
     def family(self, state):
         """A state's recordings, keyed by the input stage model's V1 for each fit ramp."""

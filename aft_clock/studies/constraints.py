@@ -1,0 +1,313 @@
+"""Constraint tables against the kit and between grid points"""
+
+import json
+import statistics
+import time
+from bisect import bisect_right
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+from aft_clock.characterize import Context, Job, library_path, measurement_path, run_jobs
+from aft_clock.equations import read_cell
+from aft_clock.kit import Kit, KitError, _parse_sliced, _slice_liberty
+
+KIT_BOUND_PS = {"extracted": 25.0, "plain": 50.0}   # median absolute difference per class
+BETWEEN_BOUND_PS = 10.0                              # worst point per class
+FLOOR_PS = 0.5                                       # a value this close to the full ramp is floored
+CLASSES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
+           "min_pulse_width": "pulse width", "non_seq_setup": "non-sequential setup",
+           "non_seq_hold": "non-sequential hold"}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+EDGE_OF_TABLE = {"rise_constraint": ("rise", "high"), "fall_constraint": ("fall", "low")}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Key:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+
+    def label(self):
+        return "%s %s of %s against %s, %s" % (self.cell, self.timing_type, self.pin, self.related_pin, self.table)
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list          # None for a pulse width
+    values: list           # [index_1][index_2], or [index_1]
+
+
+def check_class(timing_type):
+    for prefix, name in CLASSES.items():
+        if timing_type.startswith(prefix):
+            return name
+    raise StudyError("timing type %s is no constraint" % timing_type)
+
+
+def _name(value):
+    return str(value).strip('"')
+
+
+def constraint_tables(library, cell):
+    """Constraint tables of one cell of a parsed library, by key."""
+    cells = [group for group in library.get_groups("cell") if _name(group.args[0]) == cell]
+    if len(cells) != 1:
+        raise StudyError("the library holds %d cells named %s" % (len(cells), cell))
+    found = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            timing_type = _name(timing["timing_type"])
+            if timing_type in ("rising_edge", "falling_edge", "clear", "preset", "combinational",
+                               "three_state_enable", "three_state_disable"):
+                continue
+            for name in CONSTRAINT_TABLES:
+                for group in timing.get_groups(name):
+                    key = Key(cell, _name(pin.args[0]), _name(timing["related_pin"]), timing_type, name)
+                    if key in found:
+                        raise StudyError("%s appears twice" % key.label())
+                    index_1 = [float(v) for v in group.get_array("index_1")[0]]
+                    index_2 = group.get_array("index_2")[0] if group.get_attributes("index_2") else None
+                    rows = group.get_array("values")
+                    if index_2 is None:
+                        values = [float(v) for v in rows[0]]
+                        if len(values) != len(index_1):
+                            raise StudyError("%s has %d values for %d points" % (key.label(), len(values),
+                                                                                 len(index_1)))
+                    else:
+                        index_2 = [float(v) for v in index_2]
+                        values = [[float(v) for v in row] for row in rows]
+                        if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                            raise StudyError("%s is not %d by %d" % (key.label(), len(index_1), len(index_2)))
+                    found[key] = Table(index_1, index_2, values)
+    return found
+
+
+def own_tables(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError("no library %s" % path)
+    try:
+        library = parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise StudyError("cannot parse %s: %s" % (path, getattr(error, "e", error))) from None
+    return constraint_tables(library, cell)
+
+
+def kit_tables(cell, corner):
+    """The kit's constraint tables of a cell. Their values go to this study alone."""
+    kit = Kit()
+    liberty = kit.corner(corner).liberty
+    try:
+        header, block, line = _slice_liberty(liberty.read_text(), liberty, cell)
+        library = _parse_sliced(header, block, line, liberty, cell)
+    except KitError as error:
+        raise StudyError(str(error)) from None
+    return constraint_tables(library, cell)
+
+
+def interpolate(table, x, y=None):
+    """A table's value between its points, linear in each index as OpenSTA takes it, and
+    extrapolated linearly past the last point."""
+    def locate(grid, value):
+        k = min(max(bisect_right(grid, value) - 1, 0), len(grid) - 2)
+        return k, (value - grid[k]) / (grid[k + 1] - grid[k])
+
+    i, u = locate(table.index_1, x)
+    if table.index_2 is None:
+        return (1 - u) * table.values[i] + u * table.values[i + 1]
+    j, v = locate(table.index_2, y)
+    rows = table.values
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j] + (1 - u) * v * rows[i][j + 1]
+            + u * v * rows[i + 1][j + 1])
+
+
+def floored(key, related_ns, value_ns, slew_span):
+    """A pulse width at the full ramp of its edges, the floor that both libraries hold."""
+    return (key.timing_type == "min_pulse_width"
+            and abs(value_ns - related_ns / slew_span) * 1000 <= FLOOR_PS)
+
+
+def against_kit(cell, corner, own, kit, slew_span):
+    """Points of every own table at the kit's grid, own against kit, ps."""
+    points = []
+    for key, table in sorted(own.items(), key=lambda item: item[0].label()):
+        if key not in kit:
+            raise StudyError("%s has no counterpart in the kit's Liberty" % key.label())
+        reference = kit[key]
+        for i, related in enumerate(reference.index_1):
+            own_i = _position(table.index_1, related, key, "related")
+            columns = [None] if reference.index_2 is None else reference.index_2
+            for j, constrained in enumerate(columns):
+                if constrained is None:
+                    own_value, kit_value = table.values[own_i], reference.values[i]
+                else:
+                    own_value = table.values[own_i][_position(table.index_2, constrained, key, "constrained")]
+                    kit_value = reference.values[i][j]
+                points.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
+                               "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
+                               "index": [i] if constrained is None else [i, j],
+                               "own_ps": own_value * 1000, "kit_ps": kit_value * 1000,
+                               "floored": floored(key, related, own_value, slew_span)
+                               and floored(key, related, kit_value, slew_span)})
+    return points
+
+
+def _position(grid, value, key, axis):
+    for k, node in enumerate(grid):
+        if abs(node - value) <= 1e-6 * abs(value):
+            return k
+    raise StudyError("%s lacks the kit's %s transition %g" % (key.label(), axis, value))
+
+
+def kit_medians(points):
+    """Median absolute difference per class, floored points left out, with their count."""
+    classes = {}
+    for point in points:
+        row = classes.setdefault(point["class"], {"differences": [], "floored": 0})
+        if point["floored"]:
+            row["floored"] += 1
+        else:
+            row["differences"].append(abs(point["own_ps"] - point["kit_ps"]))
+    result = {}
+    for name, row in classes.items():
+        if not row["differences"]:
+            raise StudyError("class %s has only floored points" % name)
+        result[name] = {"median_ps": statistics.median(row["differences"]), "worst_ps": max(row["differences"]),
+                        "count": len(row["differences"]), "floored": row["floored"]}
+    return result
+
+
+def kit_failures(medians, bound):
+    """Classes whose median absolute difference from the kit lies past the bound, with why."""
+    return {name: "%s median %.1f ps against the kit, past %.0f ps" % (name, row["median_ps"], bound)
+            for name, row in medians.items() if not row["median_ps"] <= bound}
+
+
+def between_failures(worst, bound=BETWEEN_BOUND_PS):
+    """Classes whose worst point between grid points lies past the bound, with why."""
+    failed = {}
+    for name, point in worst.items():
+        difference = point["interpolated_ps"] - point["bisected_ps"]
+        if not abs(difference) <= bound:
+            failed[name] = "%s worst between points %+.1f ps, past %.0f ps" % (name, difference, bound)
+    return failed
+
+
+def off_grid(grid):
+    """Transitions inside the first and the last interval of a constraint axis."""
+    first = grid[0] + 0.4 * (grid[1] - grid[0])
+    last = grid[-2] + 0.6 * (grid[-1] - grid[-2])
+    return [round(first, 6), round(last, 6)]
+
+
+def worst_between(points):
+    """The point of each class furthest from its bisected value, ps."""
+    classes = {}
+    for point in points:
+        difference = abs(point["interpolated_ps"] - point["bisected_ps"])
+        best = classes.get(point["class"])
+        if best is None or difference > abs(best["interpolated_ps"] - best["bisected_ps"]):
+            classes[point["class"]] = point
+    return classes
+
+
+def run(cell_paths, corner, build="build", sample=(), workers=None):
+    """The kit comparison of every cell and the between-points bisection of the sample."""
+    started = time.time()
+    failures = []
+    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}}
+    usage = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
+    for path in cell_paths:
+        cell = read_cell(path).name
+        measurement = measurement_path(build, corner, cell)
+        if not measurement.is_file():
+            raise StudyError("no measurement file %s" % measurement)
+        data = json.loads(measurement.read_text())
+        netlist = "plain" if data["netlist"] == "plain" else "extracted"
+        context = Context(path, corner, "" if netlist == "plain" else data["netlist"])
+        own = own_tables(library_path(build, corner), cell)
+        points = against_kit(cell, corner, own, kit_tables(cell, corner), context.bench.slew_span)
+        figures["kit"] += points
+        medians = kit_medians(points)
+        bound = KIT_BOUND_PS[netlist]
+        missed = kit_failures(medians, bound)
+        for name, row in sorted(medians.items()):
+            print("constraints: %-26s %-12s median %6.1f ps, worst %6.1f ps over %d points (%d floored in both "
+                  "left out), bound %.0f ps (%s) %s" % (cell, name, row["median_ps"], row["worst_ps"], row["count"],
+                                                       row["floored"], bound, netlist,
+                                                       "FAIL" if name in missed else "pass"))
+        failures += ["%s %s" % (cell, text) for text in missed.values()]
+        figures["medians"][cell] = medians
+        if cell in sample:
+            between, spent = between_points(context, own, path, corner, build, workers)
+            figures["between"] += between
+            for key in usage:
+                usage[key] += spent[key]
+    worst = worst_between(figures["between"])
+    missed = between_failures(worst)
+    for name, point in sorted(worst.items()):
+        difference = point["interpolated_ps"] - point["bisected_ps"]
+        print("constraints: between points, %-12s worst %+.1f ps (%s %s of %s, %s at %s ns), bound %.0f ps %s"
+              % (name, difference, point["cell"], point["timing_type"], point["pin"], point["table"],
+                 "/".join("%g" % t for t in point["at_ns"]), BETWEEN_BOUND_PS, "FAIL" if name in missed else "pass"))
+        figures["worst_between"][name] = point
+    failures += list(missed.values())
+    figures["usage"] = usage
+    figures["failures"] = failures
+    figures["seconds"] = round(time.time() - started, 1)
+    target = Path(build) / "report" / ("constraints_%s.json" % corner)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(figures, indent=1))
+    if failures:
+        raise StudyError("the constraint study failed:\n    " + "\n    ".join(failures))
+    print("constraints: every class within its bounds; %d between points cost %d transients, %.0f ngspice CPU "
+          "seconds; figures in %s" % (len(figures["between"]), usage["tran"], usage["cpu_seconds"], target))
+    return figures
+
+
+def between_points(context, own, path, corner, build, workers):
+    """Bisection at off-grid transitions of each of a cell's constraint tables, against the
+    written table interpolated as OpenSTA does."""
+    cell = context.cell.name
+    netlist = str(context.bench.netlist) if context.bench.netlist != context.kit.spice else ""
+    related = off_grid([t * 1e9 for t in context.constraint_transitions])
+    jobs = []
+    base = Path(build) / "run" / corner / cell / "between"
+    for number, check in enumerate(context.checks):
+        for edge in check.edges:
+            constrained = () if check.kind == "min_pulse_width" else tuple(related)
+            folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
+            jobs.append(Job("between", str(path), corner, netlist, check=number, edge=edge, folder=str(folder),
+                            points=(tuple(related), constrained)))
+    results = run_jobs(jobs, Path(build) / "cache", workers)
+    points = []
+    spent = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
+    for job in jobs:
+        result = results[job]
+        spent["processes"] += result["usage"]["processes"]
+        spent["tran"] += result["usage"]["analyses"].get("tran", 0)
+        spent["cpu_seconds"] += result["usage"]["cpu_seconds"]
+        table_name = "rise_constraint" if job.edge in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
+        key = Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
+        if key not in own:
+            raise StudyError("the library lacks %s" % key.label())
+        values = result["values"]
+        for i, x in enumerate(result["index_1"]):
+            columns = [None] if result["index_2"] is None else result["index_2"]
+            for j, y in enumerate(columns):
+                bisected = values[i] if y is None else values[i][j]
+                written = interpolate(own[key], x, y)
+                points.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
+                               "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
+                               "at_ns": [x] if y is None else [x, y], "bisected_ps": bisected * 1000,
+                               "interpolated_ps": written * 1000})
+    return points, spent

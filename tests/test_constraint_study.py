@@ -1,0 +1,152 @@
+"""Constraint study: against the kit and between grid points"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from aft_clock.studies.constraints import (Key, StudyError, Table, against_kit, between_failures, floored,
+                                           interpolate, kit_failures, kit_medians, kit_tables, off_grid, own_tables,
+                                           worst_between)
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "sky130_fd_sc_hd__dfrtp_4"
+SETUP = Key(CELL, "D", "CLK", "setup_rising", "rise_constraint")
+WIDTH = Key(CELL, "CLK", "CLK", "min_pulse_width", "rise_constraint")
+
+
+def point(name, own, kit, is_floored=False):
+    return {"class": name, "own_ps": own, "kit_ps": kit, "floored": is_floored}
+
+
+# Interpolation as OpenSTA takes it
+
+CORNERS = Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[1.0, 2.0, 4.0], [3.0, 7.0, 8.0], [5.0, 6.0, 11.0]])
+
+
+def bilinear(x0, x1, y0, y1, f00, f01, f10, f11, x, y):
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return (1 - u) * (1 - v) * f00 + (1 - u) * v * f01 + u * (1 - v) * f10 + u * v * f11
+
+
+def test_interpolation_off_the_grid_in_both_axes_and_the_last_interval():
+    print("interpolate: a 3 by 3 table with nine different values, at points inside its cells")
+    assert interpolate(CORNERS, 0.2, 0.3) == pytest.approx(bilinear(0.01, 0.5, 0.01, 0.5, 1, 2, 3, 7, 0.2, 0.3))
+    assert interpolate(CORNERS, 1.1, 0.3) == pytest.approx(bilinear(0.5, 1.5, 0.01, 0.5, 3, 7, 5, 6, 1.1, 0.3))
+    assert interpolate(CORNERS, 0.2, 1.2) == pytest.approx(bilinear(0.01, 0.5, 0.5, 1.5, 2, 4, 7, 8, 0.2, 1.2))
+    assert interpolate(CORNERS, 1.1, 1.2) == pytest.approx(bilinear(0.5, 1.5, 0.5, 1.5, 7, 8, 6, 11, 1.1, 1.2))
+    assert interpolate(CORNERS, 0.5, 1.5) == pytest.approx(8.0)
+
+
+def test_interpolation_of_a_pulse_width_and_past_the_last_point():
+    widths = Table([0.01, 0.5, 1.5], None, [0.2, 0.8, 2.5])
+    assert interpolate(widths, 1.1) == pytest.approx(0.8 + 0.6 * 1.7)
+    assert interpolate(widths, 2.0) == pytest.approx(2.5 + 0.5 * 1.7)
+
+
+def test_off_grid_points_lie_inside_the_first_and_last_intervals():
+    assert off_grid([0.01, 0.5, 1.5]) == [pytest.approx(0.206), pytest.approx(1.1)]
+
+
+# Against the kit
+
+def test_one_difference_against_a_hand_calculation():
+    own = {SETUP: Table([0.01, 0.255, 0.5, 1.0, 1.5], [0.01, 0.255, 0.5, 1.0, 1.5],
+                        [[0.0721 + 0.001 * k for k in range(5)]] * 5)}
+    kit = {SETUP: Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[0.0606, 0.1, 0.2]] * 3)}
+    points = against_kit(CELL, "tt", own, kit, 0.6)
+    print("constraints: own 72.1 ps at the first point, kit 60.6 ps, so 11.5 ps apart")
+    first = points[0]
+    assert (first["own_ps"], first["kit_ps"]) == (pytest.approx(72.1), pytest.approx(60.6))
+    assert first["own_ps"] - first["kit_ps"] == pytest.approx(11.5)
+    assert points[1]["own_ps"] == pytest.approx(74.1)      # own column 0.5 ns, the third
+    assert len(points) == 9
+
+
+def test_own_table_without_a_kit_counterpart_fails():
+    other = Key(CELL, "D", "CLK", "hold_rising", "rise_constraint")
+    with pytest.raises(StudyError, match="hold_rising of D against CLK, rise_constraint has no counterpart"):
+        against_kit(CELL, "tt", {other: CORNERS}, {SETUP: CORNERS}, 0.6)
+
+
+def test_own_table_without_a_kit_point_fails():
+    short = Table([0.01, 1.5], [0.01, 1.5], [[1.0, 2.0], [3.0, 4.0]])
+    with pytest.raises(StudyError, match="lacks the kit's (related|constrained) transition 0.5"):
+        against_kit(CELL, "tt", {SETUP: short}, {SETUP: CORNERS}, 0.6)
+
+
+def test_floor_is_left_out_only_when_both_libraries_hold_it():
+    assert floored(WIDTH, 0.5, 0.5 / 0.6, 0.6)
+    assert not floored(WIDTH, 0.5, 0.5 / 0.6 + 0.0006, 0.6)
+    assert not floored(SETUP, 0.5, 0.5 / 0.6, 0.6)
+    own = {WIDTH: Table([0.01, 0.5, 1.5], None, [0.194, 0.5 / 0.6, 1.5 / 0.6])}
+    kit = {WIDTH: Table([0.01, 0.5, 1.5], None, [0.197, 0.9, 1.5 / 0.6])}
+    points = against_kit(CELL, "tt", own, kit, 0.6)
+    print("constraints: the kit above its floor at 0.5 ns keeps that point in")
+    assert [p["floored"] for p in points] == [False, False, True]
+    medians = kit_medians(points)
+    assert medians["pulse width"]["floored"] == 1 and medians["pulse width"]["count"] == 2
+
+
+def test_median_and_worst_in_both_orders():
+    rows = [point("setup", 10, 0), point("setup", 0, 30), point("setup", 5, 0)]
+    for order in (rows, rows[::-1]):
+        medians = kit_medians(order)["setup"]
+        assert medians["median_ps"] == 10 and medians["worst_ps"] == 30
+
+
+def test_class_just_past_twenty_five_picoseconds_fails():
+    inside = kit_medians([point("hold", 25.0, 0.0)])
+    past = kit_medians([point("hold", 25.01, 0.0)])
+    assert kit_failures(inside, 25.0) == {}
+    assert "hold" in kit_failures(past, 25.0)
+    assert "hold" in kit_failures(kit_medians([point("hold", 50.01, 0.0)]), 50.0)
+
+
+def test_class_of_floored_points_only_fails():
+    with pytest.raises(StudyError, match="only floored"):
+        kit_medians([point("pulse width", 833.3, 833.3, True)])
+
+
+# Between points
+
+def between(name, interpolated, bisected):
+    return {"class": name, "interpolated_ps": interpolated, "bisected_ps": bisected}
+
+
+def test_worst_between_points_in_both_orders():
+    rows = [between("setup", 100, 103), between("setup", 100, 92), between("setup", 100, 101)]
+    for order in (rows, rows[::-1]):
+        assert worst_between(order)["setup"]["bisected_ps"] == 92
+
+
+def test_class_just_past_ten_picoseconds_fails():
+    assert between_failures({"removal": between("removal", 110.0, 100.0)}) == {}
+    assert "removal" in between_failures({"removal": between("removal", 89.99, 100.0)})
+    assert "removal" in between_failures({"removal": between("removal", 110.01, 100.0)})
+
+
+# Kit values stay in the study
+
+def test_kit_values_reach_no_written_library():
+    own = own_tables(ROOT / "liberty" / "aftclock_tt.lib", CELL)
+    kit = kit_tables(CELL, "tt")
+    print("constraints: %d own tables against %d of the kit" % (len(own), len(kit)))
+    assert own
+    for key, table in own.items():
+        assert table.values != kit[key].values, key.label()
+
+
+def test_only_the_study_reads_kit_values():
+    readers = [path.relative_to(ROOT) for path in (ROOT / "aft_clock").rglob("*.py")
+               if re.search(r"\bkit_tables\b", path.read_text())]
+    assert readers == [Path("aft_clock/studies/constraints.py")]
+
+
+def test_missing_or_garbled_library_fails(tmp_path):
+    with pytest.raises(StudyError, match="no library"):
+        own_tables(tmp_path / "none.lib", CELL)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text((ROOT / "liberty" / "aftclock_tt.lib").read_text().replace("values(", "values(((", 1))
+    with pytest.raises(StudyError, match="cannot parse"):
+        own_tables(garbled, CELL)

@@ -53,6 +53,8 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
 | `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
+| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and the CI sample's tables bisected between grid points against the written table |
+| `aft-clock histograms` | the error of every table point against the kit per arc class, as PNG plots in `build/report/` and a markdown table |
 | `aft-clock report` | writes `build/report/tt.md` |
 
 CI runs `.ci/run`, which calls `make check`.
