@@ -516,17 +516,21 @@ def read_subckt(path, cell):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"netlist {path} for subckt {cell} does not exist")
-    lines = _read_text(path, "netlist").splitlines(keepends=True)
+    return subckt_in_text(_read_text(path, "netlist"), cell, f"netlist {path}")
 
+
+def subckt_in_text(text, cell, where="the netlist"):
+    """Text and ports of one subcircuit of a netlist's text."""
+    lines = text.splitlines(keepends=True)
     starts = []
     for number, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             starts.append(number)
     if not starts:
-        raise KitError(f"subckt {cell} is not in netlist {path}")
+        raise KitError(f"subckt {cell} is not in {where}")
     if len(starts) > 1:
-        raise KitError(f"subckt {cell} is defined {len(starts)} times in netlist {path}")
+        raise KitError(f"subckt {cell} is defined {len(starts)} times in {where}")
     start = starts[0]
 
     words = lines[start].split()[2:]
@@ -540,7 +544,7 @@ def read_subckt(path, cell):
             break
         ports.append(word)
     if not ports:
-        raise KitError(f"subckt {cell} in netlist {path} has no ports")
+        raise KitError(f"subckt {cell} in {where} has no ports")
 
     for number in range(following, len(lines)):
         words = lines[number].split()
@@ -549,11 +553,11 @@ def read_subckt(path, cell):
         keyword = words[0].lower()
         if keyword == ".subckt":
             raise KitError(
-                f"subckt {cell} in netlist {path} (line {start + 1}) holds a nested .subckt "
+                f"subckt {cell} in {where} (line {start + 1}) holds a nested .subckt "
                 f"at line {number + 1}")
         if keyword == ".ends":
             return "".join(lines[start:number + 1]), ports
-    raise KitError(f"subckt {cell} in netlist {path} (line {start + 1}) has no .ends")
+    raise KitError(f"subckt {cell} in {where} (line {start + 1}) has no .ends")
 
 
 # Kit

@@ -197,7 +197,7 @@ it open. "The CI run" is the run that doc/results.md describes.
        of commit 5f0ed92).
      - high
      - Fixed by characterising every release cell from its Magic-extracted netlist. The extracted
-       dfrtp_4 gives 412 to 595 ps over the same transitions at 0.5 fF in the CI run.
+       dfrtp_4 gives 370 to 594 ps over the same transitions at 0.5 fF in the CI run.
      - ``signoff`` reference (extracted median 2.8% in the CI run).
    * - P10
      - With any ``[[spec]]`` row in the configuration, ``signoff`` stops failing the ss and ff
@@ -324,7 +324,8 @@ it open. "The CI run" is the run that doc/results.md describes.
      - DC sweeps started from forced levels that no state has needed gmin stepping at every
        point (50 s a sweep).
      - medium
-     - Fixed. Every forced net is held at its recorded level in the arc's state (9 s a sweep).
+     - Fixed. Every forced net is held at its recorded level in the arc's state; the whole
+       session took 42 CPU seconds in the CI run.
      - Every CI run (session CPU seconds in the report).
    * - S7
      - ngspice's DC sweep dropped its last point to rounding of the step.

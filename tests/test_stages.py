@@ -170,7 +170,7 @@ def test_subckt_without_ends_fails():
     text = subckt("open", ["A"], inverter("a", "A", "Y"))[0].replace(".ends\n", "")
     with pytest.raises(StageError, match="subcircuit open has no .ends"):
         parse_devices(text)
-    with pytest.raises(StageError, match="subcircuit open .line 1. has no .ends"):
+    with pytest.raises(StageError, match="subckt open in the netlist .line 1. has no .ends"):
         subckt_of(text, "open")
 
 
@@ -180,7 +180,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_subckt_fails():
-    with pytest.raises(StageError, match="subcircuit sky130_fd_sc_hd__dfrtp_1 is not in the netlist"):
+    with pytest.raises(StageError, match="subckt sky130_fd_sc_hd__dfrtp_1 is not in the netlist"):
         load_subckt(FIXTURES / f"{DFRTP}.extracted.spice", "sky130_fd_sc_hd__dfrtp_1")
 
 

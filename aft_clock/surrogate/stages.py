@@ -5,6 +5,8 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
+from aft_clock.kit import KitError, subckt_in_text
+
 from . import SurrogateError
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -188,29 +190,10 @@ def parse_devices(subckt_text):
 
 def subckt_of(netlist_text, cell):
     """Text and ports of one subcircuit of a netlist."""
-    lines = netlist_text.splitlines(keepends=True)
-    starts = []
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            starts.append(number)
-    if not starts:
-        raise StageError(f"subcircuit {cell} is not in the netlist")
-    if len(starts) > 1:
-        raise StageError(f"subcircuit {cell} is defined {len(starts)} times in the netlist")
-
-    start = starts[0]
-    for number in range(start + 1, len(lines)):
-        words = lines[number].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            raise StageError(f"subcircuit {cell} (line {start + 1}) holds a nested .subckt "
-                             f"at line {number + 1}")
-        if words[0].lower() == ".ends":
-            text = "".join(lines[start:number + 1])
-            return text, list(_header(text).ports)
-    raise StageError(f"subcircuit {cell} (line {start + 1}) has no .ends")
+    try:
+        return subckt_in_text(netlist_text, cell)
+    except KitError as error:
+        raise StageError(str(error)) from None
 
 
 def load_subckt(path, cell):
