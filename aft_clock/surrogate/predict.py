@@ -1,7 +1,5 @@
 """Surrogate predictions of delay and transition"""
 
-import time as clock
-
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -162,7 +160,6 @@ class Predictor:
         self.input = None
         if not self.arc["vd_is_pin"]:
             self.input = merge(self.sets["inputs"][self.arc["input"]], label="input " + self.arc["input"])
-        self.seconds = 0.0
         self.table_seconds = 0.0
         self.families = {}
         self.counts = {"steps": 0, "rejected": 0, "iterations": 0}
@@ -205,7 +202,6 @@ class Predictor:
         return self.solve(drive, np.full(count, middle), [times[0], times[-1]], loads_pf, state)
 
     def solve(self, drive, middle, breakpoints, loads_pf, state=None):
-        started = clock.process_time()
         state = self.state(state)
         loads = np.asarray(loads_pf, dtype=float) * 1e-12
         count = loads.size
@@ -227,7 +223,6 @@ class Predictor:
         crossing, transition = measure_edges(result.time, result.v[:, :, 1], self.vdd, direction,
                                              np.min(middle) - 1e-15, self.thresholds, result.slope[:, :, 1],
                                              result.slope_after[:, :, 1])
-        self.seconds += clock.process_time() - started
         return crossing - middle, transition
 
     def _recorded(self, drive, middle, breakpoints, count, state):
@@ -239,7 +234,7 @@ class Predictor:
             distinct, back = np.unique(inputs, axis=0, return_inverse=True)
             back = back.reshape(-1)
             ramp = Ramp(*distinct.T)
-            v1_middle, v1_transition = self._v1(ramp, middle[:len(distinct)] * 0 + middle.max(), ramp.breakpoints,
+            v1_middle, v1_transition = self._v1(ramp, np.full(len(distinct), middle.max()), ramp.breakpoints,
                                                 len(distinct), family.v1_direction)
         else:
             back = np.zeros(count, dtype=int)
