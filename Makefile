@@ -5,13 +5,17 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt
 JOBS ?=
-RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4
+RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfbbp_1
 SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
+# cells whose constraint tables come from liberty/meas, made by make measurements
+COMMITTED_CELLS := sky130_fd_sc_hd__dfbbp_1
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 EXTRACTED_FLAGS := $(patsubst %,--extracted %,$(RELEASE_CELLS))
+COMMITTED_FLAGS := $(patsubst %,--committed %,$(COMMITTED_CELLS))
+RECORD_FLAGS := $(patsubst %,--record %,$(COMMITTED_CELLS))
 
-.PHONY: setup pending extract lib test cases signoff unseen study-unseen constraints histograms report check clean
+.PHONY: setup pending extract lib measurements test cases signoff unseen study-unseen constraints histograms report dominance verify check clean
 
 $(BIN)/aft-clock: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -33,7 +37,11 @@ extract:
 	done
 
 lib: setup extract
-	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(EQUATIONS)
+	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(COMMITTED_FLAGS) $(EQUATIONS)
+
+# the full run: bisects the committed cells' constraints and rewrites liberty/meas
+measurements: setup extract
+	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(RECORD_FLAGS) $(EQUATIONS)
 
 test: setup
 	$(BIN)/pytest -q
@@ -64,7 +72,18 @@ histograms: signoff constraints
 report: setup
 	$(BIN)/aft-clock report --corner $(CORNER) $(EQUATIONS)
 
-check: pending lib test cases signoff unseen constraints histograms report
+# set and reset both asserted on the extracted dfbbp_1, against its equation and the library that
+# make lib wrote; not a prerequisite of lib, it reads the library as it stands
+dominance: setup
+	$(BIN)/aft-clock dominance --corner $(CORNER) --library build/lib/$(CORNER)/aftclock_$(CORNER).lib \
+	    --extracted sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfbbp_1.eqn
+
+# every generated condition in ngspice, in each state that it allows and each that it excludes
+verify: setup extract
+	$(BIN)/aft-clock verify --corner $(CORNER) $(JOBS_FLAG) --extracted sky130_fd_sc_hd__dfrtp_4 \
+	    --extracted sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn
+
+check: pending lib verify dominance test cases signoff unseen constraints histograms report
 
 clean:
 	rm -rf build

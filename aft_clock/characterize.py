@@ -12,7 +12,7 @@ from pathlib import Path
 import sympy
 from tqdm import tqdm
 
-from aft_clock import bisect, conditions, kit, measure, spice
+from aft_clock import bisect, conditions, kit, measure, measurements, spice
 from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
 from aft_clock.benches.core import Bench
 from aft_clock.conditions import checks
@@ -22,8 +22,8 @@ from aft_clock.surrogate import session as fit_session
 from aft_clock.surrogate import stages as stage_finder
 
 # every module that shapes a deck or reads a result
-CODE_MODULES = (bisect, conditions, kit, measure, spice, constraint, core, direct, flop, pincap, states,
-                stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
+CODE_MODULES = (bisect, conditions, kit, measure, measurements, spice, constraint, core, direct, flop, pincap,
+                states, stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
 CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
 
 
@@ -81,7 +81,8 @@ class Context:
             temp=self.corner.temp, models=self.kit.model_library,
             slew_lower=thresholds["slew_lower_threshold_pct_rise"] / 100,
             slew_upper=thresholds["slew_upper_threshold_pct_rise"] / 100,
-            delay_threshold=thresholds["input_threshold_pct_rise"] / 100)
+            delay_threshold=thresholds["input_threshold_pct_rise"] / 100,
+            largest_load=max(max(self.info.loads[pin]) for pin in outputs))
         self.storage = stage_finder.output_stage_gate(subckt, self.element.output)
         self.transitions = [t * 1e-9 for t in self.info.transitions]
         self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
@@ -154,6 +155,8 @@ class Context:
             found = states.clock_width_states(cell, element, check)
         elif check.kind == "min_pulse_width":
             found = states.asynchronous_width_states(cell, element, check)
+        elif check.kind in ("non_seq_setup", "non_seq_hold"):
+            found = states.non_sequential_states(cell, element, check)
         else:
             raise CharacterizeError("%s: no bench for %s checks yet" % (cell.name, check.kind))
         related = list(related or self.constraint_grid)
@@ -273,7 +276,8 @@ def run_job(job, cache_dir):
     elif job.kind == "study":
         arc = context.arc(job.arc)
         pairs = [(slew * 1e-9, load) for slew, load in job.points]
-        per_state, usage = direct.run_points(bench, context.cell, context.element, arc, pairs, folder, context.fast)
+        per_state, usage = direct.run_points(bench, context.cell, context.element, arc, pairs, folder, context.fast,
+                                             context.loads(arc.output)[0])
         result = {"arc": job.arc, "points": [list(pair) for pair in job.points], "states": per_state}
     elif job.kind == "reference":
         arc = context.arc(job.arc)
@@ -298,6 +302,7 @@ def run_job(job, cache_dir):
                   "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
                              for r in per_state]}
     else:
+        stamp = measurements.fingerprint(deck_of(job, context), folder)
         table = context.table(job.check, job.edge, *job_grid(job))
         load = context.loads(context.element.output)[0]
         values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
@@ -317,7 +322,7 @@ def run_job(job, cache_dir):
                   "by_state": [[{k: v * 1e9 for k, v in values[(r, c)][2].items()} for c in columns]
                                for r in table.related],
                   "trials": sum(trials.values()), "load_pf": load, "log": log,
-                  "states": [state.label() for state in table.states]}
+                  "states": [state.label() for state in table.states], "fingerprint": stamp}
     result["kind"] = job.kind
     result["usage"] = usage
     result["wall_seconds"] = round(time.time() - started, 2)
@@ -346,13 +351,18 @@ def side_groups(context, arc, per_state):
 
 
 def group_condition(cell, members, everyone):
-    """Minimised condition that holds in a group's states and in no other swept state."""
+    """Minimised condition that holds in a group's states and in no other swept state.
+
+    A level that no swept state takes (RESET_B low while SET_B to Q is swept) stays in the
+    condition, so an arc never claims a state that was not run."""
     def minterm(levels):
         return sympy.And(*[sympy.Symbol(pin) if level else ~sympy.Symbol(pin) for pin, level in levels.items()])
 
     group = sympy.Or(*[minterm(levels) for levels in members])
-    care = sympy.Or(*[minterm(levels) for levels in everyone])
-    return conditions.minimise(group | ~care, conditions.condition_order(cell))
+    others = sympy.Or(*[minterm(levels) for levels in everyone if levels not in members])
+    if sympy.satisfiable(group & others):
+        raise CharacterizeError("a side state stands in two groups")
+    return conditions.minimise(group, conditions.condition_order(cell))
 
 
 def _ns(table):
@@ -549,30 +559,105 @@ def library_path(build, corner):
     return Path(build) / "lib" / corner / ("aftclock_%s.lib" % corner)
 
 
-def characterize(cell_paths, corner, build="build", netlists=None, workers=None, command=""):
-    """Characterise cells at a corner, write their measurement files and the library."""
+COMMITTED = Path("liberty") / "meas"
+
+
+def committed_path(corner, cell, root=COMMITTED):
+    return Path(root) / corner / (cell + ".json")
+
+
+def expected_tables(context, jobs):
+    """Fingerprint and grid (ns) of every constraint deck of a cell, filled and not run."""
+    expected = {}
+    for job in jobs:
+        check = context.checks[job.check]
+        table = context.table(job.check, job.edge)
+        grid = ([t * 1e9 for t in table.related],
+                None if table.constrained is None else [t * 1e9 for t in table.constrained])
+        expected[measurements.table_name(check, job.edge)] = (
+            measurements.fingerprint(deck_of(job, context), job.folder), grid)
+    return expected
+
+
+def committed_results(context, jobs, corner, root=COMMITTED):
+    """Constraint results of a cell from its committed measurement file, by job."""
+    path = committed_path(corner, context.cell.name, root)
+    found = measurements.check(path, context.cell.name, corner, expected_tables(context, jobs))
+    return {job: found[measurements.table_name(context.checks[job.check], job.edge)] for job in jobs}
+
+
+def check_committed(cell_path, corner, netlist="", build="build", root=COMMITTED):
+    """Fill every constraint deck of a cell and compare it with its committed record."""
+    context = Context(cell_path, corner, netlist)
+    jobs = [job for job in jobs_for(cell_path, corner, netlist, Path(build) / "run") if job.kind == "constraint"]
+    return committed_results(context, jobs, corner, root)
+
+
+def record_constraints(context, jobs, results, corner, netlist, command, root=COMMITTED):
+    """Write a cell's constraint results into its committed measurement file."""
+    records = []
+    includes = []
+    for job in sorted(jobs, key=lambda job: (job.check, job.edge)):
+        result = results[job]
+        name = measurements.table_name(context.checks[job.check], job.edge)
+        records.append(measurements.record(name, result, result["fingerprint"], command))
+        includes += result["fingerprint"]["includes"]
+    path = committed_path(corner, context.cell.name, root)
+    measurements.write(path, context.cell.name, corner, netlist, records, command, includes)
+    print("aft-clock: wrote %d constraint records to %s" % (len(records), path), file=sys.stderr)
+    return path
+
+
+def characterize(cell_paths, corner, build="build", netlists=None, workers=None, command="",
+                 committed=(), record=(), committed_root=COMMITTED):
+    """Characterise cells at a corner, write their measurement files and the library.
+
+    The constraints of a cell in `committed` come from its committed measurement file, whose
+    hashes must match the decks filled now; those of a cell in `record` are written into it.
+    """
     netlists = netlists or {}
     started = time.time()
     jobs = []
+    every_job = []
     contexts = {}
+    results = {}
+    names = {read_cell(path).name: path for path in cell_paths}
+    for name in set(committed) | set(record):
+        if name not in names:
+            raise CharacterizeError("%s is not among the cells characterised" % name)
+    if set(committed) & set(record):
+        raise CharacterizeError("%s cannot be both committed and recorded" % sorted(set(committed) & set(record)))
     for path in cell_paths:
         name = read_cell(path).name
         netlist = netlists.get(name, "")
         contexts[path] = Context(path, corner, netlist)
-        jobs.extend(jobs_for(path, corner, netlist, Path(build) / "run"))
+        own = jobs_for(path, corner, netlist, Path(build) / "run")
+        every_job.extend(own)
+        if name in committed:
+            tables = [job for job in own if job.kind == "constraint"]
+            results.update(committed_results(contexts[path], tables, corner, committed_root))
+            print("aft-clock: %s takes %d constraint tables from %s, every hash matching"
+                  % (name, len(tables), committed_path(corner, name, committed_root)), file=sys.stderr)
+            own = [job for job in own if job.kind != "constraint"]
+        jobs.extend(own)
     print("aft-clock: %d ngspice runs for %d cells at %s on %d cores"
           % (len(jobs), len(cell_paths), corner, workers or cores()), file=sys.stderr)
-    results = run_jobs(jobs, Path(build) / "cache", workers)
+    results.update(run_jobs(jobs, Path(build) / "cache", workers))
     for path, context in contexts.items():
-        own = [results[job] for job in jobs if job.cell_path == str(path)]
+        name = context.cell.name
+        own_jobs = [job for job in every_job if job.cell_path == str(path)]
+        if name in record:
+            record_constraints(context, [job for job in own_jobs if job.kind == "constraint"], results, corner,
+                               netlists.get(name, "") or "plain", command, committed_root)
+        own = [results[job] for job in own_jobs]
         sessions = [r for r in own if r["kind"] == "surrogate"]
         if sessions:
             own += surrogate_results(context, sessions[0]["session"], build)
-        record = cell_record(context, own)
-        measurement = {"cell": context.cell.name, "corner": corner, "generated_by": command,
-                       "netlist": netlists.get(context.cell.name, "") or "plain",
-                       "record": record, "results": own}
-        target = measurement_path(build, corner, context.cell.name)
+        cell_data = cell_record(context, own)
+        measurement = {"cell": name, "corner": corner, "generated_by": command,
+                       "netlist": netlists.get(name, "") or "plain",
+                       "record": cell_data, "results": own}
+        target = measurement_path(build, corner, name)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(measurement, indent=1))
     print("aft-clock: characterisation took %.0f s on %d cores" % (time.time() - started, workers or cores()),
@@ -580,17 +665,25 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
     return write_library(corner, [read_cell(p).name for p in cell_paths], build, command)
 
 
-def write_library(corner, cells, build="build", command=""):
-    """Library of a corner from the cells' measurement files alone."""
+def write_library(corner, cells, build="build", command="", left_out_list=None, pending=None):
+    """Library of a corner from the cells' measurement files alone, without the groups that
+    the left-out list names, each of which must stand on the pending list."""
+    from aft_clock import left_out
     from aft_clock.liberty import library_text, write_atomic
+    from aft_clock.studies import read_pending
 
+    entries = left_out.read(left_out_list or left_out.LIST)
+    left_out.check_rows(entries, read_pending(pending or spice.ROOT / "signoff" / "pending"))
     records = []
     kit_cell = None
     for name in cells:
         path = measurement_path(build, corner, name)
         if not path.is_file():
             raise CharacterizeError("no measurement file %s; run aft-clock characterize first" % path)
-        records.append(json.loads(path.read_text())["record"])
+        record, dropped = left_out.apply(json.loads(path.read_text())["record"], entries)
+        for entry in dropped:
+            print("aft-clock: %s is left out of the library (%s)" % (entry.label(), entry.row), file=sys.stderr)
+        records.append(record)
         if kit_cell is None:
             kit = Kit()
             kit_cell = kit.cell(name, corner)

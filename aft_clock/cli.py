@@ -14,6 +14,8 @@ def canonical(args):
         words += ["--corner", args.corner]
     for name in getattr(args, "extracted", []):
         words += ["--extracted", name]
+    for name in getattr(args, "record", []):
+        words += ["--record", name]
     return " ".join(words + list(getattr(args, "cells", [])))
 
 
@@ -29,6 +31,18 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: cores)")
     run.add_argument("--extracted", action="append", default=[], metavar="CELL",
                      help="read CELL from build/extracted/CELL.spice")
+    run.add_argument("--committed", action="append", default=[], metavar="CELL",
+                     help="take CELL's constraints from liberty/meas/CORNER/CELL.json, after a hash check of every deck")
+    run.add_argument("--record", action="append", default=[], metavar="CELL",
+                     help="bisect CELL's constraints and write them to liberty/meas/CORNER/CELL.json")
+
+    stamps = commands.add_parser("check-measurements",
+                                 help="fill every constraint deck of cells with committed measurements and "
+                                      "compare their hashes, without running ngspice")
+    stamps.add_argument("cells", nargs="+", help="equation files")
+    stamps.add_argument("--corner", default="tt")
+    stamps.add_argument("--build", default="build")
+    stamps.add_argument("--extracted", action="append", default=[], metavar="CELL")
 
     write = commands.add_parser("liberty", help="rewrite the library from the measurement files")
     write.add_argument("cells", nargs="+")
@@ -84,12 +98,38 @@ def main(argv=None):
     conditions = commands.add_parser("conditions", help="print the constraint conditions of a cell")
     conditions.add_argument("cells", nargs="+")
 
+    verify = commands.add_parser("verify", help="check every generated condition against ngspice in every side state")
+    verify.add_argument("cells", nargs="+", help="equation files")
+    verify.add_argument("--corner", default="tt")
+    verify.add_argument("--build", default="build")
+    verify.add_argument("--jobs", type=int, default=None, help="ngspice processes at a time (default: cores)")
+    verify.add_argument("--extracted", action="append", default=[], metavar="CELL",
+                        help="read CELL from build/extracted/CELL.spice")
+
+    dominance = commands.add_parser("dominance", help="set and reset both asserted: silicon against the equation "
+                                                      "and the Liberty")
+    dominance.add_argument("cells", nargs="+", help="equation files")
+    dominance.add_argument("--corner", default="tt")
+    dominance.add_argument("--build", default="build")
+    dominance.add_argument("--library", required=True,
+                           help="the written Liberty, build/lib/CORNER/aftclock_CORNER.lib")
+    dominance.add_argument("--extracted", action="append", default=[], metavar="CELL",
+                           help="read CELL from build/extracted/CELL.spice")
+
     args = parser.parse_args(argv)
     command = canonical(args)
     try:
         if args.command == "characterize":
             netlists = {name: str(Path(args.build) / "extracted" / (name + ".spice")) for name in args.extracted}
-            flow.characterize(args.cells, args.corner, args.build, netlists, args.jobs, command)
+            flow.characterize(args.cells, args.corner, args.build, netlists, args.jobs, command,
+                              committed=args.committed, record=args.record)
+        elif args.command == "check-measurements":
+            from aft_clock.equations import read_cell
+            for path in args.cells:
+                name = read_cell(path).name
+                netlist = str(Path(args.build) / "extracted" / (name + ".spice")) if name in args.extracted else ""
+                found = flow.check_committed(path, args.corner, netlist, args.build)
+                print("check-measurements: %s: %d tables, every hash matching" % (name, len(found)))
         elif args.command == "liberty":
             from aft_clock.equations import read_cell
             flow.write_library(args.corner, [read_cell(p).name for p in args.cells], args.build, command)
@@ -103,7 +143,9 @@ def main(argv=None):
             from aft_clock.studies import unseen as study
             points = study.read_points(args.points)
             if args.signoff:
-                study.check_signoff(points, args.signoff)
+                from aft_clock.surrogate.session import settings_path
+                modelled = {Path(path).stem for path in args.cells if settings_path(path).is_file()}
+                study.check_signoff(points, args.signoff, modelled)
                 print("unseen: every grid point that signoff simulated is in %s" % args.points)
             study.run(args.points, args.corner, args.build, args.pending, args.jobs, args.cells)
         elif args.command == "constraints":
@@ -124,6 +166,17 @@ def main(argv=None):
             reference = Path(args.build) / "signoff" / "aftclock" / "models" / ("reference.%s.csv" % args.corner)
             result = error_histograms(reference, args.constraints, Path(args.build) / "report", args.corner)
             print(markdown_table(result), end="")
+        elif args.command == "dominance":
+            from aft_clock.dominance import run as check_dominance
+            netlists = {name: str(Path(args.build) / "extracted" / (name + ".spice")) for name in args.extracted}
+            check_dominance(args.cells, args.corner, args.library, netlists, args.build)
+        elif args.command == "verify":
+            from aft_clock.verify import verify
+            netlists = {name: str(Path(args.build) / "extracted" / (name + ".spice")) for name in args.extracted}
+            failures = verify(args.cells, args.corner, args.build, netlists, args.jobs, command)
+            if failures:
+                print("aft-clock: error: %d failures of generated conditions in ngspice" % len(failures), file=sys.stderr)
+                return 1
         elif args.command == "conditions":
             from aft_clock.conditions import checks
             from aft_clock.equations import read_cell

@@ -13,8 +13,10 @@ CRITERION = (
     "while the output's delay after the reference edge stays within %d%% of its value at a relaxed "
     "offset, the output reaches %d%% of its new level and still holds it when the window ends. "
     "Removal passes while the output and the output stage's gate move less than %d%% of the swing. "
+    "A non-sequential check of set against reset passes while the pin released last decides the "
+    "stored value, the output ending within %d%% of the swing from the level that pin forces. "
     "A pulse width is never less than the full ramp of its edges."
-    % (RESOLUTION * 1e12, round(PUSHOUT * 100), round(REACH * 100), round(HOLD * 100)))
+    % (RESOLUTION * 1e12, round(PUSHOUT * 100), round(REACH * 100), round(HOLD * 100), round(HOLD * 100)))
 
 
 def expression(logic, rename=None):
@@ -64,6 +66,8 @@ def sequential_groups(cell):
         if preset is not None:
             attributes.append(("preset", expression(preset.sympy())))
         if clear is not None and preset is not None:
+            if element.dominance() is None:
+                raise ValueError("%s: %s has a set and a reset but no SET_RESET_ACTIVE" % (cell.name, element.output))
             output, complement = element.dominance()
             attributes.append(("clear_preset_var1", "H" if output else "L"))
             attributes.append(("clear_preset_var2", "H" if complement else "L"))

@@ -3,6 +3,7 @@
 import json
 from pathlib import Path
 
+from aft_clock import left_out
 from aft_clock.characterize import CharacterizeError, measurement_path
 from aft_clock.equations import read_cell
 from aft_clock.liberty import CRITERION
@@ -29,6 +30,8 @@ def usage_rows(results):
         kind = result["kind"]
         if kind == "constraint" and result.get("timing_type") == "min_pulse_width":
             kind = "pulse"
+        if result.get("committed"):
+            kind += " (committed file)"
         row = rows.setdefault(kind, {"processes": 0, "tran": 0, "cpu_seconds": 0.0, "cached": 0})
         usage = result["usage"]
         row["processes"] += usage["processes"]
@@ -177,6 +180,12 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             states = ", ".join(result["states"])
             lines += ["States bisected: %s. Condition: %s. %d transients." % (
                 states, result["when"] or "none", result["trials"]), ""]
+            dropped = [entry for entry in left_out.read() if entry.matches(measurement["cell"], result)]
+            if dropped:
+                lines += ["Left out of the library; it stands on signoff/pending as %s." % dropped[0].row, ""]
+            if result.get("committed"):
+                lines += ["Taken from %s, made by `%s`; every deck hash matched." % (result["committed"],
+                                                                                 result["command"]), ""]
             if result.get("added_transitions"):
                 lines += ["Grid points added to the kit's related transitions: %s ns."
                           % ", ".join("%.4g" % t for t in result["added_transitions"]), ""]

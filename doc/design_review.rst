@@ -5,8 +5,8 @@ This table keeps every case raised against the design, with its severity, what w
 the test or run that covers it. Findings 1 to 14 are those of "Design review of the first plan"
 and its second part, "Review of the netlist change after the first cell". Cases R1 to R6 come
 from a second reading of the plan and the specification, cases P1 to P23 were found while
-building and repairing the first cell, cases S1 to S8 while building the surrogate, and cases C1
-and C2 while building the constraint study. "Not
+building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
+and C2 while building the constraint study, and cases D1 to D12 while adding dfbbp_1. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -31,10 +31,11 @@ it open. "The CI run" is the run that doc/results.md describes.
    * - 2
      - Pulse-width and verifier states change nothing (dfrtp_4 CLK width with D = 0 stored 0).
      - high
-     - Fixed for the benches. Every state adds a sensitising stored value that the edge or pulse
-       must change, never written into ``when``. The verifier is not built yet.
-     - ``tests/test_states.py`` on dfrtp_4, sdfxtp_1, edfxtp_1 and dfbbp_1. Verifier:
-       ``spec:check:conditions``.
+     - Fixed. Every state adds a sensitising stored value that the edge or pulse must change,
+       never written into ``when``. The verifier tries both stored values for data and clock
+       checks, and its runs settled at a rail in every state of dfrtp_4 and dfbbp_1.
+     - ``tests/test_states.py`` on dfrtp_4, sdfxtp_1, edfxtp_1 and dfbbp_1; ``make verify``
+       (19 conditions, 80 states) in every CI run.
    * - 3
      - An internal node recorded at one load misses the bound at other loads.
      - high
@@ -61,9 +62,12 @@ it open. "The CI run" is the run that doc/results.md describes.
    * - 6
      - No non-sequential check between set and reset.
      - medium
-     - Conditions built: dfbbp_1 gets ``non_seq_setup_rising`` and ``non_seq_hold_rising`` on both
-       pins. Their bench is not built yet.
-     - ``tests/test_conditions.py``; bench: pending row of dfbbp_1.
+     - Fixed. dfbbp_1 gets ``non_seq_setup_rising`` and ``non_seq_hold_rising`` on both pins,
+       bisected on the release skew with both pins asserted first, CLK and D at every level, and
+       the pin released last deciding the stored value. At 10 ps edges SET_B must be released
+       131.3 ps before RESET_B for RESET_B to win (kit 137.5 ps).
+     - ``tests/test_non_sequential.py`` (a hand-written deck at five skews around the committed
+       value); the committed tables under ``aft-clock constraints``.
    * - 7
      - A fixed bracket and window fail at the ss corner.
      - medium
@@ -73,9 +77,12 @@ it open. "The CI run" is the run that doc/results.md describes.
    * - 8
      - The dominance fault cannot fail the dominance check.
      - medium
-     - Not built yet. The writer already maps ``SET_RESET_ACTIVE`` to ``clear_preset_var1`` and
-       ``clear_preset_var2``.
-     - ``spec:check:dominance``, ``spec:fault:inverted_dominance``
+     - Fixed. ``aft-clock dominance`` reads Q and Q_N with both pins asserted in ngspice and
+       compares them with the equation's ``SET_RESET_ACTIVE`` and with ``clear_preset_var1`` and
+       ``clear_preset_var2`` in the written library. The Verilog model is not built yet, so it is
+       not compared.
+     - ``tests/test_dominance.py``; ``make dominance`` in every CI run; the
+       ``inverted_dominance`` fault.
    * - 9
      - The kit medians leave no room for the surrogate's bias.
      - medium
@@ -128,10 +135,11 @@ it open. "The CI run" is the run that doc/results.md describes.
    * - R4
      - Committed constraint values can outlive the bench or condition that made them.
      - medium
-     - Not built yet: no cell takes constraints from committed files, because CI characterises
-       dfrtp_4 afresh. Every result already records the hash of its deck, included files and
-       bench code.
-     - Pending rows of dfbbp_1, sdfxtp_1, edfxtp_1 and dlclkp_4
+     - Fixed for dfbbp_1, whose tables come from ``liberty/meas/tt``. Every record holds the hash
+       of its filled deck, its included files and the bench code, and ``make lib`` fills each deck
+       without running it and stops on any hash that differs.
+     - ``tests/test_measurements.py`` (an edited template and an edited netlist in a copy fail);
+       every CI run.
    * - R5
      - The plan lets a missed accuracy gate be doubled.
      - medium
@@ -352,4 +360,102 @@ it open. "The CI run" is the run that doc/results.md describes.
      - Fixed. A pulse-width table gains the middle of each interval that interpolation misses by
        more than 5 ps, three levels deep; dfrtp_4's tables gained 4 to 6 points each.
      - ``tests/test_constraint.py`` (refinement); ``aft-clock constraints``.
-
+   * - D1
+     - The settle allowance of 0.8 ns plus 9 ns per pF left dfbbp_1's Q at 1.62 V, not at its old
+       level, at its largest load (168 fF) when the measured edge began.
+     - high
+     - Fixed. A cell gets at least 4.96 ns at its largest load, because the kit's load grid grows
+       with the drive strength. dfrtp_4's allowance is unchanged.
+     - Every direct sweep of dfbbp_1.
+   * - D2
+     - Side-state groups of an arc took the other asynchronous pin as a free level, so SET_B to
+       Q on dfbbp_1 was written ``!CLK|!RESET_B`` and ``CLK|!RESET_B`` and both claimed RESET_B
+       low, where no state was run.
+     - medium
+     - Fixed. A group's condition covers its own states and no level that no state took
+       (``!CLK&RESET_B``).
+     - ``tests/test_direct.py``.
+   * - D3
+     - dfbbp_1's D setup and SET_B recovery differ from the kit's tables by a median of 30.4 ps
+       (worst 104.7 ps) and 52.3 ps (worst 81.6 ps), past the 25 ps bound. At 10 ps edges the
+       extracted netlist gives 203 ps for D falling against the kit's 170 ps, and the plain
+       netlist 132 ps. The CLK to Q delay still falls 7% between 213 ps and 1 ns of setup, so the
+       10% pushout lands late.
+     - high
+     - Open. Both groups are left out of the library (``liberty/left_out.toml``) and stand on
+       ``signoff/pending``. The constraint study measures them again in every run and fails once
+       one meets the bound, so that it is written again.
+     - ``spec:arc:sky130_fd_sc_hd__dfbbp_1/setup_rising_D``,
+       ``spec:arc:sky130_fd_sc_hd__dfbbp_1/recovery_rising_SET_B``; ``tests/test_left_out.py``.
+   * - D4
+     - The condition verifier rejects edfxtp_1's clock pulse width, which has no condition, in
+       the states with DE low, where a clock pulse leaves Q alone.
+     - medium
+     - Open. The specification writes a clock pulse width condition from the asynchronous pins
+       alone, and the kit writes the same table with no ``when``. edfxtp_1 is not in the library
+       and not in ``make verify``.
+     - ``aftclock:liberty:sky130_fd_sc_hd__edfxtp_1/tt/present``.
+   * - D5
+     - The Liberty writer stopped with a Python type error on an element with a set and a reset
+       but no ``SET_RESET_ACTIVE``.
+     - low
+     - Fixed. It stops with the cell's name and the missing field.
+     - ``tests/test_liberty.py``.
+   * - D6
+     - ``aft-clock unseen --signoff`` asked for study points on every arc that ``signoff``
+       simulated, including dfbbp_1's, which the surrogate does not write.
+     - low
+     - Fixed. Only cells with a surrogate need them.
+     - ``tests/test_unseen.py``.
+   * - D7
+     - The verifier and the dominance check run at the fastest transition, the smallest load and
+       relaxed spacing, and assert SET_B and RESET_B together, never one after the other.
+     - low
+     - None. They check the logic of conditions and dominance, and the constraint tables check
+       the timing.
+     - ``make verify``, ``make dominance``.
+   * - D8
+     - In a trial run with a settings file for dfbbp_1 (not committed), the surrogate of its four
+       clock arcs passed the unseen-point study (worst CLK to Q_N fall transition -4.80%), but CLK
+       to Q_N falling misses the 5% bound on transition against the direct sweep at all seven points of
+       the 8.77 fF column (-5.44% to -5.52%) and at two off-grid points at 14.1 fF (-5.05% and
+       -5.01%). Q's inverter node is held fixed in the sweeps, so its Miller charge on Q_N's
+       driver is missing.
+     - medium
+     - Open. Every arc of dfbbp_1 is written from the direct sweep. A third node in the model
+       would carry it.
+     - ``spec:surrogate:output_arcs``.
+   * - D9
+     - The fit session recorded one output's arcs with the other output at the reference load
+       (22.8 fF) where the direct sweep holds it at the smallest (0.5 fF), which moved dfbbp_1's Q
+       delays by 1.7%. It also chose the held levels by whether Vd is the pin, which gave
+       RESET_B to Q_N no edge, and keyed a level of -0.00 V as a second driver.
+     - medium
+     - Fixed. Every other output carries the smallest load, the arc's timing type chooses the
+       held levels, and a level is rounded before it keys a driver. dfrtp_4's session commands,
+       model and tables are unchanged.
+     - ``tests/test_stages.py``, ``tests/test_surrogate_model.py``; the dfrtp_4 surrogate in
+       every CI run.
+   * - D10
+     - The unseen-point study loaded every other output with its first point's load instead of
+       the smallest grid load, and keyed its summaries by arc name alone, so a second cell's arc
+       of the same name took the first one's figure.
+     - low
+     - Fixed. The study's runs load the other outputs as the sweep does, and summaries are keyed
+       by cell and arc.
+     - ``tests/test_unseen.py``.
+   * - D11
+     - ``aft-clock predict`` refused a 1.5 ns input, because the input stage solved for one point
+       gave V1 263.78 ps where the table batch had recorded 263.7 ps.
+     - low
+     - Fixed. A V1 up to 0.1% slower than the slowest recording takes that recording.
+     - ``tests/test_surrogate_model.py``.
+   * - D12
+     - ``signoff``'s logic check passes a tt library whose dfbbp_1 ff group holds
+       ``clear_preset_var1`` L and ``clear_preset_var2`` H, although the transistors give Q high
+       and Q_N low with both pins asserted, so it does not catch the inverted-dominance fault
+       that the specification says it must.
+     - medium
+     - None in the project, because ``signoff`` is not edited. ``aft-clock dominance`` compares
+       the written library with ngspice and catches the fault in the sign-off run.
+     - ``spec:signoff:logic_dominance``; the ``inverted_dominance`` fault.

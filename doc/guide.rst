@@ -132,7 +132,16 @@ output changes             setup, hold, recovery, pulse      delay within 10% of
                                                              level and still there at the end
 output holds               removal, enable checks whose      output and output-stage gate move
                            data must not pass                less than 10% of the swing
+pin released last wins     non-sequential setup and hold     output and output-stage gate end
+                           of set against reset              within 10% of the swing of the
+                                                             level that the last pin forces
 =========================  ================================  ==================================
+
+A non-sequential check starts with set and reset both asserted and releases them with a skew.
+The setup of SET_B against RESET_B is the least skew by which SET_B must be released first for
+RESET_B, released last, to leave Q at 0. The hold is the least skew by which SET_B must be
+released after RESET_B for SET_B to win. Each point is bisected with CLK and D at every level,
+and the worst state is written.
 
 A constraint table holds the kit's three transitions on each axis and the middle of each
 interval (0.01, 0.255, 0.5, 1.0 and 1.5 ns at tt), because the kit's three points alone leave up to
@@ -147,6 +156,46 @@ points start one step either side of their neighbour's value. Bisection then hal
 to 0.5 ps and writes the passing end. A minimum pulse width is never less than the full ramp of
 its edges. A scan that finds no change, a relaxed end with the wrong outcome, a failed ngspice
 run or a missing measurement stops the run with the deck's path.
+
+Committed constraint measurements
+---------------------------------
+
+The constraint tables of some cells take too long to bisect in every CI run, so they come from
+a measurement file under ``liberty/meas/CORNER/CELL.json``. The Makefile's ``COMMITTED_CELLS``
+names these cells (dfbbp_1 at present). ``make measurements`` runs the full characterisation with
+``--record CELL`` and rewrites the file. Each record holds one table with the command that made
+it, the hash of its filled deck, every file that the deck includes and the bench code that
+places the edges and judges each trial, and the included files by name with their own hashes.
+
+``make lib`` passes ``--committed CELL``. aft-clock then fills every constraint deck of the cell
+without running it and compares its hash with the record. A missing record, a record for a table
+that is no longer generated, a changed grid or a hash that differs stops the run and names the
+table and, where it can, the file that changed. A stale value is always an error. You can run
+the same comparison alone::
+
+    .venv/bin/aft-clock check-measurements --extracted sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfbbp_1.eqn
+
+After you change a bench template, a netlist or the bench code, run ``make measurements`` and
+commit the new file with the library.
+
+Conditions and dominance in ngspice
+-----------------------------------
+
+``make verify`` runs ``aft-clock verify`` on dfrtp_4 and dfbbp_1. For every generated
+condition it sets the side pins to each of their levels and runs the check's bench twice, with
+the constrained pin acting and not acting (a data level of 0 and 1 at the clock edge, a release
+before and after the edge, a pulse or none, set released before reset or after). The constrained
+pin changes the stored value when the two runs end at different levels, and a data or clock
+check tries both stored values. A state that the condition allows must show a change, and a state
+that it excludes must not. Any other result is an error that names the cell, the check, its
+``when`` and the state, and every settled reading must lie within 10% of a rail.
+
+``make dominance`` runs ``aft-clock dominance`` on every cell with both a set and a reset. It
+stores 0 and 1, asserts both pins together with CLK and D at each level, and reads Q and Q_N once
+they have stopped moving. The readings must agree in every state and with ``SET_RESET_ACTIVE``
+in the equation file and with ``clear_preset_var1`` and ``clear_preset_var2`` in the written
+library. A disagreement stops the run with all three values. The Verilog model is not built
+yet, so it is not compared.
 
 The surrogate
 -------------
@@ -224,6 +273,9 @@ Path                                      Contents
 ``build/cache/``                          results by hash of deck, includes, grids and code
 ``build/extracted/CELL.spice``            the extracted netlist that ``signoff extract`` wrote
 ``build/surrogate/CELL_tt.json``          the surrogate model
+``liberty/meas/tt/CELL.json``             committed constraint tables of a cell, with hashes
+``build/report/verify_tt.json``           every condition and state that the verifier ran
+``build/report/dominance_tt.json``        the dominance readings and the three views
 ``build/report/unseen_tt.json``           the unseen-point study's figures
 ``build/report/constraints_tt.json``      the constraint study's points and figures
 ``build/report/histogram_tt_*.png``       error histograms per arc class

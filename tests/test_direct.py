@@ -394,3 +394,14 @@ def test_rise_and_fall_differ_beyond_the_tolerance(own_measurements):
 def test_own_deck_values_are_plausible(own_measurements):
     for name, value in own_measurements.items():
         assert 10e-12 < value < 2e-9, (name, value)
+
+
+def test_group_condition_keeps_a_level_that_no_state_took():
+    from aft_clock.characterize import group_condition
+    from aft_clock.equations import read_cell
+    cell = read_cell(Path(__file__).resolve().parents[1] / "cells" / "sky130_fd_sc_hd__dfbbp_1.eqn")
+    everyone = [{"CLK": clock, "D": data, "RESET_B": 1} for clock in (0, 1) for data in (0, 1)]
+    low = [levels for levels in everyone if not levels["CLK"]]
+    high = [levels for levels in everyone if levels["CLK"]]
+    assert group_condition(cell, low, everyone).liberty() == "!CLK&RESET_B"
+    assert group_condition(cell, high, everyone).liberty() == "CLK&RESET_B"

@@ -422,3 +422,11 @@ def test_sequential_groups_of_dfrtp(context):
     assert groups == [{"kind": "ff", "variable1": "IQ", "variable2": "IQ_N",
                        "attributes": [("clocked_on", "CLK"), ("next_state", "D"), ("clear", "!RESET_B")],
                        "output": "Q", "complement": None}]
+
+
+def test_set_and_reset_without_dominance_stop_the_writer():
+    from aft_clock.equations.reader import parse_text
+    cell = parse_text("NAME = nokit_dfbb; INORDER = CLK D R S; OUTORDER = Q;\nEQUATION\n"
+                      "Q = FLIPFLOP(DATA = D, CLOCK = CLK, SET = S, RESET = R);\nENDEQUATION;\n")
+    with pytest.raises(ValueError, match="nokit_dfbb: Q has a set and a reset but no SET_RESET_ACTIVE"):
+        sequential_groups(cell)

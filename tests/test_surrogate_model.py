@@ -120,6 +120,16 @@ def test_family_refuses_a_transition_it_never_recorded():
     assert saturated(lag(10 * PS))[0][0] == pytest.approx(fastest(lag(10 * PS))[0][0])
 
 
+def test_family_takes_a_slowest_transition_off_by_rounding():
+    # the input stage solved for one point gave 263.78 ps where the table batch recorded 263.7 ps
+    family = Family([member(s, TIME) for s in FIT], VDD, 0.6)
+    slowest = family.select(np.array([1500 * PS]), np.array([0.0]))
+    rounded = family.select(np.array([1500.3 * PS]), np.array([0.0]))
+    assert rounded(lag(1500 * PS))[0][0] == pytest.approx(slowest(lag(1500 * PS))[0][0], abs=1e-6)
+    with pytest.raises(PredictError, match="outside the recorded"):
+        family.select(np.array([1501.8 * PS]), np.array([0.0]))
+
+
 def test_family_of_one_recording_or_of_equal_transitions_fails():
     with pytest.raises(PredictError, match="two or more"):
         Family([member(FIT[0], TIME)], VDD, 0.6)

@@ -116,10 +116,19 @@ def test_signoff_points_are_read_from_its_items(tmp_path):
 
 def test_listed_signoff_point_passes_and_a_missing_one_fails(tmp_path):
     listed = [Point("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_rise", 0.0230506, 0.0533548, "signoff")]
-    check_signoff(listed, report(tmp_path, [ITEM]))
+    modelled = {"sky130_fd_sc_hd__dfrtp_4"}
+    check_signoff(listed, report(tmp_path, [ITEM]), modelled)
     with pytest.raises(StudyError, match="CLK_Q_rise at 0.02305 ns"):
         check_signoff([Point("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_rise", 0.0230506, 0.0533548, "unseen")],
-                      report(tmp_path, [ITEM]))
+                      report(tmp_path, [ITEM]), modelled)
+
+
+def test_signoff_points_of_a_cell_without_surrogate_need_no_row(tmp_path):
+    other = dict(ITEM, name=ITEM["name"].replace("dfrtp_4", "dfbbp_1"))
+    listed = [Point("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_rise", 0.0230506, 0.0533548, "signoff")]
+    check_signoff(listed, report(tmp_path, [ITEM, other]), {"sky130_fd_sc_hd__dfrtp_4"})
+    with pytest.raises(StudyError, match="dfbbp_1 CLK_Q_rise"):
+        check_signoff(listed, report(tmp_path, [ITEM, other]), {"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbp_1"})
 
 
 @pytest.mark.parametrize("text", ["", "{", json.dumps({"checks": {}})])

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from aft_clock import measure, spice
 from aft_clock.bisect import BracketError, boundary
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import RELAXED, FlopTimeline
+from aft_clock.benches.flop import PROLOGUE_EDGE, RELAXED, FlopTimeline
 from aft_clock.benches.states import asynchronous_pins, forced_value
 
 PUSHOUT = 0.10          # delay growth over the relaxed delay, as the kit's violation_delay_degrade_pct
@@ -17,9 +17,10 @@ SCAN_FRACTION = 0.1     # first scan step, share of the slower full ramp
 
 CHANGES = "changes"     # the output changes after the reference edge
 HOLDS = "holds"         # the output and the storage node hold
+LAST = "last"           # the pin released last decides the stored value
 
 OUTCOME = {"setup": CHANGES, "hold": CHANGES, "recovery": CHANGES, "min_pulse_width": CHANGES,
-           "removal": HOLDS}
+           "removal": HOLDS, "non_seq_setup": LAST, "non_seq_hold": LAST}
 
 
 @dataclass
@@ -81,6 +82,8 @@ class Planner:
             return self._data(table, state, related, constrained, offset)
         if kind in ("recovery", "removal"):
             return self._release(table, state, related, constrained, offset)
+        if kind in ("non_seq_setup", "non_seq_hold"):
+            return self._both_released(table, state, related, constrained, offset)
         if kind == "min_pulse_width":
             if table.check.pin == self.element.clock_pin:
                 return self._clock_pulse(table, state, related, offset)
@@ -117,6 +120,23 @@ class Planner:
         timeline.edge(pin, release, 1 - active, constrained)
         stop = max(clock + half_related, release + half_constrained) + AFTER
         return Point(timeline, clock, clock - half_related, stop)
+
+    def _both_released(self, table, state, related, constrained, offset):
+        """Set and reset asserted together, then released, the constrained pin `offset` before
+        the related one for a non-sequential setup and after it for a hold."""
+        flop, timeline = self.flop, self.flop.new()
+        pins = asynchronous_pins(self.element)
+        for pin in self.cell.inputs:
+            timeline.set(pin, pins[pin] if pin in pins else state.levels[pin])
+        settled = PROLOGUE_EDGE + self.bench.settle(self.load)
+        half_related = timeline.ramp(related) / 2
+        half_constrained = timeline.ramp(constrained) / 2
+        check = table.check
+        reference, release = _place(settled, half_related, half_constrained, offset, check.kind == "non_seq_setup")
+        timeline.edge(check.related_pin, reference, 1 - pins[check.related_pin], related)
+        timeline.edge(check.pin, release, 1 - pins[check.pin], constrained)
+        stop = max(reference + half_related, release + half_constrained) + AFTER
+        return Point(timeline, reference, reference - half_related, stop)
 
     def _clock_pulse(self, table, state, related, width):
         flop, timeline = self.flop, self.flop.new()
@@ -188,12 +208,22 @@ class Judge:
                 wave["time"], wave[vector], level * self.bench.vdd, point.reference_start))
         return worst < HOLD * self.bench.vdd, worst
 
+    def last(self, wave, point):
+        """Both nodes settled at the level that the pin released last forces, at the window's end."""
+        worst = 0.0
+        for node, level in ((self.output, self.expected), (self.storage, 1 - self.expected)):
+            final = wave[self.bench.node(node)][-1] / self.bench.vdd
+            worst = max(worst, abs(float(final) - level))
+        return worst < HOLD, worst
+
     def judge(self, wave, point):
         for node in (self.output, self.storage):
             if self.bench.node(node) not in wave:
                 raise BenchError("the waveform has no %s" % self.bench.node(node))
         if self.outcome == CHANGES:
             return self.changes(wave, point)
+        if self.outcome == LAST:
+            return self.last(wave, point)
         return self.holds(wave, point)
 
 
@@ -234,6 +264,8 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
                 state_outcome = HOLDS if state.holds else outcome
                 if state.holds:
                     expected = state.stored
+                elif state_outcome == LAST:
+                    expected = state.captured
                 elif table.check.kind == "removal":
                     expected = forced_value(element, table.check.pin)
                 elif table.check.kind == "min_pulse_width" and table.check.pin != element.clock_pin:

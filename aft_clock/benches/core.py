@@ -9,9 +9,12 @@ from aft_clock import spice
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 TEMPLATE = "bench.sp"
 
-# settling allowance of an output after its input edge ends, per pF of load
+# settling allowance of an output after its input edge ends, per pF of load; a weak cell
+# gets the allowance that its largest load needs, because the kit's load grid grows with
+# the drive strength
 SETTLE_BASE = 0.8e-9
 SETTLE_PER_PF = 9e-9
+SETTLE_AT_LARGEST_LOAD = 4.96e-9
 
 
 class BenchError(RuntimeError):
@@ -38,6 +41,7 @@ class Bench:
     probes: list = field(default_factory=list)
     options: str = "reltol=1e-4"
     step: float = 5e-12
+    largest_load: float = 0.0      # pF, the largest load of the kit's grid on any output
 
     @property
     def slew_span(self):
@@ -72,7 +76,10 @@ class Bench:
             session.alter_pwl("v%s" % pin.lower(), timeline.pwl(pin))
 
     def settle(self, load_pf):
-        return SETTLE_BASE + SETTLE_PER_PF * load_pf
+        per_pf = SETTLE_PER_PF
+        if self.largest_load > 0:
+            per_pf = max(per_pf, SETTLE_AT_LARGEST_LOAD / self.largest_load)
+        return SETTLE_BASE + per_pf * load_pf
 
 
 def include_path(path, folder):

@@ -112,9 +112,11 @@ class Runner:
                                 error)) from None
 
 
-def run_points(bench, cell, element, arc, pairs, folder, fast_slew):
-    """Delay and transition (s) of every state at each (transition s, load pF) pair, one process."""
-    with spice.Session(deck_text(bench, arc, [pairs[0][1]], folder), folder) as session:
+def run_points(bench, cell, element, arc, pairs, folder, fast_slew, resting_load):
+    """Delay and transition (s) of every state at each (transition s, load pF) pair, one process.
+
+    Every other output carries `resting_load`, the smallest load of the grid, as in the sweep."""
+    with spice.Session(deck_text(bench, arc, [resting_load], folder), folder) as session:
         runner = Runner(bench, cell, element, arc, session, fast_slew)
         results = []
         for state in arc.states:

@@ -204,6 +204,23 @@ def asynchronous_width_states(cell, element, check):
     return states
 
 
+def non_sequential_states(cell, element, check):
+    """States of a release of set against reset: every level of the other inputs, with both
+    asserted before the release; the pin released last must decide the stored value."""
+    active = asynchronous_pins(element)
+    if set(active) != {check.pin, check.related_pin}:
+        raise StateError("%s against %s is not a set and reset pair of %s"
+                         % (check.pin, check.related_pin, element.output))
+    last = check.related_pin if check.kind == "non_seq_setup" else check.pin
+    forced = forced_value(element, last)
+    dominance = element.dominance()
+    if dominance is None:
+        raise StateError("%s has set and reset but no SET_RESET_ACTIVE" % element.output)
+    asserted = dominance[0]
+    others = [p for p in cell.inputs if p not in active]
+    return [State(levels, asserted, forced, note={"last": last}) for levels in _all_levels(others)]
+
+
 def _data_agrees(element, stored):
     logic = next_state(element, stored)
     return logic if stored else ~logic

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+from aft_clock import left_out
 from aft_clock.characterize import Context, Job, library_path, measurement_path, run_jobs
 from aft_clock.equations import read_cell
 from aft_clock.kit import Kit, KitError, _parse_sliced, _slice_liberty
@@ -100,6 +101,41 @@ def own_tables(path, cell):
     except LibertyParserError as error:
         raise StudyError("cannot parse %s: %s" % (path, getattr(error, "e", error))) from None
     return constraint_tables(library, cell)
+
+
+def recorded_tables(record, entry):
+    """Tables of one left-out group from a cell's measurement record, by key."""
+    found = {}
+    for check in record["checks"]:
+        if not entry.matches(record["cell"], check):
+            continue
+        for name in check["tables"]:
+            index_1, index_2 = check.get("indices", {}).get(name, (check["index_1"], check["index_2"]))
+            found[Key(record["cell"], check["pin"], check["related_pin"], check["timing_type"], name)] = \
+                Table(index_1, index_2, check[name])
+    if not found:
+        raise StudyError("the measurement record of %s holds no %s" % (record["cell"], entry.label()))
+    return found
+
+
+def left_out_figures(record, entries, kit, corner, slew_span, bound):
+    """Each left-out group measured against the kit again; one that now meets the bound fails,
+    because it belongs back in the library."""
+    figures, failures = [], []
+    for entry in entries:
+        points = against_kit(record["cell"], corner, recorded_tables(record, entry), kit, slew_span)
+        differences = [abs(p["own_ps"] - p["kit_ps"]) for p in points if not p["floored"]]
+        if not differences:
+            raise StudyError("%s has only floored points" % entry.label())
+        median = statistics.median(differences)
+        figures.append({"group": entry.label(), "row": entry.row, "median_ps": median,
+                        "worst_ps": max(differences), "count": len(differences)})
+        print("constraints: %s is left out (%s): median %.1f ps, worst %.1f ps against the kit, bound %.0f ps"
+              % (entry.label(), entry.row, median, max(differences), bound))
+        if median <= bound:
+            failures.append("%s meets the %.0f ps bound (median %.1f ps); write it and remove %s"
+                            % (entry.label(), bound, median, entry.row))
+    return figures, failures
 
 
 def kit_tables(cell, corner):
@@ -224,7 +260,8 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
     """The kit comparison of every cell and the between-points bisection of the sample."""
     started = time.time()
     failures = []
-    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}}
+    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}, "left_out": []}
+    entries = left_out.read()
     usage = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
     for path in cell_paths:
         cell = read_cell(path).name
@@ -235,7 +272,8 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
         netlist = "plain" if data["netlist"] == "plain" else "extracted"
         context = Context(path, corner, "" if netlist == "plain" else data["netlist"])
         own = own_tables(library_path(build, corner), cell)
-        points = against_kit(cell, corner, own, kit_tables(cell, corner), context.bench.slew_span)
+        kit = kit_tables(cell, corner)
+        points = against_kit(cell, corner, own, kit, context.bench.slew_span)
         figures["kit"] += points
         medians = kit_medians(points)
         bound = KIT_BOUND_PS[netlist]
@@ -247,6 +285,10 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
                                                        "FAIL" if name in missed else "pass"))
         failures += ["%s %s" % (cell, text) for text in missed.values()]
         figures["medians"][cell] = medians
+        found, back = left_out_figures(data["record"], [e for e in entries if e.cell == cell], kit, corner,
+                                       context.bench.slew_span, bound)
+        figures["left_out"] += found
+        failures += back
         if cell in sample:
             between, spent = between_points(context, own, path, corner, build, workers)
             figures["between"] += between

@@ -141,11 +141,14 @@ def signoff_points(report_path):
     return found
 
 
-def check_signoff(points, report_path, tolerance=0.002):
-    """Every grid point that signoff simulated stands in the point list as a signoff point."""
+def check_signoff(points, report_path, cells, tolerance=0.002):
+    """Every grid point that signoff simulated on a cell with a surrogate stands in the point
+    list as a signoff point; `cells` names those cells."""
     listed = [p for p in points if p.origin == "signoff"]
     missing = []
     for cell, arc, transition, load in sorted(signoff_points(report_path)):
+        if cell not in cells:
+            continue
         if not any(p.cell == cell and p.arc == arc and abs(p.transition_ns - transition) <= tolerance * transition
                    and abs(p.load_pf - load) <= tolerance * load for p in listed):
             missing.append("%s %s at %.4g ns, %.4g pF" % (cell, arc, transition, load))
@@ -239,17 +242,19 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
         print("unseen: %-24s %-10s signed median %+.2f%% (bound 1%%) %s" % (name, figure, 100 * value, verdict))
         if abs(value) > BIAS_SHARE:
             failures.append("%s %s signed median %+.2f%% past 1%%" % (name, figure, 100 * value))
-    for arc in sorted({c.point.arc for c in comparisons if not c.written}):
-        own = [c for c in comparisons if c.point.arc == arc]
+    direct_arcs = sorted({(c.point.cell, c.point.arc) for c in comparisons if not c.written})
+    for cell, arc in direct_arcs:
+        own = [c for c in comparisons if (c.point.cell, c.point.arc) == (cell, arc)]
         far = worst(own)
-        print("unseen: %s is written from the direct sweep; its surrogate misses by up to %+.1f%% (%s, %s at "
-              "%.4g ns, %.4g pF)" % (arc, 100 * far.share, far.state, far.figure, far.point.transition_ns,
+        print("unseen: %s %s is written from the direct sweep; its surrogate misses by up to %+.1f%% (%s, %s at "
+              "%.4g ns, %.4g pF)" % (cell, arc, 100 * far.share, far.state, far.figure, far.point.transition_ns,
                                     far.point.load_pf))
     figures = {"comparisons": len(comparisons), "gated": len(gated), "usage_by_cell": usage_by_cell,
                "worst": None if not gated else _describe(worst(gated)),
                "biases": {"%s %s" % key: value for key, value in biases(gated, model).items()} if gated else {},
-               "direct_arcs": {arc: _describe(worst([c for c in comparisons if c.point.arc == arc]))
-                               for arc in sorted({c.point.arc for c in comparisons if not c.written})},
+               "direct_arcs": {"%s/%s" % (cell, arc): _describe(worst([c for c in comparisons
+                                                                       if (c.point.cell, c.point.arc) == (cell, arc)]))
+                               for cell, arc in direct_arcs},
                "failures": failures + misses, "seconds": round(time.time() - started, 1)}
     target = Path(build) / "report" / ("unseen_%s.json" % corner)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -257,7 +262,7 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
     if failures or misses:
         raise StudyError("the unseen-point study failed:\n    " + "\n    ".join(failures + misses))
     print("unseen: %d points of %d surrogate arcs within 5%% or 2 ps; figures in %s"
-          % (len(gated), len({c.point.arc for c in gated}), target))
+          % (len(gated), len({(c.point.cell, c.point.arc) for c in gated}), target))
     return figures
 
 

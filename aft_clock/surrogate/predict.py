@@ -17,6 +17,7 @@ LEAD = 20e-12               # quiet time before the earliest input ramp
 EDGE_MARGIN = 5e-12         # a recording is read from this far before the related edge starts
 KEY_MERGE = 0.002           # recordings whose V1 transitions agree this closely are one
 KEY_SATURATED = 0.01        # V1 this much faster than the fastest recording is that recording
+KEY_ROUNDING = 0.001        # V1 this much slower than the slowest recording is that recording
 INPUT_SETTLE = 0.3e-9       # after the input ramp, for the input stage's output
 SETTLE_BASE = 0.4e-9        # after Vd's transition, for the output, as the benches allow
 SETTLE_PER_PF = 9e-9
@@ -93,7 +94,7 @@ class Family:
         """Vd drive of every point from V1's transition and 50% time, arrays of n points."""
         v1_transition = np.asarray(v1_transition, dtype=float)
         keys = np.log(v1_transition)
-        outside = (keys < self.keys[0] + np.log(1 - KEY_SATURATED)) | (keys > self.keys[-1] + 1e-9)
+        outside = (keys < self.keys[0] + np.log(1 - KEY_SATURATED)) | (keys > self.keys[-1] + np.log(1 + KEY_ROUNDING))
         if np.any(outside):
             raise PredictError("V1 transitions %s ps lie outside the recorded %.4g to %.4g ps"
                                % (np.round(v1_transition[outside] * 1e12, 3), self.v1_transitions[0] * 1e12,

@@ -19,6 +19,7 @@ MARGIN = 0.25              # sweeps reach this far past each rail, V; a clock in
                            # overshoots its rail by 0.12 V at a 10 ps ramp
 AC_FREQUENCY = 1e8         # low enough that no internal node lags by more than 1%
 SETTINGS_KEYS = {"fit_transition_indices", "reference_load_index", "count_arc", "direct"}
+CLOCK_TIMING_TYPES = ("rising_edge", "falling_edge")
 
 
 class SessionError(SurrogateError):
@@ -226,7 +227,12 @@ class Recorder:
         context = self.plan.context
         arc = plan.arc
         flop = FlopTimeline(self.bench, context.cell, context.element, context.fast)
-        self.session.alter("c%s" % arc.output.lower(), load * 1e-12)
+
+        # Load every other output as the direct sweep does, because a complement output's
+        # inverter couples back onto the node that the model records as Vd
+        quiet = context.loads(arc.output)[0]
+        for pin in self.bench.outputs:
+            self.session.alter("c%s" % pin.lower(), (load if pin == arc.output else quiet) * 1e-12)
         timeline, start = direct.timeline_for(flop, arc, state, slew, load)
         self.bench.apply(self.session, timeline)
         half = timeline.ramp(slew) / 2
@@ -379,10 +385,13 @@ def held_at(arc_plan):
     """When the nets that a sweep holds take their levels. A clock arc's stages switch after
     the clock edge, with the master's path open and the keeper cut off, so its sweeps hold the
     levels at the window's end. An asynchronous arc's model holds its side nets at the stored
-    state, which the pin then overrides, so its sweeps hold the levels before the edge."""
-    return "before" if arc_plan.stages.vd_is_pin else "after"
+    state, which the pin then overrides, so its sweeps hold the levels before the edge. The
+    arc's timing type decides, not whether Vd is the pin: dfbbp_1's RESET_B reaches Q_N's driver
+    through an inverter, and at the window's end that driver already holds Q_N high."""
+    return "after" if arc_plan.arc.timing_type in CLOCK_TIMING_TYPES else "before"
 
 
 def driver_key(stages, levels):
-    side = ",".join("%s=%.2f" % (net, levels[net]) for net in sorted(stages.side_inputs))
+    # Add 0.0 so that a level a few uV below ground keys as 0.00, not as a second driver at -0.00
+    side = ",".join("%s=%.2f" % (net, round(levels[net], 2) + 0.0) for net in sorted(stages.side_inputs))
     return "%s>%s[%s]" % (stages.vd, stages.vi, side)

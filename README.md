@@ -6,12 +6,16 @@ the constraint conditions, drives ngspice benches on the kit's transistor netlis
 that those conditions name, and writes a Liberty library that OpenSTA and Yosys read.
 Every number in the library comes from the project's own ngspice runs.
 
-The first cell is `sky130_fd_sc_hd__dfrtp_4` at the tt corner, characterised from its
-Magic-extracted netlist. Its CLK to Q arcs come from a current-source surrogate, which a few DC
-sweeps, AC capacitances and recorded transients fit and the project's own solver integrates. Its
-RESET_B to Q arc comes from a direct ngspice sweep of every side state, split into one arc per
-group of agreeing states, because the surrogate does not model it yet. Its setup, hold, recovery,
-removal and pulse-width tables come from bisection.
+The library holds `sky130_fd_sc_hd__dfrtp_4` and `sky130_fd_sc_hd__dfbbp_1` at the tt corner,
+each characterised from its Magic-extracted netlist. dfrtp_4's CLK to Q arcs come from a
+current-source surrogate, which a few DC sweeps, AC capacitances and recorded transients fit and
+the project's own solver integrates. Its RESET_B to Q arc and every arc of dfbbp_1 come from a
+direct ngspice sweep of every side state, split into one arc per group of agreeing states. The
+setup, hold, recovery, removal, non-sequential and pulse-width tables come from bisection.
+dfbbp_1's constraint tables take too long for every CI run, so they come from the committed
+measurement file `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`, whose deck hashes CI checks.
+Two of its groups miss the kit comparison and are left out of the library, as
+`liberty/left_out.toml` and `signoff/pending` list.
 
 ## Setting up and running
 
@@ -35,7 +39,12 @@ Two commands do all the set-up on a fresh machine:
 release cell with `signoff extract signoff/aftclock.toml CELL`, which writes
 `build/extracted/CELL.spice` and stops `make lib` with the cell's name when it fails, and runs
 
-    aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 cells/sky130_fd_sc_hd__dfrtp_4.eqn
+    aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 \
+        --committed sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn
+
+With `--committed`, aft-clock fills every constraint deck of dfbbp_1 without running it and
+stops when a hash differs from its record. `make measurements` is the full run: it bisects those
+tables afresh and rewrites the measurement file, which you then commit.
 
 The library goes to `build/lib/tt/aftclock_tt.lib`, the measurement files to `build/meas/tt/`,
 the surrogate model to `build/surrogate/CELL_tt.json`, and each ngspice run keeps its deck, its
@@ -49,6 +58,8 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 |---|---|
 | `aft-clock studies signoff/pending` | fails when a built accuracy study still stands on the pending list, and names the studies not built yet |
 | `make lib` | extraction and characterisation, as above |
+| `aft-clock verify` | runs every generated condition in ngspice in each state that it allows and each that it excludes |
+| `aft-clock dominance` | reads Q and Q_N of dfbbp_1 with SET_B and RESET_B both asserted and compares them with the equation file and the written library |
 | `pytest` | the tests |
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
@@ -64,8 +75,9 @@ CI runs `.ci/run`, which calls `make check`.
 The project's sign-off is `signoff run signoff/aftclock.toml`. It reads the library, simulates
 its arcs and constraints again in ngspice, compares the tables with the kit's own, and compares the
 committed sample `liberty/aftclock_tt.lib` with the library just built. It also plants the faults
-of `[[fault]]` in a copy and requires each to fail; the dropped-Miller fault must fail the
-unseen-point study. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+of `[[fault]]` in a copy and requires each to fail. The dropped-Miller fault must fail the
+unseen-point study, the inverted-dominance fault the dominance check and the dropped-reset-term
+fault the condition verifier. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands on `signoff/pending`, which lists the cells, corners, studies and
 faults that are not built yet, and the arcs written from the direct sweep with their measured
 surrogate error.
@@ -81,4 +93,4 @@ surrogate error.
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere and `tests/faults/` the planted faults |
 | `doc/` | the user guide `guide.rst`, `results.md` and the design review table `design_review.rst` |
-| `liberty/` | the committed tt sample, made by `make lib` |
+| `liberty/` | the committed tt sample, made by `make lib`; `meas/` with the committed constraint measurements, made by `make measurements`; `left_out.toml` with the groups left out of the library |
