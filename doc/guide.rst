@@ -97,11 +97,13 @@ many analyses, and aft-clock drives it through ngspice's pipe. The commands go t
 Bench                       Measures                                             One ngspice process holds
 ==========================  ===================================================  ============================
 direct sweep                delay and transition of an output arc                one arc and edge, all states
-constraint bisection        setup, hold, recovery and removal                    the nine points of a table
-pulse-width bisection       minimum pulse width                                  the three points of a table
+constraint bisection        setup, hold, recovery, removal and non-sequential    the points of a table
+pulse-width bisection       minimum pulse width                                  the points of a table
 pin capacitance             charge drawn over the swing                          every input of a cell
 surrogate fit session       DC sweeps, AC capacitances and recordings            one cell
 review case                 a review case at its written value                   one case
+condition verifier          whether a check's pin changes the stored value       one experiment of a cell
+dominance                   Q and Q_N with set and reset both asserted           one cell
 ==========================  ===================================================  ============================
 
 Edges are straight ramps whose 20% to 80% time is the table's transition, as the kit's header

@@ -1,56 +1,105 @@
 # Results
 
-The figures below come from one CI run of commit 17ed0ec on a clean clone, started with
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. That run extracted dfrtp_4 with `signoff extract`,
-characterised it afresh with
-`aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 cells/sky130_fd_sc_hd__dfrtp_4.eqn`,
-ran the tests, the review cases, `signoff run signoff/aftclock.toml`, the unseen-point study, the
-constraint study and the histograms, and wrote `build/report/tt.md`, which holds every table.
-A later commit changed only documents and moved the subcircuit reader of the stage finder into
-the kit reader; the CI run that followed it is named in the closing notes, not here.
+The figures below come from one CI run of commit 75f3bae on a clean clone, started with
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. That run extracted dfrtp_4 and dfbbp_1 with
+`signoff extract`, characterised both with
+`aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 --committed sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn`,
+ran the condition verifier, the dominance check, the tests, the review cases,
+`signoff run signoff/aftclock.toml`, the unseen-point study, the constraint study and the
+histograms, and wrote `build/report/tt.md`, which holds every table. dfbbp_1's constraint tables
+came from `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`, whose 16 deck hashes all matched. That
+file holds the results of one run of the `make measurements` command (`--record
+sky130_fd_sc_hd__dfbbp_1`) on the same bench code with 5 ngspice processes at a time, written out
+by the commit's measurement writer.
 
 ## Run
 
 | figure | value |
 |---|---|
 | cores | 2 |
-| whole CI run | 579 s |
-| characterisation | 339 s |
-| tests | 876 passed |
-| ngspice processes of the characterisation | 13 |
-| transients of the characterisation | 2855 |
-| ngspice CPU seconds of the characterisation | 664 |
+| whole CI run | 1538 s |
+| characterisation | 910 s |
+| tests | 1012 passed |
+| condition verifier | 19 conditions, 80 states, 188 transients, 0 failures |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail) |
 
 ## ngspice use by bench
 
 | bench | processes | transients | CPU seconds |
 |---|---|---|---|
-| constraint bisection (5 by 5 tables) | 6 | 1922 | 411 |
-| pulse-width bisection | 3 | 521 | 109 |
-| direct sweep of RESET_B to Q (4 side states) | 1 | 338 | 83 |
-| reference sweep of CLK to Q rising (49 points) | 1 | 49 | 14 |
-| surrogate fit session (4 DC sweeps, 392 AC analyses) | 1 | 22 | 42 |
-| pin capacitance | 1 | 3 | 5 |
+| dfrtp_4 constraint bisection (5 by 5 tables) | 6 | 1922 | 594 |
+| dfrtp_4 pulse-width bisection | 3 | 521 | 163 |
+| direct sweeps (dfrtp_4 RESET_B to Q and the 8 arcs of dfbbp_1) | 9 | 1766 | 894 |
+| reference sweep of dfrtp_4 CLK to Q rising (49 points) | 1 | 49 | 25 |
+| surrogate fit session of dfrtp_4 | 1 | 22 | 65 |
+| pin capacitance | 2 | 7 | 14 |
+| dfbbp_1 constraint and pulse-width tables, from the committed file | (16) | (8370) | (2617) |
 
-The unseen-point study ran 10 more transients for the surrogate's arcs (9.7 CPU seconds) and
-the constraint study 364 transients between grid points (95 CPU seconds).
+The committed file's figures are those of the run that made it and cost nothing in CI. The
+verifier took 120 ngspice CPU seconds, the dominance check 9, and the constraint study's 364
+transients between grid points 148.
 
 ## Against sign-off and the kit
 
 | check | result |
 |---|---|
-| `signoff` arcs (grid and between points, 5% or 2 ps) | 28 of 28 items pass |
-| `signoff` reference, extracted class median | 2.82% (bound 10%) |
+| `signoff` arcs (grid and between points, 5% or 2 ps) | 81 of 81 items pass |
+| `signoff` reference, extracted class median | 5.67% (bound 10%) |
 | `signoff` logic, liberty, rebuilt | pass (liberty open only on pending rows) |
-| `signoff` faults (dropped Miller capacitance) | caught by the unseen-point study |
-| review cases (`studies/review_cases.toml`) | 6 of 6 states settle at their new level |
+| `signoff` faults | 3 of 3 caught (see below) |
+| review cases (`studies/review_cases.toml`) | every state settles at its new level |
+
+`signoff` does not simulate the non-sequential checks. The committed non-sequential setup of
+SET_B against RESET_B at 10 ps edges, 131.25 ps, was compared with a hand-written deck that
+releases the pins at five skews: Q ends at VDD at -20 and -4 ps from the value and at 0 V at
++4, +20 and +200 ps (`tests/test_non_sequential.py`).
+
+## dfbbp_1
+
+| figure | value |
+|---|---|
+| Q and Q_N with SET_B and RESET_B both low (8 states) | 1.800 V and 0.000 V in every state |
+| `SET_RESET_ACTIVE` in the equation file | 10 |
+| `clear_preset_var1`, `clear_preset_var2` in the written library | H, L |
+| verifier, dfbbp_1 | 13 conditions, 64 states, 136 transients, 0 failures |
+| verifier, dfrtp_4 | 6 conditions, 16 states, 52 transients, 0 failures |
+
+| fault | caught by |
+|---|---|
+| `inverted_dominance` (writer swaps H and L) | `aft-clock dominance` ("dominance disagrees"); `signoff` logic passes it |
+| `dropped_reset_term` (conditions lose the reset-inactive term) | `aft-clock verify` (a patched copy run by hand gave 8 failures, 4 per cell) |
+| `dropped_miller` | the unseen-point study |
+
+Constraint tables against the kit's, median and worst absolute difference.
+
+| class | dfbbp_1 median | dfbbp_1 worst | dfrtp_4 median | dfrtp_4 worst |
+|---|---|---|---|---|
+| setup | left out (30.4 ps) | left out (104.7 ps) | 16.4 ps | 64.4 ps |
+| hold | 22.5 ps | 73.2 ps | 10.7 ps | 39.5 ps |
+| recovery | 14.1 ps (RESET_B only) | 47.0 ps | 11.1 ps | 46.5 ps |
+| removal | 7.5 ps | 38.6 ps | 13.0 ps | 45.9 ps |
+| pulse width | 11.1 ps (8 floored left out) | 52.8 ps | 22.8 ps (6 floored left out) | 23.7 ps |
+| non-sequential setup | 16.3 ps | 48.3 ps | | |
+| non-sequential hold | 16.2 ps | 48.2 ps | | |
+
+The bound is 25 ps for an extracted netlist. D setup (median 30.4 ps) and SET_B recovery (median
+52.3 ps, worst 81.6 ps) miss it, so they are left out of the library and stand on
+`signoff/pending`.
+
+| table of dfbbp_1 | 10 ps related, 10 ps constrained | 1.5 ns related, 1.5 ns constrained |
+|---|---|---|
+| CLK to Q rise at 0.5 fF | 502.0 ps | 715.6 ps |
+| CLK to Q_N rise at 0.5 fF | 348.2 ps | 567.5 ps |
+| D hold, rising | -49.2 ps | -132.5 ps |
+| RESET_B recovery | 56.2 ps | 53.9 ps |
+| SET_B removal | 120.8 ps | 214.5 ps |
+| SET_B non-sequential setup against RESET_B | 131.2 ps | 368.3 ps |
+| RESET_B non-sequential setup against SET_B | -107.9 ps | -296.5 ps |
 
 ## Surrogate
 
-CLK to Q rising and falling come from the surrogate. RESET_B to Q comes from the direct sweep of
-its two side-state groups (CLK low and CLK high), because its two-node model holds the slave node
-that RESET_B flips.
+dfrtp_4's CLK to Q rising and falling come from the surrogate. RESET_B to Q and every arc of
+dfbbp_1 come from the direct sweep.
 
 | figure | value |
 |---|---|
@@ -58,61 +107,45 @@ that RESET_B flips.
 | signed median, clock to output delay | -0.19% (bound 1%) |
 | signed median, clock to output transition | -0.33% (bound 1%) |
 | two-node model of RESET_B to Q, worst point | +38.3% (transition, CLK high, 1.3 ns, 10.4 fF) |
-| ngspice CPU seconds, surrogate (session and qualifying runs) | 51.3 |
-| ngspice CPU seconds, direct sweep of the same 2 tables (reference scaled by 2) | 28.9 |
-| CPU seconds, direct over surrogate | 0.56 |
-| analyses of every kind, direct over surrogate | 0.23 (98 transients against 4 DC, 392 AC and 32 transients) |
-| solver time of the CLK to Q rise table | 0.222 CPU seconds, 65 times less than ngspice's 49 transients |
+| ngspice CPU seconds, surrogate (session and qualifying runs) | 79.2 |
+| ngspice CPU seconds, direct sweep of the same 2 tables (reference scaled by 2) | 50.2 |
+| CPU seconds, direct over surrogate | 0.63 |
+| solver time of the CLK to Q rise table | 0.261 CPU seconds, 96 times less than ngspice's 49 transients |
 
-## Constraints
+## Constraints between grid points
 
-Median and worst absolute difference from the kit's tables at the kit's grid points, and the
-worst difference between grid points, where the written table interpolated as OpenSTA does is
-compared with bisection at 0.206 and 1.1 ns.
+The CI sample is dfrtp_4. The written table, interpolated as OpenSTA does, is compared with
+bisection at 0.206 and 1.1 ns.
 
-| class | median against the kit | worst against the kit | worst between points |
-|---|---|---|---|
-| setup | 16.4 ps | 64.4 ps | +4.6 ps |
-| hold | 10.7 ps | 39.5 ps | -3.4 ps |
-| recovery | 11.1 ps | 46.5 ps | +5.5 ps |
-| removal | 13.0 ps | 45.9 ps | +5.2 ps |
-| pulse width (6 points floored in both left out) | 22.8 ps | 23.7 ps | +0.8 ps |
+| class | worst between points |
+|---|---|
+| setup | +4.6 ps |
+| hold | -3.4 ps |
+| recovery | +5.5 ps |
+| removal | +5.2 ps |
+| pulse width | +0.8 ps |
 
-The bounds are 25 ps against the kit for an extracted netlist and 10 ps between points. Every
-2-D constraint table holds 0.01, 0.255, 0.5, 1.0 and 1.5 ns on each axis. The pulse-width tables
-gained 0.0713, 0.1019, 0.1325 and 0.255 ns (CLK high), 0.0713, 0.1325, 0.1938 and 0.255 ns (CLK
-low), and 0.1325, 0.255, 0.3775, 0.4081 and 0.4388 ns (RESET_B low), each with 1.0 ns. RESET_B to
-Q gained 0.863 and 1.075 ns on its transition axis.
+The bound is 10 ps.
 
 ## Error against the kit per arc class
 
 From `aft-clock histograms`; delay and transition errors are (own - kit) / kit, constraint
-errors own - kit.
+errors own - kit. Both cells are binned together.
 
 | class | points | median | 90th percentile of the absolute error | worst |
 |---|---|---|---|---|
-| clock to output delay | 98 | +2.39% | 7.35% | +8.37% |
-| clock to output transition | 98 | -0.18% | 10.21% | +11.70% |
-| asynchronous to output delay | 126 | +0.40% | 3.77% | -5.76% |
-| asynchronous to output transition | 126 | -0.99% | 12.45% | -39.03% |
+| clock to output delay | 294 | +2.36% | 8.19% | +15.89% |
+| clock to output transition | 294 | +6.33% | 18.10% | +19.58% |
+| asynchronous to output delay | 448 | -0.81% | 10.28% | -15.36% |
+| asynchronous to output transition | 448 | +0.06% | 19.25% | -42.29% |
 | setup | 18 | +16.37 ps | 43.19 ps | +64.41 ps |
-| hold | 18 | -10.69 ps | 35.63 ps | -39.52 ps |
-| recovery | 9 | +11.06 ps | 35.84 ps | +46.48 ps |
-| removal | 9 | -13.03 ps | 39.33 ps | -45.90 ps |
-| pulse width | 3 | +22.79 ps | 23.55 ps | +23.74 ps |
+| hold | 36 | -13.39 ps | 43.51 ps | -73.21 ps |
+| recovery | 18 | +1.30 ps | 40.30 ps | -47.03 ps |
+| removal | 27 | -7.16 ps | 35.27 ps | -45.90 ps |
+| pulse width (14 floored left out) | 7 | +14.38 ps | 35.34 ps | +52.75 ps |
+| non-sequential setup | 18 | -6.44 ps | 43.14 ps | -48.25 ps |
+| non-sequential hold | 18 | -6.37 ps | 43.04 ps | -48.17 ps |
 
-The worst asynchronous transition is RESET_B to Q with CLK high at a 1.5 ns input and 16.6 fF,
-70.3 ps against the kit's 115.4 ps. At slow inputs with CLK high the extracted cell's transition
-dips: the direct sweep gives 64 ps with CLK high and 83 ps with CLK low at 1.5 ns and 0.5 fF.
-
-## Selected values of dfrtp_4
-
-| table | 10 ps related, 10 ps constrained | 1.5 ns related, 1.5 ns constrained |
-|---|---|---|
-| CLK to Q rise at 0.5 fF | 370.7 ps | 594.5 ps |
-| D setup, rising | 72.1 ps | 150.5 ps |
-| D setup, falling | 108.8 ps | 472.9 ps |
-| D hold, rising | -37.9 ps | -115.0 ps |
-| D hold, falling | -29.6 ps | -340.3 ps |
-| RESET_B recovery | -206.7 ps | 23.1 ps |
-| RESET_B removal | 298.8 ps | 899.4 ps |
+The worst clock-to-output and asynchronous figures are dfbbp_1's. Its SET_B to Q_N fall
+transition with CLK high lies 42.3% below the kit's at one point; the kit medians of `signoff`
+reference are the gate, and they pass.
