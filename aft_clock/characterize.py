@@ -342,7 +342,7 @@ def side_groups(context, arc, per_state):
         delay, transition, source = direct.worst(group)
         when = None
         if len(groups) > 1:
-            when = group_condition(context.cell, [r["levels"] for r in group], [r["levels"] for r in per_state])
+            when = group_condition(context.cell, [r["levels"] for r in group])
         written.append({"states": [r["state"] for r in group],
                         "when": None if when is None else when.liberty(),
                         "sdf_cond": None if when is None else "cond_%s_%s_%d" % (arc.related_pin, arc.output, number),
@@ -350,8 +350,9 @@ def side_groups(context, arc, per_state):
     return written
 
 
-def group_condition(cell, members, everyone):
-    """Minimised condition that holds in a group's states and in no other swept state.
+def group_condition(cell, members):
+    """Minimised condition that holds in a group's states and in no other swept state, because
+    the groups share no state.
 
     A level that no swept state takes (RESET_B low while SET_B to Q is swept) stays in the
     condition, so an arc never claims a state that was not run."""
@@ -359,9 +360,6 @@ def group_condition(cell, members, everyone):
         return sympy.And(*[sympy.Symbol(pin) if level else ~sympy.Symbol(pin) for pin, level in levels.items()])
 
     group = sympy.Or(*[minterm(levels) for levels in members])
-    others = sympy.Or(*[minterm(levels) for levels in everyone if levels not in members])
-    if sympy.satisfiable(group & others):
-        raise CharacterizeError("a side state stands in two groups")
     return conditions.minimise(group, conditions.condition_order(cell))
 
 

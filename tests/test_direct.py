@@ -403,5 +403,5 @@ def test_group_condition_keeps_a_level_that_no_state_took():
     everyone = [{"CLK": clock, "D": data, "RESET_B": 1} for clock in (0, 1) for data in (0, 1)]
     low = [levels for levels in everyone if not levels["CLK"]]
     high = [levels for levels in everyone if levels["CLK"]]
-    assert group_condition(cell, low, everyone).liberty() == "!CLK&RESET_B"
-    assert group_condition(cell, high, everyone).liberty() == "CLK&RESET_B"
+    assert group_condition(cell, low).liberty() == "!CLK&RESET_B"
+    assert group_condition(cell, high).liberty() == "CLK&RESET_B"
