@@ -28,18 +28,24 @@ setup: $(BIN)/aft-clock
 pending: setup
 	$(BIN)/aft-clock studies signoff/pending
 
-# a release cell is characterised from the netlist that signoff simulates
+# a release cell is characterised from the netlist that signoff simulates; each netlist is
+# extracted into a scratch folder and moved into place whole, so a failed extraction keeps the
+# earlier one
 extract:
-	@for cell in $(RELEASE_CELLS); do \
-	    rm -f build/extracted/$$cell.spice; \
-	    signoff extract signoff/aftclock.toml $$cell || { echo "make lib: extraction of $$cell failed" >&2; exit 1; }; \
-	    test -s build/extracted/$$cell.spice || { echo "make lib: signoff extract wrote no netlist for $$cell" >&2; exit 1; }; \
+	@mkdir -p build/extracted; \
+	scratch=$$(mktemp -d build/extracted/.extract.XXXXXX) || exit 1; \
+	trap 'rm -rf "$$scratch"' EXIT; \
+	for cell in $(RELEASE_CELLS); do \
+	    signoff extract signoff/aftclock.toml $$cell --to $$scratch || { echo "make lib: extraction of $$cell failed" >&2; exit 1; }; \
+	    test -s $$scratch/$$cell.spice || { echo "make lib: signoff extract wrote no netlist for $$cell" >&2; exit 1; }; \
+	    mv -f $$scratch/$$cell.spice build/extracted/$$cell.spice || exit 1; \
 	done
 
 lib: setup extract
 	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(COMMITTED_FLAGS) $(EQUATIONS)
 
-# the full run: bisects the committed cells' constraints and rewrites liberty/meas
+# the full run: bisects the committed cells' constraints and their between points, and rewrites
+# liberty/meas
 measurements: setup extract
 	$(BIN)/aft-clock characterize --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(RECORD_FLAGS) $(EQUATIONS)
 
@@ -62,9 +68,11 @@ unseen: signoff
 study-unseen: lib
 	$(BIN)/aft-clock unseen --corner $(CORNER) $(JOBS_FLAG) studies/unseen/points.toml $(EQUATIONS)
 
-# constraint tables against the kit's, and the CI sample's between grid points against bisection
+# constraint tables against the kit's, and between grid points against bisection: the CI sample's
+# afresh, the committed cells' from liberty/meas
 constraints: lib
-	$(BIN)/aft-clock constraints --corner $(CORNER) $(JOBS_FLAG) $(patsubst %,--sample %,$(SAMPLE_CELLS)) $(EQUATIONS)
+	$(BIN)/aft-clock constraints --corner $(CORNER) $(JOBS_FLAG) $(patsubst %,--sample %,$(SAMPLE_CELLS)) \
+	    $(COMMITTED_FLAGS) $(EQUATIONS)
 
 histograms: signoff constraints
 	$(BIN)/aft-clock histograms --corner $(CORNER) --constraints build/report/constraints_$(CORNER).json

@@ -12,7 +12,7 @@ from pathlib import Path
 import sympy
 from tqdm import tqdm
 
-from aft_clock import bisect, conditions, kit, measure, measurements, spice
+from aft_clock import bisect, conditions, files, kit, measure, measurements, registry, spice
 from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
 from aft_clock.benches.core import Bench
 from aft_clock.conditions import checks
@@ -52,6 +52,7 @@ class Context:
     """Cell model, kit data and bench of one cell at one corner."""
 
     def __init__(self, cell_path, corner_name, netlist=""):
+        self.cell_path = Path(cell_path)
         self.cell = read_cell(cell_path)
         if len(self.cell.elements) != 1:
             raise CharacterizeError("%s: one sequential element is supported, not %d"
@@ -94,6 +95,17 @@ class Context:
 
     def loads(self, pin):
         return self.info.loads[pin]
+
+    def kit_values(self):
+        """The kit's grids, loads, thresholds and supply as the benches read them."""
+        bench = self.bench
+        return {"transitions": self.info.transitions, "constraint_transitions": self.info.constraint_transitions,
+                "loads": self.info.loads, "thresholds": [bench.slew_lower, bench.delay_threshold, bench.slew_upper],
+                "supply": [bench.vdd, bench.temp, bench.process]}
+
+    def stamp(self, job):
+        """Fingerprint of a constraint or between-points job's deck, filled and not run."""
+        return measurements.fingerprint(deck_of(job, self), job.folder, self.cell_path, self.kit_values())
 
     def arcs(self):
         """Output arcs of the element, one per related edge and output edge."""
@@ -193,6 +205,29 @@ def jobs_for(cell_path, corner, netlist, run_root):
     return jobs
 
 
+def between_jobs(cell_path, corner, netlist, run_root):
+    """Bisection of every constraint table of a cell at transitions inside the first and the
+    last interval of its axes, to compare with the written table between grid points."""
+    context = Context(cell_path, corner, netlist)
+    related = off_grid([t * 1e9 for t in context.constraint_transitions])
+    base = Path(run_root) / corner / context.cell.name / "between"
+    jobs = []
+    for number, check in enumerate(context.checks):
+        for edge in check.edges:
+            constrained = () if check.kind == "min_pulse_width" else tuple(related)
+            folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
+            jobs.append(Job("between", str(cell_path), corner, netlist, check=number, edge=edge, folder=str(folder),
+                            points=(tuple(related), constrained)))
+    return jobs
+
+
+def off_grid(grid):
+    """Transitions inside the first and the last interval of a constraint axis, ns."""
+    first = grid[0] + 0.4 * (grid[1] - grid[0])
+    last = grid[-2] + 0.6 * (grid[-1] - grid[-2])
+    return [round(first, 6), round(last, 6)]
+
+
 def deck_of(job, context):
     bench = context.bench
     if job.kind == "pincap":
@@ -252,11 +287,12 @@ def cache_key(job, context):
 
 def run_job(job, cache_dir):
     """Run one job in its own folder, or take its result from the cache."""
+    registry.check()
     context = Context(job.cell_path, job.corner, job.netlist)
     key = cache_key(job, context)
     cached = Path(cache_dir) / (key + ".json")
-    if cached.is_file():
-        result = json.loads(cached.read_text())
+    result = files.read_entry(cached)
+    if result is not None:
         result["cached"] = True
         return result
     started = time.time()
@@ -302,7 +338,7 @@ def run_job(job, cache_dir):
                   "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
                              for r in per_state]}
     else:
-        stamp = measurements.fingerprint(deck_of(job, context), folder)
+        stamp = context.stamp(job)
         table = context.table(job.check, job.edge, *job_grid(job))
         load = context.loads(context.element.output)[0]
         values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
@@ -328,8 +364,7 @@ def run_job(job, cache_dir):
     result["wall_seconds"] = round(time.time() - started, 2)
     result["deck"] = str(folder / "deck.sp")
     result["deck_hash"] = key
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    cached.write_text(json.dumps(result, indent=1))
+    files.write_json(cached, result)
     result["cached"] = False
     return result
 
@@ -372,11 +407,18 @@ def cores():
 
 
 def run_jobs(jobs, cache_dir, workers=None, executor=None):
-    """Run jobs on an executor with a progress bar; the first failure stops the run."""
+    """Run jobs on an executor with a progress bar; the first failure stops the run.
+
+    On Ctrl-C the ngspice processes that the run's own workers started are killed by their ids,
+    and the run ends with registry.Interrupted, which carries their count."""
     workers = workers or cores()
     own = executor is None
-    executor = executor or ProcessPoolExecutor(max_workers=workers)
+    run = registry.Run() if own else None
+    if own:
+        executor = ProcessPoolExecutor(max_workers=workers, initializer=registry.worker_start,
+                                       initargs=(str(run.folder),))
     results = {}
+    futures = {}
     try:
         futures = {executor.submit(run_job, job, str(cache_dir)): job for job in jobs}
         with tqdm(total=len(futures), desc="ngspice runs", unit="run", file=sys.stderr,
@@ -392,9 +434,16 @@ def run_jobs(jobs, cache_dir, workers=None, executor=None):
                     raise CharacterizeError("%s failed (deck %s): %s" % (job.label(), deck, error)) from error
                 bar.set_postfix_str(job.label(), refresh=False)
                 bar.update(1)
+    except KeyboardInterrupt:
+        for future in futures:
+            future.cancel()
+        raise registry.Interrupted(run.stop() if own else 0) from None
     finally:
+        # after an interrupt, the workers' jobs fail at once, so this wait is short; the notes
+        # stay until every worker has ended, because a worker without them would start ngspice
         if own:
             executor.shutdown(wait=True, cancel_futures=True)
+            run.close()
     return results
 
 
@@ -514,10 +563,10 @@ def surrogate_grid(predictor, arc, transitions, loads):
     for number, state in enumerate(arc.states):
         label = state.label()
 
-        # keying the recordings is the model's own preparation, once per state, not the table's
+        # the table's time includes keying the recordings, because that solves its input ramps
+        started = time.process_time()
         if not predictor.arc["vd_is_pin"]:
             predictor.family(predictor.state(label))
-        started = time.process_time()
         rows = rows_at(label, list(transitions))
         if number == 0:
             predictor.table_seconds = time.process_time() - started
@@ -565,44 +614,53 @@ def committed_path(corner, cell, root=COMMITTED):
 
 
 def expected_tables(context, jobs):
-    """Fingerprint and grid (ns) of every constraint deck of a cell, filled and not run."""
+    """Fingerprint and plan (grid in ns, when, states) of every constraint and between-points
+    deck of a cell, filled and not run."""
     expected = {}
     for job in jobs:
         check = context.checks[job.check]
-        table = context.table(job.check, job.edge)
-        grid = ([t * 1e9 for t in table.related],
-                None if table.constrained is None else [t * 1e9 for t in table.constrained])
-        expected[measurements.table_name(check, job.edge)] = (
-            measurements.fingerprint(deck_of(job, context), job.folder), grid)
+        table = context.table(job.check, job.edge, *job_grid(job))
+        plan = {"grid": ([t * 1e9 for t in table.related],
+                         None if table.constrained is None else [t * 1e9 for t in table.constrained]),
+                "when": check.when, "states": [state.label() for state in table.states],
+                "exact": job.kind == "between"}
+        expected[measurements.table_name(check, job.edge, job.kind)] = (context.stamp(job), plan)
     return expected
 
 
 def committed_results(context, jobs, corner, root=COMMITTED):
-    """Constraint results of a cell from its committed measurement file, by job."""
+    """Constraint and between-points results of a cell from its committed measurement file, by
+    job, after every deck is filled and compared with its record."""
     path = committed_path(corner, context.cell.name, root)
     found = measurements.check(path, context.cell.name, corner, expected_tables(context, jobs))
-    return {job: found[measurements.table_name(context.checks[job.check], job.edge)] for job in jobs}
+    return {job: found[measurements.table_name(context.checks[job.check], job.edge, job.kind)] for job in jobs}
+
+
+def recorded_jobs(cell_path, corner, netlist, build="build"):
+    """The jobs whose results a committed measurement file holds."""
+    run_root = Path(build) / "run"
+    own = [job for job in jobs_for(cell_path, corner, netlist, run_root) if job.kind == "constraint"]
+    return own + between_jobs(cell_path, corner, netlist, run_root)
 
 
 def check_committed(cell_path, corner, netlist="", build="build", root=COMMITTED):
-    """Fill every constraint deck of a cell and compare it with its committed record."""
+    """Fill every constraint and between-points deck of a cell and compare it with its record."""
     context = Context(cell_path, corner, netlist)
-    jobs = [job for job in jobs_for(cell_path, corner, netlist, Path(build) / "run") if job.kind == "constraint"]
-    return committed_results(context, jobs, corner, root)
+    return committed_results(context, recorded_jobs(cell_path, corner, netlist, build), corner, root)
 
 
 def record_constraints(context, jobs, results, corner, netlist, command, root=COMMITTED):
-    """Write a cell's constraint results into its committed measurement file."""
+    """Write a cell's constraint and between-points results into its committed measurement file."""
     records = []
     includes = []
-    for job in sorted(jobs, key=lambda job: (job.check, job.edge)):
+    for job in sorted(jobs, key=lambda job: (job.kind, job.check, job.edge)):
         result = results[job]
-        name = measurements.table_name(context.checks[job.check], job.edge)
+        name = measurements.table_name(context.checks[job.check], job.edge, job.kind)
         records.append(measurements.record(name, result, result["fingerprint"], command))
         includes += result["fingerprint"]["includes"]
     path = committed_path(corner, context.cell.name, root)
     measurements.write(path, context.cell.name, corner, netlist, records, command, includes)
-    print("aft-clock: wrote %d constraint records to %s" % (len(records), path), file=sys.stderr)
+    print("aft-clock: wrote %d constraint and between-points records to %s" % (len(records), path), file=sys.stderr)
     return path
 
 
@@ -632,11 +690,16 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
         own = jobs_for(path, corner, netlist, Path(build) / "run")
         every_job.extend(own)
         if name in committed:
-            tables = [job for job in own if job.kind == "constraint"]
+            tables = recorded_jobs(path, corner, netlist, build)
             results.update(committed_results(contexts[path], tables, corner, committed_root))
-            print("aft-clock: %s takes %d constraint tables from %s, every hash matching"
-                  % (name, len(tables), committed_path(corner, name, committed_root)), file=sys.stderr)
+            print("aft-clock: %s takes %d constraint tables from %s, every record matching today's inputs"
+                  % (name, sum(job.kind == "constraint" for job in tables),
+                     committed_path(corner, name, committed_root)), file=sys.stderr)
             own = [job for job in own if job.kind != "constraint"]
+        elif name in record:
+            added = between_jobs(path, corner, netlist, Path(build) / "run")
+            every_job.extend(added)
+            own = own + added
         jobs.extend(own)
     print("aft-clock: %d ngspice runs for %d cells at %s on %d cores"
           % (len(jobs), len(cell_paths), corner, workers or cores()), file=sys.stderr)
@@ -645,9 +708,9 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
         name = context.cell.name
         own_jobs = [job for job in every_job if job.cell_path == str(path)]
         if name in record:
-            record_constraints(context, [job for job in own_jobs if job.kind == "constraint"], results, corner,
-                               netlists.get(name, "") or "plain", command, committed_root)
-        own = [results[job] for job in own_jobs]
+            record_constraints(context, [job for job in own_jobs if job.kind in ("constraint", "between")], results,
+                               corner, netlists.get(name, "") or "plain", command, committed_root)
+        own = [results[job] for job in own_jobs if job.kind != "between"]
         sessions = [r for r in own if r["kind"] == "surrogate"]
         if sessions:
             own += surrogate_results(context, sessions[0]["session"], build)
@@ -657,7 +720,7 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
                        "record": cell_data, "results": own}
         target = measurement_path(build, corner, name)
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(json.dumps(measurement, indent=1))
+        files.write_json(target, measurement)
     print("aft-clock: characterisation took %.0f s on %d cores" % (time.time() - started, workers or cores()),
           file=sys.stderr)
     return write_library(corner, [read_cell(p).name for p in cell_paths], build, command)
@@ -667,27 +730,33 @@ def write_library(corner, cells, build="build", command="", left_out_list=None, 
     """Library of a corner from the cells' measurement files alone, without the groups that
     the left-out list names, each of which must stand on the pending list."""
     from aft_clock import left_out
-    from aft_clock.liberty import library_text, write_atomic
+    from aft_clock.liberty import library_text
     from aft_clock.studies import read_pending
 
     entries = left_out.read(left_out_list or left_out.LIST)
     left_out.check_rows(entries, read_pending(pending or spice.ROOT / "signoff" / "pending"))
     records = []
+    left = []
     kit_cell = None
     for name in cells:
         path = measurement_path(build, corner, name)
         if not path.is_file():
             raise CharacterizeError("no measurement file %s; run aft-clock characterize first" % path)
-        record, dropped = left_out.apply(json.loads(path.read_text())["record"], entries)
+        try:
+            measurement = json.loads(path.read_text())
+        except ValueError as error:
+            raise CharacterizeError("unreadable measurement file %s: %s" % (path, error)) from None
+        record, dropped = left_out.apply(measurement["record"], entries)
         for entry in dropped:
             print("aft-clock: %s is left out of the library (%s)" % (entry.label(), entry.row), file=sys.stderr)
         records.append(record)
+        left += dropped
         if kit_cell is None:
             kit = Kit()
             kit_cell = kit.cell(name, corner)
             corner_info = kit.corner(corner)
-    text = library_text("aftclock_%s" % corner, corner_info, kit_cell, records, command)
+    text = library_text("aftclock_%s" % corner, corner_info, kit_cell, records, command, left)
     target = library_path(build, corner)
-    write_atomic(target, text)
+    files.write_atomic(target, text)
     print("aft-clock: wrote %s" % target, file=sys.stderr)
     return target

@@ -5,6 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
@@ -209,22 +210,34 @@ def run_bench(context, folder):
             wave = session.tran(bench.step, stop, vectors, "state%d" % number)
             before = stored_values(cell.name, element, state, wave, dict(zip(outputs, vectors)), asserted,
                                    bench.vdd)
-            window = wave["time"] >= stop - STEADY
-            if window.sum() < 2:
-                raise DominanceError("%s: %s has fewer than two samples in the final %.1f ns"
-                                     % (cell.name, state.label(), STEADY * 1e9))
             reading = {"state": state.label(), "stored": state.stored, "levels": dict(state.levels),
                        "before": before}
             for pin, vector in zip(outputs, vectors):
-                tail = wave[vector][window]
-                if tail.max() - tail.min() > DRIFT * bench.vdd:
-                    raise DominanceError(
-                        "%s: %s still moves %.3f V in the final %.1f ns of %s, so it is not at DC"
-                        % (cell.name, pin, tail.max() - tail.min(), STEADY * 1e9, state.label()))
-                reading[pin] = float(wave[vector][-1])
+                reading[pin] = final_reading(cell.name, pin, state.label(), wave["time"], wave[vector], stop,
+                                             bench.vdd)
             readings.append(reading)
         session.close()
     return readings, session.usage()
+
+
+def final_reading(cell_name, pin, label, times, values, stop, vdd):
+    """Last sample of an output (V), taken as its DC reading.
+
+    Fewer than two samples in the final STEADY before `stop`, a sample there that is not a
+    number, or a move there of more than DRIFT of the supply is refused.
+    """
+    window = np.asarray(times) >= stop - STEADY
+    if window.sum() < 2:
+        raise DominanceError("%s: %s has fewer than two samples in the final %.1f ns"
+                             % (cell_name, label, STEADY * 1e9))
+    tail = np.asarray(values)[window]
+    if not np.all(np.isfinite(tail)):
+        raise DominanceError("%s: %s has a sample that is not a number in the final %.1f ns of %s"
+                             % (cell_name, pin, STEADY * 1e9, label))
+    if tail.max() - tail.min() > DRIFT * vdd:
+        raise DominanceError("%s: %s still moves %.3f V in the final %.1f ns of %s, so it is not at DC"
+                             % (cell_name, pin, tail.max() - tail.min(), STEADY * 1e9, label))
+    return float(tail[-1])
 
 
 def stored_values(cell_name, element, state, wave, vectors, asserted, vdd):

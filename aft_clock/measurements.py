@@ -2,30 +2,43 @@
 
 import hashlib
 import json
-import os
 from pathlib import Path
 
-from aft_clock import bisect, measure, spice
+from aft_clock import bisect, conditions, files, measure, spice
 from aft_clock.benches import constraint, core, flop, states, stimulus
+from aft_clock.equations import model, reader
 
 ROOT = spice.ROOT
-FORMAT = "aft-clock constraint measurements 1"
+FORMAT = "aft-clock constraint measurements 2"
 
-# the modules that place a trial's edges and judge its outcome; the filled deck holds neither
-BENCH_MODULES = (bisect, measure, constraint, core, flop, states, stimulus)
+# the modules that run a trial, place its edges and judge its outcome; the filled deck holds none
+BENCH_MODULES = (bisect, measure, spice, constraint, core, flop, states, stimulus)
+CONDITION_MODULES = (conditions, model, reader)
 
 # kept from a constraint job's result; the per-trial log stays in build/
 KEPT = ("check", "kind", "pin", "related_pin", "timing_type", "edge", "when", "sdf_cond", "index_1", "index_2",
         "added_transitions", "values", "worst_state", "by_state", "trials", "load_pf", "states", "usage",
         "wall_seconds")
 
+# every input that can change a record's result, with what a difference means
+PARTS = {
+    "deck_hash": "the filled deck changed",
+    "bench_code": "the bench code changed",
+    "condition_code": "the condition or equation code changed",
+    "equation_file": "the equation file changed",
+    "spiceinit": "the ngspice start-up settings changed",
+    "kit": "the kit's grid, loads or thresholds changed",
+}
+BETWEEN_PREFIX = "between_"
+
 
 class MeasurementError(RuntimeError):
     pass
 
 
-def table_name(check, edge):
-    return "%s_%s_%s_%s" % (check.timing_type, check.pin, check.related_pin, edge)
+def table_name(check, edge, kind="constraint"):
+    name = "%s_%s_%s_%s" % (check.timing_type, check.pin, check.related_pin, edge)
+    return BETWEEN_PREFIX + name if kind == "between" else name
 
 
 def _shown(path):
@@ -36,29 +49,52 @@ def _shown(path):
     return str(path)
 
 
-def fingerprint(deck_text, folder):
-    """Hash of a filled deck with every file that it includes and the bench code, and the
-    included files by name. Paths enter by content only, so any checkout gives the same hash."""
-    bench_code = spice.code_hash(*BENCH_MODULES)
-    digest = spice.deck_hash(deck_text, extra={"bench_code": bench_code}, base=folder)
+def _text_hash(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def kit_hash(values):
+    """Hash of the kit's grids, loads, thresholds and supply as the bench reads them."""
+    return _text_hash(json.dumps(values, sort_keys=True))
+
+
+def fingerprint(deck_text, folder, equation_file, kit_values):
+    """Every input that can change a constraint result, each hashed on its own, and the files
+    that the deck includes by name. Paths enter by content only, so any checkout gives the
+    same hashes."""
     includes = [{"path": _shown(path), "sha256": spice.file_hash(path)}
                 for path in spice.included_files(deck_text, folder)]
-    return {"deck_hash": digest, "bench_code": bench_code, "includes": includes}
+    condition_code = spice.code_hash(*CONDITION_MODULES) + spice.file_hash(reader.GRAMMAR)
+    return {"deck_hash": spice.deck_hash(deck_text, base=folder),
+            "bench_code": spice.code_hash(*BENCH_MODULES),
+            "condition_code": _text_hash(condition_code),
+            "equation_file": spice.file_hash(equation_file),
+            "spiceinit": _text_hash(spice.SPICEINIT),
+            "kit": kit_hash(kit_values),
+            "includes": includes}
 
 
 def includes_hash(includes):
     """One hash over a deck's included files, given as [{path, sha256}]."""
     text = json.dumps(sorted((entry["path"], entry["sha256"]) for entry in includes))
-    return hashlib.sha256(text.encode()).hexdigest()
+    return _text_hash(text)
+
+
+def values_hash(result):
+    """Hash of a record's kept result, so that an edited value or condition is found."""
+    return _text_hash(json.dumps(result, sort_keys=True))
 
 
 def record(table, result, stamp, command):
-    """One committed record of a constraint job's result, with the fingerprint of its deck."""
+    """One committed record of a constraint job's result, with its fingerprint."""
     missing = [key for key in KEPT if key not in result]
     if missing:
         raise MeasurementError("the result of %s lacks %s" % (table, ", ".join(missing)))
-    return {"table": table, "command": command, "deck_hash": stamp["deck_hash"], "bench_code": stamp["bench_code"],
-            "includes_hash": includes_hash(stamp["includes"]), "result": {key: result[key] for key in KEPT}}
+    kept = {key: result[key] for key in KEPT}
+    stamped = {part: stamp[part] for part in PARTS}
+    stamped["includes_hash"] = includes_hash(stamp["includes"])
+    return {"table": table, "command": command, "fingerprint": stamped, "values_hash": values_hash(kept),
+            "result": kept}
 
 
 def write(path, cell, corner, netlist, records, command, includes):
@@ -72,11 +108,7 @@ def write(path, cell, corner, netlist, records, command, includes):
             "includes": dict(sorted(table.items()))}
     text = json.dumps(head, indent=1)[:-2] + ',\n "records": [\n'
     text += ",\n".join("  " + json.dumps(item) for item in records) + "\n ]\n}\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    files.write_atomic(path, text)
 
 
 def read(path, cell, corner):
@@ -101,12 +133,16 @@ def read(path, cell, corner):
         raise MeasurementError("%s names no included files" % path)
     found = {}
     for number, item in enumerate(records):
-        fields = ("table", "command", "deck_hash", "bench_code", "includes_hash", "result")
+        fields = ("table", "command", "fingerprint", "values_hash", "result")
         if not isinstance(item, dict) or any(key not in item for key in fields):
             raise MeasurementError("%s: record %d lacks one of %s" % (path, number, ", ".join(fields)))
         result = item["result"]
         if not isinstance(result, dict) or any(key not in result for key in KEPT):
             raise MeasurementError("%s: record %s has an incomplete result" % (path, item["table"]))
+        stamped = item["fingerprint"]
+        wanted = list(PARTS) + ["includes_hash"]
+        if not isinstance(stamped, dict) or any(key not in stamped for key in wanted):
+            raise MeasurementError("%s: record %s has an incomplete fingerprint" % (path, item["table"]))
         if item["table"] in found:
             raise MeasurementError("%s: table %s is recorded twice" % (path, item["table"]))
         found[item["table"]] = item
@@ -114,39 +150,59 @@ def read(path, cell, corner):
 
 
 def stale(item, current, recorded):
-    """Reasons why a record no longer matches the deck filled now; empty when it matches.
-    `recorded` holds the hash of every file that the records' decks included."""
-    if item["deck_hash"] == current["deck_hash"]:
-        return []
+    """Reasons why a record's fingerprint no longer matches the deck filled now; empty when it
+    matches. `recorded` holds the hash of every file that the records' decks included."""
+    stamped = item["fingerprint"]
     reasons = []
-    if item["bench_code"] != current["bench_code"]:
-        reasons.append("the bench code changed")
-    if item["includes_hash"] != includes_hash(current["includes"]):
-        now = {entry["path"]: entry["sha256"] for entry in current["includes"]}
-        for name in sorted(now):
-            if name not in recorded:
-                reasons.append("%s is newly included" % name)
-            elif recorded[name] != now[name]:
-                reasons.append("%s changed" % name)
-        if not any(reason.endswith(("changed", "included")) for reason in reasons):
-            reasons.append("the set of included files changed")
-    if not reasons:
-        reasons.append("the filled deck changed")
+    for part, meaning in PARTS.items():
+        if part == "deck_hash" or stamped[part] == current[part]:
+            continue
+        reasons.append(meaning)
+    if stamped["deck_hash"] != current["deck_hash"]:
+        found = []
+        if stamped["includes_hash"] != includes_hash(current["includes"]):
+            now = {entry["path"]: entry["sha256"] for entry in current["includes"]}
+            for name in sorted(now):
+                if name not in recorded:
+                    found.append("%s is newly included" % name)
+                elif recorded[name] != now[name]:
+                    found.append("%s changed" % name)
+            if not found:
+                found.append("the set of included files changed")
+        reasons += found or [PARTS["deck_hash"]]
+    return reasons
+
+
+def disagreements(item, planned):
+    """Reasons why a record's own content disagrees with its hash or with the check planned now;
+    `planned` holds the grid, `when` and states of the deck filled now."""
+    result = item["result"]
+    reasons = []
+    if values_hash(result) != item["values_hash"]:
+        reasons.append("its values do not match their hash")
+    if result["when"] != planned["when"]:
+        reasons.append("measured with when %r, generated now %r" % (result["when"], planned["when"]))
+    if result["states"] != planned["states"]:
+        reasons.append("measured in the states %s, planned now %s" % (result["states"], planned["states"]))
+    written = (result["index_1"], result["index_2"])
+    if not _same_grid(written, planned["grid"], exact=planned.get("exact", False)):
+        reasons.append("recorded on %s, but the grid is now %s" % (written, planned["grid"]))
     return reasons
 
 
 def check(path, cell, corner, expected):
-    """Results of the committed records, after each expected deck is filled and its hash
-    compared; `expected` maps table name to (fingerprint, grid) of the deck filled now.
+    """Results of the committed records, after each expected deck is filled and compared;
+    `expected` maps table name to (fingerprint, plan) of the deck filled now, where a plan
+    holds the grid (ns), the `when` and the state labels.
 
-    A missing, extra or stale record is an error, never a warning.
+    A missing, extra, stale or edited record is an error, never a warning.
     """
     records, recorded = read(path, cell, corner)
     problems = []
     for name in sorted(set(records) - set(expected)):
         problems.append("%s: no such table is generated now" % name)
     results = {}
-    for name, (current, grid) in sorted(expected.items()):
+    for name, (current, planned) in sorted(expected.items()):
         item = records.get(name)
         if item is None:
             problems.append("%s: not recorded" % name)
@@ -154,27 +210,26 @@ def check(path, cell, corner, expected):
         reasons = stale(item, current, recorded)
         if reasons:
             problems.append("%s: stale (%s)" % (name, "; ".join(reasons)))
+        edited = disagreements(item, planned)
+        if edited:
+            problems.append("%s: %s" % (name, "; ".join(edited)))
+        if reasons or edited:
             continue
-        result = item["result"]
-        written = (result["index_1"], result["index_2"])
-        if not _same_grid(written, grid):
-            problems.append("%s: recorded on %s, but the grid is now %s" % (name, written, grid))
-            continue
-        results[name] = dict(result, kind="constraint", committed=str(path), command=item["command"],
-                             deck_hash=item["deck_hash"], cached=True)
+        results[name] = dict(item["result"], committed=str(path), command=item["command"],
+                             deck_hash=item["fingerprint"]["deck_hash"], cached=True)
     if problems:
-        raise MeasurementError("%s: %d of %d committed tables fail the hash check:\n    %s"
+        raise MeasurementError("%s: %d of %d committed tables fail the check:\n    %s"
                                % (path, len(problems), len(expected), "\n    ".join(problems)))
     return results
 
 
-def _same_grid(written, grid):
+def _same_grid(written, grid, exact=False):
     """A recorded grid against the one generated now (ns); a pulse-width axis may hold
-    refined points beside the generated ones."""
+    refined points beside the generated ones, unless the grid is exact."""
     def rounded(axis):
         return None if axis is None else [round(value, 6) for value in axis]
 
     written, grid = [rounded(axis) for axis in written], [rounded(axis) for axis in grid]
-    if grid[1] is None:
+    if grid[1] is None and not exact:
         return written[1] is None and set(grid[0]) <= set(written[0])
     return written == grid

@@ -100,7 +100,8 @@ def surrogate_count(results, study_usage):
             "reference_cpu_seconds": reference["usage"]["cpu_seconds"], "surrogate": surrogate, "direct": direct,
             "cpu_ratio": direct["cpu_seconds"] / surrogate["cpu_seconds"],
             "analyses_ratio": sum(direct["analyses"].values()) / sum(surrogate["analyses"].values()),
-            "solver_cpu_seconds": solver, "solver_speedup": reference["usage"]["cpu_seconds"] / solver}
+            "solver_cpu_seconds": solver, "solver_speedup": reference["usage"]["cpu_seconds"] / solver,
+            "reference_cached": bool(reference.get("cached"))}
 
 
 def count_lines(cell, count):
@@ -123,11 +124,14 @@ def count_lines(cell, count):
             "The plan of the fit session counts %s analyses without window doublings. "
             "CPU seconds, direct over surrogate: %.2f. Analyses of every kind, direct over surrogate: %.2f. "
             "The solver took %.3f CPU seconds for the %s table, %.0f times less than ngspice's %d transients "
-            "of the same table in this run." % (", ".join("%s %s" % (n, k) for k, n in
-                                                          sorted((count["session_expected"] or {}).items())),
-                                                count["cpu_ratio"], count["analyses_ratio"],
-                                                count["solver_cpu_seconds"], count["reference_arc"],
-                                                count["solver_speedup"], count["reference_transients"]), ""]
+            "of the same table %s." % (", ".join("%s %s" % (n, k) for k, n in
+                                                 sorted((count["session_expected"] or {}).items())),
+                                       count["cpu_ratio"], count["analyses_ratio"],
+                                       count["solver_cpu_seconds"], count["reference_arc"],
+                                       count["solver_speedup"], count["reference_transients"],
+                                       "in an earlier run, whose result this run took from the cache, so the two "
+                                       "were not measured side by side" if count.get("reference_cached")
+                                       else "in this run"), ""]
 
 
 def write_report(cell_paths, corner, build="build", signoff_report=None):

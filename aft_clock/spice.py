@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from aft_clock import registry
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 
@@ -20,7 +22,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # ngspice reports failures as text and goes on in pipe mode
 FAILURE = re.compile(
     r"(?i)(\berror\b|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|"
-    r"no such vector|no such command|singular matrix|can't find|cannot open|unable to find|fatal)")
+    r"no such vector|no such command|singular matrix|can't find|cannot open|unable to find|fatal|"
+    r"simulation interrupted)")
 
 file_hashes = {}
 
@@ -134,6 +137,7 @@ class Session:
     """
 
     def __init__(self, deck_text, folder, name="deck.sp"):
+        registry.check()
         self.folder = Path(folder)
         if self.folder.exists():
             shutil.rmtree(self.folder)
@@ -147,9 +151,13 @@ class Session:
         self.cpu_seconds = 0.0
         self.count = 0
         env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder))
+
+        # ngspice gets its own process group, because Ctrl-C at the terminal would otherwise
+        # pause its analysis and let it write a truncated waveform as if the run were whole
         self.process = subprocess.Popen(
             [find_ngspice(), "-p", name], cwd=self.folder, env=env, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, process_group=0)
+        self.registration = registry.register(self.process)
         self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
 
     def fail(self, message, lines=()):
@@ -286,6 +294,7 @@ class Session:
         if usage is not None:
             self.cpu_seconds = usage.ru_utime + usage.ru_stime
             self.process.returncode = os.waitstatus_to_exitcode(status)
+        registry.unregister(self.registration)
         self.transcript.close()
         self.output.close()
         if check and self.process.returncode != 0:
@@ -296,6 +305,9 @@ class Session:
 
     def __exit__(self, kind, value, traceback):
         if kind is not None and self.process.returncode is None:
+            # kill on Ctrl-C rather than wait for the analysis to end and quit
+            if not issubclass(kind, Exception):
+                self.process.kill()
             self.close(check=False)
         return False
 

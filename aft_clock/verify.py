@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import sympy
 
-from aft_clock import spice
+from aft_clock import registry, spice
 from aft_clock.benches.flop import RELAXED, FlopTimeline
 from aft_clock.benches.states import asynchronous_pins, forced_value
 from aft_clock.conditions import checks as generated_checks
@@ -449,10 +449,15 @@ def run_experiment(job):
 
 
 def run_jobs(jobs, workers):
-    """Run the experiments in parallel; a job that crashes leaves its error in its result."""
+    """Run the experiments in parallel; a job that crashes leaves its error in its result.
+
+    On Ctrl-C the ngspice processes that the run's workers started are killed by their ids."""
     results = {}
     done = 0
-    with ProcessPoolExecutor(max_workers=workers) as executor:
+    run = registry.Run()
+    executor = ProcessPoolExecutor(max_workers=workers, initializer=registry.worker_start, initargs=(str(run.folder),))
+    futures = {}
+    try:
         futures = {executor.submit(run_experiment, job): job for job in jobs}
         for future in as_completed(futures):
             job = futures[future]
@@ -470,6 +475,13 @@ def run_jobs(jobs, workers):
             print("verify: [%d/%d] %s: %d states, %d transients, %.1f s ngspice CPU, %s"
                   % (done, len(jobs), job.label(), len(result["states"]), result["transients"],
                      result["usage"]["cpu_seconds"], status), file=sys.stderr, flush=True)
+    except KeyboardInterrupt:
+        for future in futures:
+            future.cancel()
+        raise registry.Interrupted(run.stop()) from None
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
+        run.close()
     return results
 
 

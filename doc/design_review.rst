@@ -6,7 +6,8 @@ the test or run that covers it. Findings 1 to 14 are those of "Design review of 
 and its second part, "Review of the netlist change after the first cell". Cases R1 to R6 come
 from a second reading of the plan and the specification, cases P1 to P23 were found while
 building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
-and C2 while building the constraint study, and cases D1 to D12 while adding dfbbp_1. "Not
+and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, and cases E1 to
+E14 from the second review of the built project and its repairs. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -64,8 +65,8 @@ it open. "The CI run" is the run that doc/results.md describes.
      - medium
      - Fixed. dfbbp_1 gets ``non_seq_setup_rising`` and ``non_seq_hold_rising`` on both pins,
        bisected on the release skew with both pins asserted first, CLK and D at every level, and
-       the pin released last deciding the stored value. At 10 ps edges SET_B must be released
-       131.3 ps before RESET_B for RESET_B to win (kit 137.5 ps).
+       the pin released last deciding the stored value. doc/results.md gives the value at 10 ps
+       edges and the hand-written deck that checks it.
      - ``tests/test_non_sequential.py`` (a hand-written deck at five skews around the committed
        value); the committed tables under ``aft-clock constraints``.
    * - 7
@@ -135,11 +136,14 @@ it open. "The CI run" is the run that doc/results.md describes.
    * - R4
      - Committed constraint values can outlive the bench or condition that made them.
      - medium
-     - Fixed for dfbbp_1, whose tables come from ``liberty/meas/tt``. Every record holds the hash
-       of its filled deck, its included files and the bench code, and ``make lib`` fills each deck
-       without running it and stops on any hash that differs.
-     - ``tests/test_measurements.py`` (an edited template and an edited netlist in a copy fail);
-       every CI run.
+     - Fixed for dfbbp_1, whose tables come from ``liberty/meas/tt``. Every record holds a
+       fingerprint of its filled deck and included files, the bench code, the condition and
+       equation code, the equation file, the ngspice start-up settings and the kit's grids and
+       thresholds, and a hash of its own result. ``make lib`` fills each deck without running it,
+       plans each check as it would now, and stops on a differing part, ``when``, state list,
+       value hash or grid (E1).
+     - ``tests/test_measurements.py`` (an edited template, an edited netlist and the five probes
+       of E1, each in a copy, fail); every CI run.
    * - R5
      - The plan lets a missed accuracy gate be doubled.
      - medium
@@ -376,11 +380,9 @@ it open. "The CI run" is the run that doc/results.md describes.
        (``!CLK&RESET_B``).
      - ``tests/test_direct.py``.
    * - D3
-     - dfbbp_1's D setup and SET_B recovery differ from the kit's tables by a median of 30.4 ps
-       (worst 104.7 ps) and 52.3 ps (worst 81.6 ps), past the 25 ps bound. At 10 ps edges the
-       extracted netlist gives 203 ps for D falling against the kit's 170 ps, and the plain
-       netlist 132 ps. The CLK to Q delay still falls 7% between 213 ps and 1 ns of setup, so the
-       10% pushout lands late.
+     - dfbbp_1's D setup and SET_B recovery differ from the kit's tables by more than the 25 ps
+       bound at the median. The constraint study prints both figures in every run, and their
+       pending rows carry those of the CI run in doc/results.md.
      - high
      - Open. Both groups are left out of the library (``liberty/left_out.toml``) and stand on
        ``signoff/pending``. The constraint study measures them again in every run and fails once
@@ -415,12 +417,10 @@ it open. "The CI run" is the run that doc/results.md describes.
        the timing.
      - ``make verify``, ``make dominance``.
    * - D8
-     - In a trial run with a settings file for dfbbp_1 (not committed), the surrogate of its four
-       clock arcs passed the unseen-point study (worst CLK to Q_N fall transition -4.80%), but CLK
-       to Q_N falling misses the 5% bound on transition against the direct sweep at all seven points of
-       the 8.77 fF column (-5.44% to -5.52%) and at two off-grid points at 14.1 fF (-5.05% and
-       -5.01%). Q's inverter node is held fixed in the sweeps, so its Miller charge on Q_N's
-       driver is missing.
+     - dfbbp_1 has no surrogate. Its two-node model of CLK to Q_N holds Q's inverter node fixed
+       in the sweeps, so that node's Miller charge on Q_N's driver is missing. A trial with a
+       settings file that was not committed put that arc past the 5% bound on transition; no
+       committed command repeats it, so its figures are not given.
      - medium
      - Open. Every arc of dfbbp_1 is written from the direct sweep. A third node in the model
        would carry it.
@@ -459,3 +459,115 @@ it open. "The CI run" is the run that doc/results.md describes.
      - None in the project, because ``signoff`` is not edited. ``aft-clock dominance`` compares
        the written library with ngspice and catches the fault in the sign-off run.
      - ``spec:signoff:logic_dominance``; the ``inverted_dominance`` fault.
+   * - E1
+     - The committed-measurement check said "every hash matching" with the dropped-reset-term
+       fault applied, with ``SET_RESET_ACTIVE = 01`` in the equation file, with
+       ``set ngbehavior=hsa`` removed from the ngspice start-up settings, with a D setup value
+       edited from 68.3 to 8.3 ps and with a ``when`` edited from ``D&SET_B`` to ``D``.
+     - high
+     - Fixed. A record's fingerprint hashes each input on its own (filled deck and includes, bench
+       code, condition and equation code, equation file, start-up settings, kit grids and
+       thresholds), and a value hash covers its result. The check plans each check as it would
+       now and compares ``when`` and the bench states too. Every reason of every failing table is
+       given.
+     - ``tests/test_measurements.py``: the five probes in a copy, each part alone, the value hash,
+       ``when`` and states in both directions.
+   * - E2
+     - Between-point figures existed for dfrtp_4 only, so dfbbp_1 and both non-sequential classes
+       had none, and nothing said so.
+     - medium
+     - Fixed. ``make measurements`` also bisects a committed cell between grid points and records
+       those results (``between_`` records) under the same fingerprint. The constraint study reads
+       them after the same check, and a written class of a cell with no between-point figure
+       fails. A left-out group's between points are compared with its recorded table and printed
+       apart.
+     - ``tests/test_constraint_coverage.py``; ``tests/test_measurements.py`` (an edited between
+       record); ``aft-clock constraints`` in every CI run.
+   * - E3
+     - Limits survived mutation: the unseen study's 1% bias bound, the constraint study's 25 ps
+       bound, the solver's halving and Newton limits and its truncation re-check, the dominance
+       check's rail and drift tests, the direct sweep's refinement share and the constraint
+       refinement depth.
+     - medium
+     - Fixed with tests just inside and just past each limit on both sides. The halving count is
+       read from the error's own ``halvings`` attribute. Each mutation was applied to a copy and
+       made at least one test fail.
+     - ``tests/test_unseen.py``, ``tests/test_constraint_study.py``, ``tests/test_solver.py``,
+       ``tests/test_dominance.py``, ``tests/test_direct.py``, ``tests/test_constraint.py``.
+   * - E4
+     - The unseen study classed every comparison with the last cell's model, so a second surrogate
+       cell's arcs were misclassed or stopped the study with a key error.
+     - medium
+     - Fixed. Each comparison is classed with its own cell's model.
+     - ``tests/test_unseen.py`` (two made-up cells in both orders).
+   * - E5
+     - The constraint study looped over its own tables, so a kit table with no counterpart in the
+       library passed unseen.
+     - medium
+     - Fixed. Such a table fails unless ``liberty/left_out.toml`` names its group for that cell.
+     - ``tests/test_constraint_coverage.py``; every CI run.
+   * - E6
+     - The table solved the input stage's V1 again for ramps that the family keying had already
+       solved, about 30% of a table's time.
+     - medium
+     - Fixed. V1 is solved once per distinct ramp and reused, with equal tables. The table's
+       time now includes the keying, because the keying solves its ramps. The factor against
+       ngspice is measured in every CI run and stands on ``spec:surrogate:solver_speed`` until it
+       reaches 100.
+     - ``tests/test_predict.py`` (one solve per distinct ramp); ``build/report/tt.md``.
+   * - E7
+     - A failed ``signoff extract`` in ``make lib`` deleted the earlier netlist before it ran.
+     - medium
+     - Fixed. Extraction goes to a scratch folder and the netlist is moved into place only on
+       success. The extracted text does not depend on the folder that it is written to.
+     - ``tests/test_interrupt.py`` (a failing and an empty extraction with a stand-in command).
+   * - E8
+     - Cache entries and measurement files were written in place, and a cache entry truncated to
+       200 bytes made every later run fail with a JSON message that named no file.
+     - medium
+     - Fixed. Both are written to a temporary file and moved into place, and an unreadable cache
+       entry is taken as missing with a warning that names it.
+     - ``tests/test_cache_key.py``, ``tests/test_interrupt.py``.
+   * - E9
+     - Ctrl-C on ``aft-clock characterize`` printed a traceback after 66 s. The terminal's SIGINT
+       also reached ngspice, which then wrote a truncated waveform after "simulation interrupted",
+       a text that the failure pattern missed.
+     - high
+     - Fixed. ngspice runs in its own process group, workers ignore SIGINT, and the parent kills
+       the ngspice processes that its workers noted, by id and start time, and ends with one line
+       and status 130. "simulation interrupted" is a failure. ``aft-clock verify`` does the same.
+     - ``tests/test_interrupt.py``, ``tests/test_cli.py``, ``tests/test_spice.py``; a real run of
+       each command interrupted by hand ended in under 0.4 s with no ngspice left.
+   * - E10
+     - ``aft-clock predict`` read a waveform in ns and failed far away ("V1 transitions [7.76e9]
+       ps lie outside"), and an unknown state did not list the arc's states.
+     - low
+     - Fixed. An empty file, one sample, NaN, a time that does not increase, a garbled line and a
+       time beyond 1 us each stop with the file and line. The state error lists the labels.
+     - ``tests/test_predict.py``.
+   * - E11
+     - The library's header gave the command without ``--committed`` and listed no left-out group,
+       the README did not say what a left-out group means in STA, and the guide's
+       ``aft-clock liberty`` line named cells where the command takes equation files.
+     - low
+     - Fixed. The header writes the exact command and every left-out group with its pending row,
+       the README gives what OpenSTA does without those groups, and every option has help text.
+     - ``tests/test_cli.py``, ``tests/test_liberty.py``.
+   * - E12
+     - Figures of an uncommitted trial stood in ``spec:surrogate:output_arcs`` and rows D3 and D8,
+       the non-sequential setup value appeared three times with three roundings, and
+       ``test_committed_list_reads`` asserted nothing.
+     - low
+     - Fixed. The trial's figures are dropped, the value is given once in doc/results.md, and the
+       test checks each left-out group's row.
+     - ``tests/test_left_out.py``.
+   * - E13
+     - The unseen-point study passed with no point of a surrogate arc to judge.
+     - low
+     - Fixed. A study with nothing to judge fails.
+     - ``tests/test_unseen.py``.
+   * - E14
+     - A sample that is not a number in the dominance bench's final window passed the drift test.
+     - low
+     - Fixed. Such a sample fails the reading.
+     - ``tests/test_dominance.py``.

@@ -165,20 +165,37 @@ Committed constraint measurements
 The constraint tables of some cells take too long to bisect in every CI run, so they come from
 a measurement file under ``liberty/meas/CORNER/CELL.json``. The Makefile's ``COMMITTED_CELLS``
 names these cells (dfbbp_1 at present). ``make measurements`` runs the full characterisation with
-``--record CELL`` and rewrites the file. Each record holds one table with the command that made
-it, the hash of its filled deck, every file that the deck includes and the bench code that
-places the edges and judges each trial, and the included files by name with their own hashes.
+``--record CELL`` and rewrites the file. It holds one record per constraint table, and one per
+table bisected between grid points (``between_`` before the table's name), which the constraint
+study compares with the written table.
 
-``make lib`` passes ``--committed CELL``. aft-clock then fills every constraint deck of the cell
-without running it and compares its hash with the record. A missing record, a record for a table
-that is no longer generated, a changed grid or a hash that differs stops the run and names the
-table and, where it can, the file that changed. A stale value is always an error. You can run
-the same comparison alone::
+Each record carries the command that made it and a fingerprint of every input that can change
+its result.
+
+==========================  ========================================================================
+Part                        What it hashes
+==========================  ========================================================================
+``deck_hash``               the filled deck and the content of every file that it includes
+``bench_code``              the modules that run a trial, place its edges and judge its outcome
+``condition_code``          the condition generator, the cell model, the equation reader and grammar
+``equation_file``           the cell's equation file
+``spiceinit``               the ngspice start-up settings written into every run folder
+``kit``                     the kit's transition and load grids, thresholds and supply
+``includes_hash``           the included files by name and content
+``values_hash``             the record's own result, values, ``when`` and states included
+==========================  ========================================================================
+
+``make lib`` passes ``--committed CELL``. aft-clock then fills every deck of the cell without
+running it and plans each check as it would now. A record fails when a part of its fingerprint
+differs, when its ``when`` or its bench states differ from those generated now, when its values
+no longer match their hash, or when its grid differs. A missing record and a record of a table
+that is no longer generated fail too. The run stops with every failing table and its reasons,
+and names a changed included file where it can. You can run the same comparison alone::
 
     .venv/bin/aft-clock check-measurements --extracted sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfbbp_1.eqn
 
-After you change a bench template, a netlist or the bench code, run ``make measurements`` and
-commit the new file with the library.
+After you change a bench template, a netlist, the bench or condition code, the equation file or
+the ngspice settings, run ``make measurements`` and commit the new file with the library.
 
 Conditions and dominance in ngspice
 -----------------------------------
@@ -222,9 +239,16 @@ errors that give the time and the voltages.
 
 For a clock arc, the input stage's own model gives V1 for the input waveform, and V1's 50% time
 and transition select and place the recorded Vd. You can predict an arc for any input waveform,
-given as lines of time and voltage::
+given as lines of time in seconds and voltage in volts, with ``#`` starting a comment::
 
-    .venv/bin/aft-clock predict build/surrogate/sky130_fd_sc_hd__dfrtp_4_tt.json CLK_Q_rise clock.txt --load 0.01
+    .venv/bin/aft-clock predict build/surrogate/sky130_fd_sc_hd__dfrtp_4_tt.json CLK_Q_rise \
+        doc/examples/clock_ramp.txt --load 0.01
+
+``doc/examples/`` holds a 100 ps ramp (``clock_ramp.txt``) and an exponential tail with a 100 ps
+time constant (``clock_exponential.txt``), both written by ``doc/examples/make_waveforms.py``.
+Times must increase from line to line, and a time beyond 1 us is refused, because such a file is
+almost always written in ns or ps. A bad file stops with its name and line. ``--state`` picks a
+side state by its label, and an unknown label lists those that the arc has.
 
 Accuracy gates
 --------------
@@ -288,5 +312,6 @@ Path                                      Contents
 ``aft-clock cases studies/review_cases.toml`` applies each listed pulse at its written width in
 every bench state and fails unless the output settles within 10% of the swing of its new level.
 
-``aft-clock liberty --corner tt CELLS`` rewrites the library from the measurement files without
+``aft-clock liberty --corner tt cells/CELL.eqn ...`` takes the cells' equation files, like
+``aft-clock characterize``, and rewrites the library from the measurement files without
 running ngspice.

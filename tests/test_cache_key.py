@@ -99,3 +99,85 @@ def test_code_list_holds_every_bench_and_reader_module():
                  "aft_clock.benches.core", "aft_clock.equations.model", "aft_clock.equations.reader",
                  "aft_clock.surrogate.session", "aft_clock.surrogate.stages", "aft_clock.characterize"):
         assert name in names
+
+
+# Unreadable cache entries and atomic writes
+
+@pytest.fixture
+def fake_pincap(monkeypatch):
+    """A pin capacitance job that counts its runs instead of starting ngspice."""
+    runs = []
+
+    def measure_pins(bench, plans, folder, load_pf):
+        runs.append(folder)
+        return {pin: {"rise": 0.0017, "fall": 0.0016, "state": "made up"} for pin in bench.inputs}, \
+            {"processes": 0, "analyses": {}, "cpu_seconds": 0.0}
+
+    monkeypatch.setattr(characterize.pincap, "measure_pins", measure_pins)
+    return runs
+
+
+@pytest.fixture
+def pincap_job(tmp_path):
+    return Job("pincap", str(CELL_PATH), "tt", folder=str(tmp_path / "run" / "pincap"))
+
+
+def entry_of(job, cache):
+    found = list(Path(cache).glob("*.json"))
+    assert len(found) == 1, found
+    return found[0]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:200],
+    lambda text: "[1, 2]",
+    lambda text: "",
+], ids=["truncated to 200 bytes", "a list", "empty"])
+def test_unreadable_entry_is_named_and_its_job_runs(pincap_job, fake_pincap, tmp_path, capsys, garble):
+    cache = tmp_path / "cache"
+    first = characterize.run_job(pincap_job, str(cache))
+    assert first["cached"] is False and len(fake_pincap) == 1
+    entry = entry_of(pincap_job, cache)
+    text = entry.read_text()
+    assert len(text) > 200
+    entry.write_text(garble(text))
+    capsys.readouterr()
+
+    again = characterize.run_job(pincap_job, str(cache))
+    warning = capsys.readouterr().err
+    print("cache:", warning.strip())
+    assert "unreadable cache entry %s" % entry in warning
+    assert again["cached"] is False and len(fake_pincap) == 2
+    assert again["pins"] == first["pins"]
+
+    # the rerun overwrote the entry, so the third run takes it from the cache
+    third = characterize.run_job(pincap_job, str(cache))
+    assert third["cached"] is True and len(fake_pincap) == 2
+    assert capsys.readouterr().err == ""
+
+
+def test_whole_entry_is_taken_without_a_warning(pincap_job, fake_pincap, tmp_path, capsys):
+    cache = tmp_path / "cache"
+    characterize.run_job(pincap_job, str(cache))
+    capsys.readouterr()
+    assert characterize.run_job(pincap_job, str(cache))["cached"] is True
+    assert len(fake_pincap) == 1 and capsys.readouterr().err == ""
+
+
+def test_interrupted_cache_write_keeps_the_old_entry(pincap_job, fake_pincap, tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    characterize.run_job(pincap_job, str(cache))
+    entry = entry_of(pincap_job, cache)
+    old = entry.read_text()
+
+    # the job runs again as if uncached, and Ctrl-C comes as its new entry is moved into place
+    def interrupted(source, destination):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(characterize.files, "read_entry", lambda path: None)
+    monkeypatch.setattr(characterize.files.os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        characterize.run_job(pincap_job, str(cache))
+    print("cache: interrupted write left", sorted(path.name for path in cache.iterdir()))
+    assert entry.read_text() == old
+    assert [path.name for path in cache.iterdir()] == [entry.name]

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from aft_clock import spice
-from aft_clock.benches.constraint import (refine_axis, 
+from aft_clock.benches import constraint
+from aft_clock.benches.constraint import (refine_axis,
     AFTER,
     CHANGES,
     HOLDS,
@@ -22,6 +23,7 @@ from aft_clock.benches.constraint import (refine_axis,
 from aft_clock.benches.core import Bench, BenchError
 from aft_clock.benches.states import (
     asynchronous_pins,
+    clock_width_states,
     data_states,
     evaluate,
     forced_value,
@@ -675,3 +677,91 @@ def test_refinement_just_past_the_tolerance():
                               levels=1)
         print("refine: a %.2f ps bump in the middle %s" % (bump / PS, "adds it" if added else "adds nothing"))
         assert (50 * PS in refined) == added
+
+
+@pytest.mark.parametrize("bump, added", [(5.01 * PS, True), (4.99 * PS, False), (-5.01 * PS, True),
+                                         (-4.99 * PS, False)], ids=["+5.01ps", "+4.99ps", "-5.01ps", "-4.99ps"])
+def test_refinement_threshold_on_both_sides(bump, added):
+    print("refine: the middle %+.2f ps off the straight line %s" % (bump / PS, "joins" if added else "does not join"))
+    axis = [0.0, 100 * PS]
+    refined = refine_axis(lambda x, guess: 300 * PS + (bump if x == 50 * PS else 0.0),
+                          {0.0: 300 * PS, 100 * PS: 300 * PS}, axis)
+    assert refined == ([0.0, 50 * PS, 100 * PS] if added else axis)
+
+
+# A kink of a floored width on the axis 10 to 810 ps, at the middle of an interval of the given
+# level: the first middle (410 ps) is level 1, 210 ps level 2, 110 ps level 3 and 60 ps level 4
+KINKS = [(410, [410.0]), (210, [210.0, 410.0]), (110, [110.0, 210.0, 410.0]), (60, [110.0, 210.0, 410.0])]
+WIDTH_AXIS = [10 * PS, 810 * PS]
+
+
+def kinked_width(kink):
+    """floored_width with its kink, where the real width meets the full ramp, at `kink` (s)."""
+    return floored_width(kink * (1 / 0.6 - 0.2))
+
+
+@pytest.mark.parametrize("kink_ps, added_ps", KINKS, ids=["level_1", "level_2", "level_3", "level_4"])
+def test_refinement_goes_three_levels_deep(kink_ps, added_ps):
+    print("refine: a kink at %g ps adds %s ps" % (kink_ps, added_ps))
+    width = kinked_width(kink_ps * PS)
+    refined = refine_axis(lambda x, guess: width(x), {x: width(x) for x in WIDTH_AXIS}, WIDTH_AXIS)
+    assert [round(x / PS, 6) for x in refined if x not in WIDTH_AXIS] == added_ps
+
+
+class WidthSession:
+    """Stands in for spice.Session in a pulse-width table whose bisection is replaced."""
+
+    def __init__(self, deck_text, folder):
+        self.deck = Path(folder) / "deck.sp"
+        self.transients = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return False
+
+    def alter_pwl(self, source, points):
+        pass
+
+    def tran(self, step, stop, vectors, label):
+        self.transients += 1
+        return {}
+
+    def close(self, check=True):
+        pass
+
+    def usage(self):
+        return {"processes": 1, "analyses": {"tran": self.transients}, "cpu_seconds": 0.0}
+
+
+class PassingJudge:
+    def __init__(self, bench, output, storage, expected, outcome):
+        self.reference_delay = None
+
+    def judge(self, wave, point):
+        return True, RELAXED_DELAY
+
+
+@pytest.mark.parametrize("kink_ps, added_ps", KINKS, ids=["level_1", "level_2", "level_3", "level_4"])
+def test_pulse_width_table_is_refined_three_levels_deep(monkeypatch, tmp_path, kink_ps, added_ps):
+    print("run_table: clock pulse width with a kink at %g ps gains %s ps" % (kink_ps, added_ps))
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, "min_pulse_width", "CLK")
+    width = kinked_width(kink_ps * PS)
+
+    # each related transition has its own floor, the full ramp, from which the bisection here
+    # takes the made-up width
+    def bisection(trial, start, step, resolution, guess=None, floor=None, max_steps=14):
+        return width(floor * bench.slew_span), []
+
+    monkeypatch.setattr(spice, "Session", WidthSession)
+    monkeypatch.setattr(constraint, "Judge", PassingJudge)
+    monkeypatch.setattr(constraint, "boundary", bisection)
+    table = Table(check, "high", clock_width_states(cell, element, check), list(WIDTH_AXIS))
+    values, _, _, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    assert [round(x / PS, 6) for x in table.related if x not in WIDTH_AXIS] == added_ps
+    assert sorted(values) == [(x, None) for x in table.related]
+    for (related, _), (value, _, _) in values.items():
+        assert value == pytest.approx(width(related), abs=1e-6 * PS)

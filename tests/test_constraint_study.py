@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from aft_clock.studies.constraints import (Key, StudyError, Table, against_kit, between_failures, floored,
-                                           interpolate, kit_failures, kit_medians, kit_tables, off_grid, own_tables,
+from aft_clock.characterize import off_grid
+from aft_clock.studies.constraints import (KIT_BOUND_PS, Key, StudyError, Table, against_kit, between_failures,
+                                           floored, interpolate, kit_failures, kit_medians, kit_tables, own_tables,
                                            worst_between)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,6 +104,36 @@ def test_class_just_past_twenty_five_picoseconds_fails():
     assert "hold" in kit_failures(kit_medians([point("hold", 50.01, 0.0)]), 50.0)
 
 
+@pytest.mark.parametrize("netlist, median, passes", [
+    ("extracted", 24.9, True), ("extracted", 25.1, False), ("plain", 49.9, True), ("plain", 50.1, False),
+])
+def test_kit_median_just_inside_and_past_the_bound_of_its_netlist(netlist, median, passes):
+    print("constraints: %s netlist, median %.1f ps from the kit %s"
+          % (netlist, median, "passes" if passes else "fails"))
+    bound = KIT_BOUND_PS[netlist]
+
+    # own above the kit and below it, with the other points on either side of the median
+    for sign in (1, -1):
+        rows = [point("setup", 100 + sign * median, 100), point("setup", 100 + sign * (median - 20), 100),
+                point("setup", 100, 100 + sign * (median + 30))]
+        for order in (rows, rows[::-1]):
+            missed = kit_failures(kit_medians(order), bound)
+            assert ("setup" not in missed) is passes
+            if not passes:
+                assert missed["setup"] == "setup median %.1f ps against the kit, past %.0f ps" % (median, bound)
+
+
+def test_extracted_bound_is_tighter_than_the_plain_one():
+    medians = kit_medians([point("hold", 30.0, 0.0)])
+    assert "hold" in kit_failures(medians, KIT_BOUND_PS["extracted"])
+    assert kit_failures(medians, KIT_BOUND_PS["plain"]) == {}
+
+
+def test_only_the_classes_past_the_bound_fail():
+    medians = kit_medians([point("setup", 24.9, 0.0), point("hold", 0.0, 25.1), point("removal", 25.1, 0.0)])
+    assert sorted(kit_failures(medians, KIT_BOUND_PS["extracted"])) == ["hold", "removal"]
+
+
 def test_class_of_floored_points_only_fails():
     with pytest.raises(StudyError, match="only floored"):
         kit_medians([point("pulse width", 833.3, 833.3, True)])
@@ -124,6 +155,26 @@ def test_class_just_past_ten_picoseconds_fails():
     assert between_failures({"removal": between("removal", 110.0, 100.0)}) == {}
     assert "removal" in between_failures({"removal": between("removal", 89.99, 100.0)})
     assert "removal" in between_failures({"removal": between("removal", 110.01, 100.0)})
+
+
+@pytest.mark.parametrize("difference, passes", [(9.9, True), (10.1, False), (-9.9, True), (-10.1, False)],
+                         ids=["+9.9ps", "+10.1ps", "-9.9ps", "-10.1ps"])
+def test_between_points_just_inside_and_past_ten_picoseconds(difference, passes):
+    print("constraints: written table %+.1f ps from bisection %s" % (difference, "passes" if passes else "fails"))
+    worst = {"hold": between("hold", 200.0 + difference, 200.0)}
+    missed = between_failures(worst)
+    assert ("hold" not in missed) is passes
+    if not passes:
+        assert missed["hold"] == "hold worst between points %+.1f ps, past 10 ps" % difference
+
+
+def test_worst_between_points_decides_the_class():
+    rows = [between("setup", 100, 95), between("setup", 100, 110.1), between("setup", 100, 91)]
+    for order in (rows, rows[::-1]):
+        assert "setup" in between_failures(worst_between(order))
+    rows = [between("setup", 100, 95), between("setup", 100, 109.9), between("setup", 100, 91)]
+    for order in (rows, rows[::-1]):
+        assert between_failures(worst_between(order)) == {}
 
 
 # Kit values stay in the study

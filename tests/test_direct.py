@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from aft_clock.benches import direct
 from aft_clock.benches.core import BenchError
 from aft_clock.benches.core import Bench
 from aft_clock.benches.direct import (MAX_WINDOW_DOUBLINGS, Arc, OldLevelError, SettleError, agree, deck_text,
@@ -191,6 +192,108 @@ def test_run_that_settles_on_the_last_doubling_is_kept():
     found = settled_run(lambda stop: stops.append(stop) or stop, 1.0 * NS,
                         lambda stop: (1.0, 2.0) if stop >= 8.0 * NS else None)
     assert found == (1.0, 2.0) and len(stops) == MAX_WINDOW_DOUBLINGS + 1
+
+
+# Refinement of the transition axis, with made-up figures in place of ngspice
+
+class FakeSweepSession:
+    def __init__(self, text, folder):
+        self.deck = Path(folder) / "deck.sp"
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        return False
+
+    def close(self, check=True):
+        pass
+
+    def usage(self):
+        return {"processes": 1, "analyses": {}, "cpu_seconds": 0.0}
+
+
+class SweepState:
+    def __init__(self, name, figures):
+        self.name = name
+        self.levels = {}
+        self.figures = figures          # (slew s, load index) -> (delay s, transition s)
+
+    def label(self):
+        return self.name
+
+
+LOADS = [0.001, 0.004, 0.016, 0.064, 0.256]
+FAST_SLEW = 10 * PS
+
+
+def fake_sweep(monkeypatch, states, grid, loads=LOADS):
+    """sweep() of made-up states; returns the transitions that refinement added, in ps."""
+    class Runner:
+        def __init__(self, bench, cell, element, arc, session, fast_slew):
+            pass
+
+        def point(self, state, slew, load):
+            return state.figures(slew, loads.index(load))
+
+    monkeypatch.setattr(direct.spice, "Session", FakeSweepSession)
+    monkeypatch.setattr(direct, "Runner", Runner)
+    monkeypatch.setattr(direct, "deck_text", lambda bench, arc, loads, folder: "")
+    arc = Arc("Q", "CLK", "rising_edge", "non_unate", "rise", "rise", states=states)
+    results, written, added, _ = sweep(None, None, None, arc, grid, loads, Path("unused"), FAST_SLEW)
+    assert written == sorted(grid + added)
+    assert all(len(result["delay"]) == len(written) for result in results)
+    return [round(slew / PS, 6) for slew in added]
+
+
+def bent(ends, middle, low=100 * PS, high=300 * PS):
+    """Straight from `ends` at `low` to `middle` at the middle of the interval and back to `ends`
+    at `high`, so linear interpolation between the ends misses the middle by ends - middle."""
+    centre = 0.5 * (low + high)
+    return lambda slew: middle + (ends - middle) * abs(slew - centre) / (centre - low)
+
+
+@pytest.mark.parametrize("figure", ["delay", "transition"])
+@pytest.mark.parametrize("column", [0, 2, 4], ids=["first_load", "middle_load", "last_load"])
+@pytest.mark.parametrize("middle_ps, miss, joins", [
+    (400, 0.0249, False), (400, 0.0251, True), (400, -0.0249, False), (400, -0.0251, True),
+    (20, 0.99 / 20, False), (20, 1.01 / 20, True), (20, -0.99 / 20, False), (20, -1.01 / 20, True),
+])
+def test_middle_missed_past_half_the_arc_bound_joins_the_grid(monkeypatch, figure, column, middle_ps, miss, joins):
+    print("direct: %s at the %s load, middle %g ps missed by %+.3f ps, %s"
+          % (figure, {0: "first", 2: "middle", 4: "last"}[column], middle_ps, miss * middle_ps,
+             "joins" if joins else "does not join"))
+    shape = bent(middle_ps * (1 + miss) * PS, middle_ps * PS)
+
+    def figures(slew, index):
+        value = shape(slew) if index == column else middle_ps * PS
+        return (value, 50 * PS) if figure == "delay" else (middle_ps * PS, value)
+
+    added = fake_sweep(monkeypatch, [SweepState("only", figures)], [100 * PS, 300 * PS])
+    assert added == ([200.0] if joins else [])
+
+
+def test_middle_that_one_state_misses_joins_every_state(monkeypatch):
+    straight = SweepState("straight", lambda slew, index: (400 * PS, 50 * PS))
+    missed = SweepState("missed", lambda slew, index: (bent(420 * PS, 400 * PS)(slew), 50 * PS))
+    for order in ([straight, missed], [missed, straight]):
+        assert fake_sweep(monkeypatch, order, [100 * PS, 300 * PS]) == [200.0]
+
+
+def kinked(kink):
+    """A delay that is flat at 400 ps up to `kink` and then grows as the transition."""
+    return lambda slew, index: (400 * PS + max(0.0, slew - kink), 50 * PS)
+
+
+@pytest.mark.parametrize("kink_ps, added_ps", [
+    (400, [400.0]),                    # the first middle
+    (200, [200.0, 400.0]),             # needs two levels and gets both
+    (100, [200.0, 400.0]),             # needs a third level and does not get it
+])
+def test_refinement_goes_two_levels_deep(monkeypatch, kink_ps, added_ps):
+    print("direct: a kink at %g ps on the axis 0 to 800 ps adds %s ps" % (kink_ps, added_ps))
+    state = SweepState("kinked", kinked(kink_ps * PS))
+    assert fake_sweep(monkeypatch, [state], [0.0, 800 * PS]) == added_ps
 
 
 # Arcs, decks and timelines

@@ -4,11 +4,12 @@ import json
 import time
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from aft_clock import dominance
-from aft_clock.dominance import (DominanceError, compare, level_of, liberty_of, pair_of, pair_of_liberty,
-                                 read_liberty, silicon_levels, value_of)
+from aft_clock.dominance import (STEADY, DominanceError, State, compare, final_reading, level_of, liberty_of,
+                                 pair_of, pair_of_liberty, read_liberty, silicon_levels, stored_values, value_of)
 from aft_clock.equations import parse_text
 from aft_clock.liberty import sequential_groups
 
@@ -238,6 +239,107 @@ def test_states_that_agree_give_their_levels():
 def test_no_readings_fail():
     with pytest.raises(DominanceError, match="no readings"):
         silicon_levels(CELL, [], ["Q", "Q_N"], VDD)
+
+
+@pytest.mark.parametrize("q, q_n, passes", [
+    (1.621, 0.179, True), (1.619, 0.0, False), (1.8, 0.181, False),
+    (0.179, 1.621, True), (0.181, 1.8, False), (0.0, 1.619, False),
+])
+def test_readings_near_a_tenth_of_a_rail_in_every_state(q, q_n, passes):
+    print("dominance: Q %.3f V, Q_N %.3f V in the second state %s" % (q, q_n, "passes" if passes else "fails"))
+    readings = [reading("stored 0 CLK=0 D=0", VDD * round(q / VDD), VDD * round(q_n / VDD)),
+                reading("stored 1 CLK=1 D=1", q, q_n)]
+    if passes:
+        assert silicon_levels(CELL, readings, ["Q", "Q_N"], VDD) == {"Q": round(q / VDD), "Q_N": round(q_n / VDD)}
+    else:
+        with pytest.raises(DominanceError, match="in state stored 1 CLK=1 D=1 is .* not within 10% of a rail"):
+            silicon_levels(CELL, readings, ["Q", "Q_N"], VDD)
+
+
+# Stored value before the assertion
+
+class Element:
+    output = "Q"
+
+
+def stored_wave(q, q_n, asserted=2e-9):
+    """Q and Q_N steady until the assertion at `asserted`, both at mid-rail after it."""
+    time_points = np.array([0.0, 1e-9, asserted, asserted + 1e-9])
+    return {"time": time_points, "v(q)": np.array([q, q, q, 0.9]), "v(q_n)": np.array([q_n, q_n, q_n, 0.9])}
+
+
+@pytest.mark.parametrize("stored, q, q_n, passes", [
+    (1, 1.621, 0.179, True), (1, 1.619, 0.0, False), (1, 1.8, 0.181, False),
+    (0, 0.179, 1.621, True), (0, 0.181, 1.8, False), (0, 0.0, 1.619, False),
+])
+def test_stored_value_near_a_tenth_of_a_rail(stored, q, q_n, passes):
+    print("dominance: stored %d, Q %.3f V, Q_N %.3f V before the assertion %s"
+          % (stored, q, q_n, "passes" if passes else "fails"))
+    state = State(stored, {"CLK": 0, "D": 1})
+    vectors = {"Q": "v(q)", "Q_N": "v(q_n)"}
+    if passes:
+        assert stored_values(CELL, Element(), state, stored_wave(q, q_n), vectors, 2e-9, VDD) == {"Q": q, "Q_N": q_n}
+    else:
+        with pytest.raises(DominanceError, match="before the assertion in state stored %d CLK=0 D=1" % stored):
+            stored_values(CELL, Element(), state, stored_wave(q, q_n), vectors, 2e-9, VDD)
+
+
+def test_stored_value_of_the_wrong_level_fails():
+    state = State(1, {})
+    with pytest.raises(DominanceError, match="did not store 1"):
+        stored_values(CELL, Element(), state, stored_wave(0.0, 1.8), {"Q": "v(q)", "Q_N": "v(q_n)"}, 2e-9, VDD)
+
+
+def test_no_sample_before_the_assertion_fails():
+    with pytest.raises(DominanceError, match="no sample before the assertion"):
+        stored_values(CELL, Element(), State(0, {}), stored_wave(0.0, 1.8), {"Q": "v(q)"}, -1e-9, VDD)
+
+
+# Drift in the final window
+
+STOP = 10e-9
+
+
+def tail(level, move, before=0.0):
+    """Samples every 0.1 ns up to STOP at `level` (V), which moves by `move` (V) as a straight
+    ramp in the middle half of the final STEADY; samples more than 0.5 ns before that window
+    sit `before` away from `level`."""
+    time_points = np.linspace(0.0, STOP, 101)
+    ramp = np.clip((time_points - (STOP - 0.75 * STEADY)) / (0.5 * STEADY), 0.0, 1.0)
+    values = np.where(time_points < STOP - STEADY - 0.5e-9, level + before, level + move * ramp)
+    return time_points, values
+
+
+@pytest.mark.parametrize("level", [0.0, 1.8], ids=["low", "high"])
+@pytest.mark.parametrize("move, passes", [(0.035, True), (0.037, False), (-0.035, True), (-0.037, False)],
+                         ids=["+35mV", "+37mV", "-35mV", "-37mV"])
+def test_drift_just_inside_and_past_two_percent_of_the_supply(level, move, passes):
+    print("dominance: an output at %.1f V moving %+.3f V in the final %.0f ns %s"
+          % (level, move, STEADY * 1e9, "passes" if passes else "fails"))
+    time_points, values = tail(level, move)
+    if passes:
+        assert final_reading(CELL, "Q", "stored 0", time_points, values, STOP, VDD) == pytest.approx(level + move)
+    else:
+        with pytest.raises(DominanceError, match=r"Q still moves 0\.037 V in the final 2\.0 ns of stored 0"):
+            final_reading(CELL, "Q", "stored 0", time_points, values, STOP, VDD)
+
+
+def test_move_before_the_final_window_is_not_drift():
+    time_points, values = tail(1.8, 0.0, before=-0.9)
+    assert final_reading(CELL, "Q_N", "stored 1", time_points, values, STOP, VDD) == 1.8
+
+
+def test_final_window_of_one_sample_fails():
+    time_points = np.array([0.0, 5e-9, STOP])
+    with pytest.raises(DominanceError, match="fewer than two samples in the final 2.0 ns"):
+        final_reading(CELL, "Q", "stored 0", time_points, np.array([1.8, 1.8, 1.8]), STOP, VDD)
+
+
+def test_sample_that_is_not_a_number_in_the_final_window_fails():
+    time_points, values = tail(1.8, 0.0)
+    values[-10] = np.nan
+    with pytest.raises(DominanceError, match="not a number"):
+        final_reading(CELL, "Q", "stored 0", time_points, values, STOP, VDD)
 
 
 # Cells and netlists

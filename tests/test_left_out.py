@@ -4,6 +4,8 @@ import pytest
 
 from aft_clock import left_out
 from aft_clock.left_out import LeftOutError
+from aft_clock.spice import ROOT
+from aft_clock.studies import read_pending
 from aft_clock.studies.constraints import Key, StudyError, Table, left_out_figures
 
 CELL = "sky130_fd_sc_hd__dfbbp_1"
@@ -81,8 +83,15 @@ def test_garbled_list_fails(tmp_path, text, message):
 
 
 def test_committed_list_reads():
-    for entry in left_out.read():
+    entries = left_out.read()
+    for entry in entries:
         print("left out:", entry.label(), entry.row)
+    rows = read_pending(ROOT / "signoff" / "pending")
+    assert entries, "liberty/left_out.toml names no group"
+    assert len(set(entries)) == len(entries)
+    for entry in entries:
+        assert entry.row in rows, "%s stands on no pending row" % entry.label()
+        assert entry.row == "spec:arc:%s/%s_%s" % (entry.cell, entry.timing_type, entry.pin)
 
 
 # the constraint study measures a left-out group again and wants it back once it passes

@@ -20,7 +20,8 @@ COMMITTED = ROOT / "liberty" / "meas" / "tt" / (CELL + ".json")
 
 def result(index_2=(0.01, 0.5)):
     values = {key: None for key in measurements.KEPT}
-    values.update({"index_1": [0.01, 0.5], "index_2": list(index_2), "values": [[0.1, 0.2], [0.3, 0.4]]})
+    values.update({"index_1": [0.01, 0.5], "index_2": list(index_2), "values": [[0.1, 0.2], [0.3, 0.4]],
+                   "when": "D&SET_B", "states": ["D=1 stored 0 captures 1"]})
     return values
 
 
@@ -31,11 +32,22 @@ def deck(folder, included):
 @pytest.fixture
 def included(tmp_path):
     files = []
-    for name in ("first.spice", "second.spice"):
+    for name in ("first.spice", "second.spice", "cell.eqn"):
         path = tmp_path / name
         path.write_text("* %s\nr1 a b 1k\n" % name)
         files.append(path)
     return files
+
+
+KIT = {"constraint_transitions": [0.01, 0.5, 1.5], "thresholds": [0.2, 0.5, 0.8]}
+
+
+def stamp_of(folder, included, kit=None):
+    return measurements.fingerprint(deck(folder, included[:2]), folder, included[2], kit or KIT)
+
+
+def plan(grid=([0.01, 0.5], [0.01, 0.5]), when="D&SET_B", states=("D=1 stored 0 captures 1",)):
+    return {"grid": grid, "when": when, "states": list(states)}
 
 
 def write_file(path, records, stamp, cell=CELL, corner="tt"):
@@ -43,53 +55,116 @@ def write_file(path, records, stamp, cell=CELL, corner="tt"):
                        stamp["includes"])
 
 
-def test_matching_record_is_taken(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
+def written(tmp_path, included, items=None):
+    stamp = stamp_of(tmp_path, included)
     path = tmp_path / "meas.json"
-    write_file(path, [measurements.record("setup_rising_D_CLK_rise", result(), stamp, "aft-clock characterize")], stamp)
-    found = measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, ([0.01, 0.5], [0.01, 0.5]))})
+    items = items or [("setup_rising_D_CLK_rise", result())]
+    write_file(path, [measurements.record(name, value, stamp, "aft-clock characterize") for name, value in items],
+               stamp)
+    return path, stamp
+
+
+def test_matching_record_is_taken(tmp_path, included):
+    path, stamp = written(tmp_path, included)
+    found = measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan())})
     assert found["setup_rising_D_CLK_rise"]["values"] == [[0.1, 0.2], [0.3, 0.4]]
-    print("matching record taken with hash", stamp["deck_hash"][:12])
+    print("matching record taken with deck hash", stamp["deck_hash"][:12])
 
 
 def test_changed_include_is_stale_and_named(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
-    path = tmp_path / "meas.json"
-    write_file(path, [measurements.record("setup_rising_D_CLK_rise", result(), stamp, "aft-clock characterize")], stamp)
+    path, _ = written(tmp_path, included)
     included[1].write_text(included[1].read_text() + "r2 b c 2k\n")
-    current = measurements.fingerprint(deck(tmp_path, included), tmp_path)
+    current = stamp_of(tmp_path, included)
     with pytest.raises(MeasurementError, match=r"stale .*second\.spice changed"):
-        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (current, ([0.01, 0.5], [0.01, 0.5]))})
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (current, plan())})
+
+
+@pytest.mark.parametrize("part, meaning", [
+    ("bench_code", "the bench code changed"),
+    ("condition_code", "the condition or equation code changed"),
+    ("equation_file", "the equation file changed"),
+    ("spiceinit", "the ngspice start-up settings changed"),
+    ("kit", "the kit's grid, loads or thresholds changed"),
+])
+def test_each_fingerprint_part_is_compared_and_named(tmp_path, included, part, meaning):
+    path, stamp = written(tmp_path, included)
+    current = dict(stamp, **{part: "0" * 64})
+    print("changing the fingerprint part", part)
+    with pytest.raises(MeasurementError) as error:
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (current, plan())})
+    assert "stale (%s)" % meaning in str(error.value)
+
+
+def test_equation_file_and_kit_values_enter_the_fingerprint(tmp_path, included):
+    stamp = stamp_of(tmp_path, included)
+    included[2].write_text(included[2].read_text().replace("1k", "2k"))
+    assert stamp_of(tmp_path, included)["equation_file"] != stamp["equation_file"]
+    moved = dict(KIT, constraint_transitions=[0.01, 0.5, 1.6])
+    assert stamp_of(tmp_path, included, moved)["kit"] != stamp["kit"]
+    assert stamp_of(tmp_path, included, moved)["deck_hash"] == stamp["deck_hash"]
+
+
+def test_edited_value_fails_its_hash(tmp_path, included):
+    path, stamp = written(tmp_path, included)
+    path.write_text(path.read_text().replace("[[0.1, 0.2], [0.3, 0.4]]", "[[0.1, 0.2], [0.3, 0.5]]", 1))
+    with pytest.raises(MeasurementError, match="its values do not match their hash"):
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan())})
+
+
+@pytest.mark.parametrize("field, planned, message", [
+    ("when", plan(when="D&SET_B&RESET_B"), "measured with when 'D&SET_B', generated now 'D&SET_B&RESET_B'"),
+    ("when", plan(when=None), "generated now None"),
+    ("states", plan(states=("D=0 stored 1 captures 0",)), "measured in the states"),
+    ("states", plan(states=("D=1 stored 0 captures 1", "D=0 stored 1 captures 0")), "planned now"),
+])
+def test_condition_and_states_are_compared_with_today(tmp_path, included, field, planned, message):
+    path, stamp = written(tmp_path, included)
+    print("planning the check with another", field)
+    with pytest.raises(MeasurementError, match=message):
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, planned)})
+
+
+def test_every_reason_of_a_record_is_given(tmp_path, included):
+    path, stamp = written(tmp_path, included)
+    current = dict(stamp, spiceinit="0" * 64)
+    with pytest.raises(MeasurementError) as error:
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (current, plan(when="D"))})
+    assert "ngspice start-up settings changed" in str(error.value)
+    assert "generated now 'D'" in str(error.value)
 
 
 def test_missing_and_extra_records_fail(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
-    path = tmp_path / "meas.json"
-    write_file(path, [measurements.record("hold_rising_D_CLK_rise", result(), stamp, "c")], stamp)
-    grid = ([0.01, 0.5], [0.01, 0.5])
+    path, stamp = written(tmp_path, included, [("hold_rising_D_CLK_rise", result())])
     with pytest.raises(MeasurementError) as error:
-        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, grid)})
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan())})
     assert "setup_rising_D_CLK_rise: not recorded" in str(error.value)
     assert "hold_rising_D_CLK_rise: no such table is generated now" in str(error.value)
 
 
 def test_grid_change_fails(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
-    path = tmp_path / "meas.json"
-    write_file(path, [measurements.record("setup_rising_D_CLK_rise", result(), stamp, "c")], stamp)
+    path, stamp = written(tmp_path, included)
     with pytest.raises(MeasurementError, match="grid is now"):
-        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, ([0.01, 0.5], [0.01, 0.6]))})
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan(([0.01, 0.5], [0.01, 0.6])))})
 
 
 def test_pulse_width_axis_may_hold_refined_points(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
-    path = tmp_path / "meas.json"
     pulse = dict(result(), index_1=[0.01, 0.255, 0.5], index_2=None, values=[0.2, 0.3, 0.4])
-    write_file(path, [measurements.record("min_pulse_width_CLK_CLK_high", pulse, stamp, "c")], stamp)
-    found = measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, ([0.01, 0.5], None))})
+    path, stamp = written(tmp_path, included, [("min_pulse_width_CLK_CLK_high", pulse)])
+    found = measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 0.5], None)))})
     assert found["min_pulse_width_CLK_CLK_high"]["values"] == [0.2, 0.3, 0.4]
     with pytest.raises(MeasurementError, match="grid is now"):
-        measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, ([0.01, 1.0], None))})
+        measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 1.0], None)))})
+    exact = dict(plan(([0.01, 0.5], None)), exact=True)
+    with pytest.raises(MeasurementError, match="grid is now"):
+        measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, exact)})
+
+
+def test_between_records_are_named_apart():
+    class Check:
+        timing_type, pin, related_pin = "setup_rising", "D", "CLK"
+
+    assert measurements.table_name(Check, "rise") == "setup_rising_D_CLK_rise"
+    assert measurements.table_name(Check, "rise", "between") == "between_setup_rising_D_CLK_rise"
 
 
 def test_missing_file_fails(tmp_path):
@@ -98,11 +173,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_file_holds_one_record_a_line(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
-    path = tmp_path / "meas.json"
-    items = [measurements.record(name, result(), stamp, "c") for name in ("setup_rising_D_CLK_rise",
-                                                                          "hold_rising_D_CLK_rise")]
-    write_file(path, items, stamp)
+    path, _ = written(tmp_path, included, [(name, result()) for name in ("setup_rising_D_CLK_rise",
+                                                                         "hold_rising_D_CLK_rise")])
     lines = [line for line in path.read_text().splitlines() if '"table"' in line]
     assert len(lines) == 2
     records, includes = measurements.read(path, CELL, "tt")
@@ -119,6 +191,9 @@ def test_file_holds_one_record_a_line(tmp_path, included):
      "names no included files"),
     (json.dumps({"format": measurements.FORMAT, "cell": CELL, "corner": "tt", "includes": {"a": "b"},
                  "records": [{"table": "x"}]}), "lacks one of"),
+    (json.dumps({"format": measurements.FORMAT, "cell": CELL, "corner": "tt", "includes": {"a": "b"},
+                 "records": [{"table": "x", "command": "c", "fingerprint": {"deck_hash": "d"}, "values_hash": "v",
+                              "result": {key: None for key in measurements.KEPT}}]}), "incomplete fingerprint"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "meas.json"
@@ -128,10 +203,8 @@ def test_garbled_file_fails(tmp_path, text, message):
 
 
 def test_duplicate_table_fails(tmp_path, included):
-    stamp = measurements.fingerprint(deck(tmp_path, included), tmp_path)
+    written(tmp_path, included, [("setup_rising_D_CLK_rise", result())] * 2)
     path = tmp_path / "meas.json"
-    item = measurements.record("setup_rising_D_CLK_rise", result(), stamp, "c")
-    write_file(path, [item, item], stamp)
     with pytest.raises(MeasurementError, match="recorded twice"):
         measurements.read(path, CELL, "tt")
 
@@ -173,7 +246,7 @@ def test_committed_file_matches_in_a_copy(project_copy):
     print("checking the committed records in a copy of the project")
     run = check_copy(project_copy)
     assert run.returncode == 0, run.stderr
-    assert "every hash matching" in run.stdout
+    assert "every record matching" in run.stdout
 
 
 def test_edited_bench_template_fails_in_a_copy(project_copy, tmp_path):
@@ -184,7 +257,7 @@ def test_edited_bench_template_fails_in_a_copy(project_copy, tmp_path):
     run = check_copy(folder)
     assert run.returncode == 1
     assert "stale (the filled deck changed)" in run.stderr
-    assert "committed tables fail the hash check" in run.stderr
+    assert "committed tables fail the check" in run.stderr
 
 
 def test_changed_netlist_fails_in_a_copy(project_copy, tmp_path):
@@ -195,3 +268,98 @@ def test_changed_netlist_fails_in_a_copy(project_copy, tmp_path):
     run = check_copy(folder)
     assert run.returncode == 1
     assert "build/extracted/%s.spice changed" % CELL in run.stderr
+
+
+# the probes of the second review, each in a copy: every one must fail the check
+
+def edit_record(folder, table, change):
+    """Rewrite one record's line of the copy's committed file through `change(record)`."""
+    path = folder / "liberty" / "meas" / "tt" / (CELL + ".json")
+    lines = path.read_text().splitlines()
+    marker = '"table": "%s"' % table
+    found = [k for k, line in enumerate(lines) if marker in line]
+    assert len(found) == 1, "%s holds %d records of %s" % (path, len(found), table)
+    k = found[0]
+    comma = lines[k].endswith(",")
+    item = json.loads(lines[k].rstrip(","))
+    change(item)
+    lines[k] = "  " + json.dumps(item) + ("," if comma else "")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def failed_check(folder, *reasons):
+    run = check_copy(folder)
+    print(run.stderr.strip().splitlines()[0] if run.stderr.strip() else "(no message)")
+    assert run.returncode == 1, run.stdout
+    assert "every hash matching" not in run.stdout and "every record matching" not in run.stdout
+    for reason in reasons:
+        assert reason in run.stderr, run.stderr
+    return run.stderr
+
+
+def test_dropped_reset_term_fault_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "fault")
+    tool = shutil.which("patch")
+    assert tool is not None, "the patch tool is not on the PATH"
+    patch = ROOT / "tests" / "faults" / "dropped_reset_term.patch"
+    applied = subprocess.run([tool, "-p1", "--batch", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
+                             cwd=folder, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    print("checking the committed records with dropped_reset_term.patch applied")
+    failed_check(folder, "the condition or equation code changed", "generated now 'SET_B'")
+
+
+def test_swapped_dominance_in_the_equation_file_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "dominance")
+    equation = folder / "cells" / (CELL + ".eqn")
+    text = equation.read_text()
+    assert "SET_RESET_ACTIVE = 10" in text
+    equation.write_text(text.replace("SET_RESET_ACTIVE = 10", "SET_RESET_ACTIVE = 01"))
+    print("checking the committed records with SET_RESET_ACTIVE = 01")
+    failed_check(folder, "the equation file changed")
+
+
+def test_changed_ngspice_settings_fail_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "spiceinit")
+    source = folder / "aft_clock" / "spice.py"
+    text = source.read_text()
+    assert "set ngbehavior=hsa\\n" in text
+    source.write_text(text.replace("set ngbehavior=hsa\\n", "", 1))
+    print("checking the committed records without set ngbehavior=hsa")
+    failed_check(folder, "the ngspice start-up settings changed")
+
+
+def test_edited_value_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "value")
+
+    def lower(item):
+        values = item["result"]["values"]
+        values[0][0] = round(values[0][0] - 0.06, 12)
+
+    edit_record(folder, "setup_rising_D_CLK_rise", lower)
+    print("checking the committed records with the first D setup value 60 ps lower")
+    failed_check(folder, "setup_rising_D_CLK_rise: its values do not match their hash")
+
+
+def test_edited_when_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "when")
+
+    def narrow(item):
+        assert item["result"]["when"] == "D&SET_B"
+        item["result"]["when"] = "D"
+
+    edit_record(folder, "recovery_rising_RESET_B_CLK_rise", narrow)
+    print("checking the committed records with RESET_B recovery's when narrowed to D")
+    failed_check(folder, "recovery_rising_RESET_B_CLK_rise: its values do not match their hash",
+                 "measured with when 'D', generated now 'D&SET_B'")
+
+
+def test_edited_between_record_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "between")
+
+    def raise_value(item):
+        item["result"]["values"][0][0] = round(item["result"]["values"][0][0] + 0.02, 12)
+
+    edit_record(folder, "between_hold_rising_D_CLK_rise", raise_value)
+    print("checking the committed records with a between-points value 20 ps higher")
+    failed_check(folder, "between_hold_rising_D_CLK_rise: its values do not match their hash")

@@ -453,7 +453,7 @@ def test_discontinuous_current_raises_no_convergence():
         transient(system, [0.0], 3 * arrival)
     message = str(caught.value)
     print(message)
-    assert "30 halvings" in message
+    assert caught.value.halvings == 30
     started = float(message.split("step from t = ")[1].split(" ps")[0]) * PS
     assert abs(started - arrival) < 1e-3 * arrival
     assert "point 0 at (0.9" in message or "point 0 at (0.8999" in message
@@ -477,7 +477,120 @@ def test_halvings_approach_the_failure_time():
     print(message)
     started = float(message.split("step from t = ")[1].split(" ps")[0]) * PS
     assert started <= Failing.limit and Failing.limit - started < 1e-6 * Failing.limit
-    assert "after 30 halvings" in message
+    assert caught.value.halvings == 30
+
+
+class FailsUntilShort:
+    """A node at rest whose equations are not finite past `limit` until a step has ended short of it.
+
+    The first step then needs exactly the halvings that bring its end under `limit`, and every
+    later step converges at once.
+    """
+
+    size, points = 1, 1
+    bounds = np.array([[-0.1, 1.9]])
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.healed = False
+        self.failed = []
+
+    def evaluate(self, t, v, points=None):
+        count = v.shape[0]
+        t = np.broadcast_to(np.asarray(t, dtype=float), (count,))
+        if np.any((t > 0.5 * self.limit) & (t <= self.limit)):
+            self.healed = True
+        bad = (t > self.limit) & (not self.healed)
+        self.failed += t[bad].tolist()
+        return (np.where(bad, np.nan, 0.0)[:, None], np.zeros((count, 1, 1)), np.full((count, 1, 1), 5 * FF),
+                np.zeros((count, 1, 1, 1)))
+
+
+@pytest.mark.parametrize("needed", [30, 31])
+def test_halving_limit(needed):
+    stop = 1 * NS
+    first = transient(FailsUntilShort(math.inf), [0.9], stop).time[1]
+    system = FailsUntilShort(1.5 * first / 2 ** needed)
+    print("first step %.4g ps; the step converges only under %.4g ps" % (first / PS, system.limit / PS))
+    if needed <= 30:
+        result = transient(system, [0.9], stop)
+        halvings = math.log2(first / result.time[1])
+        print("accepted a first step of %.4g ps after %g halvings, %d rejected" % (result.time[1] / PS, halvings,
+                                                                                  result.rejected))
+        assert halvings == needed and result.rejected == needed
+        return
+    with pytest.raises(NoConvergence) as caught:
+        transient(system, [0.9], stop)
+    shortest = min(system.failed)
+    print("%s; shortest step tried %.4g ps, %g halvings below the first" % (caught.value, shortest / PS,
+                                                                          math.log2(first / shortest)))
+    assert caught.value.halvings == needed - 1
+    assert math.log2(first / shortest) == caught.value.halvings
+
+
+class PulledStep:
+    """A node at v0 pulled through G towards `target` from 0.75 of the first step on.
+
+    Its reported conductance is -(C/t + 2G), which makes the Jacobian of a backward Euler step
+    from t = 0 to t exactly twice the true one, so Newton halves the error on every iteration
+    and the iteration that converges is known. A step halved from the first one ends before the
+    pull starts and converges at once.
+    """
+
+    size, points = 1, 1
+    bounds = np.array([[-20.0, 20.0]])
+    conductance = 1e-6
+    capacitance = 0.1 * FF
+
+    def __init__(self, v0, target, onset):
+        self.v0, self.target, self.onset = v0, target, onset
+
+    def evaluate(self, t, v, points=None):
+        count = v.shape[0]
+        t = np.broadcast_to(np.asarray(t, dtype=float), (count,))[:, None]
+        pulled = t > self.onset
+        level = np.where(pulled, self.target, self.v0)
+        reported = np.where(pulled, -(self.capacitance / t + 2 * self.conductance), -self.conductance)
+        return (-self.conductance * (v - level), reported[:, :, None], np.full((count, 1, 1), self.capacitance),
+                np.zeros((count, 1, 1, 1)))
+
+
+@pytest.mark.parametrize("error, converges", [(1.0, True), (1.1, False)],
+                         ids=["update under 1 uV on iteration 20", "update still 1.05 uV on iteration 20"])
+def test_transient_newton_limit(error, converges):
+    step = 10 * PS
+    ratio = PulledStep.conductance * step / PulledStep.capacitance
+    target = 0.9 - error * (1 + ratio) / ratio
+    system = PulledStep(0.9, target, 0.75 * step)
+    result = transient(system, [0.9], step, step=step)
+    print("first step's error %.2f V halves on each iteration; update on iteration 20 is %.3g V; accepted at %s ps, "
+          "%d rejected, %d iterations" % (error, error / 2 ** 20, np.round(result.time / PS, 4), result.rejected,
+                                          result.iterations))
+    if converges:
+        assert list(result.time) == [0.0, step] and result.rejected == 0 and result.iterations == 20
+    else:
+        assert result.time[1] == 0.5 * step and result.rejected == 1
+
+
+@pytest.mark.parametrize("share, accepted", [(0.95, True), (1.05, False)],
+                         ids=["error 0.95 of the limit", "error 1.05 of the limit"])
+def test_truncation_error_is_checked_again_after_convergence(share, accepted):
+    """The first iterate sits halfway between the prediction and the solution, so its error
+    estimate is half of the converged one and passes in both cases."""
+    step = 10 * PS
+    ratio = PulledStep.conductance * step / PulledStep.capacitance
+    distance = 2 * share * solver.TRUNCATION_TOLERANCE
+    target = 0.9 - distance * (1 + ratio) / ratio ** 2
+    system = PulledStep(0.9, target, 0.0)
+    result = transient(system, [0.9], step, max_step=step / solver.WINDOW_FRACTION)
+    print("solution %.1f uV from the prediction: first step to %.4f ps, %d rejected" % (
+        distance / 1e-6, result.time[1] / PS, result.rejected))
+    exact = target + (0.9 - target) * np.exp(-result.time * PulledStep.conductance / PulledStep.capacitance)
+    print("largest difference from the exact solution %.3g uV" % (np.abs(result.v[:, 0, 0] - exact).max() / 1e-6))
+    if accepted:
+        assert result.time[1] == step and result.rejected == 0
+    else:
+        assert result.time[1] < step and result.rejected >= 1
 
 
 def test_node_pushed_past_its_table_raises_outside_table():

@@ -272,3 +272,13 @@ def test_hash_does_not_see_where_an_include_lies(tmp_path):
     one = write_path(tmp_path / "a" / "cell.sp", "c1 a 0 2f\n")
     two = write_path(tmp_path / "b" / "c" / "cell.sp", "c1 a 0 2f\n")
     assert deck_hash('.include "%s"\n' % one) == deck_hash('.include "%s"\n' % two)
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("tran simulation interrupted\n", True),
+    ("Error: no such vector v(q)\n", True),
+    ("Doing analysis at TEMP = 25.000000 and TNOM = 25.000000\n", False),
+])
+def test_interrupted_analysis_is_a_failure(line, failed):
+    print("failure text test on %r" % line.strip())
+    assert bool(spice.FAILURE.search(line)) == failed

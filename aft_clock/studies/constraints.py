@@ -10,7 +10,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from aft_clock import left_out
-from aft_clock.characterize import Context, Job, library_path, measurement_path, run_jobs
+from aft_clock.characterize import (COMMITTED, Context, between_jobs, committed_results, library_path,
+                                    measurement_path, recorded_jobs, run_jobs)
 from aft_clock.equations import read_cell
 from aft_clock.kit import Kit, KitError, _parse_sliced, _slice_liberty
 
@@ -172,6 +173,24 @@ def floored(key, related_ns, value_ns, slew_span):
             and abs(value_ns - related_ns / slew_span) * 1000 <= FLOOR_PS)
 
 
+def unmatched_kit_tables(cell, own, kit, entries):
+    """The kit's tables of a cell that the library lacks and the left-out list does not name."""
+    missing = []
+    for key in sorted(set(kit) - set(own), key=Key.label):
+        group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
+        if not any(entry.matches(cell, group) for entry in entries):
+            missing.append("%s has no counterpart in the library, and liberty/left_out.toml does not name it"
+                           % key.label())
+    return missing
+
+
+def classes_without_between(cell, own, points):
+    """Classes that a cell's library tables hold and no between-points figure measures."""
+    measured = {point["class"] for point in points if point["cell"] == cell}
+    written = {check_class(key.timing_type) for key in own}
+    return ["%s %s is written with no between-points figure" % (cell, name) for name in sorted(written - measured)]
+
+
 def against_kit(cell, corner, own, kit, slew_span):
     """Points of every own table at the kit's grid, own against kit, ps."""
     points = []
@@ -238,13 +257,6 @@ def between_failures(worst, bound=BETWEEN_BOUND_PS):
     return failed
 
 
-def off_grid(grid):
-    """Transitions inside the first and the last interval of a constraint axis."""
-    first = grid[0] + 0.4 * (grid[1] - grid[0])
-    last = grid[-2] + 0.6 * (grid[-1] - grid[-2])
-    return [round(first, 6), round(last, 6)]
-
-
 def worst_between(points):
     """The point of each class furthest from its bisected value, ps."""
     classes = {}
@@ -256,11 +268,12 @@ def worst_between(points):
     return classes
 
 
-def run(cell_paths, corner, build="build", sample=(), workers=None):
-    """The kit comparison of every cell and the between-points bisection of the sample."""
+def run(cell_paths, corner, build="build", sample=(), workers=None, committed=(), committed_root=COMMITTED):
+    """The kit comparison of every cell, and the between-points figures: bisected afresh for
+    the sample, read from the committed measurement file for the committed cells."""
     started = time.time()
     failures = []
-    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}, "left_out": []}
+    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}, "left_out": [], "left_out_between": []}
     entries = left_out.read()
     usage = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
     for path in cell_paths:
@@ -273,6 +286,11 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
         context = Context(path, corner, "" if netlist == "plain" else data["netlist"])
         own = own_tables(library_path(build, corner), cell)
         kit = kit_tables(cell, corner)
+        own_entries = [e for e in entries if e.cell == cell]
+        unmatched = unmatched_kit_tables(cell, own, kit, own_entries)
+        for text in unmatched:
+            print("constraints: FAIL %s" % text)
+        failures += unmatched
         points = against_kit(cell, corner, own, kit, context.bench.slew_span)
         figures["kit"] += points
         medians = kit_medians(points)
@@ -285,15 +303,31 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
                                                        "FAIL" if name in missed else "pass"))
         failures += ["%s %s" % (cell, text) for text in missed.values()]
         figures["medians"][cell] = medians
-        found, back = left_out_figures(data["record"], [e for e in entries if e.cell == cell], kit, corner,
-                                       context.bench.slew_span, bound)
+        found, back = left_out_figures(data["record"], own_entries, kit, corner, context.bench.slew_span, bound)
         figures["left_out"] += found
         failures += back
+        if cell in sample and cell in committed:
+            raise StudyError("%s cannot be both bisected afresh and committed" % cell)
         if cell in sample:
-            between, spent = between_points(context, own, path, corner, build, workers)
-            figures["between"] += between
+            results, spent = between_runs(context, path, corner, build, workers)
             for key in usage:
                 usage[key] += spent[key]
+            source = "bisected in this run"
+        elif cell in committed:
+            results = between_committed(context, path, corner, build, committed_root)
+            source = "from %s" % committed_path_of(corner, cell, committed_root)
+        else:
+            results = {}
+            source = None
+        between, aside = between_points(cell, results, own, data["record"], own_entries)
+        if source:
+            print("constraints: %s between points %s, %d points" % (cell, source, len(between)))
+        figures["between"] += between
+        figures["left_out_between"] += aside
+        unmeasured = classes_without_between(cell, own, between)
+        for text in unmeasured:
+            print("constraints: FAIL %s" % text)
+        failures += unmeasured
     worst = worst_between(figures["between"])
     missed = between_failures(worst)
     for name, point in sorted(worst.items()):
@@ -302,6 +336,11 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
               % (name, difference, point["cell"], point["timing_type"], point["pin"], point["table"],
                  "/".join("%g" % t for t in point["at_ns"]), BETWEEN_BOUND_PS, "FAIL" if name in missed else "pass"))
         figures["worst_between"][name] = point
+    for point in figures["left_out_between"]:
+        print("constraints: between points of a left-out group, not gated: %s %s of %s, %s at %s ns, recorded "
+              "table %+.1f ps from bisection" % (point["cell"], point["timing_type"], point["pin"], point["table"],
+                                                "/".join("%g" % t for t in point["at_ns"]),
+                                                point["interpolated_ps"] - point["bisected_ps"]))
     failures += list(missed.values())
     figures["usage"] = usage
     figures["failures"] = failures
@@ -311,45 +350,70 @@ def run(cell_paths, corner, build="build", sample=(), workers=None):
     target.write_text(json.dumps(figures, indent=1))
     if failures:
         raise StudyError("the constraint study failed:\n    " + "\n    ".join(failures))
-    print("constraints: every class within its bounds; %d between points cost %d transients, %.0f ngspice CPU "
-          "seconds; figures in %s" % (len(figures["between"]), usage["tran"], usage["cpu_seconds"], target))
+    print("constraints: every class within its bounds; %d between points, of which %d bisected in this run for "
+          "%d transients and %.0f ngspice CPU seconds; figures in %s"
+          % (len(figures["between"]), usage_points(figures, sample), usage["tran"], usage["cpu_seconds"], target))
     return figures
 
 
-def between_points(context, own, path, corner, build, workers):
-    """Bisection at off-grid transitions of each of a cell's constraint tables, against the
-    written table interpolated as OpenSTA does."""
-    cell = context.cell.name
-    netlist = str(context.bench.netlist) if context.bench.netlist != context.kit.spice else ""
-    related = off_grid([t * 1e9 for t in context.constraint_transitions])
-    jobs = []
-    base = Path(build) / "run" / corner / cell / "between"
-    for number, check in enumerate(context.checks):
-        for edge in check.edges:
-            constrained = () if check.kind == "min_pulse_width" else tuple(related)
-            folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
-            jobs.append(Job("between", str(path), corner, netlist, check=number, edge=edge, folder=str(folder),
-                            points=(tuple(related), constrained)))
+def usage_points(figures, sample):
+    return sum(point["cell"] in sample for point in figures["between"])
+
+
+def committed_path_of(corner, cell, root):
+    return Path(root) / corner / (cell + ".json")
+
+
+def _netlist(context):
+    return str(context.bench.netlist) if context.bench.netlist != context.kit.spice else ""
+
+
+def between_runs(context, path, corner, build, workers):
+    """Bisection of a cell's tables between grid points, in this run."""
+    jobs = between_jobs(path, corner, _netlist(context), Path(build) / "run")
     results = run_jobs(jobs, Path(build) / "cache", workers)
-    points = []
     spent = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
     for job in jobs:
-        result = results[job]
-        spent["processes"] += result["usage"]["processes"]
-        spent["tran"] += result["usage"]["analyses"].get("tran", 0)
-        spent["cpu_seconds"] += result["usage"]["cpu_seconds"]
-        table_name = "rise_constraint" if job.edge in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
+        usage = results[job]["usage"]
+        spent["processes"] += usage["processes"]
+        spent["tran"] += usage["analyses"].get("tran", 0)
+        spent["cpu_seconds"] += usage["cpu_seconds"]
+    return [results[job] for job in jobs], spent
+
+
+def between_committed(context, path, corner, build, root):
+    """The between-points records of a committed cell, after every deck of its file is filled
+    and compared."""
+    jobs = recorded_jobs(path, corner, _netlist(context), build)
+    try:
+        found = committed_results(context, jobs, corner, root)
+    except Exception as error:
+        raise StudyError("the records of %s fail their check: %s" % (context.cell.name, error)) from None
+    return [found[job] for job in jobs if job.kind == "between"]
+
+
+def between_points(cell, results, own, record, entries):
+    """Bisected values between grid points against the written table interpolated as OpenSTA
+    does; a left-out group is compared with its recorded table and kept apart."""
+    points, aside = [], []
+    for result in results:
+        table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
         key = Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
-        if key not in own:
+        group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
+        matched = [entry for entry in entries if entry.matches(cell, group)]
+        if key in own:
+            written, target = own[key], points
+        elif matched:
+            written, target = recorded_tables(record, matched[0])[key], aside
+        else:
             raise StudyError("the library lacks %s" % key.label())
         values = result["values"]
         for i, x in enumerate(result["index_1"]):
             columns = [None] if result["index_2"] is None else result["index_2"]
             for j, y in enumerate(columns):
                 bisected = values[i] if y is None else values[i][j]
-                written = interpolate(own[key], x, y)
-                points.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
+                target.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
                                "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
                                "at_ns": [x] if y is None else [x, y], "bisected_ps": bisected * 1000,
-                               "interpolated_ps": written * 1000})
-    return points, spent
+                               "interpolated_ps": interpolate(written, x, y) * 1000})
+    return points, aside

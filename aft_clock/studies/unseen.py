@@ -167,13 +167,24 @@ def arc_class(arc):
     return "clock to output" if arc["timing_type"] in ("rising_edge", "falling_edge") else "asynchronous to output"
 
 
-def biases(comparisons, model):
-    """Signed median error share per arc class and figure."""
+def biases(comparisons, models):
+    """Signed median error share per arc class and figure, each arc classed by the model of its
+    own cell; `models` maps each cell to its surrogate model."""
     groups = {}
     for comparison in comparisons:
-        key = (arc_class(model["arcs"][comparison.point.arc]), comparison.figure)
+        cell, arc = comparison.point.cell, comparison.point.arc
+        if cell not in models:
+            raise StudyError("no surrogate model of %s to class %s by" % (cell, arc))
+        if arc not in models[cell]["arcs"]:
+            raise StudyError("the surrogate model of %s lacks arc %s" % (cell, arc))
+        key = (arc_class(models[cell]["arcs"][arc]), comparison.figure)
         groups.setdefault(key, []).append(comparison.share)
     return {key: statistics.median(values) for key, values in sorted(groups.items())}
+
+
+def bias_verdicts(comparisons, models):
+    """Signed median of each arc class and figure, with True where it lies within BIAS_SHARE."""
+    return {key: (value, abs(value) <= BIAS_SHARE) for key, value in biases(comparisons, models).items()}
 
 
 def run(points_path, corner, build="build", pending="signoff/pending", workers=None, cells=None):
@@ -187,6 +198,7 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
     cell_paths = {Path(path).stem: path for path in (cells or [])}
 
     comparisons = []
+    models = {}
     usage_by_cell = {}
     misses = []
     for cell, cell_points in by_cell.items():
@@ -195,7 +207,7 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
         path = cell_paths[cell]
         netlist = str(Path(build) / "extracted" / (cell + ".spice"))
         context = Context(path, corner, netlist)
-        model = surrogate_model.read(model_path(build, corner, cell))
+        model = models[cell] = surrogate_model.read(model_path(build, corner, cell))
         unseen_check(cell_points, context, model)
         written = set(context.surrogate_arcs())
         base = Path(build) / "run" / corner / cell / "study"
@@ -236,12 +248,15 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
     failures = ["%s %s %s %s at %.4g ns, %.4g pF: %+.2f%% (%+.2f ps), bound %.2f ps"
                 % (c.point.cell, c.point.arc, c.state, c.figure, c.point.transition_ns, c.point.load_pf,
                    100 * c.share, c.error * 1e12, c.bound * 1e12) for c in gated if not c.passed]
+    if not gated:
+        failures.append("no point of an arc that the surrogate writes was compared")
     print()
-    for (name, figure), value in biases(gated, model).items():
-        verdict = "pass" if abs(value) <= BIAS_SHARE else "FAIL"
-        print("unseen: %-24s %-10s signed median %+.2f%% (bound 1%%) %s" % (name, figure, 100 * value, verdict))
-        if abs(value) > BIAS_SHARE:
-            failures.append("%s %s signed median %+.2f%% past 1%%" % (name, figure, 100 * value))
+    verdicts = bias_verdicts(gated, models)
+    for (name, figure), (value, within) in verdicts.items():
+        print("unseen: %-24s %-10s signed median %+.2f%% (bound %g%%) %s"
+              % (name, figure, 100 * value, 100 * BIAS_SHARE, "pass" if within else "FAIL"))
+        if not within:
+            failures.append("%s %s signed median %+.2f%% past %g%%" % (name, figure, 100 * value, 100 * BIAS_SHARE))
     direct_arcs = sorted({(c.point.cell, c.point.arc) for c in comparisons if not c.written})
     for cell, arc in direct_arcs:
         own = [c for c in comparisons if (c.point.cell, c.point.arc) == (cell, arc)]
@@ -251,7 +266,7 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
                                     far.point.load_pf))
     figures = {"comparisons": len(comparisons), "gated": len(gated), "usage_by_cell": usage_by_cell,
                "worst": None if not gated else _describe(worst(gated)),
-               "biases": {"%s %s" % key: value for key, value in biases(gated, model).items()} if gated else {},
+               "biases": {"%s %s" % key: value for key, (value, _) in verdicts.items()},
                "direct_arcs": {"%s/%s" % (cell, arc): _describe(worst([c for c in comparisons
                                                                        if (c.point.cell, c.point.arc) == (cell, arc)]))
                                for cell, arc in direct_arcs},

@@ -22,6 +22,8 @@ class TableError(SurrogateError):
 
 
 class OutsideTable(SurrogateError):
+    halvings = None
+
     def __init__(self, message, label=None, axis=None, values=()):
         super().__init__(message)
         self.label = label

@@ -22,6 +22,11 @@ INPUT_SETTLE = 0.3e-9       # after the input ramp, for the input stage's output
 SETTLE_BASE = 0.4e-9        # after Vd's transition, for the output, as the benches allow
 SETTLE_PER_PF = 9e-9
 
+# A waveform file's times must lie within 1 us of zero, far past the slowest input of the kit's
+# grid (1.5 ns). The same file written in ns or ps has times 1e9 or 1e12 times larger than in
+# seconds, so its edge lands past the limit and the file is refused instead of being solved.
+LONGEST_TIME = 1e-6
+
 
 class PredictError(SurrogateError):
     pass
@@ -163,6 +168,7 @@ class Predictor:
             self.input = merge(self.sets["inputs"][self.arc["input"]], label="input " + self.arc["input"])
         self.table_seconds = 0.0
         self.families = {}
+        self.v1_edges = {}
         self.counts = {"steps": 0, "rejected": 0, "iterations": 0}
 
     def state(self, label=None):
@@ -172,7 +178,8 @@ class Predictor:
         for state in states:
             if state["state"] == label:
                 return state
-        raise ModelError("arc %s has no state %s" % (self.name, label))
+        raise ModelError("arc %s has no state %r (it has %s)"
+                         % (self.name, label, ", ".join(repr(state["state"]) for state in states)))
 
     def ramps(self, transitions):
         """Input ramps of every point, the latest 50% time first for a common axis."""
@@ -231,17 +238,28 @@ class Predictor:
         not see the output's load, so it is solved once for each distinct input."""
         family = self.family(state)
         if isinstance(drive, Ramp):
-            inputs = np.stack([drive.start, drive.duration, drive.begin, drive.end], axis=1)
-            distinct, back = np.unique(inputs, axis=0, return_inverse=True)
-            back = back.reshape(-1)
-            ramp = Ramp(*distinct.T)
-            v1_middle, v1_transition = self._v1(ramp, np.full(len(distinct), middle.max()), ramp.breakpoints,
-                                                len(distinct), family.v1_direction)
-        else:
-            back = np.zeros(count, dtype=int)
-            single = Waveform(drive.times, drive.volts, 1)
-            v1_middle, v1_transition = self._v1(single, middle[:1], breakpoints, 1, family.v1_direction)
-        return family.select(v1_transition[back], v1_middle[back])
+            v1_middle, v1_transition = self.ramp_edges(drive, family.v1_direction)
+            return family.select(v1_transition, v1_middle)
+        single = Waveform(drive.times, drive.volts, 1)
+        v1_middle, v1_transition = self._v1(single, middle[:1], breakpoints, 1, family.v1_direction)
+        return family.select(np.repeat(v1_transition, count), np.repeat(v1_middle, count))
+
+    def ramp_edges(self, ramp, direction):
+        """V1's 50% time and transition for each input ramp.
+
+        Each ramp is solved once for the predictor, keyed by its exact start, duration and
+        levels, so that a table's ramps take the solution that keyed the family for the same
+        ramps and no state or table solves them again.
+        """
+        keys = [tuple(row) + (direction,)
+                for row in np.stack([ramp.start, ramp.duration, ramp.begin, ramp.end], axis=1).tolist()]
+        missing = list(dict.fromkeys(key for key in keys if key not in self.v1_edges))
+        if missing:
+            new = Ramp(*np.array([key[:4] for key in missing]).T)
+            middle, transition = self._v1(new, new.middle, new.breakpoints, len(missing), direction)
+            self.v1_edges.update(zip(missing, zip(middle.tolist(), transition.tolist())))
+        edges = np.array([self.v1_edges[key] for key in keys])
+        return edges[:, 0], edges[:, 1]
 
     def family(self, state):
         """A state's recordings, keyed by the input stage model's V1 for each fit ramp."""
@@ -249,8 +267,7 @@ class Predictor:
             members = state["family"]
             recorded = Family(members, self.vdd, self.slew_span)
             ramp, middle = self.ramps([member["slew"] for member in members])
-            v1_middle, v1_transition = self._v1(ramp, middle, ramp.breakpoints, len(members),
-                                                recorded.v1_direction)
+            v1_middle, v1_transition = self.ramp_edges(ramp, recorded.v1_direction)
             self.families[state["state"]] = Family(members, self.vdd, self.slew_span,
                                                    list(zip(v1_middle - middle, v1_transition)))
         return self.families[state["state"]]
@@ -288,8 +305,12 @@ def read_waveform(path):
     path = Path(path)
     if not path.is_file():
         raise PredictError("no waveform file %s" % path)
-    times, volts = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise PredictError("%s is not a text file" % path) from None
+    times, volts, numbers = [], [], []
+    for number, line in enumerate(lines, 1):
         words = line.split("#")[0].replace(",", " ").split()
         if not words:
             continue
@@ -297,8 +318,25 @@ def read_waveform(path):
             time_value, volt_value = (float(word) for word in words)
         except ValueError:
             raise PredictError("%s:%d is not a time and a voltage: %r" % (path, number, line)) from None
+        for name, value in (("time", time_value), ("voltage", volt_value)):
+            if not np.isfinite(value):
+                raise PredictError("%s:%d: the %s is not a finite number: %r" % (path, number, name, line))
+        if abs(time_value) > LONGEST_TIME:
+            raise PredictError("%s:%d: time %g lies past %g s, which no cell input reaches, so the file is not in "
+                               "seconds; write times in seconds (%g ns is %g s, %g ps is %g s)"
+                               % (path, number, time_value, LONGEST_TIME, time_value, time_value * 1e-9, time_value,
+                                  time_value * 1e-12))
+        if times and time_value <= times[-1]:
+            raise PredictError("%s:%d: time %g s does not increase on %g s at line %d"
+                               % (path, number, time_value, times[-1], numbers[-1]))
         times.append(time_value)
         volts.append(volt_value)
+        numbers.append(number)
+    if not times:
+        raise PredictError("%s:%d: the file ends without a sample; a waveform needs two or more"
+                           % (path, max(len(lines), 1)))
+    if len(times) < 2:
+        raise PredictError("%s:%d: the only sample of the file; a waveform needs two or more" % (path, numbers[0]))
     return np.array(times), np.array(volts)
 
 

@@ -48,7 +48,7 @@ class SolverError(SurrogateError):
 
 
 class NoConvergence(SolverError):
-    pass
+    halvings = None
 
 
 class NoCrossing(SolverError):
@@ -550,8 +550,10 @@ class _Integration:
             length = 0.5 * remaining
         end = target if landing else t + length
         if not end > t:
-            raise NoConvergence("step at t = %.4f ps fell below the time resolution after %d halvings: %s"
-                                % (t / PS, self.halvings, _describe(self.everything, v)))
+            error = NoConvergence("step at t = %.4f ps fell below the time resolution after %d halvings: %s"
+                                  % (t / PS, self.halvings, _describe(self.everything, v)))
+            error.halvings = self.halvings
+            raise error
         at_break = landing and mark < len(self.marks) - 1
         if restart:
             rate, carried = 1.0 / length, np.zeros_like(v)
@@ -664,7 +666,8 @@ class _Integration:
         node that creeps towards a table edge or a jump in its current also reaches the limit.
         Such steps shrink until the voltages no longer resolve the 1 nA residual, and those last
         trials fail without a point held at the edge, so the error names the last failure of
-        the run that held a point at an edge, if any.
+        the run that held a point at an edge, if any. The error's `halvings` is the number of
+        halvings made before giving up.
         """
         self.rejected += 1
         self.halvings += 1
@@ -673,9 +676,12 @@ class _Integration:
         if result.edge.any():
             self.held = (result, trial.start, trial.end)
         if self.halvings > MAX_HALVINGS:
+            halved = self.halvings - 1
             result, start, end = (result, trial.start, trial.end) if self.held is None else self.held
-            raise _failure(result, end, self.bounds,
-                           "step from t = %.4f ps after %d halvings" % (start / PS, MAX_HALVINGS))
+            error = _failure(result, end, self.bounds,
+                             "step from t = %.4f ps after %d halvings" % (start / PS, halved))
+            error.halvings = halved
+            raise error
         self.length = 0.5 * trial.length
 
     def _first_iteration_done(self, trial):

@@ -13,9 +13,28 @@ the project's own solver integrates. Its RESET_B to Q arc and every arc of dfbbp
 direct ngspice sweep of every side state, split into one arc per group of agreeing states. The
 setup, hold, recovery, removal, non-sequential and pulse-width tables come from bisection.
 dfbbp_1's constraint tables take too long for every CI run, so they come from the committed
-measurement file `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`, whose deck hashes CI checks.
+measurement file `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`. CI fills every deck of that
+file again and compares each record's fingerprint, condition, states and values with today's.
 Two of its groups miss the kit comparison and are left out of the library, as
 `liberty/left_out.toml` and `signoff/pending` list.
+
+## Groups left out of the library
+
+A timing group that misses an accuracy gate is not written, so a timer has no check for it.
+The library's header lists every such group with its row of `signoff/pending`, and
+`liberty/left_out.toml` gives the reason. You must treat the missing check as unknown, not as
+met.
+
+| left out | what OpenSTA does |
+|---|---|
+| dfbbp_1 `setup_rising` of D against CLK | D's max path ends at the flop as unconstrained, and no warning is given |
+| dfbbp_1 `recovery_rising` of SET_B against CLK | SET_B has no max path; only its removal check is timed |
+
+OpenSTA 3.1.0 gave both results on a one-flop design read with the library of `make lib`
+(`report_checks -path_delay max -to r/D` found no path, `-unconstrained` showed the path with
+"Path is unconstrained", and `check_setup -verbose -unconstrained_endpoints` printed nothing).
+Until these groups return, sign off a design that uses dfbbp_1 with your own margin on D setup
+and SET_B recovery, or use another flop.
 
 ## Setting up and running
 
@@ -37,14 +56,17 @@ Two commands do all the set-up on a fresh machine:
 `make lib` creates `.venv` and installs the package and its Python dependencies from PyPI
 (numpy, scipy, sympy, lark, liberty-parser, tqdm, matplotlib and pytest). It then extracts each
 release cell with `signoff extract signoff/aftclock.toml CELL`, which writes
-`build/extracted/CELL.spice` and stops `make lib` with the cell's name when it fails, and runs
+`build/extracted/CELL.spice` through a scratch folder, so a failed extraction keeps the earlier
+netlist and stops `make lib` with the cell's name, and runs
 
     aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 \
         --committed sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn
 
-With `--committed`, aft-clock fills every constraint deck of dfbbp_1 without running it and
-stops when a hash differs from its record. `make measurements` is the full run: it bisects those
-tables afresh and rewrites the measurement file, which you then commit.
+With `--committed`, aft-clock fills every constraint and between-points deck of dfbbp_1 without
+running it and stops when a record no longer matches today's inputs. `make measurements` is the
+full run: it bisects those tables and their between points afresh and rewrites the measurement
+file, which you then commit. Ctrl-C stops the ngspice processes that the run started and ends
+the run with one line.
 
 The library goes to `build/lib/tt/aftclock_tt.lib`, the measurement files to `build/meas/tt/`,
 the surrogate model to `build/surrogate/CELL_tt.json`, and each ngspice run keeps its deck, its
@@ -64,7 +86,7 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
 | `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
-| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and the CI sample's tables bisected between grid points against the written table |
+| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample and from the measurement file for dfbbp_1; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
 | `aft-clock histograms` | the error of every table point against the kit per arc class, as PNG plots in `build/report/` and a markdown table |
 | `aft-clock report` | writes `build/report/tt.md` |
 
@@ -92,5 +114,5 @@ surrogate error.
 | `studies/` | the review cases and the unseen-point study's points |
 | `signoff/` | sign-off configuration and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere and `tests/faults/` the planted faults |
-| `doc/` | the user guide `guide.rst`, `results.md` and the design review table `design_review.rst` |
+| `doc/` | the user guide `guide.rst`, `results.md`, the design review table `design_review.rst`, and `examples/` with input waveforms for `aft-clock predict` and their generator |
 | `liberty/` | the committed tt sample, made by `make lib`; `meas/` with the committed constraint measurements, made by `make measurements`; `left_out.toml` with the groups left out of the library |
