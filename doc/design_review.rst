@@ -48,8 +48,8 @@ it open. "The CI run" is the run that doc/results.md describes.
      - Constraint bisection does not fit CI.
      - high
      - Fixed. The nine points of one table run in one ngspice process, later points start from a
-       bracket around their neighbour, and bisection stops at 0.5 ps. The 13 benches of dfrtp_4
-       took 406 ngspice CPU seconds in the CI run of doc/results.md.
+       bracket around their neighbour, and bisection stops at 0.5 ps. The 9 constraint and
+       pulse-width benches of dfrtp_4 took 951 ngspice CPU seconds in the CI run.
      - CI time and core count printed by ``.ci/run``; the report's ngspice table.
    * - 5
      - Asynchronous and clock-gate arcs have no single input stage.
@@ -104,8 +104,8 @@ it open. "The CI run" is the run that doc/results.md describes.
      - low
      - Fixed in structure. Every point of a table is solved on one time axis with batched 2 by 2
        Newton steps and a shared table evaluation. The speed against ngspice is measured in every
-       CI run and given in doc/results.md; it is near the 100x target and not above it in every
-       run.
+       CI run and given in doc/results.md. It is short of the 100x target (63 times in the CI run),
+       so ``spec:surrogate:solver_speed`` stands.
      - ``tests/test_solver.py`` (speed test); ``build/report/tt.md``.
    * - R1
      - A constraint is timed in one state but written for every state its condition allows
@@ -209,8 +209,8 @@ it open. "The CI run" is the run that doc/results.md describes.
        of commit 5f0ed92).
      - high
      - Fixed by characterising every release cell from its Magic-extracted netlist. The extracted
-       dfrtp_4 gives 370 to 594 ps over the same transitions at 0.5 fF in the CI run.
-     - ``signoff`` reference (extracted median 2.8% in the CI run).
+       dfrtp_4 gives 370.7 to 594.5 ps over the same transitions at 0.5 fF in the CI run.
+     - ``signoff`` reference (extracted median 5.67% over dfrtp_4 and dfbbp_1 in the CI run).
    * - P10
      - With any ``[[spec]]`` row in the configuration, ``signoff`` stops failing the ss and ff
        present items although those corners have no library.
@@ -337,7 +337,7 @@ it open. "The CI run" is the run that doc/results.md describes.
        point (50 s a sweep).
      - medium
      - Fixed. Every forced net is held at its recorded level in the arc's state; the whole
-       session took 42 CPU seconds in the CI run.
+       session took 81 CPU seconds in the CI run.
      - Every CI run (session CPU seconds in the report).
    * - S7
      - ngspice's DC sweep dropped its last point to rounding of the step.

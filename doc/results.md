@@ -1,43 +1,46 @@
 # Results
 
-The figures below come from one CI run of commit 75f3bae on a clean clone, started with
+The figures below come from one CI run of commit cbb4ff8 on a clean clone, started with
 `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`. That run extracted dfrtp_4 and dfbbp_1 with
 `signoff extract`, characterised both with
 `aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 --committed sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn`,
 ran the condition verifier, the dominance check, the tests, the review cases,
 `signoff run signoff/aftclock.toml`, the unseen-point study, the constraint study and the
 histograms, and wrote `build/report/tt.md`, which holds every table. dfbbp_1's constraint tables
-came from `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`, whose 16 deck hashes all matched. That
-file holds the results of one run of the `make measurements` command (`--record
-sky130_fd_sc_hd__dfbbp_1`) on the same bench code with 5 ngspice processes at a time, written out
-by the commit's measurement writer.
+and its between-point bisections came from `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`, whose
+32 records all matched the inputs of the commit. That file holds the results of one run of
+`make measurements` (`--record sky130_fd_sc_hd__dfbbp_1`) on the same code with 8 ngspice
+processes at a time.
 
 ## Run
 
 | figure | value |
 |---|---|
 | cores | 2 |
-| whole CI run | 1538 s |
-| characterisation | 910 s |
-| tests | 1012 passed |
+| whole CI run | 2011 s |
+| characterisation | 1126 s |
+| tests | 1252 passed |
 | condition verifier | 19 conditions, 80 states, 188 transients, 0 failures |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail) |
+
+The same commit passed CI on 8 cores in 1031 s.
 
 ## ngspice use by bench
 
 | bench | processes | transients | CPU seconds |
 |---|---|---|---|
-| dfrtp_4 constraint bisection (5 by 5 tables) | 6 | 1922 | 594 |
-| dfrtp_4 pulse-width bisection | 3 | 521 | 163 |
-| direct sweeps (dfrtp_4 RESET_B to Q and the 8 arcs of dfbbp_1) | 9 | 1766 | 894 |
-| reference sweep of dfrtp_4 CLK to Q rising (49 points) | 1 | 49 | 25 |
-| surrogate fit session of dfrtp_4 | 1 | 22 | 65 |
-| pin capacitance | 2 | 7 | 14 |
-| dfbbp_1 constraint and pulse-width tables, from the committed file | (16) | (8370) | (2617) |
+| dfrtp_4 constraint bisection (5 by 5 tables) | 6 | 1922 | 743 |
+| dfrtp_4 pulse-width bisection | 3 | 521 | 208 |
+| direct sweeps (dfrtp_4 RESET_B to Q and the 8 arcs of dfbbp_1) | 9 | 1766 | 1093 |
+| reference sweep of dfrtp_4 CLK to Q rising (49 points) | 1 | 49 | 29 |
+| surrogate fit session of dfrtp_4 | 1 | 22 | 81 |
+| pin capacitance | 2 | 7 | 17 |
+| dfbbp_1 constraint and pulse-width tables, from the committed file | (16) | (8370) | (4539) |
+| dfbbp_1 between-point bisections, from the committed file | (16) | (1319) | (860) |
 
-The committed file's figures are those of the run that made it and cost nothing in CI. The
-verifier took 120 ngspice CPU seconds, the dominance check 9, and the constraint study's 364
-transients between grid points 148.
+The committed file's figures are those of the run that made it, with 8 processes sharing 8
+cores, and cost nothing in CI. The verifier took 189 ngspice CPU seconds, and the constraint
+study's 364 transients between grid points of dfrtp_4 took 160.
 
 ## Against sign-off and the kit
 
@@ -50,7 +53,7 @@ transients between grid points 148.
 | review cases (`studies/review_cases.toml`) | every state settles at its new level |
 
 `signoff` does not simulate the non-sequential checks. The committed non-sequential setup of
-SET_B against RESET_B at 10 ps edges, 131.25 ps, was compared with a hand-written deck that
+SET_B against RESET_B at 10 ps edges (the table below) was compared with a hand-written deck that
 releases the pins at five skews: Q ends at VDD at -20 and -4 ps from the value and at 0 V at
 +4, +20 and +200 ps (`tests/test_non_sequential.py`).
 
@@ -93,7 +96,7 @@ The bound is 25 ps for an extracted netlist. D setup (median 30.4 ps) and SET_B 
 | D hold, rising | -49.2 ps | -132.5 ps |
 | RESET_B recovery | 56.2 ps | 53.9 ps |
 | SET_B removal | 120.8 ps | 214.5 ps |
-| SET_B non-sequential setup against RESET_B | 131.2 ps | 368.3 ps |
+| SET_B non-sequential setup against RESET_B | 131.25 ps | 368.3 ps |
 | RESET_B non-sequential setup against SET_B | -107.9 ps | -296.5 ps |
 
 ## Surrogate
@@ -107,25 +110,32 @@ dfbbp_1 come from the direct sweep.
 | signed median, clock to output delay | -0.19% (bound 1%) |
 | signed median, clock to output transition | -0.33% (bound 1%) |
 | two-node model of RESET_B to Q, worst point | +38.3% (transition, CLK high, 1.3 ns, 10.4 fF) |
-| ngspice CPU seconds, surrogate (session and qualifying runs) | 79.2 |
-| ngspice CPU seconds, direct sweep of the same 2 tables (reference scaled by 2) | 50.2 |
-| CPU seconds, direct over surrogate | 0.63 |
-| solver time of the CLK to Q rise table | 0.261 CPU seconds, 96 times less than ngspice's 49 transients |
+| ngspice CPU seconds, surrogate (session and qualifying runs) | 97.1 |
+| ngspice CPU seconds, direct sweep of the same 2 tables (reference scaled by 2) | 57.6 |
+| CPU seconds, direct over surrogate | 0.59 |
+| solver time of the CLK to Q rise table, keying of the recordings included | 0.460 CPU seconds, 63 times less than ngspice's 49 transients |
+
+The factor of the CI run on 8 cores was 78 (0.472 CPU seconds). Both are short of the 100 that
+the specification asks, so `spec:surrogate:solver_speed` stands.
 
 ## Constraints between grid points
 
-The CI sample is dfrtp_4. The written table, interpolated as OpenSTA does, is compared with
-bisection at 0.206 and 1.1 ns.
+The written table, interpolated as OpenSTA does, is compared with bisection at 0.206 and 1.1 ns.
+The CI sample, dfrtp_4, is bisected afresh in every run, and dfbbp_1's bisections come from its
+committed file. The figures are the worst interpolated value less the bisected one.
 
-| class | worst between points |
-|---|---|
-| setup | +4.6 ps |
-| hold | -3.4 ps |
-| recovery | +5.5 ps |
-| removal | +5.2 ps |
-| pulse width | +0.8 ps |
+| class | dfrtp_4 | dfbbp_1 |
+|---|---|---|
+| setup | +4.6 ps | left out |
+| hold | -3.4 ps | -3.7 ps |
+| recovery | +5.5 ps | -2.8 ps (RESET_B only) |
+| removal | +5.2 ps | +2.8 ps |
+| pulse width | +0.8 ps | +4.6 ps |
+| non-sequential setup | | +4.2 ps |
+| non-sequential hold | | +4.1 ps |
 
-The bound is 10 ps.
+The bound is 10 ps. The left-out groups of dfbbp_1 are compared with their recorded tables and
+not gated (12 points, worst +8.7 ps on SET_B recovery).
 
 ## Error against the kit per arc class
 
