@@ -5,8 +5,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt
 JOBS ?=
-RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfbbp_1
-SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
+RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dlxtp_1
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
 # cells whose constraint tables come from liberty/meas, made by make measurements
 COMMITTED_CELLS := sky130_fd_sc_hd__dfbbp_1
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
@@ -88,8 +88,7 @@ dominance: setup
 
 # every generated condition in ngspice, in each state that it allows and each that it excludes
 verify: setup extract
-	$(BIN)/aft-clock verify --corner $(CORNER) $(JOBS_FLAG) --extracted sky130_fd_sc_hd__dfrtp_4 \
-	    --extracted sky130_fd_sc_hd__dfbbp_1 cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn
+	$(BIN)/aft-clock verify --corner $(CORNER) $(JOBS_FLAG) $(EXTRACTED_FLAGS) $(EQUATIONS)
 
 check: pending lib verify dominance test cases signoff unseen constraints histograms report
 

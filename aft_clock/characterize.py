@@ -13,7 +13,7 @@ import sympy
 from tqdm import tqdm
 
 from aft_clock import bisect, conditions, files, kit, measure, measurements, registry, spice
-from aft_clock.benches import constraint, core, direct, flop, pincap, states, stimulus
+from aft_clock.benches import constraint, core, direct, flop, kinds, latch, pincap, states, stimulus
 from aft_clock.benches.core import Bench
 from aft_clock.conditions import checks
 from aft_clock.equations import model, read_cell, reader
@@ -22,8 +22,8 @@ from aft_clock.surrogate import session as fit_session
 from aft_clock.surrogate import stages as stage_finder
 
 # every module that shapes a deck or reads a result
-CODE_MODULES = (bisect, conditions, kit, measure, measurements, spice, constraint, core, direct, flop, pincap,
-                states, stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
+CODE_MODULES = (bisect, conditions, kit, measure, measurements, spice, constraint, core, direct, flop, kinds, latch,
+                pincap, states, stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
 CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
 
 
@@ -58,8 +58,10 @@ class Context:
             raise CharacterizeError("%s: one sequential element is supported, not %d"
                                     % (cell_path, len(self.cell.elements)))
         self.element = self.cell.elements[0]
-        if self.element.kind != "flipflop":
-            raise CharacterizeError("%s: latch benches are not built yet" % cell_path)
+        try:
+            self.kind = kinds.of(self.element)
+        except core.BenchError as error:
+            raise CharacterizeError("%s: %s" % (cell_path, error)) from None
         self.kit = Kit()
         self.corner = self.kit.corner(corner_name)
         self.info = self.kit.cell(self.cell.name, corner_name)
@@ -105,34 +107,12 @@ class Context:
 
     def stamp(self, job):
         """Fingerprint of a constraint or between-points job's deck, filled and not run."""
-        return measurements.fingerprint(deck_of(job, self), job.folder, self.cell_path, self.kit_values())
+        return measurements.fingerprint(deck_of(job, self), job.folder, self.cell_path, self.kit_values(),
+                                        self.element.kind)
 
     def arcs(self):
         """Output arcs of the element, one per related edge and output edge."""
-        element = self.element
-        result = []
-        outputs = [element.output] + ([element.complement] if element.complement else [])
-        for output in outputs:
-            if output not in self.bench.outputs:
-                continue
-            invert = output != element.output
-            clock_edge = "fall" if element.clock_inverted else "rise"
-            timing = "falling_edge" if element.clock_inverted else "rising_edge"
-            for edge in ("rise", "fall"):
-                captured = edge if not invert else ("fall" if edge == "rise" else "rise")
-                arc = direct.Arc(output, element.clock_pin, timing, "non_unate", clock_edge, edge,
-                                 states.arc_states_clock(self.cell, element, captured))
-                result.append(arc)
-            for pin, active in states.asynchronous_pins(element).items():
-                forced = states.forced_value(element, pin)
-                level = forced if not invert else 1 - forced
-                edge = "rise" if level else "fall"
-                related_edge = "rise" if active else "fall"
-                sense = "positive_unate" if related_edge == edge else "negative_unate"
-                arc = direct.Arc(output, pin, "preset" if level else "clear", sense, related_edge, edge,
-                                 states.arc_states_asynchronous(self.cell, element, pin))
-                result.append(arc)
-        return result
+        return self.kind.arcs(self.cell, self.element, self.bench.outputs)
 
     def direct_arcs(self):
         """Arcs written from the direct sweep: every arc of a cell without surrogate settings,
@@ -158,19 +138,10 @@ class Context:
     def table(self, number, edge, related=None, constrained=None):
         """Bench table of a check on the kit's constraint grid, or on given transitions (s)."""
         check = self.checks[number]
-        cell, element = self.cell, self.element
-        if check.kind in ("setup", "hold"):
-            found = states.data_states(cell, element, check, edge)
-        elif check.kind in ("recovery", "removal"):
-            found = states.recovery_states(cell, element, check)
-        elif check.kind == "min_pulse_width" and check.pin == element.clock_pin:
-            found = states.clock_width_states(cell, element, check)
-        elif check.kind == "min_pulse_width":
-            found = states.asynchronous_width_states(cell, element, check)
-        elif check.kind in ("non_seq_setup", "non_seq_hold"):
-            found = states.non_sequential_states(cell, element, check)
-        else:
-            raise CharacterizeError("%s: no bench for %s checks yet" % (cell.name, check.kind))
+        try:
+            found = self.kind.table_states(self.cell, self.element, check, edge)
+        except core.BenchError as error:
+            raise CharacterizeError(str(error)) from None
         related = list(related or self.constraint_grid)
         if check.kind == "min_pulse_width":
             return constraint.Table(check, edge, found, related)
@@ -341,9 +312,10 @@ def run_job(job, cache_dir):
         stamp = context.stamp(job)
         table = context.table(job.check, job.edge, *job_grid(job))
         load = context.loads(context.element.output)[0]
+        planner = context.kind.planner(bench, context.cell, context.element, context.fast, load)
         values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
                                                           context.fast, load, context.storage,
-                                                          refine=job.kind == "constraint")
+                                                          refine=job.kind == "constraint", planner=planner)
         check = table.check
         columns = table.constrained or [None]
         added = sorted(set(table.related) - set(context.constraint_transitions))

@@ -10,7 +10,6 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from aft_clock import spice
-from aft_clock.benches.flop import FlopTimeline
 from aft_clock.benches.states import asynchronous_pins
 from aft_clock.equations import read_cell
 
@@ -197,7 +196,7 @@ def run_bench(context, folder):
     if element.output not in outputs:
         raise DominanceError("%s: output %s is not a port of the netlist" % (cell.name, element.output))
     load = min(context.loads(pin)[0] for pin in outputs)
-    flop = FlopTimeline(bench, cell, element, context.fast)
+    flop = context.kind.timeline(bench, cell, element, context.fast)
     vectors = [bench.node(pin) for pin in outputs]
     deck = bench.deck("set and reset dominance", {pin: load for pin in bench.outputs}, folder)
 

@@ -12,15 +12,23 @@ import numpy
 
 HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 DELAY_CLASSES = ("clock to output delay", "clock to output transition",
-                 "asynchronous to output delay", "asynchronous to output transition")
-CONSTRAINT_CLASSES = ("setup", "hold", "recovery", "removal", "pulse width", "non-sequential setup",
-                      "non-sequential hold")
-CLASS_PREFIX = {"pulse width": "min_pulse_width", "non-sequential setup": "non_seq_setup_",
-                "non-sequential hold": "non_seq_hold_"}
+                 "asynchronous to output delay", "asynchronous to output transition",
+                 "data to output delay", "data to output transition")
+CONSTRAINT_CLASSES = ("setup", "hold", "latch setup", "latch hold", "recovery", "removal", "pulse width",
+                      "non-sequential setup", "non-sequential hold")
+
+# A latch's setup and hold share their timing types with a flip-flop's, so the class comes
+# from the constraint study, which knows the element kind; the timing type only confirms it.
+CLASS_PREFIX = {"setup": "setup_", "hold": "hold_", "latch setup": "setup_", "latch hold": "hold_",
+                "recovery": "recovery_", "removal": "removal_", "pulse width": "min_pulse_width",
+                "non-sequential setup": "non_seq_setup_", "non-sequential hold": "non_seq_hold_"}
+FLOP_DATA_CLASSES = ("setup", "hold")
+LATCH_DATA_CLASSES = ("latch setup", "latch hold")
 BIN_PERCENT = 2.0          # delay and transition classes
 BIN_PS = 10.0              # constraint classes
 ARC_KINDS = {"rising_edge": "clock to output", "falling_edge": "clock to output",
-             "clear": "asynchronous to output", "preset": "asynchronous to output"}
+             "clear": "asynchronous to output", "preset": "asynchronous to output",
+             "combinational": "data to output"}
 TABLE_FIGURES = {"cell_rise": "delay", "cell_fall": "delay",
                  "rise_transition": "transition", "fall_transition": "transition"}
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -142,8 +150,8 @@ def read_constraints(path):
         arc_class = row["class"]
         if arc_class not in CONSTRAINT_CLASSES:
             raise HistogramError("%s has class %r, not one of %s" % (where, arc_class, ", ".join(CONSTRAINT_CLASSES)))
-        expected = CLASS_PREFIX.get(arc_class, arc_class + "_")
-        if not row["timing_type"].startswith(expected) or not CONSTRAINT_TYPE.fullmatch(row["timing_type"]):
+        if (not row["timing_type"].startswith(CLASS_PREFIX[arc_class])
+                or not CONSTRAINT_TYPE.fullmatch(row["timing_type"])):
             raise HistogramError("%s has timing type %s in class %s" % (where, row["timing_type"], arc_class))
         if row["table"] not in CONSTRAINT_TABLES:
             raise HistogramError("%s has table %r" % (where, row["table"]))
@@ -162,7 +170,22 @@ def read_constraints(path):
         points.append(Point(arc_class, row["cell"], "%s-%s" % (row["related_pin"], row["pin"]), row["timing_type"],
                             row["table"], " ".join(str(i) for i in index), float(row["own_ps"]),
                             float(row["kit_ps"]), row["floored"]))
+    mixed_kinds(path, points)
     return points
+
+
+def mixed_kinds(path, points):
+    """Fail on a cell with both a flip-flop's and a latch's setup or hold points, because a cell
+    has one sequential element and one of the two labels is wrong."""
+    classes = {}
+    for point in points:
+        classes.setdefault(point.cell, set()).add(point.arc_class)
+    for cell, names in sorted(classes.items()):
+        flop = sorted(names.intersection(FLOP_DATA_CLASSES))
+        latch = sorted(names.intersection(LATCH_DATA_CLASSES))
+        if flop and latch:
+            raise HistogramError("%s: %s has points in class %s of a flip-flop and in class %s of a latch"
+                                 % (path, cell, " and ".join(flop), " and ".join(latch)))
 
 
 def worst_point(points):
@@ -289,8 +312,7 @@ def markdown_table(result):
                         _where(worst)))
     lines.append("")
     if result["constraints"] is None:
-        lines.append("Constraints were not given, so the setup, hold, recovery, removal and pulse-width classes "
-                     "are not shown.")
+        lines.append("Constraints were not given, so the %s classes are not shown." % ", ".join(CONSTRAINT_CLASSES))
     else:
         lines.append("Constraint points come from `%s`. %d pulse-width points at the full-ramp floor in both "
                      "libraries were left out of the medians and histograms." % (result["constraints"], floored))

@@ -8,7 +8,9 @@ CRITERION = (
     "Constraints are bisected to %.1f ps. A check whose correct outcome is an output change passes "
     "while the output's delay after the reference edge stays within %d%% of its value at a relaxed "
     "offset, the output reaches %d%% of its new level and still holds it when the window ends. "
-    "Removal passes while the output and the output stage's gate move less than %d%% of the swing. "
+    "A latch's setup is timed from the data edge instead, so its delay is the transparent delay from "
+    "data to output. Removal and a latch's hold pass while the output and the output stage's gate "
+    "move less than %d%% of the swing. "
     "A non-sequential check of set against reset passes while the pin released last decides the "
     "stored value, the output ending within %d%% of the swing from the level that pin forces. "
     "A pulse width is never less than the full ramp of its edges."
@@ -288,6 +290,7 @@ ARC_TABLES = {
     "falling_edge": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
     "clear": ("cell_fall", "fall_transition"),
     "preset": ("cell_rise", "rise_transition"),
+    "combinational": ("cell_rise", "rise_transition", "cell_fall", "fall_transition"),
 }
 
 

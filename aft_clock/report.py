@@ -5,6 +5,7 @@ from pathlib import Path
 
 from aft_clock import left_out
 from aft_clock.characterize import CharacterizeError, measurement_path
+from aft_clock.dominance import VERILOG, applicable, describe
 from aft_clock.equations import read_cell
 from aft_clock.liberty import CRITERION
 
@@ -134,10 +135,90 @@ def count_lines(cell, count):
                                        else "in this run"), ""]
 
 
+DOMINANCE_KEYS = ("agrees", "silicon", "equation", "liberty", "set_reset_active", "clear_preset_var1",
+                  "clear_preset_var2", "message", "netlist")
+
+
+def read_dominance(path, corner):
+    """Results of the dominance check by cell, or None when the check wrote no file."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterizeError("%s is not JSON: %s" % (path, error)) from None
+    results = figures.get("cells") if isinstance(figures, dict) else None
+    if not isinstance(results, list):
+        raise CharacterizeError("%s has no list of cells" % path)
+    if figures.get("corner") != corner:
+        raise CharacterizeError("%s is of corner %r, not %s" % (path, figures.get("corner"), corner))
+
+    found = {}
+    for number, result in enumerate(results, 1):
+        where = "%s: cell %d" % (path, number)
+        if not isinstance(result, dict) or not isinstance(result.get("cell"), str) or not result["cell"]:
+            raise CharacterizeError("%s has no cell name" % where)
+        if type(result.get("applicable")) is not bool:
+            raise CharacterizeError("%s (%s) does not say whether the check applies" % (where, result["cell"]))
+        if result["applicable"]:
+            missing = [key for key in DOMINANCE_KEYS if key not in result]
+            if missing or type(result["agrees"]) is not bool:
+                raise CharacterizeError("%s (%s) lacks %s" % (where, result["cell"],
+                                                              ", ".join(missing) or "a true or false agrees"))
+            if not result["agrees"] and not result["message"]:
+                raise CharacterizeError("%s (%s) disagrees with no message" % (where, result["cell"]))
+        if result["cell"] in found:
+            raise CharacterizeError("%s holds %s twice" % (path, result["cell"]))
+        found[result["cell"]] = result
+    return found
+
+
+def dominance_lines(cells, results, source):
+    """One paragraph per cell on the dominance check: nothing to do without a set and reset
+    pair, else the check's result from its file."""
+    lines = ["## Set and reset dominance", ""]
+    for cell in cells:
+        result = None if results is None else results.get(cell.name)
+        if not applicable(cell):
+            if result is not None and result["applicable"]:
+                raise CharacterizeError("%s holds a dominance result of %s, which has no set and reset pair"
+                                        % (source, cell.name))
+            lines += ["%s has no set and reset pair, so the dominance check has nothing to do for it."
+                      % cell.name, ""]
+            continue
+        if results is None:
+            lines += ["%s is absent, so this report does not show the dominance check of %s. Run "
+                      "`make dominance` before the report to include it." % (source, cell.name), ""]
+            continue
+        if result is None:
+            lines += ["%s does not hold %s, so this report does not show its dominance check."
+                      % (source, cell.name), ""]
+            continue
+        if not result["applicable"]:
+            raise CharacterizeError("%s says that %s has no set and reset pair, but its equation file gives both"
+                                    % (source, cell.name))
+        if not result["agrees"]:
+            lines += ["The dominance check of %s failed. %s" % (cell.name, result["message"]), ""]
+            continue
+        text = ("With set and reset both asserted, %s reads %s in ngspice (%s netlist), as SET_RESET_ACTIVE = %s "
+                "in the equation file (%s) and clear_preset_var1 %s and clear_preset_var2 %s in the library (%s) "
+                "give. %s%s." % (cell.name, describe(result["silicon"]), result["netlist"],
+                                 result["set_reset_active"], describe(result["equation"]),
+                                 result["clear_preset_var1"], result["clear_preset_var2"],
+                                 describe(result["liberty"]), VERILOG[:1].upper(), VERILOG[1:]))
+        if result.get("note"):
+            text += " Note that %s." % result["note"]
+        lines += [text, ""]
+    return lines
+
+
 def write_report(cell_paths, corner, build="build", signoff_report=None):
     measurements = []
+    cells = []
     for path in cell_paths:
-        name = read_cell(path).name
+        cells.append(read_cell(path))
+        name = cells[-1].name
         source = measurement_path(build, corner, name)
         if not source.is_file():
             raise CharacterizeError("no measurement file %s" % source)
@@ -204,6 +285,9 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             if usage is None or not any(r["kind"] == "surrogate" for r in measurement["results"]):
                 continue
             lines += count_lines(measurement["cell"], surrogate_count(measurement["results"], usage))
+
+    dominance = Path(build) / "report" / ("dominance_%s.json" % corner)
+    lines += dominance_lines(cells, read_dominance(dominance, corner), dominance)
 
     lines += ["## ngspice runs", "", "| bench | processes | transients | CPU seconds | from cache |",
               "|---|---|---|---|---|"]

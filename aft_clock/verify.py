@@ -12,7 +12,8 @@ import numpy as np
 import sympy
 
 from aft_clock import registry, spice
-from aft_clock.benches.flop import RELAXED, FlopTimeline
+from aft_clock.benches import kinds
+from aft_clock.benches.flop import RELAXED
 from aft_clock.benches.states import asynchronous_pins, forced_value
 from aft_clock.conditions import checks as generated_checks
 from aft_clock.equations import read_cell
@@ -256,7 +257,7 @@ class Experiments:
     """Trials of each experiment in one side state."""
 
     def __init__(self, bench, cell, element, fast_slew, load_pf):
-        self.flop = FlopTimeline(bench, cell, element, fast_slew)
+        self.flop = kinds.of(element).timeline(bench, cell, element, fast_slew)
         self.bench = bench
         self.cell = cell
         self.element = element
@@ -596,10 +597,17 @@ def verify(cell_paths, corner, build="build", netlists=None, workers=None, comma
                    "failures": decision.failures, "checks": decision.records}
         report["cells"].append(summary)
         failures.extend(decision.failures)
-        print("verify: %s: %d conditions, %d states judged in %d experiments (%d side states), "
-              "%d ngspice transients, %.1f s ngspice CPU, %.1f s Python CPU, %d failures"
-              % (cell.name, len(checks), decision.states, len(jobs), summary["experiment_states"], transients,
-                 spice_cpu, python_cpu, len(decision.failures)), file=sys.stderr, flush=True)
+        allowed = sum(entry["allowed"] for record in decision.records for entry in record["states"])
+        summary["allowed_states"], summary["excluded_states"] = allowed, decision.states - allowed
+        summary["unconditional"] = [check_title(check) for check in checks if check.when is None]
+        print("verify: %s: %d conditions, %d states judged (%d allowed, %d excluded) in %d experiments "
+              "(%d side states), %d ngspice transients, %.1f s ngspice CPU, %.1f s Python CPU, %d failures"
+              % (cell.name, len(checks), decision.states, allowed, decision.states - allowed, len(jobs),
+                 summary["experiment_states"], transients, spice_cpu, python_cpu, len(decision.failures)),
+              file=sys.stderr, flush=True)
+        if summary["unconditional"]:
+            print("verify: %s: %d of its conditions always hold, so they have no excluded state to run"
+                  % (cell.name, len(summary["unconditional"])), file=sys.stderr, flush=True)
 
     report["failures"] = failures
     report["wall_seconds"] = round(time.time() - started, 1)

@@ -6,8 +6,9 @@ the test or run that covers it. Findings 1 to 14 are those of "Design review of 
 and its second part, "Review of the netlist change after the first cell". Cases R1 to R6 come
 from a second reading of the plan and the specification, cases P1 to P23 were found while
 building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
-and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, and cases E1 to
-E14 from the second review of the built project and its repairs. "Not
+and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
+E14 from the second review of the built project and its repairs, and cases L1 to L7 while adding
+the latch dlxtp_1. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -26,7 +27,8 @@ it open. "The CI run" is the run that doc/results.md describes.
      - high
      - Fixed. The criterion follows the outcome class (the output changes after the reference
        edge, or the output and the output stage's gate hold). The relaxed end must show the
-       expected outcome and the scan finds the other end. The latch classes are not built yet.
+       expected outcome and the scan finds the other end. Latch setup and hold have outcome classes
+       of their own (rows L1 and L2).
      - dfrtp_4 removal (holds) and setup, hold, recovery, pulse width (changes) in every CI run;
        ``tests/test_bisect.py``. Latch benches: pending row of dlxtp_1.
    * - 2
@@ -571,3 +573,59 @@ it open. "The CI run" is the run that doc/results.md describes.
      - low
      - Fixed. Such a sample fails the reading.
      - ``tests/test_dominance.py``.
+   * - L1
+     - The flip-flop criterion timed dlxtp_1's D setup from the closing GATE edge and gave -28.8
+       and -69.6 ps at 10 ps edges, against the kit's +194.9 and +37.4 ps (probe of commit
+       7a0b80a).
+     - high
+     - Fixed. A latch's setup is timed from the D edge, so the 10% pushout applies to the
+       transparent delay from D to Q, and Q must still hold the new value after GATE closes.
+       Latch setup is a class of its own in the constraint study.
+     - ``tests/test_latch.py``; the latch setup class of the constraint study in every CI run.
+   * - L2
+     - The flip-flop hold bench stopped at the relaxed offset of dlxtp_1's hold, because it
+       expects the output to change.
+     - high
+     - Fixed. A latch's hold is an output-holds check. GATE closes with D at the old level, and D
+       moves after the closing edge, or before it where the value is negative.
+     - ``tests/test_latch.py``; the latch hold class of the constraint study in every CI run.
+   * - L3
+     - The Liberty writer had no ``combinational`` arc type, so the transparent arc D to Q could
+       not be written.
+     - medium
+     - Fixed.
+     - ``tests/test_liberty.py`` (OpenSTA and Yosys read a latch cell with its D to Q arc and
+       give no warning).
+   * - L4
+     - The architecture's section "Finding the stages" says that D gates the driver stage of D to
+       Q directly. In the extracted dlxtp_1, D reaches the storage node a_560_47 through its own
+       inverter (a_299_47) and the clocked inverter, and a_560_47 drives the inverter onto Vi
+       (a_713_21).
+     - low
+     - The stage finder treats D to Q like a clock arc, with D's inverter as the input stage and
+       a_560_47 as the recorded Vd. All four arcs of dlxtp_1 come from the surrogate.
+     - The unseen-point study in every CI run.
+   * - L5
+     - dlxtp_1's hold misses the kit comparison with the output and the output stage's gate
+       judged, as the pushout table specifies. A probe that judged Q alone at the kit's 3 by 3
+       points put the class median at 20.0 ps, so the difference lies in the criterion, not in
+       the bench's state or timing.
+     - medium
+     - None in the criterion, which the specification fixes. ``hold_falling`` of D is left out of
+       the library and stands on ``signoff/pending`` with its figure.
+     - The constraint study measures the left-out group in every CI run.
+   * - L6
+     - The first latch states assumed a non-inverting data path. A latch that stores ``!D`` had no
+       setup or hold state, a latch that stores ``A ^ B`` was timed with B low only, and its
+       transparent arcs came out with both senses.
+     - low
+     - Fixed. Setup and hold keep the first state of each pair of old and new stored values, and
+       a data pin that moves the output both ways is refused with its name.
+     - ``tests/test_latch.py``.
+   * - L7
+     - The condition verifier runs no excluded state for dlxtp_1, because its three conditions
+       always hold.
+     - low
+     - None needed. The verifier prints the count of allowed and excluded states and names the
+       conditions that always hold.
+     - ``make verify`` in every CI run.

@@ -129,11 +129,16 @@ A check passes or fails by the correct outcome of its class.
 =========================  ================================  ==================================
 Outcome                    Checks                            Passes while
 =========================  ================================  ==================================
-output changes             setup, hold, recovery, pulse      delay within 10% of its relaxed
-                           widths                            value, output past 90% of its new
-                                                             level and still there at the end
-output holds               removal, enable checks whose      output and output-stage gate move
-                           data must not pass                less than 10% of the swing
+output changes             flip-flop setup and hold,         delay after the reference edge
+                           recovery, pulse widths            within 10% of its relaxed value,
+                                                             output past 90% of its new level
+                                                             and still there at the end
+output changes after the   latch setup against the closing   delay after the data edge within
+data edge                  edge                              10% of its relaxed value, output
+                                                             past 90% of its new level and
+                                                             still there at the end
+output holds               removal, latch hold, enable       output and output-stage gate move
+                           checks whose data must not pass   less than 10% of the swing
 pin released last wins     non-sequential setup and hold     output and output-stage gate end
                            of set against reset              within 10% of the swing of the
                                                              level that the last pin forces
@@ -144,6 +149,35 @@ The setup of SET_B against RESET_B is the least skew by which SET_B must be rele
 RESET_B, released last, to leave Q at 0. The hold is the least skew by which SET_B must be
 released after RESET_B for SET_B to win. Each point is bisected with CLK and D at every level,
 and the worst state is written.
+
+Latch benches
+~~~~~~~~~~~~~
+
+A latch (dlxtp_1) is a bench kind of its own. A latch bench starts with the enable active, so
+the operating point stores the data through the open latch, and the enable closes once before
+any measured edge. The checks and arcs of a latch are listed below.
+
+==================================  ==========================================================
+Group                               Bench
+==================================  ==========================================================
+D to Q, ``combinational``           GATE high, D swept, stored value the old one
+GATE to Q, ``rising_edge``          latch closed holding the old value, D at the new one,
+                                    GATE opened
+D ``setup_falling``                 GATE high from the start, D moved to the new level before
+                                    the closing edge, timed from the D edge
+D ``hold_falling``                  GATE high from the start, D moved after the closing edge
+                                    (before it where the value is negative), Q must hold
+GATE ``min_pulse_width`` high       latch closed holding the old value, a GATE pulse must let
+                                    the new value through
+==================================  ==========================================================
+
+Setup is timed from the data edge because the correct outcome is that the data passes, so the
+pushout applies to the transparent delay from D to Q. The kit's hold values are negative, which
+means that D may move shortly before GATE closes and still be held off. The dominance check has
+nothing to do for a latch without both a set and a reset.
+
+Table grid
+~~~~~~~~~~
 
 A constraint table holds the kit's three transitions on each axis and the middle of each
 interval (0.01, 0.255, 0.5, 1.0 and 1.5 ns at tt), because the kit's three points alone leave up to

@@ -49,14 +49,14 @@ def point(cell, name):
 
 def test_written_class_without_between_figure_fails():
     own = {HOLD: table(), RECOVERY: table()}
-    missing = classes_without_between(CELL, own, [point(CELL, "hold")])
+    missing = classes_without_between(CELL, own, [point(CELL, "hold")], "flipflop")
     assert missing == ["%s recovery is written with no between-points figure" % CELL]
 
 
 def test_another_cells_figure_does_not_count():
     own = {HOLD: table()}
-    assert classes_without_between(CELL, own, [point("sky130_fd_sc_hd__dfrtp_4", "hold")]) != []
-    assert classes_without_between(CELL, own, [point(CELL, "hold")]) == []
+    assert classes_without_between(CELL, own, [point("sky130_fd_sc_hd__dfrtp_4", "hold")], "flipflop") != []
+    assert classes_without_between(CELL, own, [point(CELL, "hold")], "flipflop") == []
 
 
 def result(pin, timing_type, values, edge="rise"):
@@ -67,7 +67,7 @@ def result(pin, timing_type, values, edge="rise"):
 def test_between_points_against_the_written_table_off_grid():
     written = Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[0.1, 0.2, 0.4], [0.3, 0.5, 0.8], [0.6, 0.9, 1.5]])
     bisected = [[0.25, 0.7], [0.5, 1.0]]
-    points, aside = between_points(CELL, [result("D", "hold_rising", bisected)], {HOLD: written}, {}, [])
+    points, aside = between_points(CELL, [result("D", "hold_rising", bisected)], {HOLD: written}, {}, [], "flipflop")
     assert aside == []
     assert [p["at_ns"] for p in points] == [[0.206, 0.206], [0.206, 1.1], [1.1, 0.206], [1.1, 1.1]]
     first = points[0]
@@ -86,10 +86,10 @@ def test_left_out_group_is_compared_with_its_record_and_kept_apart():
                                         "tables": ["rise_constraint"], "index_1": [0.01, 1.5],
                                         "index_2": [0.01, 1.5], "rise_constraint": [[0.1, 0.3], [0.2, 0.6]]}]}
     points, aside = between_points(CELL, [result("D", "setup_rising", [[0.1, 0.2], [0.3, 0.4]])], {}, record,
-                                   [ENTRY])
+                                   [ENTRY], "flipflop")
     assert points == [] and len(aside) == 4
 
 
 def test_between_result_of_a_table_that_is_nowhere_fails():
     with pytest.raises(StudyError, match="the library lacks"):
-        between_points(CELL, [result("D", "hold_rising", [[0.1, 0.2], [0.3, 0.4]])], {}, {}, [])
+        between_points(CELL, [result("D", "hold_rising", [[0.1, 0.2], [0.3, 0.4]])], {}, {}, [], "flipflop")

@@ -7,8 +7,9 @@ import pytest
 
 from aft_clock.characterize import off_grid
 from aft_clock.studies.constraints import (KIT_BOUND_PS, Key, StudyError, Table, against_kit, between_failures,
-                                           floored, interpolate, kit_failures, kit_medians, kit_tables, own_tables,
-                                           worst_between)
+                                           between_points, check_class, classes_without_between, floored,
+                                           interpolate, kit_failures, kit_medians, kit_tables, own_tables,
+                                           sequential_kind, unmatched_kit_tables, worst_between)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -55,7 +56,7 @@ def test_one_difference_against_a_hand_calculation():
     own = {SETUP: Table([0.01, 0.255, 0.5, 1.0, 1.5], [0.01, 0.255, 0.5, 1.0, 1.5],
                         [[0.0721 + 0.001 * k for k in range(5)]] * 5)}
     kit = {SETUP: Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[0.0606, 0.1, 0.2]] * 3)}
-    points = against_kit(CELL, "tt", own, kit, 0.6)
+    points = against_kit(CELL, "tt", own, kit, 0.6, "flipflop")
     print("constraints: own 72.1 ps at the first point, kit 60.6 ps, so 11.5 ps apart")
     first = points[0]
     assert (first["own_ps"], first["kit_ps"]) == (pytest.approx(72.1), pytest.approx(60.6))
@@ -67,13 +68,13 @@ def test_one_difference_against_a_hand_calculation():
 def test_own_table_without_a_kit_counterpart_fails():
     other = Key(CELL, "D", "CLK", "hold_rising", "rise_constraint")
     with pytest.raises(StudyError, match="hold_rising of D against CLK, rise_constraint has no counterpart"):
-        against_kit(CELL, "tt", {other: CORNERS}, {SETUP: CORNERS}, 0.6)
+        against_kit(CELL, "tt", {other: CORNERS}, {SETUP: CORNERS}, 0.6, "flipflop")
 
 
 def test_own_table_without_a_kit_point_fails():
     short = Table([0.01, 1.5], [0.01, 1.5], [[1.0, 2.0], [3.0, 4.0]])
     with pytest.raises(StudyError, match="lacks the kit's (related|constrained) transition 0.5"):
-        against_kit(CELL, "tt", {SETUP: short}, {SETUP: CORNERS}, 0.6)
+        against_kit(CELL, "tt", {SETUP: short}, {SETUP: CORNERS}, 0.6, "flipflop")
 
 
 def test_floor_is_left_out_only_when_both_libraries_hold_it():
@@ -82,7 +83,7 @@ def test_floor_is_left_out_only_when_both_libraries_hold_it():
     assert not floored(SETUP, 0.5, 0.5 / 0.6, 0.6)
     own = {WIDTH: Table([0.01, 0.5, 1.5], None, [0.194, 0.5 / 0.6, 1.5 / 0.6])}
     kit = {WIDTH: Table([0.01, 0.5, 1.5], None, [0.197, 0.9, 1.5 / 0.6])}
-    points = against_kit(CELL, "tt", own, kit, 0.6)
+    points = against_kit(CELL, "tt", own, kit, 0.6, "flipflop")
     print("constraints: the kit above its floor at 0.5 ns keeps that point in")
     assert [p["floored"] for p in points] == [False, False, True]
     medians = kit_medians(points)
@@ -201,3 +202,146 @@ def test_missing_or_garbled_library_fails(tmp_path):
     garbled.write_text((ROOT / "liberty" / "aftclock_tt.lib").read_text().replace("values(", "values(((", 1))
     with pytest.raises(StudyError, match="cannot parse"):
         own_tables(garbled, CELL)
+
+
+# Latch setup and hold
+
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+LATCH_SETUP = Key(LATCH, "D", "GATE", "setup_falling", "rise_constraint")
+LATCH_HOLD = Key(LATCH, "D", "GATE", "hold_falling", "fall_constraint")
+LATCH_WIDTH = Key(LATCH, "GATE", "GATE", "min_pulse_width", "rise_constraint")
+GRID = [0.01, 0.5, 1.5]
+
+
+def flat(value):
+    return Table(GRID, GRID, [[value] * 3 for _ in GRID])
+
+
+def test_element_kind_comes_from_the_equation_file():
+    for name, kind in (("sky130_fd_sc_hd__dlxtp_1", "latch"), ("sky130_fd_sc_hd__dfrtp_4", "flipflop"),
+                       ("sky130_fd_sc_hd__dfbbp_1", "flipflop")):
+        print("constraints: %s has a %s" % (name, kind))
+        assert sequential_kind(ROOT / "cells" / (name + ".eqn")) == (name, kind)
+
+
+def test_missing_or_garbled_equation_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="cannot read equation file"):
+        sequential_kind(tmp_path / "none.eqn")
+    with pytest.raises(StudyError, match="syntax error"):
+        sequential_kind(ROOT / "tests" / "fixtures" / "garbled_dtb10.eqn")
+    combinational = tmp_path / "inverter.eqn"
+    combinational.write_text("NAME = INVERTER;\nINORDER = A;\nOUTORDER = Y;\nEQUATION\nY = !A;\nENDEQUATION;\n")
+    with pytest.raises(StudyError, match="one sequential element, not 0"):
+        sequential_kind(combinational)
+
+
+def test_latch_and_flop_setup_of_one_timing_type_land_in_different_classes():
+    print("constraints: setup_falling and hold_falling of a latch and of a falling-edge flip-flop")
+    flop = Key("sky130_fd_sc_hd__dfrtn_1", "D", "CLK_N", "setup_falling", "rise_constraint")
+    assert check_class("setup_falling", "latch") == "latch setup"
+    assert check_class("setup_falling", "flipflop") == "setup"
+    assert check_class("hold_falling", "latch") == "latch hold"
+    assert check_class("hold_falling", "flipflop") == "hold"
+    assert check_class("min_pulse_width", "latch") == "pulse width"
+    latch_points = against_kit(LATCH, "tt", {LATCH_SETUP: flat(0.1)}, {LATCH_SETUP: flat(0.09)}, 0.6, "latch")
+    flop_points = against_kit(flop.cell, "tt", {flop: flat(0.1)}, {flop: flat(0.09)}, 0.6, "flipflop")
+    assert {p["class"] for p in latch_points} == {"latch setup"}
+    assert {p["class"] for p in flop_points} == {"setup"}
+    medians = kit_medians(latch_points + flop_points)
+    assert sorted(medians) == ["latch setup", "setup"]
+    assert medians["latch setup"]["count"] == 9 and medians["setup"]["count"] == 9
+
+
+def test_unknown_kind_or_timing_type_fails():
+    with pytest.raises(StudyError, match="element kind 'nokit'"):
+        check_class("setup_falling", "nokit")
+    with pytest.raises(StudyError, match="combinational is no constraint"):
+        check_class("combinational", "latch")
+    with pytest.raises(StudyError, match="element kind"):
+        against_kit(LATCH, "tt", {LATCH_SETUP: flat(0.1)}, {LATCH_SETUP: flat(0.1)}, 0.6, "")
+
+
+@pytest.mark.parametrize("key, name", [(LATCH_SETUP, "latch setup"), (LATCH_HOLD, "latch hold")])
+@pytest.mark.parametrize("median, passes", [(24.99, True), (25.01, False)])
+def test_latch_class_median_just_under_and_past_twenty_five_picoseconds(key, name, median, passes):
+    print("constraints: %s of %s, median %.2f ps from the kit %s" % (name, LATCH, median,
+                                                                    "passes" if passes else "fails"))
+    bound = KIT_BOUND_PS["extracted"]
+
+    # own above the kit in one table and below it in the other, each order of the points
+    for sign in (1, -1):
+        own = Table(GRID, GRID, [[0.2 + sign * median / 1000, 0.2 + sign * (median - 20) / 1000,
+                                  0.2 + sign * (median + 30) / 1000]] * 3)
+        points = against_kit(LATCH, "tt", {key: own}, {key: flat(0.2)}, 0.6, "latch")
+        for order in (points, points[::-1]):
+            medians = kit_medians(order)
+            assert list(medians) == [name]
+            assert medians[name]["median_ps"] == pytest.approx(median, abs=1e-6)
+            missed = kit_failures(medians, bound)
+            assert (name not in missed) is passes
+            if not passes:
+                assert missed[name] == "%s median %.1f ps against the kit, past 25 ps" % (name, median)
+
+
+def test_latch_class_fails_alone_beside_a_flop_class_that_passes():
+    points = [point("latch setup", 25.1, 0.0), point("setup", 24.9, 0.0), point("latch hold", 0.0, 24.9),
+              point("hold", 0.0, 25.1)]
+    for order in (points, points[::-1]):
+        assert sorted(kit_failures(kit_medians(order), KIT_BOUND_PS["extracted"])) == ["hold", "latch setup"]
+
+
+def test_latch_between_points_just_inside_and_past_ten_picoseconds():
+    for name in ("latch setup", "latch hold"):
+        print("constraints: %s, written table 9.9 and 10.1 ps from bisection" % name)
+        assert between_failures({name: between(name, 109.9, 100.0)}) == {}
+        assert between_failures({name: between(name, 90.1, 100.0)}) == {}
+        assert name in between_failures({name: between(name, 110.1, 100.0)})
+        assert name in between_failures({name: between(name, 89.9, 100.0)})
+
+
+def test_worst_between_points_is_taken_per_class_in_both_orders():
+    print("constraints: a flop setup 12 ps off fails setup alone; the latch setup's worst is 9 ps")
+    rows = [between("setup", 112, 100), between("latch setup", 100, 109), between("latch setup", 100, 95)]
+    for order in (rows, rows[::-1]):
+        worst = worst_between(order)
+        assert worst["latch setup"]["bisected_ps"] == 109 and worst["setup"]["bisected_ps"] == 100
+        assert sorted(between_failures(worst)) == ["setup"]
+
+
+def latch_result(timing_type, edge, values):
+    return {"pin": "D", "related_pin": "GATE", "timing_type": timing_type, "edge": edge,
+            "index_1": [0.206, 1.1], "index_2": [0.206, 1.1], "values": values}
+
+
+def test_between_points_of_a_latch_carry_its_classes():
+    own = {LATCH_SETUP: flat(0.1), LATCH_HOLD: flat(-0.05)}
+    results = [latch_result("setup_falling", "rise", [[0.1, 0.1], [0.1, 0.1]]),
+               latch_result("hold_falling", "fall", [[-0.05, -0.05], [-0.05, -0.05]])]
+    points, aside = between_points(LATCH, results, own, {}, [], "latch")
+    assert aside == [] and len(points) == 8
+    assert sorted({p["class"] for p in points}) == ["latch hold", "latch setup"]
+    assert classes_without_between(LATCH, own, points, "latch") == []
+
+
+def test_latch_class_without_between_figure_fails():
+    own = {LATCH_SETUP: flat(0.1), LATCH_HOLD: flat(-0.05)}
+    flop_named = [{"cell": LATCH, "class": "setup"}, {"cell": LATCH, "class": "hold"}]
+    missing = classes_without_between(LATCH, own, flop_named, "latch")
+    print(missing)
+    assert missing == ["%s latch hold is written with no between-points figure" % LATCH,
+                       "%s latch setup is written with no between-points figure" % LATCH]
+    assert classes_without_between(LATCH, own, [{"cell": LATCH, "class": "latch setup"}], "latch") == [
+        "%s latch hold is written with no between-points figure" % LATCH]
+
+
+def test_latch_kit_table_missing_from_the_library_fails():
+    kit = {LATCH_SETUP: flat(0.1), LATCH_HOLD: flat(0.1), LATCH_WIDTH: Table(GRID, None, [0.2, 0.8, 2.5])}
+    missing = unmatched_kit_tables(LATCH, {LATCH_SETUP: flat(0.1), LATCH_WIDTH: kit[LATCH_WIDTH]}, kit, [])
+    assert missing == ["%s has no counterpart in the library, and liberty/left_out.toml does not name it"
+                       % LATCH_HOLD.label()]
+
+
+def test_latch_table_without_a_kit_point_fails():
+    short = Table([0.01, 1.5], [0.01, 1.5], [[0.1, 0.1], [0.1, 0.1]])
+    with pytest.raises(StudyError, match="lacks the kit's (related|constrained) transition 0.5"):
+        against_kit(LATCH, "tt", {LATCH_HOLD: short}, {LATCH_HOLD: flat(0.1)}, 0.6, "latch")

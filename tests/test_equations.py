@@ -381,6 +381,39 @@ def test_field_value_kinds():
     fails(FLOP.format("Q = FLIPFLOP(DATA = D * S, CLOCK = CLK);\nQN = !Q;"), "5:23", "syntax error")
 
 
+@pytest.mark.parametrize("field, where, words", [
+    ("ENABLE = & CLK", "5:30", "syntax error: unexpected '&'"),
+    ("ENABLE = ", "5:30", "syntax error: unexpected ')'"),
+    ("ENABLE CLK", "5:28", "syntax error: unexpected 'CLK', expected '='"),
+    ("ENABLE = CLK CLK", "5:34", "syntax error: unexpected 'CLK'"),
+    ("ENABLE = CLK * D", "5:34", "syntax error: unexpected '*'"),
+    ("ENABLE = !!CLK", "5:31", "syntax error: unexpected '!'"),
+    ("ENABLE = 1", "5:30", "field ENABLE takes a signal name, not 1"),
+    ("ENABLE = CK", "5:30", "undeclared signal CK"),
+    ("ENABEL = CLK", "5:21", "unknown field ENABEL in LATCH"),
+    ("ENABLE = CLK, ENABLE = D", "5:35", "field ENABLE given twice"),
+], ids=["operator", "empty", "no_equals", "two_names", "expression", "double_negation", "number", "undeclared",
+        "misspelt", "twice"])
+def test_garbled_latch_enable(field, where, words):
+    print("latch with ENABLE field %r" % field)
+    fails(FLOP.format(f"Q = LATCH(DATA = D, {field});\nQN = !Q;"), where, words)
+
+
+@pytest.mark.parametrize("name, where, words", [
+    ("latch_garbled_enable.eqn", "6:30", "syntax error: unexpected '&'"),
+    ("latch_misspelt_enable.eqn", "6:21", "unknown field ENABEL in LATCH"),
+])
+def test_garbled_latch_enable_file_fails(name, where, words):
+    path = CASES / name
+    print("reading %s" % path)
+    with pytest.raises(EquationError) as info:
+        read_cell(path)
+    message = str(info.value)
+    assert message.startswith(f"{path}:{where}: "), message
+    assert words in message, message
+    assert (info.value.filename, f"{info.value.line}:{info.value.column}") == (str(path), where)
+
+
 def test_missing_file(tmp_path):
     path = tmp_path / "missing.eqn"
     with pytest.raises(EquationError) as info:

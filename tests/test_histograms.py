@@ -13,6 +13,8 @@ from aft_clock.histograms import (BIN_PERCENT, BIN_PS, CONSTRAINT_CLASSES, DELAY
 CASES = Path(__file__).resolve().parent / "cases"
 REFERENCE = CASES / "histogram_reference.csv"
 CONSTRAINTS = CASES / "histogram_constraints.json"
+LATCH_REFERENCE = CASES / "latch_reference.csv"
+LATCH_CONSTRAINTS = CASES / "latch_constraints.json"
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +135,8 @@ def test_constraint_rows_of_the_csv_are_counted_not_binned():
     points, constraint_rows = read_reference(REFERENCE)
     print("histograms: the case csv holds 12 delay rows and 3 constraint rows (one with kit value 0)")
     assert constraint_rows == 3 and len(points) == 12
-    assert {p.arc_class for p in points} == set(DELAY_CLASSES)
+    assert {p.arc_class for p in points} == {"clock to output delay", "clock to output transition",
+                                             "asynchronous to output delay", "asynchronous to output transition"}
 
 
 def test_constraints_not_given(tmp_path):
@@ -256,3 +259,149 @@ def test_command_fails_without_the_reference(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert code == 1 and "no reference csv" in error
+
+
+# Latch classes and the data-to-output arc
+
+@pytest.fixture(scope="module")
+def latch_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch_report")
+    return error_histograms(LATCH_REFERENCE, LATCH_CONSTRAINTS, folder, "tt")
+
+
+def test_class_lists_hold_the_new_classes():
+    assert "data to output delay" in DELAY_CLASSES and "data to output transition" in DELAY_CLASSES
+    assert "latch setup" in CONSTRAINT_CLASSES and "latch hold" in CONSTRAINT_CLASSES
+
+
+def test_combinational_rows_of_the_csv_are_data_to_output():
+    points, constraint_rows = read_reference(LATCH_REFERENCE)
+    print("histograms: the latch csv holds 5 combinational rows, 1 rising_edge row and 3 constraint rows")
+    assert constraint_rows == 3 and len(points) == 6
+    classes = [p.arc_class for p in points]
+    assert classes.count("data to output delay") == 3 and classes.count("data to output transition") == 2
+    assert classes.count("clock to output delay") == 1
+    assert {p.arc for p in points if p.arc_class.startswith("data")} == {"D-Q"}
+
+
+def test_hand_figures_of_the_data_to_output_classes(latch_figures):
+    # delay errors in %: +5, -6, +1; transition errors +10, -5
+    print("histograms: data to output delay +5, -6, +1 % gives median +1 %, worst -6 %")
+    delay_row = latch_figures["classes"]["data to output delay"]
+    assert delay_row["unit"] == "%" and delay_row["count"] == 3
+    assert delay_row["median"] == pytest.approx(1.0, abs=1e-9)
+    assert delay_row["worst"]["error"] == pytest.approx(-6.0, abs=1e-9)
+    assert delay_row["worst"]["table"] == "cell_fall" and delay_row["worst"]["index"] == "0 1"
+    assert delay_row["bins"] == [(-6.0, -4.0, 1), (0.0, 2.0, 1), (4.0, 6.0, 1)]
+    transition = latch_figures["classes"]["data to output transition"]
+    assert transition["count"] == 2 and transition["median"] == pytest.approx(2.5, abs=1e-9)
+    assert transition["worst"]["error"] == pytest.approx(10.0, abs=1e-9)
+    assert latch_figures["classes"]["clock to output delay"]["count"] == 1
+
+
+def test_hand_figures_of_the_latch_classes(latch_figures):
+    print("histograms: latch setup +20, -5, +30 ps gives median +20 ps; latch hold -20, +5 ps gives -7.5 ps")
+    setup = latch_figures["classes"]["latch setup"]
+    assert setup["unit"] == "ps" and setup["count"] == 3
+    assert setup["median"] == pytest.approx(20.0, abs=1e-9)
+    assert setup["worst"]["error"] == pytest.approx(30.0, abs=1e-9) and setup["worst"]["index"] == "2 2"
+    assert setup["bins"] == [(-10.0, 0.0, 1), (20.0, 30.0, 1), (30.0, 40.0, 1)]
+    hold = latch_figures["classes"]["latch hold"]
+    assert hold["count"] == 2 and hold["median"] == pytest.approx(-7.5, abs=1e-9)
+    assert hold["worst"]["error"] == pytest.approx(-20.0, abs=1e-9) and hold["worst"]["arc"] == "GATE-D"
+    width = latch_figures["classes"]["pulse width"]
+    assert width["count"] == 1 and width["floored"] == 1
+
+
+def test_latch_worst_points_from_the_file_in_both_orders(tmp_path):
+    print("histograms: latch setup worst +30 ps and latch hold worst -20 ps with the points in either order")
+    for order in ("as written", "reversed"):
+        path = written(tmp_path, latch_text(lambda kit: kit.reverse() if order == "reversed" else None),
+                       "constraints_tt.json")
+        points = read_constraints(path)
+        setup = worst_point([p for p in points if p.arc_class == "latch setup"])
+        hold = worst_point([p for p in points if p.arc_class == "latch hold"])
+        assert (setup.index, setup.error) == ("2 2", pytest.approx(30.0, abs=1e-9)), order
+        assert (hold.index, hold.error) == ("0 0", pytest.approx(-20.0, abs=1e-9)), order
+
+
+def test_flop_setup_of_the_same_file_stays_in_its_own_class(latch_figures):
+    print("histograms: the dfrtp_4 setup point (+10 ps) is the only one of class setup")
+    setup = latch_figures["classes"]["setup"]
+    assert setup["count"] == 1 and setup["median"] == pytest.approx(10.0, abs=1e-9)
+    assert setup["worst"]["cell"] == "sky130_fd_sc_hd__dfrtp_4"
+    hold = latch_figures["classes"]["hold"]
+    assert hold["count"] == 1 and hold["worst"]["cell"] == "sky130_fd_sc_hd__dfrtp_4"
+
+
+def test_latch_pngs_and_markdown_rows(latch_figures):
+    for name in ("latch setup", "latch hold", "data to output delay", "data to output transition"):
+        path = Path(latch_figures["classes"][name]["png"])
+        print("histograms: %s -> %s" % (name, path.name))
+        assert path.name == "histogram_tt_%s.png" % name.replace(" ", "_")
+        assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    text = markdown_table(latch_figures)
+    assert ("| latch setup | 3 | +20.00 ps | 28.00 ps | +30.00 ps | sky130_fd_sc_hd__dlxtp_1 GATE-D setup_falling "
+            "rise_constraint (2 2) |") in text
+    assert "| data to output delay | 3 | +1.00 % |" in text
+
+
+def latch_text(change):
+    data = json.loads(LATCH_CONSTRAINTS.read_text())
+    change(data["kit"])
+    return json.dumps(data)
+
+
+def relabel(index, **fields):
+    return lambda kit: kit[index].update(fields)
+
+
+@pytest.mark.parametrize("text, message", [
+    (latch_text(relabel(0, timing_type="hold_falling")),
+     "kit point 1 has timing type hold_falling in class latch setup"),
+    (latch_text(relabel(3, timing_type="setup_falling")),
+     "kit point 4 has timing type setup_falling in class latch hold"),
+    (latch_text(relabel(0, timing_type="recovery_falling")), "kit point 1 has timing type recovery_falling"),
+    (latch_text(relabel(0, timing_type="setup_latch")), "kit point 1 has timing type setup_latch"),
+    (latch_text(relabel(0, timing_type="combinational")), "kit point 1 has timing type combinational"),
+    (latch_text(relabel(0, **{"class": "latch recovery"})), "kit point 1 has class 'latch recovery'"),
+    (latch_text(relabel(0, **{"class": "Latch setup"})), "kit point 1 has class 'Latch setup'"),
+    (latch_text(relabel(0, **{"class": "data to output delay"})), "kit point 1 has class"),
+    (latch_text(relabel(3, floored=True)), "kit point 4 is floored in class latch hold"),
+    (latch_text(relabel(0, **{"class": "setup"})), "dlxtp_1 has points in class setup of a flip-flop and in class "
+                                                   "latch hold and latch setup of a latch"),
+    (latch_text(relabel(4, **{"class": "hold"})), "dlxtp_1 has points in class hold of a flip-flop and in class "
+                                                  "latch hold and latch setup of a latch"),
+    (latch_text(relabel(8, **{"class": "latch hold"})), "dfrtp_4 has points in class setup of a flip-flop and "
+                                                        "in class latch hold of a latch"),
+    (latch_text(lambda kit: kit.reverse() or kit[0].update({"class": "latch setup", "timing_type": "setup_rising"})),
+     "dfrtp_4 has points in class setup of a flip-flop and in class latch setup of a latch"),
+])
+def test_garbled_latch_constraints_fail(tmp_path, text, message):
+    path = written(tmp_path, text, "constraints_tt.json")
+    with pytest.raises(HistogramError, match=message) as raised:
+        error_histograms(LATCH_REFERENCE, path, tmp_path / "report", "tt")
+    print("histograms: %s" % raised.value)
+    assert str(path) in str(raised.value)
+
+
+LATCH_ROW = "sky130_fd_sc_hd__dlxtp_1,D-Q,combinational,cell_rise,0 0,105,100\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (HEADER + LATCH_ROW.replace("combinational", "combinational_rise"), r":2: timing type combinational_rise"),
+    (HEADER + LATCH_ROW.replace("combinational", "transparent"), r":2: timing type transparent"),
+    (HEADER + LATCH_ROW.replace("cell_rise", "rise_constraint"), r":2: timing type combinational with table "
+                                                                  r"rise_constraint"),
+    (HEADER + LATCH_ROW.replace("cell_rise", "cell_rise_data"), r":2: timing type combinational"),
+    (HEADER + LATCH_ROW.replace("combinational,cell_rise", "setup_falling,cell_rise"),
+     r":2: timing type setup_falling"),
+    (HEADER + LATCH_ROW.replace(",100\n", ",0\n"), r":2: kit value 0"),
+    (HEADER + LATCH_ROW.replace(",105,", ",1o5,"), r":2: own_ps '1o5' is not a number"),
+])
+def test_garbled_latch_reference_fails(tmp_path, text, message):
+    path = written(tmp_path, text)
+    with pytest.raises(HistogramError, match=message) as raised:
+        read_reference(path)
+    print("histograms: %s" % raised.value)
+    assert str(path) in str(raised.value)

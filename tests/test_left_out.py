@@ -105,7 +105,7 @@ def test_left_out_group_just_past_the_bound(tmp_path, offset_ps, back):
     own = [[0.1, 0.2], [0.3, 0.4]]
     kit = [[value - offset_ps / 1000 for value in row] for row in own]
     data = dict(record(), checks=[check("D", "setup_rising", own)])
-    figures, failures = left_out_figures(data, listed(tmp_path), kit_of(kit), "tt", 0.6, 25.0)
+    figures, failures = left_out_figures(data, listed(tmp_path), kit_of(kit), "tt", 0.6, 25.0, "flipflop")
     assert figures[0]["median_ps"] == pytest.approx(offset_ps)
     assert bool(failures) is back
 
@@ -113,4 +113,4 @@ def test_left_out_group_just_past_the_bound(tmp_path, offset_ps, back):
 def test_left_out_group_missing_from_the_record_fails(tmp_path):
     data = dict(record(), checks=[check("D", "hold_rising")])
     with pytest.raises(StudyError, match="holds no"):
-        left_out_figures(data, listed(tmp_path), kit_of([[0.1, 0.2], [0.3, 0.4]]), "tt", 0.6, 25.0)
+        left_out_figures(data, listed(tmp_path), kit_of([[0.1, 0.2], [0.3, 0.4]]), "tt", 0.6, 25.0, "flipflop")

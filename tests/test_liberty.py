@@ -281,33 +281,141 @@ def test_clear_arc(library):
 
 # Readers
 
-def test_opensta_reads_without_warnings(library_file):
+def sta_pins(library_file, cell):
+    """Pins of a cell as OpenSTA lists them after read_liberty, with no warning or error."""
     sta = shutil.which("sta")
     assert sta is not None, "OpenSTA (sta) is not on the PATH"
     script = library_file.parent / "read.tcl"
     script.write_text("read_liberty %s\n"
                       "foreach pin [get_lib_pins %s/%s/*] { puts \"pin [get_full_name $pin]\" }\n"
-                      % (library_file, LIBRARY, CELL))
-    print("liberty: OpenSTA read_liberty")
+                      % (library_file, LIBRARY, cell))
+    print("liberty: OpenSTA read_liberty %s" % library_file)
     run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     problems = [line for line in output.splitlines() if re.search(r"(?i)\b(warning|error)\b", line)]
     assert problems == []
-    pins = re.findall(r"(?m)^pin (\S+)$", run.stdout)
-    assert {"CLK", "D", "RESET_B", "Q"} <= set(pins), output
+    return set(re.findall(r"(?m)^pin (\S+)$", run.stdout)), output
 
 
-def test_yosys_reads(library_file):
+def yosys_reads(library_file):
     yosys = shutil.which("yosys")
     assert yosys is not None, "yosys is not on the PATH"
-    print("liberty: Yosys read_liberty -lib")
+    print("liberty: Yosys read_liberty -lib %s" % library_file)
     run = subprocess.run([yosys, "-p", "read_liberty -lib %s" % library_file], capture_output=True, text=True,
                          timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Imported 1 cell types from liberty file." in run.stdout
     assert not re.search(r"(?m)^(ERROR|Warning)", output), output
+
+
+def test_opensta_reads_without_warnings(library_file):
+    pins, output = sta_pins(library_file, CELL)
+    assert {"CLK", "D", "RESET_B", "Q"} <= pins, output
+
+
+def test_yosys_reads(library_file):
+    yosys_reads(library_file)
+
+
+# Latch
+
+LATCH_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dlxtp_1.eqn"
+LATCH_CELL = "sky130_fd_sc_hd__dlxtp_1"
+
+
+@pytest.fixture(scope="module")
+def latch_context():
+    return Context(LATCH_PATH, "tt")
+
+
+@pytest.fixture(scope="module")
+def latch_results(latch_context):
+    return job_results(latch_context)
+
+
+@pytest.fixture(scope="module")
+def latch_record(latch_context, latch_results):
+    return cell_record(latch_context, latch_results)
+
+
+@pytest.fixture(scope="module")
+def latch_library_file(latch_context, latch_record, tmp_path_factory):
+    path = write_library(latch_context, [latch_record], tmp_path_factory.mktemp("latch_lib") / "aftclock_tt.lib")
+    print("liberty: wrote %s" % path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def latch_library(latch_library_file):
+    return parse_liberty(latch_library_file.read_text())
+
+
+def latch_timings(library, pin, timing_type, related_pin):
+    cell = named(library.get_groups("cell"), LATCH_CELL)
+    groups = named(cell.get_groups("pin"), pin).get_groups("timing")
+    return [group for group in groups if attributes(group)["timing_type"] == timing_type
+            and attributes(group)["related_pin"] == related_pin]
+
+
+def test_latch_record(latch_record):
+    print("liberty: record of %s" % LATCH_CELL)
+    assert latch_record["sequential"] == [{"kind": "latch", "variable1": "IQ", "variable2": "IQ_N",
+                                           "attributes": [("enable", "GATE"), ("data_in", "D")],
+                                           "output": "Q", "complement": None}]
+    combinational = [arc for arc in latch_record["arcs"] if arc["timing_type"] == "combinational"]
+    assert [(arc["pin"], arc["related_pin"], arc["timing_sense"]) for arc in combinational] == [
+        ("Q", "D", "positive_unate")]
+    assert all(name in combinational[0] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+
+
+def test_latch_group(latch_library, latch_library_file):
+    text_written = latch_library_file.read_text()
+    assert re.search(r'(?m)^\s*latch \("IQ", ?"IQ_N"\) \{$', text_written), "no latch group line"
+    assert 'enable : "GATE";' in text_written and 'data_in : "D";' in text_written
+    cell = named(latch_library.get_groups("cell"), LATCH_CELL)
+    groups = cell.get_groups("latch")
+    assert len(groups) == 1 and cell.get_groups("ff") == []
+    assert [text(arg) for arg in groups[0].args] == ["IQ", "IQ_N"]
+    assert attributes(groups[0]) == {"enable": "GATE", "data_in": "D"}
+    assert attributes(named(cell.get_groups("pin"), "Q"))["function"] == "IQ"
+    assert attributes(named(cell.get_groups("pin"), "GATE"))["clock"] == "true"
+
+
+def test_latch_combinational_arc_tables_are_not_swapped(latch_library, latch_results):
+    arcs = latch_timings(latch_library, "Q", "combinational", "D")
+    assert len(arcs) == 1
+    assert attributes(arcs[0])["timing_sense"] == "positive_unate"
+    for edge in ("rise", "fall"):
+        result = result_of(latch_results, kind="direct", arc="D_Q_" + edge)
+        print("liberty: D to Q %s tables" % edge)
+        assert np.allclose(arcs[0].get_groups("cell_" + edge)[0].get_array("values"), result["groups"][0]["delay"])
+        assert np.allclose(arcs[0].get_groups(edge + "_transition")[0].get_array("values"),
+                           result["groups"][0]["transition"])
+
+
+def test_latch_enable_arcs_and_checks(latch_library, latch_results):
+    enable = latch_timings(latch_library, "Q", "rising_edge", "GATE")
+    assert len(enable) == 1 and attributes(enable[0])["timing_sense"] == "non_unate"
+    for timing_type in ("setup_falling", "hold_falling"):
+        found = latch_timings(latch_library, "D", timing_type, "GATE")
+        assert len(found) == 1
+        for edge in ("rise", "fall"):
+            values = result_of(latch_results, kind="constraint", timing_type=timing_type, edge=edge)["values"]
+            assert np.allclose(found[0].get_groups(edge + "_constraint")[0].get_array("values"), values)
+    width = latch_timings(latch_library, "GATE", "min_pulse_width", "GATE")
+    assert len(width) == 1
+    assert width[0].get_groups("rise_constraint") and not width[0].get_groups("fall_constraint")
+
+
+def test_latch_opensta_reads_without_warnings(latch_library_file):
+    pins, output = sta_pins(latch_library_file, LATCH_CELL)
+    assert {"D", "GATE", "Q"} <= pins, output
+
+
+def test_latch_yosys_reads(latch_library_file):
+    yosys_reads(latch_library_file)
 
 
 # Garbled records

@@ -43,7 +43,7 @@ KIT = {"constraint_transitions": [0.01, 0.5, 1.5], "thresholds": [0.2, 0.5, 0.8]
 
 
 def stamp_of(folder, included, kit=None):
-    return measurements.fingerprint(deck(folder, included[:2]), folder, included[2], kit or KIT)
+    return measurements.fingerprint(deck(folder, included[:2]), folder, included[2], kit or KIT, "flipflop")
 
 
 def plan(grid=([0.01, 0.5], [0.01, 0.5]), when="D&SET_B", states=("D=1 stored 0 captures 1",)):

@@ -36,7 +36,11 @@ def comparison(direct_ps, surrogate_ps, arc="CLK_Q_rise", figure="delay", cell="
 def test_project_point_list_reads():
     points = read_points(ROOT / "studies" / "unseen" / "points.toml")
     assert {p.origin for p in points} == {"unseen", "signoff"}
-    assert {p.arc for p in points} == {"CLK_Q_rise", "CLK_Q_fall", "RESET_B_Q_fall"}
+    assert {(p.cell, p.arc) for p in points} == {
+        ("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_rise"), ("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_fall"),
+        ("sky130_fd_sc_hd__dfrtp_4", "RESET_B_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "D_Q_rise"),
+        ("sky130_fd_sc_hd__dlxtp_1", "D_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_rise"),
+        ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_fall")}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -343,3 +347,12 @@ def test_study_with_no_surrogate_arc_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(FakeContext, "surrogate_arcs", lambda self: [])
     with pytest.raises(StudyError, match="no point of an arc that the surrogate writes"):
         study_run(tmp_path, monkeypatch, ["aft_first", "aft_second"], per_point({key: 0.0 for key in ARC_SHARES}))
+
+
+def test_arc_classes_by_timing_type():
+    print("unseen: arc classes of a clock, an asynchronous and a latch's data arc")
+    assert unseen.arc_class({"timing_type": "rising_edge"}) == "clock to output"
+    assert unseen.arc_class({"timing_type": "clear"}) == "asynchronous to output"
+    assert unseen.arc_class({"timing_type": "combinational"}) == "data to output"
+    with pytest.raises(unseen.StudyError, match="no class"):
+        unseen.arc_class({"timing_type": "three_state_enable"})

@@ -58,8 +58,10 @@ def _place(base, half_related, half_constrained, offset, before):
 class Planner:
     """Timelines of the flip-flop checks at a given offset."""
 
+    timeline_class = FlopTimeline
+
     def __init__(self, bench, cell, element, fast_slew, load_pf):
-        self.flop = FlopTimeline(bench, cell, element, fast_slew)
+        self.flop = self.timeline_class(bench, cell, element, fast_slew)
         self.element = element
         self.cell = cell
         self.load = load_pf
@@ -233,15 +235,16 @@ def deck_text(bench, table, load_pf, folder):
     return bench.deck(title, {pin: load_pf for pin in bench.outputs}, folder)
 
 
-def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, refine=True):
+def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, refine=True, planner=None):
     """All points and states of one table in one ngspice process, worst state per point.
 
     Values are keyed by (related, constrained) transition, constrained None for a pulse width.
     With `refine`, a pulse-width table is bisected at the middle of each interval as well, and
     a middle that linear interpolation misses by more than REFINE_SECONDS joins the grid, at most
     REFINE_LEVELS deep, because the full-ramp floor puts a kink between the kit's points.
+    The `planner` places the edges of the element's kind, a flip-flop's by default.
     """
-    planner = Planner(bench, cell, element, fast_slew, load_pf)
+    planner = planner or Planner(bench, cell, element, fast_slew, load_pf)
     output = element.output
     with spice.Session(deck_text(bench, table, load_pf, folder), folder) as session:
         vectors = [bench.node(output), bench.node(storage)]

@@ -82,6 +82,22 @@ class Bench:
         return SETTLE_BASE + per_pf * load_pf
 
 
+@dataclass
+class Arc:
+    """One output arc and edge: the related pin's edge and the output's edge."""
+
+    output: str
+    related_pin: str
+    timing_type: str           # rising_edge, falling_edge, clear, preset, combinational
+    timing_sense: str
+    related_edge: str          # rise or fall
+    output_edge: str           # rise or fall
+    states: list = field(default_factory=list)
+
+    def name(self):
+        return "%s_%s_%s" % (self.related_pin, self.output, self.output_edge)
+
+
 def include_path(path, folder):
     """Path by which a deck run in `folder` includes a netlist."""
     path = Path(path)

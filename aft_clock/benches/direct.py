@@ -1,29 +1,11 @@
 """Direct sweep of delay and transition"""
 
-from dataclasses import dataclass, field
-
 from aft_clock import measure, spice
-from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import FlopTimeline
+from aft_clock.benches import kinds
+from aft_clock.benches.core import Arc, BenchError
 
 MAX_WINDOW_DOUBLINGS = 3
 SETTLED = 0.02              # output within this share of the swing at the window's end
-
-
-@dataclass
-class Arc:
-    """One output arc and edge: the related pin's edge and the output's edge."""
-
-    output: str
-    related_pin: str
-    timing_type: str           # rising_edge, falling_edge, clear, preset
-    timing_sense: str
-    related_edge: str          # rise or fall
-    output_edge: str           # rise or fall
-    states: list = field(default_factory=list)
-
-    def name(self):
-        return "%s_%s_%s" % (self.related_pin, self.output, self.output_edge)
 
 
 def timeline_for(flop, arc, state, slew, load_pf):
@@ -85,7 +67,7 @@ class Runner:
         self.bench = bench
         self.arc = arc
         self.session = session
-        self.flop = FlopTimeline(bench, cell, element, fast_slew)
+        self.flop = kinds.of(element).timeline(bench, cell, element, fast_slew)
         self.direction = 1 if arc.output_edge == "rise" else -1
         self.vector = bench.node(arc.output)
         self.count = 0

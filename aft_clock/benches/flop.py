@@ -1,5 +1,6 @@
 """Flip-flop timelines"""
 
+from aft_clock.benches.core import BenchError
 from aft_clock.benches.states import asynchronous_pins, storing_levels
 from aft_clock.benches.stimulus import Timeline
 
@@ -16,7 +17,12 @@ class FlopTimeline:
     against a setup or hold limit (a scan mux needs far more than 100 ps).
     """
 
+    kind = "flipflop"
+
     def __init__(self, bench, cell, element, fast_slew):
+        if element.kind != self.kind:
+            raise BenchError("%s: %s %s needs a %s bench, not a %s bench"
+                             % (cell.name, element.kind, element.output, element.kind, self.kind))
         self.bench = bench
         self.cell = cell
         self.element = element

@@ -6,7 +6,7 @@ import numpy as np
 
 from aft_clock import spice
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import FlopTimeline
+from aft_clock.benches import kinds
 from aft_clock.benches.states import arc_states_asynchronous, arc_states_clock, asynchronous_pins
 
 CHARGE_WINDOW = 0.5e-9      # after an edge's ramp ends
@@ -68,7 +68,8 @@ def edge_pair(timeline, pin, first_level, time, slew):
 def flop_plans(bench, cell, element, slew, fast_slew, load_pf):
     """Each input in the state that its arcs use: the clock capturing new data, a data pin
     while the clock is inactive, an asynchronous pin forcing the stored value."""
-    flop = FlopTimeline(bench, cell, element, fast_slew)
+    kind = kinds.of(element)
+    flop = kind.timeline(bench, cell, element, fast_slew)
     plans = []
     for pin in cell.inputs:
         timeline = flop.new()
@@ -83,7 +84,7 @@ def flop_plans(bench, cell, element, slew, fast_slew, load_pf):
             time = flop.move(timeline, state.levels, settled)
             windows = edge_pair(timeline, pin, asynchronous_pins(element)[pin], time, slew)
         else:
-            state = arc_states_clock(cell, element, "rise")[0]
+            state = kind.pin_state(cell, element, pin)
             settled = flop.store(timeline, state.stored, load_pf)
             levels = {p: v for p, v in state.levels.items() if p != pin}
             time = flop.move(timeline, levels, settled)

@@ -12,7 +12,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from aft_clock import left_out
 from aft_clock.characterize import (COMMITTED, Context, between_jobs, committed_results, library_path,
                                     measurement_path, recorded_jobs, run_jobs)
-from aft_clock.equations import read_cell
+from aft_clock.equations import EquationError, read_cell
 from aft_clock.kit import Kit, KitError, _parse_sliced, _slice_liberty
 
 KIT_BOUND_PS = {"extracted": 25.0, "plain": 50.0}   # median absolute difference per class
@@ -21,6 +21,8 @@ FLOOR_PS = 0.5                                       # a value this close to the
 CLASSES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
            "min_pulse_width": "pulse width", "non_seq_setup": "non-sequential setup",
            "non_seq_hold": "non-sequential hold"}
+LATCH_CLASSES = {"setup": "latch setup", "hold": "latch hold"}
+ELEMENT_KINDS = ("flipflop", "latch")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 EDGE_OF_TABLE = {"rise_constraint": ("rise", "high"), "fall_constraint": ("fall", "low")}
 
@@ -48,11 +50,29 @@ class Table:
     values: list           # [index_1][index_2], or [index_1]
 
 
-def check_class(timing_type):
+def check_class(timing_type, kind):
+    """Class of a check. A latch's setup and hold have classes of their own, decided by the
+    element kind, because a falling-edge flip-flop writes the same timing types."""
+    if kind not in ELEMENT_KINDS:
+        raise StudyError("element kind %r is not one of %s" % (kind, ", ".join(ELEMENT_KINDS)))
     for prefix, name in CLASSES.items():
         if timing_type.startswith(prefix):
-            return name
+            return LATCH_CLASSES.get(prefix, name) if kind == "latch" else name
     raise StudyError("timing type %s is no constraint" % timing_type)
+
+
+def sequential_kind(path):
+    """Name of the cell of an equation file and the kind of its one sequential element."""
+    try:
+        cell = read_cell(path)
+    except EquationError as error:
+        raise StudyError(str(error)) from None
+    if len(cell.elements) != 1:
+        raise StudyError("%s: the study takes one sequential element, not %d" % (path, len(cell.elements)))
+    kind = cell.elements[0].kind
+    if kind not in ELEMENT_KINDS:
+        raise StudyError("%s: element kind %r is not one of %s" % (path, kind, ", ".join(ELEMENT_KINDS)))
+    return cell.name, kind
 
 
 def _name(value):
@@ -119,12 +139,12 @@ def recorded_tables(record, entry):
     return found
 
 
-def left_out_figures(record, entries, kit, corner, slew_span, bound):
+def left_out_figures(record, entries, kit, corner, slew_span, bound, kind):
     """Each left-out group measured against the kit again; one that now meets the bound fails,
     because it belongs back in the library."""
     figures, failures = [], []
     for entry in entries:
-        points = against_kit(record["cell"], corner, recorded_tables(record, entry), kit, slew_span)
+        points = against_kit(record["cell"], corner, recorded_tables(record, entry), kit, slew_span, kind)
         differences = [abs(p["own_ps"] - p["kit_ps"]) for p in points if not p["floored"]]
         if not differences:
             raise StudyError("%s has only floored points" % entry.label())
@@ -184,14 +204,14 @@ def unmatched_kit_tables(cell, own, kit, entries):
     return missing
 
 
-def classes_without_between(cell, own, points):
+def classes_without_between(cell, own, points, kind):
     """Classes that a cell's library tables hold and no between-points figure measures."""
     measured = {point["class"] for point in points if point["cell"] == cell}
-    written = {check_class(key.timing_type) for key in own}
+    written = {check_class(key.timing_type, kind) for key in own}
     return ["%s %s is written with no between-points figure" % (cell, name) for name in sorted(written - measured)]
 
 
-def against_kit(cell, corner, own, kit, slew_span):
+def against_kit(cell, corner, own, kit, slew_span, kind):
     """Points of every own table at the kit's grid, own against kit, ps."""
     points = []
     for key, table in sorted(own.items(), key=lambda item: item[0].label()):
@@ -207,7 +227,7 @@ def against_kit(cell, corner, own, kit, slew_span):
                 else:
                     own_value = table.values[own_i][_position(table.index_2, constrained, key, "constrained")]
                     kit_value = reference.values[i][j]
-                points.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
+                points.append({"cell": cell, "class": check_class(key.timing_type, kind), "pin": key.pin,
                                "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
                                "index": [i] if constrained is None else [i, j],
                                "own_ps": own_value * 1000, "kit_ps": kit_value * 1000,
@@ -277,7 +297,7 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
     entries = left_out.read()
     usage = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
     for path in cell_paths:
-        cell = read_cell(path).name
+        cell, kind = sequential_kind(path)
         measurement = measurement_path(build, corner, cell)
         if not measurement.is_file():
             raise StudyError("no measurement file %s" % measurement)
@@ -291,7 +311,7 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         for text in unmatched:
             print("constraints: FAIL %s" % text)
         failures += unmatched
-        points = against_kit(cell, corner, own, kit, context.bench.slew_span)
+        points = against_kit(cell, corner, own, kit, context.bench.slew_span, kind)
         figures["kit"] += points
         medians = kit_medians(points)
         bound = KIT_BOUND_PS[netlist]
@@ -303,7 +323,8 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
                                                        "FAIL" if name in missed else "pass"))
         failures += ["%s %s" % (cell, text) for text in missed.values()]
         figures["medians"][cell] = medians
-        found, back = left_out_figures(data["record"], own_entries, kit, corner, context.bench.slew_span, bound)
+        found, back = left_out_figures(data["record"], own_entries, kit, corner, context.bench.slew_span, bound,
+                                       kind)
         figures["left_out"] += found
         failures += back
         if cell in sample and cell in committed:
@@ -319,12 +340,12 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         else:
             results = {}
             source = None
-        between, aside = between_points(cell, results, own, data["record"], own_entries)
+        between, aside = between_points(cell, results, own, data["record"], own_entries, kind)
         if source:
             print("constraints: %s between points %s, %d points" % (cell, source, len(between)))
         figures["between"] += between
         figures["left_out_between"] += aside
-        unmeasured = classes_without_between(cell, own, between)
+        unmeasured = classes_without_between(cell, own, between, kind)
         for text in unmeasured:
             print("constraints: FAIL %s" % text)
         failures += unmeasured
@@ -392,7 +413,7 @@ def between_committed(context, path, corner, build, root):
     return [found[job] for job in jobs if job.kind == "between"]
 
 
-def between_points(cell, results, own, record, entries):
+def between_points(cell, results, own, record, entries, kind):
     """Bisected values between grid points against the written table interpolated as OpenSTA
     does; a left-out group is compared with its recorded table and kept apart."""
     points, aside = [], []
@@ -412,7 +433,7 @@ def between_points(cell, results, own, record, entries):
             columns = [None] if result["index_2"] is None else result["index_2"]
             for j, y in enumerate(columns):
                 bisected = values[i] if y is None else values[i][j]
-                target.append({"cell": cell, "class": check_class(key.timing_type), "pin": key.pin,
+                target.append({"cell": cell, "class": check_class(key.timing_type, kind), "pin": key.pin,
                                "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
                                "at_ns": [x] if y is None else [x, y], "bisected_ps": bisected * 1000,
                                "interpolated_ps": interpolate(written, x, y) * 1000})

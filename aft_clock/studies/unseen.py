@@ -163,8 +163,14 @@ def worst(comparisons):
     return max(comparisons, key=lambda c: abs(c.error) / c.bound)
 
 
+ARC_CLASSES = {"rising_edge": "clock to output", "falling_edge": "clock to output", "clear": "asynchronous to output",
+               "preset": "asynchronous to output", "combinational": "data to output"}
+
+
 def arc_class(arc):
-    return "clock to output" if arc["timing_type"] in ("rising_edge", "falling_edge") else "asynchronous to output"
+    if arc["timing_type"] not in ARC_CLASSES:
+        raise StudyError("arc with timing type %r has no class" % arc["timing_type"])
+    return ARC_CLASSES[arc["timing_type"]]
 
 
 def biases(comparisons, models):

@@ -9,7 +9,6 @@ import numpy as np
 from aft_clock import measure, spice
 from aft_clock.benches import direct
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.flop import FlopTimeline
 from aft_clock.surrogate import SurrogateError
 from aft_clock.surrogate.stages import find_stages, with_ports
 
@@ -20,6 +19,7 @@ MARGIN = 0.25              # sweeps reach this far past each rail, V; a clock in
 AC_FREQUENCY = 1e8         # low enough that no internal node lags by more than 1%
 SETTINGS_KEYS = {"fit_transition_indices", "reference_load_index", "count_arc", "direct"}
 CLOCK_TIMING_TYPES = ("rising_edge", "falling_edge")
+THROUGH_TIMING_TYPES = CLOCK_TIMING_TYPES + ("combinational",)   # the path is open once the edge has passed
 
 
 class SessionError(SurrogateError):
@@ -226,7 +226,7 @@ class Recorder:
         vectors in V against time from the related edge's 50% point, s."""
         context = self.plan.context
         arc = plan.arc
-        flop = FlopTimeline(self.bench, context.cell, context.element, context.fast)
+        flop = context.kind.timeline(self.bench, context.cell, context.element, context.fast)
 
         # Load every other output as the direct sweep does, because a complement output's
         # inverter couples back onto the node that the model records as Vd
@@ -387,8 +387,9 @@ def held_at(arc_plan):
     levels at the window's end. An asynchronous arc's model holds its side nets at the stored
     state, which the pin then overrides, so its sweeps hold the levels before the edge. The
     arc's timing type decides, not whether Vd is the pin: dfbbp_1's RESET_B reaches Q_N's driver
-    through an inverter, and at the window's end that driver already holds Q_N high."""
-    return "after" if arc_plan.arc.timing_type in CLOCK_TIMING_TYPES else "before"
+    through an inverter, and at the window's end that driver already holds Q_N high. A latch's
+    data-to-output arc runs through the open latch like a clock arc after its edge."""
+    return "after" if arc_plan.arc.timing_type in THROUGH_TIMING_TYPES else "before"
 
 
 def driver_key(stages, levels):
