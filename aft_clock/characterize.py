@@ -86,7 +86,11 @@ class Context:
             slew_upper=thresholds["slew_upper_threshold_pct_rise"] / 100,
             delay_threshold=thresholds["input_threshold_pct_rise"] / 100,
             largest_load=max(max(self.info.loads[pin]) for pin in outputs))
-        self.storage = stage_finder.output_stage_gate(subckt, self.element.output)
+        self.observed = self.kind.observed(self.cell, self.element)
+        if self.observed not in outputs:
+            raise CharacterizeError("%s: the benches observe %s, which is no port of the netlist"
+                                    % (self.cell.name, self.observed))
+        self.storage = stage_finder.output_stage_gate(subckt, self.observed)
         self.transitions = [t * 1e-9 for t in self.info.transitions]
         self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
         self.constraint_grid = with_middles(self.constraint_transitions)
@@ -108,7 +112,7 @@ class Context:
     def stamp(self, job):
         """Fingerprint of a constraint or between-points job's deck, filled and not run."""
         return measurements.fingerprint(deck_of(job, self), job.folder, self.cell_path, self.kit_values(),
-                                        self.element.kind)
+                                        self.kind.name)
 
     def arcs(self):
         """Output arcs of the element, one per related edge and output edge."""
@@ -210,7 +214,7 @@ def deck_of(job, context):
         plan = fit_session.Plan(context, context.settings)
         return plan.deck(plan.write_forced(forced_path(job)), job.folder)
     table = context.table(job.check, job.edge, *job_grid(job))
-    return constraint.deck_text(bench, table, context.loads(context.element.output)[0], job.folder)
+    return constraint.deck_text(bench, table, context.loads(context.observed)[0], job.folder)
 
 
 def job_grid(job):
@@ -311,7 +315,7 @@ def run_job(job, cache_dir):
     else:
         stamp = context.stamp(job)
         table = context.table(job.check, job.edge, *job_grid(job))
-        load = context.loads(context.element.output)[0]
+        load = context.loads(context.observed)[0]
         planner = context.kind.planner(bench, context.cell, context.element, context.fast, load)
         values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
                                                           context.fast, load, context.storage,
@@ -478,13 +482,22 @@ def cell_record(context, results):
         check = checks[result["check"]]
         check["index_1"], check["index_2"] = result["index_1"], result["index_2"]
         if result["timing_type"] == "min_pulse_width":
-            check["related_output_pin"] = element.output
+            check["related_output_pin"] = context.observed
         name = CONSTRAINT_TABLE[result["edge"]]
         check[name] = result["values"]
         check.setdefault("indices", {})[name] = (result["index_1"], result["index_2"])
 
-    return {"cell": cell.name, "area": info.area, "pg_pins": info.pg_pins, "sequential": groups,
-            "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}
+    record = {"cell": cell.name, "area": info.area, "pg_pins": info.pg_pins, "sequential": groups,
+              "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}
+    if context.kind.name == "clock_gate":
+        # a latch open while the clock is low, ANDed with the clock
+        record["clock_gating_integrated_cell"] = "latch_posedge"
+        roles = {element.clock_pin: "clock_gate_clock_pin", context.observed: "clock_gate_out_pin"}
+        for pin in pins:
+            role = roles.get(pin["name"], "clock_gate_enable_pin" if pin["direction"] == "input" else None)
+            if role:
+                pin[role] = True
+    return record
 
 
 def model_path(build, corner, cell):

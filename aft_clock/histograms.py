@@ -14,16 +14,21 @@ HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 DELAY_CLASSES = ("clock to output delay", "clock to output transition",
                  "asynchronous to output delay", "asynchronous to output transition",
                  "data to output delay", "data to output transition")
-CONSTRAINT_CLASSES = ("setup", "hold", "latch setup", "latch hold", "recovery", "removal", "pulse width",
-                      "non-sequential setup", "non-sequential hold")
+CONSTRAINT_CLASSES = ("setup", "hold", "latch setup", "latch hold", "clock-gating setup", "clock-gating hold",
+                      "recovery", "removal", "pulse width", "non-sequential setup", "non-sequential hold")
 
-# A latch's setup and hold share their timing types with a flip-flop's, so the class comes
-# from the constraint study, which knows the element kind; the timing type only confirms it.
+# The setup and hold of a latch and of a clock gate share their timing types with a flip-flop's,
+# so the class comes from the constraint study, which knows the element kind; the timing type
+# only confirms it.
 CLASS_PREFIX = {"setup": "setup_", "hold": "hold_", "latch setup": "setup_", "latch hold": "hold_",
+                "clock-gating setup": "setup_", "clock-gating hold": "hold_",
                 "recovery": "recovery_", "removal": "removal_", "pulse width": "min_pulse_width",
                 "non-sequential setup": "non_seq_setup_", "non-sequential hold": "non_seq_hold_"}
 FLOP_DATA_CLASSES = ("setup", "hold")
 LATCH_DATA_CLASSES = ("latch setup", "latch hold")
+CLOCK_GATE_DATA_CLASSES = ("clock-gating setup", "clock-gating hold")
+DATA_CLASSES = {"a flip-flop": FLOP_DATA_CLASSES, "a latch": LATCH_DATA_CLASSES,
+                "a clock gate": CLOCK_GATE_DATA_CLASSES}
 BIN_PERCENT = 2.0          # delay and transition classes
 BIN_PS = 10.0              # constraint classes
 ARC_KINDS = {"rising_edge": "clock to output", "falling_edge": "clock to output",
@@ -175,17 +180,16 @@ def read_constraints(path):
 
 
 def mixed_kinds(path, points):
-    """Fail on a cell with both a flip-flop's and a latch's setup or hold points, because a cell
-    has one sequential element and one of the two labels is wrong."""
+    """Fail on a cell with setup or hold points of more than one element kind (flip-flop, latch,
+    clock gate), because a cell has one sequential element and all labels but one are wrong."""
     classes = {}
     for point in points:
         classes.setdefault(point.cell, set()).add(point.arc_class)
     for cell, names in sorted(classes.items()):
-        flop = sorted(names.intersection(FLOP_DATA_CLASSES))
-        latch = sorted(names.intersection(LATCH_DATA_CLASSES))
-        if flop and latch:
-            raise HistogramError("%s: %s has points in class %s of a flip-flop and in class %s of a latch"
-                                 % (path, cell, " and ".join(flop), " and ".join(latch)))
+        found = ["in class %s of %s" % (" and ".join(sorted(names.intersection(group))), kind)
+                 for kind, group in DATA_CLASSES.items() if names.intersection(group)]
+        if len(found) > 1:
+            raise HistogramError("%s: %s has points %s and %s" % (path, cell, ", ".join(found[:-1]), found[-1]))
 
 
 def worst_point(points):

@@ -9,8 +9,10 @@ CRITERION = (
     "while the output's delay after the reference edge stays within %d%% of its value at a relaxed "
     "offset, the output reaches %d%% of its new level and still holds it when the window ends. "
     "A latch's setup is timed from the data edge instead, so its delay is the transparent delay from "
-    "data to output. Removal and a latch's hold pass while the output and the output stage's gate "
-    "move less than %d%% of the swing. "
+    "data to output. A clock gate's checks are judged on the gated clock and timed from the clock "
+    "edge that closes its latch, or from the edge that ends a clock pulse. Removal, a latch's hold "
+    "and a clock gate's blocked pulse pass while the output and the output stage's gate move less "
+    "than %d%% of the swing. "
     "A non-sequential check of set against reset passes while the pin released last decides the "
     "stored value, the output ending within %d%% of the swing from the level that pin forces. "
     "A pulse width is never less than the full ramp of its edges."
@@ -200,10 +202,15 @@ def write_header(out, library, corner, kit_cell, shapes, command, left_out=()):
         out.close()
 
 
+CLOCK_GATE_ROLES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin")
+
+
 def write_cell(out, cell, shapes):
     out.line()
     out.open('cell ("%s")' % cell["cell"])
     out.attribute("area", number(cell["area"]), quote=False)
+    if cell.get("clock_gating_integrated_cell"):
+        out.attribute("clock_gating_integrated_cell", cell["clock_gating_integrated_cell"])
     for pin, pg_type in cell["pg_pins"].items():
         out.open('pg_pin ("%s")' % pin)
         out.attribute("voltage_name", pin)
@@ -224,6 +231,9 @@ def write_pin(out, cell, pin, shapes):
     out.attribute("direction", pin["direction"], quote=False)
     if pin.get("clock"):
         out.attribute("clock", "true", quote=False)
+    for role in CLOCK_GATE_ROLES:
+        if pin.get(role):
+            out.attribute(role, "true", quote=False)
     if pin["direction"] == "input":
         rise, fall = pin["rise_capacitance"], pin["fall_capacitance"]
         out.attribute("capacitance", number((rise + fall) / 2), quote=False)

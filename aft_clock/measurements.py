@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from aft_clock import bisect, conditions, files, measure, spice
-from aft_clock.benches import constraint, core, flop, kinds, latch, states, stimulus
+from aft_clock.benches import clockgate, constraint, core, flop, kinds, latch, states, stimulus
 from aft_clock.equations import model, reader
 
 ROOT = spice.ROOT
@@ -13,7 +13,7 @@ FORMAT = "aft-clock constraint measurements 2"
 
 # the modules that run a trial, place its edges and judge its outcome; the filled deck holds none
 BENCH_MODULES = (bisect, measure, spice, constraint, core, flop, kinds, states, stimulus)
-KIND_MODULES = {"flipflop": (), "latch": (latch,)}
+KIND_MODULES = {"flipflop": (), "latch": (latch,), "clock_gate": (latch, clockgate)}
 CONDITION_MODULES = (conditions, model, reader)
 
 # kept from a constraint job's result; the per-trial log stays in build/
@@ -59,18 +59,18 @@ def kit_hash(values):
     return _text_hash(json.dumps(values, sort_keys=True))
 
 
-def fingerprint(deck_text, folder, equation_file, kit_values, element_kind):
+def fingerprint(deck_text, folder, equation_file, kit_values, bench_kind):
     """Every input that can change a constraint result, each hashed on its own, and the files
     that the deck includes by name. Paths enter by content only, so any checkout gives the
     same hashes. The bench code holds the modules of the element's own bench kind, so an edit
     of the latch bench leaves a flip-flop's records standing."""
-    if element_kind not in KIND_MODULES:
-        raise MeasurementError("no bench modules are known for a %s" % element_kind)
+    if bench_kind not in KIND_MODULES:
+        raise MeasurementError("no bench modules are known for a %s" % bench_kind)
     includes = [{"path": _shown(path), "sha256": spice.file_hash(path)}
                 for path in spice.included_files(deck_text, folder)]
     condition_code = spice.code_hash(*CONDITION_MODULES) + spice.file_hash(reader.GRAMMAR)
     return {"deck_hash": spice.deck_hash(deck_text, base=folder),
-            "bench_code": spice.code_hash(*(BENCH_MODULES + KIND_MODULES[element_kind])),
+            "bench_code": spice.code_hash(*(BENCH_MODULES + KIND_MODULES[bench_kind])),
             "condition_code": _text_hash(condition_code),
             "equation_file": spice.file_hash(equation_file),
             "spiceinit": _text_hash(spice.SPICEINIT),

@@ -257,7 +257,8 @@ class Experiments:
     """Trials of each experiment in one side state."""
 
     def __init__(self, bench, cell, element, fast_slew, load_pf):
-        self.flop = kinds.of(element).timeline(bench, cell, element, fast_slew)
+        self.kind = kinds.of(element)
+        self.flop = self.kind.timeline(bench, cell, element, fast_slew)
         self.bench = bench
         self.cell = cell
         self.element = element
@@ -291,8 +292,9 @@ class Experiments:
             timeline.drive(pin, level, start + half, flop.fast)
             clock = flop.ready(start + half) + half
             timeline.edge(flop.clock, clock, flop.active, flop.fast)
+            last = self.kind.reveal(timeline, flop, clock)
             runs.append(("%s=%d" % (pin, level), timeline))
-        return Trial("stored %d" % stored, tuple(runs), self.end(clock), stored)
+        return Trial("stored %d" % stored, tuple(runs), self.end(last), stored)
 
     def release(self, pin, levels):
         flop, half = self.flop, self.half
@@ -414,11 +416,12 @@ def run_experiment(job):
     started, cpu_started = time.time(), time.process_time()
     context = Context(job.cell_path, job.corner, job.netlist)
     bench, element = context.bench, context.element
-    if element.output not in bench.outputs:
-        raise VerifyError("%s: the bench does not drive a load on %s" % (context.cell.name, element.output))
-    load = context.loads(element.output)[0]
+    output = context.observed
+    if output not in bench.outputs:
+        raise VerifyError("%s: the bench does not drive a load on %s" % (context.cell.name, output))
+    load = context.loads(output)[0]
     experiments = Experiments(bench, context.cell, element, context.fast, load)
-    vector = bench.node(element.output)
+    vector = bench.node(output)
     states = []
     count = 0
     with spice.Session(deck_text(bench, job.key, load, job.folder), job.folder) as session:

@@ -7,8 +7,8 @@ and its second part, "Review of the netlist change after the first cell". Cases 
 from a second reading of the plan and the specification, cases P1 to P23 were found while
 building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
 and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
-E14 from the second review of the built project and its repairs, and cases L1 to L7 while adding
-the latch dlxtp_1. "Not
+E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
+the latch dlxtp_1, and cases G1 to G7 while adding the clock gate dlclkp_4. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -629,3 +629,52 @@ it open. "The CI run" is the run that doc/results.md describes.
      - None needed. The verifier prints the count of allowed and excluded states and names the
        conditions that always hold.
      - ``make verify`` in every CI run.
+   * - G1
+     - dlclkp_4 stopped with "output L of sky130_fd_sc_hd__dlclkp_4 has no device between it and a
+       supply", because L is a TEMP signal and no net of the netlist (probe of commit 7a0b80a).
+     - high
+     - Fixed. A latch that drives a TEMP signal is a clock-gate bench kind, whose benches load and
+       judge the one output that reads the latch (GCLK) and its output stage's gate.
+     - ``tests/test_clock_gate.py``; the dlclkp_4 benches in every CI run.
+   * - G2
+     - The verifier would have stopped at "the bench does not drive a load on L", and a data
+       experiment would have read GCLK while CLK was low, where GCLK shows nothing of the latch.
+     - high
+     - Fixed. The verifier observes GCLK, and a clock gate's data experiment closes the latch
+       before the reading.
+     - ``make verify`` in every CI run.
+   * - G3
+     - The CLK pulse width would have been written with ``related_output_pin`` L.
+     - medium
+     - Fixed. It names the observed output, GCLK.
+     - ``tests/test_liberty.py``.
+   * - G4
+     - The writer had no clock-gate attributes.
+     - medium
+     - Fixed. The latch form of the architecture's table with ``clock_gating_integrated_cell``
+       and the three pin roles, which OpenSTA and Yosys read with no warning.
+     - ``tests/test_liberty.py`` (OpenSTA reports GATE as a clock-gating check end point).
+   * - G5
+     - A CLK edge that sets up a clock-gate state moves GCLK too. At 0.508 pF GCLK had not
+       settled within the 1 ns spacing of set-up edges, and the direct sweep stopped with GCLK at
+       0.193 V before the measured edge.
+     - medium
+     - Fixed. A clock gate's set-up edges wait for the settling time at the grid's largest load.
+     - The CLK to GCLK direct sweep and recordings in every CI run.
+   * - G6
+     - dlclkp_4's clock-gating setup, clock-gating hold and CLK low pulse width miss the kit
+       comparison, at medians of 55.9, 27.5 and 104.3 ps against the 25 ps bound. For the blocked edge of the setup (GATE
+       falling), a probe that judged GCLK alone, without the NAND output, still differed from the
+       kit by 48 ps at the median of its table. The pulse width's state, latch at 0 with GATE at
+       1 as the architecture's state table gives, makes the pulse write the latch, which takes
+       longer than passing a pulse through a latch that already holds 1.
+     - medium
+     - None in the criteria or states, which the specification fixes. The three groups are left
+       out and stand on ``signoff/pending`` with their figures.
+     - The constraint study measures the left-out groups in every CI run.
+   * - G7
+     - The histograms class CLK to GCLK with dlxtp_1's D to Q as "data to output", because the
+       sign-off reference csv carries the timing type and not the element kind.
+     - low
+     - None yet. The surrogate's bias gate and the unseen-point study judge the arc on its own.
+     - Not covered.

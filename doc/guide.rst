@@ -176,6 +176,37 @@ pushout applies to the transparent delay from D to Q. The kit's hold values are 
 means that D may move shortly before GATE closes and still be held off. The dominance check has
 nothing to do for a latch without both a set and a reset.
 
+Clock-gate benches
+~~~~~~~~~~~~~~~~~~
+
+The integrated clock gate (dlclkp_4) is a latch on GATE, open while CLK is low, whose output is
+the TEMP signal L, and GCLK is ``CLK * L``. L is no net of the netlist, so the clock-gate benches
+load and judge GCLK and its output stage's gate, the NAND output. GCLK follows CLK, so every delay
+of a clock-gate check is timed from a CLK edge. A set-up edge of CLK also moves GCLK, so set-up
+edges wait for GCLK to settle at the largest load of the grid.
+
+==================================  ==========================================================
+Group                               Bench
+==================================  ==========================================================
+CLK to GCLK, ``combinational``      GATE latched high, CLK rises or falls
+GATE ``setup_rising``, rise         latch at 0, GATE rises before CLK rises, GCLK must rise
+                                    within 10% of its relaxed delay
+GATE ``setup_rising``, fall         latch at 1, GATE falls before CLK rises, the pulse is
+                                    blocked and GCLK must hold low
+GATE ``hold_rising``, rise          latch at 0, GATE rises after CLK rises, GCLK must hold low
+GATE ``hold_rising``, fall          latch at 1, GATE falls after CLK rises, GCLK must rise
+CLK ``min_pulse_width`` low         latch at 0 with GATE at 1, the low pulse must let the 1
+                                    through, timed from the rising edge that ends the pulse
+==================================  ==========================================================
+
+The library writes the ``latch`` group with ``enable : "!CLK"``, GCLK's function ``CLK&IQ`` and
+``clock_gating_integrated_cell : "latch_posedge"``, with ``clock_gate_clock_pin``,
+``clock_gate_enable_pin`` and ``clock_gate_out_pin`` on CLK, GATE and GCLK. The kit writes a
+``statetable`` with an internal pin instead, which OpenSTA 3.1.0 reads with warning 1110. The
+latch form reads with no warning in OpenSTA and Yosys. With setup and hold tables on GATE,
+OpenSTA times GATE as a clock-gating check end point (``tests/test_liberty.py``). While those
+groups are left out of the library, as the README lists, OpenSTA does not time GATE at all.
+
 Table grid
 ~~~~~~~~~~
 

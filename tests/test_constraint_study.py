@@ -6,10 +6,11 @@ from pathlib import Path
 import pytest
 
 from aft_clock.characterize import off_grid
+from aft_clock.left_out import Entry
 from aft_clock.studies.constraints import (KIT_BOUND_PS, Key, StudyError, Table, against_kit, between_failures,
                                            between_points, check_class, classes_without_between, floored,
-                                           interpolate, kit_failures, kit_medians, kit_tables, own_tables,
-                                           sequential_kind, unmatched_kit_tables, worst_between)
+                                           interpolate, kit_failures, kit_medians, kit_tables, left_out_figures,
+                                           own_tables, sequential_kind, unmatched_kit_tables, worst_between)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -345,3 +346,185 @@ def test_latch_table_without_a_kit_point_fails():
     short = Table([0.01, 1.5], [0.01, 1.5], [[0.1, 0.1], [0.1, 0.1]])
     with pytest.raises(StudyError, match="lacks the kit's (related|constrained) transition 0.5"):
         against_kit(LATCH, "tt", {LATCH_HOLD: short}, {LATCH_HOLD: flat(0.1)}, 0.6, "latch")
+
+
+# Clock-gating setup and hold
+
+GATE = "sky130_fd_sc_hd__dlclkp_4"
+GATE_SETUP = Key(GATE, "GATE", "CLK", "setup_rising", "rise_constraint")
+GATE_HOLD = Key(GATE, "GATE", "CLK", "hold_rising", "fall_constraint")
+GATE_WIDTH = Key(GATE, "CLK", "CLK", "min_pulse_width", "fall_constraint")
+CLOCK_GATE = """NAME = GATED;
+INORDER = CLK GATE;
+OUTORDER = GCLK;
+TEMP = L;
+EQUATION
+L = LATCH(DATA = GATE, ENABLE = !CLK);
+GCLK = CLK * L;
+ENDEQUATION;
+"""
+
+
+def test_clock_gate_kind_comes_from_the_bench_kind():
+    print("constraints: dlclkp_4 holds a latch that drives the TEMP L, so the study takes it as a clock gate")
+    assert sequential_kind(ROOT / "cells" / (GATE + ".eqn")) == (GATE, "clock_gate")
+    assert sequential_kind(ROOT / "cells" / (LATCH + ".eqn")) == (LATCH, "latch")
+
+
+def test_clock_gate_equation_file_passes_as_written(tmp_path):
+    path = tmp_path / "gated.eqn"
+    path.write_text(CLOCK_GATE)
+    assert sequential_kind(path) == ("GATED", "clock_gate")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("GCLK = CLK * L;", "GCLK = CLK + L;", "GCLK is not the clock ANDed with the latch L"),
+    ("GCLK = CLK * L;", "GCLK = !CLK * L;", "GCLK is not the clock ANDed with the latch L"),
+    ("ENABLE = !CLK", "ENABLE = CLK", "the latch L must be open while CLK is low"),
+    ("L = LATCH(DATA = GATE, ENABLE = !CLK);", "L = LATCH(DATA = GATE, ENABLE = !CLK;", "syntax error"),
+], ids=["or", "inverted clock", "open while high", "unclosed"])
+def test_garbled_clock_gate_equation_file_fails(tmp_path, old, new, message):
+    path = tmp_path / "gated.eqn"
+    path.write_text(CLOCK_GATE.replace(old, new))
+    with pytest.raises(StudyError, match=message) as raised:
+        sequential_kind(path)
+    print("constraints: %s" % raised.value)
+
+
+def test_clock_gating_and_flop_setup_of_one_timing_type_land_in_different_classes():
+    print("constraints: setup_rising and hold_rising of dlclkp_4 against CLK and of dfrtp_4")
+    assert check_class("setup_rising", "clock_gate") == "clock-gating setup"
+    assert check_class("setup_rising", "flipflop") == "setup"
+    assert check_class("setup_rising", "latch") == "latch setup"
+    assert check_class("hold_rising", "clock_gate") == "clock-gating hold"
+    assert check_class("hold_rising", "flipflop") == "hold"
+    assert check_class("min_pulse_width", "clock_gate") == "pulse width"
+    gate_points = against_kit(GATE, "tt", {GATE_SETUP: flat(0.1)}, {GATE_SETUP: flat(0.09)}, 0.6, "clock_gate")
+    flop_points = against_kit(CELL, "tt", {SETUP: flat(0.1)}, {SETUP: flat(0.09)}, 0.6, "flipflop")
+    assert {p["class"] for p in gate_points} == {"clock-gating setup"}
+    assert {p["class"] for p in flop_points} == {"setup"}
+    medians = kit_medians(gate_points + flop_points)
+    assert sorted(medians) == ["clock-gating setup", "setup"]
+    assert medians["clock-gating setup"]["count"] == 9 and medians["setup"]["count"] == 9
+
+
+def test_kit_tables_of_the_clock_gate_fall_in_its_classes():
+    kit = kit_tables(GATE, "tt")
+    print("constraints: the kit's %d constraint tables of dlclkp_4, each against itself" % len(kit))
+    points = against_kit(GATE, "tt", kit, kit, 0.6, "clock_gate")
+    assert {p["class"] for p in points} == {"clock-gating setup", "clock-gating hold", "pulse width"}
+    assert {p["class"] for p in points if p["pin"] == "CLK"} == {"pulse width"}
+
+
+def test_garbled_timing_type_or_kind_of_a_clock_gate_fails():
+    for timing_type in ("setup_gating", "setup_rising ", "Setup_rising", "combinational", "hold"):
+        with pytest.raises(StudyError, match="is no constraint"):
+            check_class(timing_type, "clock_gate")
+    for kind in ("clock gate", "clockgate", "Clock_gate"):
+        with pytest.raises(StudyError, match="element kind %r" % kind):
+            check_class("setup_rising", kind)
+    with pytest.raises(StudyError, match="setup_gating is no constraint"):
+        against_kit(GATE, "tt", {Key(GATE, "GATE", "CLK", "setup_gating", "rise_constraint"): flat(0.1)},
+                    {Key(GATE, "GATE", "CLK", "setup_gating", "rise_constraint"): flat(0.1)}, 0.6, "clock_gate")
+
+
+@pytest.mark.parametrize("key, name", [(GATE_SETUP, "clock-gating setup"), (GATE_HOLD, "clock-gating hold")])
+@pytest.mark.parametrize("median, passes", [(24.99, True), (25.01, False)])
+def test_clock_gating_class_median_just_under_and_past_twenty_five_picoseconds(key, name, median, passes):
+    print("constraints: %s of %s, median %.2f ps from the kit %s" % (name, GATE, median,
+                                                                    "passes" if passes else "fails"))
+    bound = KIT_BOUND_PS["extracted"]
+
+    # own above the kit and below it, each order of the points
+    for sign in (1, -1):
+        own = Table(GRID, GRID, [[0.2 + sign * median / 1000, 0.2 + sign * (median - 20) / 1000,
+                                  0.2 + sign * (median + 30) / 1000]] * 3)
+        points = against_kit(GATE, "tt", {key: own}, {key: flat(0.2)}, 0.6, "clock_gate")
+        for order in (points, points[::-1]):
+            medians = kit_medians(order)
+            assert list(medians) == [name]
+            assert medians[name]["median_ps"] == pytest.approx(median, abs=1e-6)
+            missed = kit_failures(medians, bound)
+            assert (name not in missed) is passes
+            if not passes:
+                assert missed[name] == "%s median %.1f ps against the kit, past 25 ps" % (name, median)
+
+
+def test_clock_gating_class_fails_alone_beside_flop_and_latch_classes_that_pass():
+    points = [point("clock-gating setup", 25.1, 0.0), point("setup", 24.9, 0.0), point("latch setup", 0.0, 24.9),
+              point("clock-gating hold", 0.0, 24.9), point("hold", 0.0, 25.1), point("latch hold", 24.9, 0.0)]
+    for order in (points, points[::-1]):
+        assert sorted(kit_failures(kit_medians(order), KIT_BOUND_PS["extracted"])) == ["clock-gating setup", "hold"]
+
+
+def test_clock_gating_between_points_just_inside_and_past_ten_picoseconds():
+    for name in ("clock-gating setup", "clock-gating hold"):
+        print("constraints: %s, written table 9.9 and 10.1 ps from bisection" % name)
+        assert between_failures({name: between(name, 109.9, 100.0)}) == {}
+        assert between_failures({name: between(name, 90.1, 100.0)}) == {}
+        assert name in between_failures({name: between(name, 110.1, 100.0)})
+        assert name in between_failures({name: between(name, 89.9, 100.0)})
+
+
+def test_clock_gating_worst_between_points_is_taken_per_class_in_both_orders():
+    print("constraints: a clock-gating hold 11 ps off fails alone; the flop hold's worst is 8 ps")
+    rows = [between("hold", 108, 100), between("clock-gating hold", 100, 89), between("clock-gating hold", 100, 104),
+            between("hold", 100, 97)]
+    for order in (rows, rows[::-1]):
+        worst = worst_between(order)
+        assert worst["clock-gating hold"]["bisected_ps"] == 89 and worst["hold"]["interpolated_ps"] == 108
+        assert sorted(between_failures(worst)) == ["clock-gating hold"]
+
+
+def gate_result(timing_type, edge, values):
+    return {"pin": "GATE", "related_pin": "CLK", "timing_type": timing_type, "edge": edge,
+            "index_1": [0.206, 1.1], "index_2": [0.206, 1.1], "values": values}
+
+
+def test_between_points_of_a_clock_gate_carry_its_classes():
+    own = {GATE_SETUP: flat(0.1), GATE_HOLD: flat(-0.05)}
+    results = [gate_result("setup_rising", "rise", [[0.1, 0.1], [0.1, 0.1]]),
+               gate_result("hold_rising", "fall", [[-0.05, -0.05], [-0.05, -0.05]])]
+    points, aside = between_points(GATE, results, own, {}, [], "clock_gate")
+    assert aside == [] and len(points) == 8
+    assert sorted({p["class"] for p in points}) == ["clock-gating hold", "clock-gating setup"]
+    assert classes_without_between(GATE, own, points, "clock_gate") == []
+
+
+def test_clock_gating_class_without_between_figure_fails():
+    own = {GATE_SETUP: flat(0.1), GATE_HOLD: flat(-0.05)}
+    flop_named = [{"cell": GATE, "class": "setup"}, {"cell": GATE, "class": "hold"}]
+    assert classes_without_between(GATE, own, flop_named, "clock_gate") == [
+        "%s clock-gating hold is written with no between-points figure" % GATE,
+        "%s clock-gating setup is written with no between-points figure" % GATE]
+    latch_named = [{"cell": GATE, "class": "latch setup"}, {"cell": GATE, "class": "clock-gating hold"}]
+    assert classes_without_between(GATE, own, latch_named, "clock_gate") == [
+        "%s clock-gating setup is written with no between-points figure" % GATE]
+
+
+def test_clock_gate_kit_table_missing_from_the_library_fails():
+    kit = {GATE_SETUP: flat(0.1), GATE_HOLD: flat(0.1), GATE_WIDTH: Table(GRID, None, [0.2, 0.8, 2.5])}
+    missing = unmatched_kit_tables(GATE, {GATE_HOLD: flat(0.1), GATE_WIDTH: kit[GATE_WIDTH]}, kit, [])
+    assert missing == ["%s has no counterpart in the library, and liberty/left_out.toml does not name it"
+                       % GATE_SETUP.label()]
+    entry = Entry(GATE, "GATE", "CLK", "setup_rising", "spec:arc:%s/setup_rising_GATE" % GATE, "a test")
+    assert unmatched_kit_tables(GATE, {GATE_HOLD: flat(0.1), GATE_WIDTH: kit[GATE_WIDTH]}, kit, [entry]) == []
+
+
+def gate_record(difference_ps):
+    """A measurement record of dlclkp_4 whose setup table lies a flat difference from a kit at 0.2 ns."""
+    value = 0.2 + difference_ps / 1000
+    return {"cell": GATE, "checks": [{"pin": "GATE", "related_pin": "CLK", "timing_type": "setup_rising",
+                                      "tables": ["rise_constraint"], "index_1": GRID, "index_2": GRID,
+                                      "rise_constraint": [[value] * 3 for _ in GRID]}]}
+
+
+@pytest.mark.parametrize("difference, back", [(24.9, True), (25.1, False), (-24.9, True), (-25.1, False)])
+def test_left_out_clock_gating_setup_that_meets_the_bound_fails(difference, back):
+    entry = Entry(GATE, "GATE", "CLK", "setup_rising", "spec:arc:%s/setup_rising_GATE" % GATE, "a test")
+    figures, failures = left_out_figures(gate_record(difference), [entry], {GATE_SETUP: flat(0.2)}, "tt", 0.6,
+                                         KIT_BOUND_PS["extracted"], "clock_gate")
+    assert figures[0]["median_ps"] == pytest.approx(abs(difference), abs=1e-6) and figures[0]["count"] == 9
+    assert bool(failures) is back
+    if back:
+        assert "meets the 25 ps bound" in failures[0]

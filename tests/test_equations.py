@@ -414,6 +414,15 @@ def test_garbled_latch_enable_file_fails(name, where, words):
     assert (info.value.filename, f"{info.value.line}:{info.value.column}") == (str(path), where)
 
 
+def test_clock_gate_output_with_an_undeclared_signal_fails():
+    path = CASES / "clock_gate_undeclared.eqn"
+    print("reading %s, whose GCLK reads LL" % path)
+    with pytest.raises(EquationError) as info:
+        read_cell(path)
+    assert str(info.value) == f"{path}:8:14: undeclared signal LL"
+    assert (info.value.filename, info.value.line, info.value.column) == (str(path), 8, 14)
+
+
 def test_missing_file(tmp_path):
     path = tmp_path / "missing.eqn"
     with pytest.raises(EquationError) as info:

@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from aft_clock.cli import main
-from aft_clock.histograms import (BIN_PERCENT, BIN_PS, CONSTRAINT_CLASSES, DELAY_CLASSES, HistogramError, Point,
-                                  bin_counts, error_histograms, markdown_table, read_constraints, read_reference,
-                                  worst_point)
+from aft_clock.histograms import (BIN_PERCENT, BIN_PS, CLASS_PREFIX, CONSTRAINT_CLASSES, DELAY_CLASSES,
+                                  HistogramError, Point, bin_counts, error_histograms, markdown_table,
+                                  read_constraints, read_reference, worst_point)
 
 CASES = Path(__file__).resolve().parent / "cases"
 REFERENCE = CASES / "histogram_reference.csv"
@@ -405,3 +405,132 @@ def test_garbled_latch_reference_fails(tmp_path, text, message):
         read_reference(path)
     print("histograms: %s" % raised.value)
     assert str(path) in str(raised.value)
+
+
+# Clock-gating classes
+
+GATE_REFERENCE = CASES / "clock_gate_reference.csv"
+GATE_CONSTRAINTS = CASES / "clock_gate_constraints.json"
+
+
+@pytest.fixture(scope="module")
+def gate_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clock_gate_report")
+    return error_histograms(GATE_REFERENCE, GATE_CONSTRAINTS, folder, "tt")
+
+
+def test_class_lists_hold_the_clock_gating_classes():
+    print("histograms: clock-gating setup and hold, confirmed by the setup_ and hold_ timing types")
+    assert "clock-gating setup" in CONSTRAINT_CLASSES and "clock-gating hold" in CONSTRAINT_CLASSES
+    assert CLASS_PREFIX["clock-gating setup"] == "setup_" and CLASS_PREFIX["clock-gating hold"] == "hold_"
+
+
+def test_hand_figures_of_the_clock_gating_classes(gate_figures):
+    print("histograms: clock-gating setup +15, -25, +5 ps gives median +5 ps, worst -25 ps, 90th percentile 23 ps; "
+          "clock-gating hold -8, +12 ps gives +2 ps")
+    setup = gate_figures["classes"]["clock-gating setup"]
+    assert setup["unit"] == "ps" and setup["bin_width"] == BIN_PS and setup["count"] == 3
+    assert setup["median"] == pytest.approx(5.0, abs=1e-9)
+    assert setup["p90_absolute"] == pytest.approx(15 + 0.8 * 10, abs=1e-9)
+    assert setup["worst"]["error"] == pytest.approx(-25.0, abs=1e-9)
+    assert (setup["worst"]["arc"], setup["worst"]["table"], setup["worst"]["index"]) == ("CLK-GATE", "fall_constraint",
+                                                                                        "1 2")
+    assert setup["bins"] == [(-30.0, -20.0, 1), (0.0, 10.0, 1), (10.0, 20.0, 1)]
+    hold = gate_figures["classes"]["clock-gating hold"]
+    assert hold["count"] == 2 and hold["median"] == pytest.approx(2.0, abs=1e-9)
+    assert hold["worst"]["error"] == pytest.approx(12.0, abs=1e-9) and hold["worst"]["index"] == "2 0"
+    assert hold["bins"] == [(-10.0, 0.0, 1), (10.0, 20.0, 1)]
+
+
+def test_clock_pulse_width_of_the_gate_stays_in_pulse_width(gate_figures):
+    print("histograms: the CLK low pulse of dlclkp_4, +20 ps kept and one floored point left out")
+    width = gate_figures["classes"]["pulse width"]
+    assert width["count"] == 1 and width["floored"] == 1
+    assert width["worst"]["cell"] == "sky130_fd_sc_hd__dlclkp_4" and width["worst"]["arc"] == "CLK-CLK"
+
+
+def test_flop_setup_of_the_same_timing_type_stays_in_its_own_class(gate_figures):
+    print("histograms: setup_rising of dfrtp_4 (+10 ps) in setup, setup_rising of dlclkp_4 in clock-gating setup")
+    setup = gate_figures["classes"]["setup"]
+    assert setup["count"] == 1 and setup["worst"]["cell"] == "sky130_fd_sc_hd__dfrtp_4"
+    assert setup["worst"]["timing_type"] == "setup_rising"
+    hold = gate_figures["classes"]["hold"]
+    assert hold["count"] == 1 and hold["worst"]["cell"] == "sky130_fd_sc_hd__dfrtp_4"
+    points = read_constraints(GATE_CONSTRAINTS)
+    assert {p.cell for p in points if p.arc_class.startswith("clock-gating")} == {"sky130_fd_sc_hd__dlclkp_4"}
+    assert gate_figures["classes"]["latch setup"]["count"] == 1
+
+
+def test_clock_gating_worst_points_from_the_file_in_both_orders(tmp_path):
+    print("histograms: clock-gating setup worst -25 ps and clock-gating hold worst +12 ps with the points in "
+          "either order")
+    for order in ("as written", "reversed"):
+        path = written(tmp_path, gate_text(lambda kit: kit.reverse() if order == "reversed" else None),
+                       "constraints_tt.json")
+        points = read_constraints(path)
+        setup = worst_point([p for p in points if p.arc_class == "clock-gating setup"])
+        hold = worst_point([p for p in points if p.arc_class == "clock-gating hold"])
+        assert (setup.index, setup.error) == ("1 2", pytest.approx(-25.0, abs=1e-9)), order
+        assert (hold.index, hold.error) == ("2 0", pytest.approx(12.0, abs=1e-9)), order
+
+
+def test_clock_gating_pngs_and_markdown_rows(gate_figures):
+    for name in ("clock-gating setup", "clock-gating hold"):
+        path = Path(gate_figures["classes"][name]["png"])
+        print("histograms: %s -> %s" % (name, path.name))
+        assert path.name == "histogram_tt_%s.png" % name.replace(" ", "_")
+        assert path.is_file() and path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    text = markdown_table(gate_figures)
+    assert ("| clock-gating setup | 3 | +5.00 ps | 23.00 ps | -25.00 ps | sky130_fd_sc_hd__dlclkp_4 CLK-GATE "
+            "setup_rising fall_constraint (1 2) |") in text
+    assert "| clock-gating hold | 2 | +2.00 ps | 11.60 ps | +12.00 ps |" in text
+
+
+def gate_text(change):
+    data = json.loads(GATE_CONSTRAINTS.read_text())
+    change(data["kit"])
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("text, message", [
+    (gate_text(relabel(0, timing_type="hold_rising")),
+     "kit point 1 has timing type hold_rising in class clock-gating setup"),
+    (gate_text(relabel(3, timing_type="setup_rising")),
+     "kit point 4 has timing type setup_rising in class clock-gating hold"),
+    (gate_text(relabel(0, timing_type="setup_gating")), "kit point 1 has timing type setup_gating"),
+    (gate_text(relabel(3, timing_type="min_pulse_width")), "kit point 4 has timing type min_pulse_width"),
+    (gate_text(relabel(0, **{"class": "clock gating setup"})), "kit point 1 has class 'clock gating setup'"),
+    (gate_text(relabel(0, **{"class": "clock-gating recovery"})), "kit point 1 has class 'clock-gating recovery'"),
+    (gate_text(relabel(4, floored=True)), "kit point 5 is floored in class clock-gating hold"),
+    (gate_text(relabel(0, **{"class": "setup"})), "dlclkp_4 has points in class setup of a flip-flop and in class "
+                                                  "clock-gating hold and clock-gating setup of a clock gate"),
+    (gate_text(relabel(3, **{"class": "latch hold"})), "dlclkp_4 has points in class latch hold of a latch and in "
+                                                       "class clock-gating hold and clock-gating setup of a clock "
+                                                       "gate"),
+    (gate_text(lambda kit: kit[0].update({"class": "setup"}) or kit[3].update({"class": "latch hold"})),
+     "dlclkp_4 has points in class setup of a flip-flop, in class latch hold of a latch and in class "
+     "clock-gating hold and clock-gating setup of a clock gate"),
+    (gate_text(relabel(8, **{"class": "clock-gating hold"})), "dfrtp_4 has points in class setup of a flip-flop "
+                                                              "and in class clock-gating hold of a clock gate"),
+    (gate_text(lambda kit: kit.append(dict(kit[9], index=[1, 1], **{"class": "clock-gating setup"}))
+               or kit.reverse()),
+     "dlxtp_1 has points in class latch setup of a latch and in class clock-gating setup of a clock gate"),
+])
+def test_garbled_clock_gating_constraints_fail(tmp_path, text, message):
+    path = written(tmp_path, text, "constraints_tt.json")
+    with pytest.raises(HistogramError, match=message) as raised:
+        error_histograms(GATE_REFERENCE, path, tmp_path / "report", "tt")
+    print("histograms: %s" % raised.value)
+    assert str(path) in str(raised.value)
+
+
+def test_garbled_clock_gate_reference_fails(tmp_path):
+    lines = GATE_REFERENCE.read_text().splitlines(keepends=True)
+    for text, message in ((lines[0] + lines[1].replace("110", "11O"), r":2: own_ps '11O' is not a number"),
+                          ("".join(lines[:4]) + lines[4].replace("setup_rising", "setup_gating"),
+                           r":5: timing type setup_gating"),
+                          (lines[0] + lines[4], "holds no delay or transition row")):
+        path = written(tmp_path, text)
+        with pytest.raises(HistogramError, match=message) as raised:
+            read_reference(path)
+        print("histograms: %s" % raised.value)

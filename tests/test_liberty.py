@@ -418,6 +418,155 @@ def test_latch_yosys_reads(latch_library_file):
     yosys_reads(latch_library_file)
 
 
+# Clock gate
+
+GATE_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dlclkp_4.eqn"
+GATE_CELL = "sky130_fd_sc_hd__dlclkp_4"
+GATE_ROLES = {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin", "GCLK": "clock_gate_out_pin"}
+
+# A flip-flop drives the clock gate's enable, both clocked by clk
+GATED_NETLIST = """module gated (clk, d, reset_b, gclk);
+  input clk, d, reset_b;
+  output gclk;
+  wire enable;
+  sky130_fd_sc_hd__dfrtp_4 flop (.CLK(clk), .D(d), .RESET_B(reset_b), .Q(enable));
+  sky130_fd_sc_hd__dlclkp_4 gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def gate_context():
+    return Context(GATE_PATH, "tt")
+
+
+@pytest.fixture(scope="module")
+def gate_results(gate_context):
+    return job_results(gate_context)
+
+
+@pytest.fixture(scope="module")
+def gate_record(gate_context, gate_results):
+    return cell_record(gate_context, gate_results)
+
+
+@pytest.fixture(scope="module")
+def gate_library_file(gate_context, gate_record, tmp_path_factory):
+    path = write_library(gate_context, [gate_record], tmp_path_factory.mktemp("gate_lib") / "aftclock_tt.lib")
+    print("liberty: wrote %s" % path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def gate_library(gate_library_file):
+    return parse_liberty(gate_library_file.read_text())
+
+
+def test_clock_gate_record(gate_record):
+    print("liberty: record of %s" % GATE_CELL)
+    assert gate_record["sequential"] == [{"kind": "latch", "variable1": "IQ", "variable2": "IQ_N",
+                                          "attributes": [("enable", "!CLK"), ("data_in", "GATE")],
+                                          "output": "L", "complement": None}]
+    assert gate_record["clock_gating_integrated_cell"] == "latch_posedge"
+    pins = {pin["name"]: pin for pin in gate_record["pins"]}
+    assert sorted(pins) == ["CLK", "GATE", "GCLK"]
+    assert pins["GCLK"]["function"] == "CLK&IQ"
+    for name, pin in pins.items():
+        assert [role for role in GATE_ROLES.values() if pin.get(role)] == [GATE_ROLES[name]]
+    arcs = [(arc["pin"], arc["related_pin"], arc["timing_type"], arc["timing_sense"]) for arc in gate_record["arcs"]]
+    assert arcs == [("GCLK", "CLK", "combinational", "positive_unate")]
+    found = [(check["pin"], check["related_pin"], check["timing_type"], check.get("related_output_pin"))
+             for check in gate_record["checks"]]
+    assert found == [("CLK", "CLK", "min_pulse_width", "GCLK"), ("GATE", "CLK", "setup_rising", None),
+                     ("GATE", "CLK", "hold_rising", None)]
+
+
+def test_clock_gate_group_and_pins(gate_library, gate_library_file, gate_results):
+    text_written = gate_library_file.read_text()
+    assert 'clock_gating_integrated_cell : "latch_posedge";' in text_written
+    assert 'enable : "!CLK";' in text_written and 'data_in : "GATE";' in text_written
+    cell = named(gate_library.get_groups("cell"), GATE_CELL)
+    assert attributes(cell)["clock_gating_integrated_cell"] == "latch_posedge"
+    groups = cell.get_groups("latch")
+    assert len(groups) == 1 and cell.get_groups("ff") == []
+    assert attributes(groups[0]) == {"enable": "!CLK", "data_in": "GATE"}
+    pins = {name: attributes(named(cell.get_groups("pin"), name)) for name in GATE_ROLES}
+    print("liberty: clock gate pins %s" % {name: {key: value for key, value in written.items()
+                                                    if key.startswith("clock")} for name, written in pins.items()})
+    for name, role in GATE_ROLES.items():
+        assert pins[name][role] == "true"
+        assert [other for other in GATE_ROLES.values() if other in pins[name]] == [role]
+    assert pins["CLK"]["clock"] == "true" and "clock" not in pins["GATE"]
+    assert pins["GCLK"]["function"] == "CLK&IQ"
+
+    gate_pin = named(cell.get_groups("pin"), "GATE")
+    for timing_type in ("setup_rising", "hold_rising"):
+        found = [group for group in gate_pin.get_groups("timing") if attributes(group)["timing_type"] == timing_type]
+        assert len(found) == 1 and attributes(found[0])["related_pin"] == "CLK"
+        for edge in ("rise", "fall"):
+            values = result_of(gate_results, kind="constraint", timing_type=timing_type, edge=edge)["values"]
+            assert np.allclose(found[0].get_groups(edge + "_constraint")[0].get_array("values"), values)
+
+
+def test_clock_gate_opensta_reads_without_warnings(gate_library_file):
+    pins, output = sta_pins(gate_library_file, GATE_CELL)
+    assert {"CLK", "GATE", "GCLK"} <= pins, output
+
+
+def test_clock_gate_yosys_reads(gate_library_file):
+    yosys_reads(gate_library_file)
+
+
+def gating_report(records, context, folder):
+    """OpenSTA's min and max path reports to the clock gate's GATE pin in a design where a dfrtp_4
+    drives it; both records go into one library, because a second library of the same name
+    draws a warning."""
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on the PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    library_file = write_library(context, records, folder / "aftclock_tt.lib")
+    netlist = folder / "gated.v"
+    netlist.write_text(GATED_NETLIST)
+    script = folder / "gating.tcl"
+    script.write_text("read_liberty %s\nread_verilog %s\nlink_design gated\n"
+                      "create_clock -name clk -period 10 [get_ports clk]\n"
+                      "set_input_delay 0 -clock clk [get_ports {d reset_b}]\n"
+                      "report_checks -to [get_pins gate/GATE] -path_delay min_max\n" % (library_file, netlist))
+    print("liberty: OpenSTA report_checks to gate/GATE with %s" % library_file)
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    problems = [line for line in output.splitlines() if re.search(r"(?i)\b(warning|error)\b", line)]
+    assert problems == [], output
+    return output
+
+
+def test_opensta_reports_a_clock_gating_check_on_gate(context, record, gate_context, gate_record, tmp_path):
+    output = gating_report([record, gate_record], gate_context, tmp_path / "gating")
+    endpoints = re.findall(r"(?m)^Endpoint: (.*)$", output)
+    types = re.findall(r"(?m)^Path Type: (\w+)$", output)
+    print("liberty: OpenSTA endpoints %s, path types %s" % (endpoints, types))
+    assert sorted(types) == ["max", "min"], output
+    assert endpoints == ["gate (rising clock gating-check end-point clocked by clk)"] * 2, output
+    assert "clock gating" in output
+    assert "library setup time" in output and "library hold time" in output
+
+
+def test_opensta_reports_no_clock_gating_without_the_attributes(context, record, gate_context, gate_record,
+                                                                tmp_path):
+    """The same design with the clock-gate attributes taken out, so the check above can fail."""
+    plain = copy.deepcopy(gate_record)
+    del plain["clock_gating_integrated_cell"]
+    for pin in plain["pins"]:
+        for role in GATE_ROLES.values():
+            pin.pop(role, None)
+    output = gating_report([record, plain], gate_context, tmp_path / "plain")
+    endpoints = re.findall(r"(?m)^Endpoint: (.*)$", output)
+    print("liberty: OpenSTA endpoints without the attributes %s" % endpoints)
+    assert len(endpoints) == 2
+    assert "clock gating" not in output
+
+
 # Garbled records
 
 def refuse(context, record, match, tmp_path):

@@ -178,3 +178,31 @@ def test_written_report_speaks_of_the_dominance_check(tmp_path):
     print(section)
     assert nothing_to_do(LATCH) in section and nothing_to_do(RESET_ONLY) in section
     assert "With set and reset both asserted, %s reads Q=1 Q_N=0" % BOTH in section
+
+
+# Clock gate
+
+GATE = "sky130_fd_sc_hd__dlclkp_4"
+
+
+def gate_check(timing_type, pin, edge, index_2, values):
+    usage = {"processes": 1, "analyses": {"tran": 12}, "cpu_seconds": 2.0}
+    return {"kind": "constraint", "timing_type": timing_type, "pin": pin, "related_pin": "CLK", "edge": edge,
+            "states": ["GATE rises, latched 1"], "when": "", "trials": 12, "index_1": [0.01, 0.5],
+            "index_2": index_2, "values": values, "usage": usage}
+
+
+def test_report_of_a_clock_gate_names_its_checks_by_timing_type(tmp_path):
+    print("report: dlclkp_4 from a hand-made measurement file with a GATE setup and a CLK low pulse")
+    results = [gate_check("setup_rising", "GATE", "rise", [0.01, 0.5], [[0.1, 0.11], [0.12, 0.13]]),
+               gate_check("min_pulse_width", "CLK", "low", None, [0.2, 0.8])]
+    path = measurement_path(tmp_path, "tt", GATE)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": GATE, "netlist": "extracted", "generated_by": "a test", "results": results,
+                                "record": {"pins": []}}))
+    text = write_report([CELLS / (GATE + ".eqn")], "tt", tmp_path).read_text()
+    assert "### setup_rising of GATE against CLK, rise" in text
+    assert "| CLK (ns) \\ GATE (ns) | 0.01 | 0.5 |" in text and "| 0.5 | 120.0 | 130.0 |" in text
+    assert "### min_pulse_width of CLK against CLK, low" in text and "| 0.5 | 800.0 |" in text
+    assert nothing_to_do(GATE) in text
+    assert "| constraint | 1 | 12 | 2 | 0 |" in text and "| pulse | 1 | 12 | 2 | 0 |" in text

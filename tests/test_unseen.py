@@ -40,7 +40,8 @@ def test_project_point_list_reads():
         ("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_rise"), ("sky130_fd_sc_hd__dfrtp_4", "CLK_Q_fall"),
         ("sky130_fd_sc_hd__dfrtp_4", "RESET_B_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "D_Q_rise"),
         ("sky130_fd_sc_hd__dlxtp_1", "D_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_rise"),
-        ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_fall")}
+        ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_fall"), ("sky130_fd_sc_hd__dlclkp_4", "CLK_GCLK_rise"),
+        ("sky130_fd_sc_hd__dlclkp_4", "CLK_GCLK_fall")}
 
 
 @pytest.mark.parametrize("text, message", [

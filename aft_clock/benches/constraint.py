@@ -62,6 +62,7 @@ class Planner:
 
     def __init__(self, bench, cell, element, fast_slew, load_pf):
         self.flop = self.timeline_class(bench, cell, element, fast_slew)
+        self.output = element.output
         self.element = element
         self.cell = cell
         self.load = load_pf
@@ -245,7 +246,7 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
     The `planner` places the edges of the element's kind, a flip-flop's by default.
     """
     planner = planner or Planner(bench, cell, element, fast_slew, load_pf)
-    output = element.output
+    output = planner.output
     with spice.Session(deck_text(bench, table, load_pf, folder), folder) as session:
         vectors = [bench.node(output), bench.node(storage)]
         outcome = OUTCOME[table.check.kind]
@@ -265,7 +266,9 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
             by_state = {}
             for state in table.states:
                 state_outcome = HOLDS if state.holds else outcome
-                if state.holds:
+                if state.level is not None:
+                    expected = state.level
+                elif state.holds:
                     expected = state.stored
                 elif state_outcome == LAST:
                     expected = state.captured

@@ -1,6 +1,6 @@
 """Bench kinds of sequential elements"""
 
-from aft_clock.benches import latch, states
+from aft_clock.benches import clockgate, latch, states
 from aft_clock.benches.constraint import Planner
 from aft_clock.benches.core import Arc, BenchError
 from aft_clock.benches.flop import FlopTimeline
@@ -75,6 +75,15 @@ class FlopKind:
         """State in which a data pin's capacitance is measured: the clock inactive."""
         return states.arc_states_clock(cell, element, "rise")[0]
 
+    def observed(self, cell, element):
+        """The output port that the benches load and judge."""
+        return element.output
+
+    def reveal(self, timeline, flop, time):
+        """Edges after a capturing edge at `time` that make the observed output show the stored
+        value; returns the time of the last edge."""
+        return time
+
 
 class LatchKind(FlopKind):
     """Arcs, bench states and timelines of a latch: the data passes while the enable is
@@ -105,11 +114,43 @@ class LatchKind(FlopKind):
         return found if found is not None else super().pin_state(cell, element, pin)
 
 
-KINDS = {kind.name: kind for kind in (FlopKind(), LatchKind())}
+class ClockGateKind(LatchKind):
+    """An integrated clock gate: a latch on the enable, open while the clock is low, whose
+    output is a TEMP signal that the gated clock ANDs with the clock."""
+
+    name = "clock_gate"
+    timeline_class = clockgate.ClockGateTimeline
+    planner_class = clockgate.ClockGatePlanner
+
+    def arcs(self, cell, element, outputs):
+        return clockgate.clock_arcs(cell, element, outputs)
+
+    def table_states(self, cell, element, check, edge):
+        if check.kind in ("setup", "hold"):
+            return clockgate.enable_states(cell, element, check, edge)
+        if check.kind == "min_pulse_width" and check.pin == element.clock_pin:
+            return clockgate.clock_pulse_states(cell, element, check)
+        return self.other_states(cell, element, check)
+
+    def observed(self, cell, element):
+        return clockgate.gated_output(cell, element)
+
+    def reveal(self, timeline, flop, time):
+        """Close the latch, because the gated clock shows the latched value only while the
+        clock is high."""
+        closing = flop.ready(time) + timeline.ramp(flop.fast) / 2
+        timeline.edge(flop.clock, closing, 1 - flop.active, flop.fast)
+        return closing
+
+
+KINDS = {kind.name: kind for kind in (FlopKind(), LatchKind(), ClockGateKind())}
 
 
 def of(element):
-    """Bench kind of a sequential element."""
+    """Bench kind of a sequential element; a latch that drives a TEMP signal is a clock gate."""
+    if element.kind == "latch" and element.cell is not None and element.output in element.cell.temps:
+        clockgate.check_pulse(element.cell, element)
+        return KINDS["clock_gate"]
     if element.kind not in KINDS:
         raise BenchError("%s %s has no bench kind; known: %s" % (element.kind, element.output, ", ".join(KINDS)))
     return KINDS[element.kind]

@@ -20,6 +20,7 @@ class State:
     captured: int = None
     note: dict = field(default_factory=dict)
     holds: bool = False          # the correct outcome is that the output keeps its stored value
+    level: int = None            # the observed output's correct level, where it is not the stored value
 
     def label(self):
         pins = " ".join("%s=%d" % item for item in self.levels.items())

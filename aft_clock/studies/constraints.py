@@ -1,6 +1,7 @@
 """Constraint tables against the kit and between grid points"""
 
 import json
+import re
 import statistics
 import time
 from bisect import bisect_right
@@ -10,6 +11,8 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from aft_clock import left_out
+from aft_clock.benches import kinds
+from aft_clock.benches.core import BenchError
 from aft_clock.characterize import (COMMITTED, Context, between_jobs, committed_results, library_path,
                                     measurement_path, recorded_jobs, run_jobs)
 from aft_clock.equations import EquationError, read_cell
@@ -22,7 +25,11 @@ CLASSES = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": 
            "min_pulse_width": "pulse width", "non_seq_setup": "non-sequential setup",
            "non_seq_hold": "non-sequential hold"}
 LATCH_CLASSES = {"setup": "latch setup", "hold": "latch hold"}
-ELEMENT_KINDS = ("flipflop", "latch")
+CLOCK_GATE_CLASSES = {"setup": "clock-gating setup", "hold": "clock-gating hold"}
+KIND_CLASSES = {"flipflop": {}, "latch": LATCH_CLASSES, "clock_gate": CLOCK_GATE_CLASSES}
+ELEMENT_KINDS = tuple(KIND_CLASSES)
+CONSTRAINT_TYPE = re.compile(r"^(?:(setup|hold|recovery|removal|non_seq_setup|non_seq_hold)_(?:rising|falling)"
+                             r"|(min_pulse_width))$")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 EDGE_OF_TABLE = {"rise_constraint": ("rise", "high"), "fall_constraint": ("fall", "low")}
 
@@ -51,25 +58,30 @@ class Table:
 
 
 def check_class(timing_type, kind):
-    """Class of a check. A latch's setup and hold have classes of their own, decided by the
-    element kind, because a falling-edge flip-flop writes the same timing types."""
+    """Class of a check. The setup and hold of a latch and of a clock gate have classes of their
+    own, decided by the element kind, because flip-flops write the same timing types."""
     if kind not in ELEMENT_KINDS:
         raise StudyError("element kind %r is not one of %s" % (kind, ", ".join(ELEMENT_KINDS)))
-    for prefix, name in CLASSES.items():
-        if timing_type.startswith(prefix):
-            return LATCH_CLASSES.get(prefix, name) if kind == "latch" else name
-    raise StudyError("timing type %s is no constraint" % timing_type)
+    match = CONSTRAINT_TYPE.fullmatch(timing_type)
+    if not match:
+        raise StudyError("timing type %s is no constraint" % timing_type)
+    prefix = match.group(1) or match.group(2)
+    return KIND_CLASSES[kind].get(prefix, CLASSES[prefix])
 
 
 def sequential_kind(path):
-    """Name of the cell of an equation file and the kind of its one sequential element."""
+    """Name of the cell of an equation file and the bench kind of its one sequential element; a
+    latch that drives a TEMP signal is a clock gate."""
     try:
         cell = read_cell(path)
     except EquationError as error:
         raise StudyError(str(error)) from None
     if len(cell.elements) != 1:
         raise StudyError("%s: the study takes one sequential element, not %d" % (path, len(cell.elements)))
-    kind = cell.elements[0].kind
+    try:
+        kind = kinds.of(cell.elements[0]).name
+    except (BenchError, EquationError) as error:
+        raise StudyError("%s: %s" % (path, error)) from None
     if kind not in ELEMENT_KINDS:
         raise StudyError("%s: element kind %r is not one of %s" % (path, kind, ", ".join(ELEMENT_KINDS)))
     return cell.name, kind
@@ -317,7 +329,7 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         bound = KIT_BOUND_PS[netlist]
         missed = kit_failures(medians, bound)
         for name, row in sorted(medians.items()):
-            print("constraints: %-26s %-12s median %6.1f ps, worst %6.1f ps over %d points (%d floored in both "
+            print("constraints: %-26s %-20s median %6.1f ps, worst %6.1f ps over %d points (%d floored in both "
                   "left out), bound %.0f ps (%s) %s" % (cell, name, row["median_ps"], row["worst_ps"], row["count"],
                                                        row["floored"], bound, netlist,
                                                        "FAIL" if name in missed else "pass"))
@@ -353,7 +365,7 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
     missed = between_failures(worst)
     for name, point in sorted(worst.items()):
         difference = point["interpolated_ps"] - point["bisected_ps"]
-        print("constraints: between points, %-12s worst %+.1f ps (%s %s of %s, %s at %s ns), bound %.0f ps %s"
+        print("constraints: between points, %-20s worst %+.1f ps (%s %s of %s, %s at %s ns), bound %.0f ps %s"
               % (name, difference, point["cell"], point["timing_type"], point["pin"], point["table"],
                  "/".join("%g" % t for t in point["at_ns"]), BETWEEN_BOUND_PS, "FAIL" if name in missed else "pass"))
         figures["worst_between"][name] = point

@@ -6,18 +6,19 @@ the constraint conditions, drives ngspice benches on the kit's transistor netlis
 that those conditions name, and writes a Liberty library that OpenSTA and Yosys read.
 Every number in the library comes from the project's own ngspice runs.
 
-The library holds `sky130_fd_sc_hd__dfrtp_4`, `sky130_fd_sc_hd__dfbbp_1` and the transparent
-latch `sky130_fd_sc_hd__dlxtp_1` at the tt corner, each characterised from its Magic-extracted
-netlist. dfrtp_4's CLK to Q arcs and all four arcs of dlxtp_1 (D to Q while GATE is high, and
-GATE to Q) come from a current-source surrogate, which a few DC sweeps, AC capacitances and
-recorded transients fit and the project's own solver integrates. dfrtp_4's RESET_B to Q arc and
-every arc of dfbbp_1 come from a direct ngspice sweep of every side state, split into one arc
-per group of agreeing states. The setup, hold, recovery, removal, non-sequential and pulse-width
-tables come from bisection. dfbbp_1's constraint tables take too long for every CI run, so they
-come from the committed measurement file `liberty/meas/tt/sky130_fd_sc_hd__dfbbp_1.json`. CI
-fills every deck of that file again and compares each record's fingerprint, condition, states
-and values with today's. Three groups miss the kit comparison and are left out of the library,
-as `liberty/left_out.toml` and `signoff/pending` list.
+The library holds `sky130_fd_sc_hd__dfrtp_4`, `sky130_fd_sc_hd__dfbbp_1`, the transparent
+latch `sky130_fd_sc_hd__dlxtp_1` and the integrated clock gate `sky130_fd_sc_hd__dlclkp_4` at
+the tt corner, each characterised from its Magic-extracted netlist. dfrtp_4's CLK to Q arcs, all
+four arcs of dlxtp_1 (D to Q while GATE is high, and GATE to Q) and dlclkp_4's CLK to GCLK come
+from a current-source surrogate, which a few DC sweeps, AC capacitances and recorded transients
+fit and the project's own solver integrates. dfrtp_4's RESET_B to Q arc and every arc of dfbbp_1
+come from a direct ngspice sweep of every side state, split into one arc per group of agreeing
+states. The setup, hold, recovery, removal, non-sequential and pulse-width tables come from
+bisection. The constraint tables of dfbbp_1 and dlclkp_4 are not bisected in every CI run, which
+keeps CI within its hour, so they come from the committed measurement files in `liberty/meas/tt/`. CI fills every deck of those
+files again and compares each record's fingerprint, condition, states and values with today's.
+Some groups miss the kit comparison and are left out of the library, as `liberty/left_out.toml`
+and `signoff/pending` list.
 
 ## Groups left out of the library
 
@@ -31,15 +32,19 @@ met.
 | dfbbp_1 `setup_rising` of D against CLK | D's max path ends at the flop as unconstrained, and no warning is given |
 | dfbbp_1 `recovery_rising` of SET_B against CLK | SET_B has no max path; only its removal check is timed |
 | dlxtp_1 `hold_falling` of D against GATE | D's min path ends at the latch as unconstrained, so a hold violation at the latch is not reported |
+| dlclkp_4 `setup_rising` and `hold_rising` of GATE against CLK | GATE is no clock-gating check end point, and both its max and min paths end there as unconstrained |
+| dlclkp_4 `min_pulse_width` of CLK | no pulse-width check on CLK at the clock gate |
 
 OpenSTA 3.1.0 gave these results on small designs read with the library of `make lib`
 (`report_checks -path_delay max -to r/D` found no path, `-unconstrained` showed the path with
 "Path is unconstrained", and `check_setup -verbose -unconstrained_endpoints` printed nothing).
 For dlxtp_1, a dfrtp_4 driving D with both cells on one clock gave the same for
 `report_checks -path_delay min -to l/D`, while the max path to the latch was timed with time
-borrowing against the written setup. Until these groups return, sign off a design that uses
-dfbbp_1 with your own margin on D setup and SET_B recovery, and one that uses dlxtp_1 with your
-own margin on D hold, or use other cells.
+borrowing against the written setup. A dfrtp_4 driving GATE of dlclkp_4 gave "No paths found"
+for `report_checks -to g/GATE` at max and at min, and "Path is unconstrained" with
+`-unconstrained`. Until these groups return, sign off a design that uses dfbbp_1 with your own
+margin on D setup and SET_B recovery, one that uses dlxtp_1 with your own margin on D hold, and
+one that uses dlclkp_4 with your own clock-gating checks on GATE, or use other cells.
 
 ## Setting up and running
 
@@ -65,10 +70,12 @@ release cell with `signoff extract signoff/aftclock.toml CELL`, which writes
 netlist and stops `make lib` with the cell's name, and runs
 
     aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 \
-        --extracted sky130_fd_sc_hd__dlxtp_1 --committed sky130_fd_sc_hd__dfbbp_1 \
-        cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn cells/sky130_fd_sc_hd__dlxtp_1.eqn
+        --extracted sky130_fd_sc_hd__dlxtp_1 --extracted sky130_fd_sc_hd__dlclkp_4 \
+        --committed sky130_fd_sc_hd__dfbbp_1 --committed sky130_fd_sc_hd__dlclkp_4 \
+        cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn \
+        cells/sky130_fd_sc_hd__dlxtp_1.eqn cells/sky130_fd_sc_hd__dlclkp_4.eqn
 
-With `--committed`, aft-clock fills every constraint and between-points deck of dfbbp_1 without
+With `--committed`, aft-clock fills every constraint and between-points deck of such a cell without
 running it and stops when a record no longer matches today's inputs. `make measurements` is the
 full run: it bisects those tables and their between points afresh and rewrites the measurement
 file, which you then commit. Ctrl-C stops the ngspice processes that the run started and ends
@@ -86,13 +93,13 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 |---|---|
 | `aft-clock studies signoff/pending` | fails when a built accuracy study still stands on the pending list, and names the studies not built yet |
 | `make lib` | extraction and characterisation, as above |
-| `aft-clock verify` | runs every generated condition in ngspice in each state that it allows and each that it excludes (dlxtp_1's conditions always hold, so it has no excluded state) |
+| `aft-clock verify` | runs every generated condition in ngspice in each state that it allows and each that it excludes (the conditions of dlxtp_1 and dlclkp_4 always hold, so they have no excluded state) |
 | `aft-clock dominance` | reads Q and Q_N of dfbbp_1 with SET_B and RESET_B both asserted and compares them with the equation file and the written library; the other cells have no set and reset pair, so the check has nothing to do for them |
 | `pytest` | the tests |
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
 | `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
-| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4 and dlxtp_1) and from the measurement file for dfbbp_1, with a latch's setup and hold as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
+| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4 and dlxtp_1) and from the measurement files for dfbbp_1 and dlclkp_4, with the setup and hold of a latch and of a clock gate as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
 | `aft-clock histograms` | the error of every table point against the kit per arc class, as PNG plots in `build/report/` and a markdown table |
 | `aft-clock report` | writes `build/report/tt.md` |
 
