@@ -229,7 +229,7 @@ Committed constraint measurements
 
 The constraint tables of some cells take too long to bisect in every CI run, so they come from
 a measurement file under ``liberty/meas/CORNER/CELL.json``. The Makefile's ``COMMITTED_CELLS``
-names these cells (dfbbp_1 at present). ``make measurements`` runs the full characterisation with
+names these cells (dfbbp_1 and dlclkp_4 at present). ``make measurements`` runs the full characterisation with
 ``--record CELL`` and rewrites the file. It holds one record per constraint table, and one per
 table bisected between grid points (``between_`` before the table's name), which the constraint
 study compares with the written table.
@@ -241,7 +241,8 @@ its result.
 Part                        What it hashes
 ==========================  ========================================================================
 ``deck_hash``               the filled deck and the content of every file that it includes
-``bench_code``              the modules that run a trial, place its edges and judge its outcome
+``bench_code``              the modules that run a trial, place its edges and judge its outcome, with
+                            those of the cell's own bench kind (the latch and clock-gate modules)
 ``condition_code``          the condition generator, the cell model, the equation reader and grammar
 ``equation_file``           the cell's equation file
 ``spiceinit``               the ngspice start-up settings written into every run folder
@@ -265,14 +266,17 @@ the ngspice settings, run ``make measurements`` and commit the new file with the
 Conditions and dominance in ngspice
 -----------------------------------
 
-``make verify`` runs ``aft-clock verify`` on dfrtp_4 and dfbbp_1. For every generated
+``make verify`` runs ``aft-clock verify`` on every release cell. For every generated
 condition it sets the side pins to each of their levels and runs the check's bench twice, with
 the constrained pin acting and not acting (a data level of 0 and 1 at the clock edge, a release
 before and after the edge, a pulse or none, set released before reset or after). The constrained
 pin changes the stored value when the two runs end at different levels, and a data or clock
 check tries both stored values. A state that the condition allows must show a change, and a state
 that it excludes must not. Any other result is an error that names the cell, the check, its
-``when`` and the state, and every settled reading must lie within 10% of a rail.
+``when`` and the state, and every settled reading must lie within 10% of a rail. The
+conditions of dlxtp_1 and dlclkp_4 always hold, so they have no excluded state, and the verifier
+says so. A clock gate's data experiment closes the latch after the data edge, because GCLK shows
+the latched value only while CLK is high.
 
 ``make dominance`` runs ``aft-clock dominance`` on every cell with both a set and a reset. It
 stores 0 and 1, asserts both pins together with CLK and D at each level, and reads Q and Q_N once
@@ -301,6 +305,12 @@ truncation error of the worst point. A step converges when the update is under 1
 residual under 1 nA within 20 iterations, and it is halved at most 30 times. All points of a
 table are solved together. A voltage outside the tables and a step that does not converge are
 errors that give the time and the voltages.
+
+The stage finder decides the model's shape from the netlist, not from the arc's timing type. In
+dlxtp_1, D reaches the storage node a_560_47 through its own inverter and the clocked inverter,
+so D to Q is modelled like a clock arc, with D's inverter as the input stage and a_560_47 as the
+recorded Vd. In dlclkp_4, CLK gates the NAND that drives GCLK's output stage, so CLK itself is Vd,
+and the latch's node a_627_153 is the NAND's side input, held at its level.
 
 For a clock arc, the input stage's own model gives V1 for the input waveform, and V1's 50% time
 and transition select and place the recorded Vd. You can predict an arc for any input waveform,

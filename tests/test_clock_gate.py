@@ -7,17 +7,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aft_clock import spice
 from aft_clock.benches import kinds
 from aft_clock.benches.clockgate import (ClockGatePlanner, check_pulse, clock_arcs, clock_levels, clock_pulse_states,
                                          enable_states, gated_output)
-from aft_clock.benches.constraint import AFTER, CHANGES, HOLDS, RESOLUTION, Judge, Table, run_table
+from aft_clock.benches.constraint import AFTER, CHANGES, HOLDS, Judge, Table, run_table
 from aft_clock.benches.core import Bench, BenchError
 from aft_clock.benches.flop import PROLOGUE_EDGE
 from aft_clock.characterize import Context
 from aft_clock.conditions import checks
 from aft_clock.equations import read_cell
 from aft_clock.surrogate.stages import find_stages, load_subckt, output_stage_gate
+
+import fake_session
+from fake_session import assert_bisected
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -43,8 +45,6 @@ RELAXED_DELAY = 250 * PS
 OUTPUT_RAMP = 80 * PS
 SAMPLE = 5 * PS
 
-# Rounding of the bisection midpoints may add a few ulps to the final bracket
-SLACK = 1e-9 * RESOLUTION
 
 
 def cell_of(path):
@@ -461,54 +461,8 @@ class FakeGate:
         return {"time": time, vectors[0]: output, vectors[1]: self.bench.vdd - output}
 
 
-class FakeSession:
-    """Stands in for spice.Session and answers every transient from a FakeGate."""
-
-    def __init__(self, gate, deck_text, folder):
-        self.gate = gate
-        self.deck = Path(folder) / "deck.sp"
-        self.sources = {}
-        self.transients = 0
-        self.closed = False
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, traceback):
-        return False
-
-    def alter_pwl(self, source, points):
-        self.sources[source] = list(points)
-
-    def tran(self, step, stop, vectors, label):
-        expected = [self.gate.bench.node("GCLK"), self.gate.bench.node(STORAGE)]
-        if list(vectors) != expected:
-            raise AssertionError("transient asks for %s, not %s" % (vectors, expected))
-        self.transients += 1
-        return self.gate.respond(self.sources, step, stop, vectors)
-
-    def close(self, check=True):
-        self.closed = True
-
-    def usage(self):
-        return {"processes": 1, "analyses": {"tran": self.transients}, "cpu_seconds": 0.0}
-
-
 def install(monkeypatch, fake):
-    sessions = []
-
-    def start(deck_text, folder):
-        session = FakeSession(fake, deck_text, folder)
-        sessions.append(session)
-        return session
-
-    monkeypatch.setattr(spice, "Session", start)
-    return sessions
-
-
-def assert_bisected(value, boundary):
-    assert boundary - SLACK <= value <= boundary + RESOLUTION + SLACK, (
-        "value %.4f ps is not within the resolution above %.4f ps" % (value / PS, boundary / PS))
+    return fake_session.install(monkeypatch, fake, "GCLK", STORAGE)
 
 
 FAKE_SETUP = 70 * PS

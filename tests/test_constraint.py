@@ -12,7 +12,6 @@ from aft_clock.benches.constraint import (refine_axis,
     AFTER,
     CHANGES,
     HOLDS,
-    RESOLUTION,
     Judge,
     Planner,
     Point,
@@ -33,6 +32,9 @@ from aft_clock.benches.states import (
 from aft_clock.conditions import checks
 from aft_clock.equations import read_cell
 from aft_clock.measure import MeasureError
+
+import fake_session
+from fake_session import assert_bisected
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 SUPPLY_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
@@ -56,8 +58,6 @@ LOAD = 0.005
 RELATED = [50 * PS, 200 * PS]
 CONSTRAINED = [80 * PS]
 
-# Rounding of the bisection midpoints may add a few ulps to the final bracket
-SLACK = 1e-9 * RESOLUTION
 
 
 def cell_of(short):
@@ -505,55 +505,8 @@ class FakeFlop:
         return {"time": time, vectors[0]: output, vectors[1]: self.bench.vdd - output}
 
 
-class FakeSession:
-    """Stands in for spice.Session and answers every transient from a FakeFlop."""
-
-    def __init__(self, flop, deck_text, folder):
-        self.flop = flop
-        self.text = deck_text
-        self.deck = Path(folder) / "deck.sp"
-        self.sources = {}
-        self.transients = 0
-        self.closed = False
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, traceback):
-        return False
-
-    def alter_pwl(self, source, points):
-        self.sources[source] = list(points)
-
-    def tran(self, step, stop, vectors, label):
-        expected = [self.flop.bench.node(self.flop.element.output), self.flop.bench.node(STORAGE)]
-        if list(vectors) != expected:
-            raise AssertionError("transient asks for %s, not %s" % (vectors, expected))
-        self.transients += 1
-        return self.flop.respond(self.sources, step, stop, vectors)
-
-    def close(self, check=True):
-        self.closed = True
-
-    def usage(self):
-        return {"processes": 1, "analyses": {"tran": self.transients}, "cpu_seconds": 0.0}
-
-
-def install(monkeypatch, flop):
-    sessions = []
-
-    def start(deck_text, folder):
-        session = FakeSession(flop, deck_text, folder)
-        sessions.append(session)
-        return session
-
-    monkeypatch.setattr(spice, "Session", start)
-    return sessions
-
-
-def assert_bisected(value, boundary):
-    assert boundary - SLACK <= value <= boundary + RESOLUTION + SLACK, (
-        "value %.4f ps is not within the resolution above %.4f ps" % (value / PS, boundary / PS))
+def install(monkeypatch, fake):
+    return fake_session.install(monkeypatch, fake, fake.element.output, STORAGE)
 
 
 # Worst state

@@ -13,9 +13,8 @@ import numpy as np
 import pytest
 import sympy
 
-from aft_clock import spice
 from aft_clock.benches import direct, kinds
-from aft_clock.benches.constraint import AFTER, CHANGES, HOLDS, RESOLUTION, Judge, Planner, Table, run_table
+from aft_clock.benches.constraint import AFTER, CHANGES, HOLDS, Judge, Planner, Table, run_table
 from aft_clock.benches.core import Bench, BenchError
 from aft_clock.benches.flop import PROLOGUE_EDGE, FlopTimeline
 from aft_clock.benches.latch import LatchPlanner, LatchTimeline, data_states, transparent_states
@@ -23,6 +22,9 @@ from aft_clock.benches.states import State, evaluate, next_state
 from aft_clock.characterize import Context
 from aft_clock.conditions import checks
 from aft_clock.equations import read_cell
+
+import fake_session
+from fake_session import assert_bisected
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -48,8 +50,6 @@ RELAXED_DELAY = 300 * PS
 OUTPUT_RAMP = 80 * PS
 SAMPLE = 5 * PS
 
-# Rounding of the bisection midpoints may add a few ulps to the final bracket
-SLACK = 1e-9 * RESOLUTION
 
 
 def cell_of(path):
@@ -410,54 +410,8 @@ class FakeLatch:
         return {"time": time, vectors[0]: output, vectors[1]: self.bench.vdd - output}
 
 
-class FakeSession:
-    """Stands in for spice.Session and answers every transient from a FakeLatch."""
-
-    def __init__(self, latch, deck_text, folder):
-        self.latch = latch
-        self.deck = Path(folder) / "deck.sp"
-        self.sources = {}
-        self.transients = 0
-        self.closed = False
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, traceback):
-        return False
-
-    def alter_pwl(self, source, points):
-        self.sources[source] = list(points)
-
-    def tran(self, step, stop, vectors, label):
-        expected = [self.latch.bench.node("Q"), self.latch.bench.node(STORAGE)]
-        if list(vectors) != expected:
-            raise AssertionError("transient asks for %s, not %s" % (vectors, expected))
-        self.transients += 1
-        return self.latch.respond(self.sources, step, stop, vectors)
-
-    def close(self, check=True):
-        self.closed = True
-
-    def usage(self):
-        return {"processes": 1, "analyses": {"tran": self.transients}, "cpu_seconds": 0.0}
-
-
 def install(monkeypatch, fake):
-    sessions = []
-
-    def start(deck_text, folder):
-        session = FakeSession(fake, deck_text, folder)
-        sessions.append(session)
-        return session
-
-    monkeypatch.setattr(spice, "Session", start)
-    return sessions
-
-
-def assert_bisected(value, boundary):
-    assert boundary - SLACK <= value <= boundary + RESOLUTION + SLACK, (
-        "value %.4f ps is not within the resolution above %.4f ps" % (value / PS, boundary / PS))
+    return fake_session.install(monkeypatch, fake, "Q", STORAGE)
 
 
 SLOW = (70 * PS, 55 * PS)
