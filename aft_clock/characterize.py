@@ -6,113 +6,32 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
+import numpy as np
 import sympy
 from tqdm import tqdm
 
-from aft_clock import bisect, conditions, files, kit, measure, measurements, registry, spice
-from aft_clock.benches import constraint, core, direct, flop, kinds, latch, pincap, states, stimulus
-from aft_clock.benches.core import Bench
-from aft_clock.conditions import checks
-from aft_clock.equations import model, read_cell, reader
+from aft_clock import conditions, files, measurements, planning, registry, spice
+from aft_clock.benches import core, direct, pincap
+from aft_clock.equations import read_cell, reader
 from aft_clock.kit import Kit
+from aft_clock.planning import CharacterizeError, Job, between_jobs, job_grid, off_grid, with_middles  # noqa: F401
 from aft_clock.surrogate import session as fit_session
-from aft_clock.surrogate import stages as stage_finder
 
-# every module that shapes a deck or reads a result
-CODE_MODULES = (bisect, conditions, kit, measure, measurements, spice, constraint, core, direct, flop, kinds, latch,
-                pincap, states, stimulus, model, reader, stage_finder, fit_session, sys.modules[__name__])
+# modules that only jobs other than constraint jobs run through, beside planning's table
+OTHER_CODE = (direct, pincap, fit_session, sys.modules[__name__])
 CAPACITANCE_SLEW_INDEX = 3      # grid transition at which pin capacitance is measured
 
 
-class CharacterizeError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Job:
-    kind: str                 # pincap, direct, reference, surrogate, study, constraint, between
-    cell_path: str
-    corner: str
-    netlist: str = ""         # an extracted netlist; empty for the kit's plain one
-    arc: str = ""             # direct: name of the arc and edge
-    check: int = -1           # constraint: position in the check list
-    edge: str = ""
-    folder: str = ""
-    points: tuple = ()        # study: (transition ns, load pF) pairs; between: related and constrained ns
-
-    def label(self):
-        cell = Path(self.cell_path).stem.replace("sky130_fd_sc_hd__", "")
-        return "%s %s %s%s" % (cell, self.kind, self.arc, "" if self.check < 0 else "check%d %s" % (self.check, self.edge))
-
-
-class Context:
-    """Cell model, kit data and bench of one cell at one corner."""
+class Context(planning.Context):
+    """Cell model, kit data and bench of one cell at one corner, with its surrogate settings."""
 
     def __init__(self, cell_path, corner_name, netlist=""):
-        self.cell_path = Path(cell_path)
-        self.cell = read_cell(cell_path)
-        if len(self.cell.elements) != 1:
-            raise CharacterizeError("%s: one sequential element is supported, not %d"
-                                    % (cell_path, len(self.cell.elements)))
-        self.element = self.cell.elements[0]
-        try:
-            self.kind = kinds.of(self.element)
-        except core.BenchError as error:
-            raise CharacterizeError("%s: %s" % (cell_path, error)) from None
-        self.kit = Kit()
-        self.corner = self.kit.corner(corner_name)
-        self.info = self.kit.cell(self.cell.name, corner_name)
-        if netlist and not Path(netlist).is_file():
-            raise CharacterizeError("%s: no extracted netlist %s; run signoff extract first"
-                                    % (self.cell.name, netlist))
-        netlist_path = Path(netlist) if netlist else self.kit.spice
-        subckt, ports = self.kit.subckt(self.cell.name, netlist or None)
-        thresholds = self.info.thresholds
-        for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                     "slew_upper_threshold_pct"):
-            if thresholds[name + "_rise"] != thresholds[name + "_fall"]:
-                raise CharacterizeError("%s differs for rise and fall in the kit" % name)
-        if thresholds["input_threshold_pct_rise"] != thresholds["output_threshold_pct_rise"]:
-            raise CharacterizeError("input and output delay thresholds differ in the kit")
-        outputs = [pin for pin in self.cell.outputs if pin in ports]
-        self.bench = Bench(
-            cell=self.cell.name, netlist=netlist_path, ports=ports, inputs=list(self.cell.inputs),
-            outputs=outputs, corner=self.corner.name, process=self.corner.process, vdd=self.corner.vdd,
-            temp=self.corner.temp, models=self.kit.model_library,
-            slew_lower=thresholds["slew_lower_threshold_pct_rise"] / 100,
-            slew_upper=thresholds["slew_upper_threshold_pct_rise"] / 100,
-            delay_threshold=thresholds["input_threshold_pct_rise"] / 100,
-            largest_load=max(max(self.info.loads[pin]) for pin in outputs))
-        self.observed = self.kind.observed(self.cell, self.element)
-        if self.observed not in outputs:
-            raise CharacterizeError("%s: the benches observe %s, which is no port of the netlist"
-                                    % (self.cell.name, self.observed))
-        self.storage = stage_finder.output_stage_gate(subckt, self.observed)
-        self.transitions = [t * 1e-9 for t in self.info.transitions]
-        self.constraint_transitions = [t * 1e-9 for t in self.info.constraint_transitions]
-        self.constraint_grid = with_middles(self.constraint_transitions)
-        self.fast = self.transitions[0]
-        self.checks = checks(self.cell)
+        super().__init__(cell_path, corner_name, netlist)
         settings = fit_session.settings_path(cell_path)
         self.settings = fit_session.read_settings(settings) if settings.is_file() else None
-
-    def loads(self, pin):
-        return self.info.loads[pin]
-
-    def kit_values(self):
-        """The kit's grids, loads, thresholds and supply as the benches read them."""
-        bench = self.bench
-        return {"transitions": self.info.transitions, "constraint_transitions": self.info.constraint_transitions,
-                "loads": self.info.loads, "thresholds": [bench.slew_lower, bench.delay_threshold, bench.slew_upper],
-                "supply": [bench.vdd, bench.temp, bench.process]}
-
-    def stamp(self, job):
-        """Fingerprint of a constraint or between-points job's deck, filled and not run."""
-        return measurements.fingerprint(deck_of(job, self), job.folder, self.cell_path, self.kit_values(),
-                                        self.kind.name)
 
     def arcs(self):
         """Output arcs of the element, one per related edge and output edge."""
@@ -139,24 +58,15 @@ class Context:
                 return arc
         raise CharacterizeError("%s has no arc %s" % (self.cell.name, name))
 
-    def table(self, number, edge, related=None, constrained=None):
-        """Bench table of a check on the kit's constraint grid, or on given transitions (s)."""
-        check = self.checks[number]
-        try:
-            found = self.kind.table_states(self.cell, self.element, check, edge)
-        except core.BenchError as error:
-            raise CharacterizeError(str(error)) from None
-        related = list(related or self.constraint_grid)
-        if check.kind == "min_pulse_width":
-            return constraint.Table(check, edge, found, related)
-        return constraint.Table(check, edge, found, related, list(constrained or self.constraint_grid))
 
-
-def with_middles(grid):
-    """A constraint axis with the middle of each interval added: the kit's three points leave
-    up to 31 ps between points on dfrtp_4's recovery, against a 10 ps bound."""
-    middles = [0.5 * (low + high) for low, high in zip(grid, grid[1:])]
-    return sorted(set(grid) | set(middles))
+def code_hash(job_kind, bench_kind):
+    """Hash of the code that a job runs through: a constraint or between-points job's from
+    planning's table, every module for any other job."""
+    if job_kind in ("constraint", "between"):
+        return planning.constraint_code_hash(bench_kind)
+    every = planning.CONSTRAINT_CODE + tuple(module for group in planning.KIND_CODE.values()
+                                             for module in group) + OTHER_CODE
+    return spice.code_hash(*dict.fromkeys(every))
 
 
 def jobs_for(cell_path, corner, netlist, run_root):
@@ -180,29 +90,6 @@ def jobs_for(cell_path, corner, netlist, run_root):
     return jobs
 
 
-def between_jobs(cell_path, corner, netlist, run_root):
-    """Bisection of every constraint table of a cell at transitions inside the first and the
-    last interval of its axes, to compare with the written table between grid points."""
-    context = Context(cell_path, corner, netlist)
-    related = off_grid([t * 1e9 for t in context.constraint_transitions])
-    base = Path(run_root) / corner / context.cell.name / "between"
-    jobs = []
-    for number, check in enumerate(context.checks):
-        for edge in check.edges:
-            constrained = () if check.kind == "min_pulse_width" else tuple(related)
-            folder = base / ("%s_%s_%s_%s" % (check.kind, check.pin, check.related_pin, edge))
-            jobs.append(Job("between", str(cell_path), corner, netlist, check=number, edge=edge, folder=str(folder),
-                            points=(tuple(related), constrained)))
-    return jobs
-
-
-def off_grid(grid):
-    """Transitions inside the first and the last interval of a constraint axis, ns."""
-    first = grid[0] + 0.4 * (grid[1] - grid[0])
-    last = grid[-2] + 0.6 * (grid[-1] - grid[-2])
-    return [round(first, 6), round(last, 6)]
-
-
 def deck_of(job, context):
     bench = context.bench
     if job.kind == "pincap":
@@ -213,16 +100,7 @@ def deck_of(job, context):
     if job.kind == "surrogate":
         plan = fit_session.Plan(context, context.settings)
         return plan.deck(plan.write_forced(forced_path(job)), job.folder)
-    table = context.table(job.check, job.edge, *job_grid(job))
-    return constraint.deck_text(bench, table, context.loads(context.observed)[0], job.folder)
-
-
-def job_grid(job):
-    """Related and constrained transitions (s) of a between-points job; None for the kit's grid."""
-    if job.kind != "between":
-        return None, None
-    related, constrained = job.points
-    return [t * 1e-9 for t in related], [t * 1e-9 for t in constrained] or None
+    return planning.constraint_deck(job, context)
 
 
 def key_inputs(job, context):
@@ -245,7 +123,8 @@ def key_inputs(job, context):
         "netlist": spice.file_hash(bench.netlist),
         "template": spice.file_hash(spice.DECKS / core.TEMPLATE),
         "grammar": spice.file_hash(reader.GRAMMAR),
-        "code": spice.code_hash(*CODE_MODULES),
+        "code": code_hash(job.kind, context.kind.name),
+        "plan": context.plan(job).fields() if job.kind in ("constraint", "between") else None,
     }
 
 
@@ -313,28 +192,7 @@ def run_job(job, cache_dir):
                   "states": [{"state": r["state"], "delay": _ns(r["delay"]), "transition": _ns(r["transition"])}
                              for r in per_state]}
     else:
-        stamp = context.stamp(job)
-        table = context.table(job.check, job.edge, *job_grid(job))
-        load = context.loads(context.observed)[0]
-        planner = context.kind.planner(bench, context.cell, context.element, context.fast, load)
-        values, trials, log, usage = constraint.run_table(bench, context.cell, context.element, table, folder,
-                                                          context.fast, load, context.storage,
-                                                          refine=job.kind == "constraint", planner=planner)
-        check = table.check
-        columns = table.constrained or [None]
-        added = sorted(set(table.related) - set(context.constraint_transitions))
-        grid = [[values[(r, c)][0] * 1e9 for c in columns] for r in table.related]
-        result = {"check": job.check, "kind": check.kind, "pin": check.pin, "related_pin": check.related_pin,
-                  "timing_type": check.timing_type, "edge": job.edge, "when": check.when,
-                  "sdf_cond": check.sdf_cond, "index_1": [t * 1e9 for t in table.related],
-                  "index_2": None if table.constrained is None else [t * 1e9 for t in table.constrained],
-                  "added_transitions": [t * 1e9 for t in added],
-                  "values": grid if table.constrained else [row[0] for row in grid],
-                  "worst_state": [[values[(r, c)][1] for c in columns] for r in table.related],
-                  "by_state": [[{k: v * 1e9 for k, v in values[(r, c)][2].items()} for c in columns]
-                               for r in table.related],
-                  "trials": sum(trials.values()), "load_pf": load, "log": log,
-                  "states": [state.label() for state in table.states], "fingerprint": stamp}
+        result, usage = planning.run_constraint(job, context, folder)
     result["kind"] = job.kind
     result["usage"] = usage
     result["wall_seconds"] = round(time.time() - started, 2)
@@ -385,7 +243,7 @@ def cores():
 def run_jobs(jobs, cache_dir, workers=None, executor=None):
     """Run jobs on an executor with a progress bar; the first failure stops the run.
 
-    On Ctrl-C the ngspice processes that the run's own workers started are killed by their ids,
+    On Ctrl-C or SIGTERM the ngspice processes that the run's own workers started are killed by their ids,
     and the run ends with registry.Interrupted, which carries their count."""
     workers = workers or cores()
     own = executor is None
@@ -539,8 +397,16 @@ def surrogate_grid(predictor, arc, transitions, loads):
     arc bound."""
     from aft_clock.surrogate.predict import table
 
+    if not transitions or not loads:
+        raise CharacterizeError("%s: the surrogate grid needs transitions and loads, not %d and %d"
+                                % (arc.name(), len(transitions), len(loads)))
+
     def rows_at(label, slews):
         delay, transition = table(predictor, slews, loads, label)
+        values = np.asarray([delay, transition], dtype=float)
+        if values.shape != (2, len(slews), len(loads)) or not np.all(np.isfinite(values)):
+            raise CharacterizeError("%s %s: the surrogate gave no finite %d by %d tables"
+                                    % (arc.name(), label, len(slews), len(loads)))
         return {slew: list(zip(delay[k], transition[k])) for k, slew in enumerate(slews)}
 
     tables = {}
@@ -608,7 +474,8 @@ def expected_tables(context, jobs):
         plan = {"grid": ([t * 1e9 for t in table.related],
                          None if table.constrained is None else [t * 1e9 for t in table.constrained]),
                 "when": check.when, "states": [state.label() for state in table.states],
-                "exact": job.kind == "between"}
+                "exact": job.kind == "between", "kind": job.kind, "check": job.check, "pin": check.pin,
+                "related_pin": check.related_pin, "timing_type": check.timing_type, "edge": job.edge}
         expected[measurements.table_name(check, job.edge, job.kind)] = (context.stamp(job), plan)
     return expected
 

@@ -2,10 +2,12 @@
 
 import argparse
 import shlex
+import signal
 import sys
 from pathlib import Path
 
 from aft_clock import characterize as flow
+from aft_clock import registry
 
 
 # options that decide where files go and how many ngspice processes run at once, never what a
@@ -149,6 +151,7 @@ def main(argv=None):
     parser = build_parser()
     args = parser.parse_args(argv)
     command = canonical(args, parser)
+    previous = registry.catch_sigterm()
     try:
         if args.command == "characterize":
             netlists = {name: str(Path(args.build) / "extracted" / (name + ".spice")) for name in args.extracted}
@@ -219,12 +222,16 @@ def main(argv=None):
                     print("%-28s %-8s %-8s %-22s %s" % (cell.name, check.pin, check.related_pin,
                                                         check.timing_type, check.when or "-"))
     except KeyboardInterrupt as interrupt:
-        print("aft-clock: interrupted; stopped %d ngspice processes" % getattr(interrupt, "stopped", 0),
+        number = getattr(interrupt, "signal_number", signal.SIGINT)
+        word = "terminated" if number == signal.SIGTERM else "interrupted"
+        print("aft-clock: %s; stopped %d ngspice processes" % (word, getattr(interrupt, "stopped", 0)),
               file=sys.stderr)
-        return 130
+        return 128 + number
     except Exception as error:
         print("aft-clock: error: %s" % error, file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return 0
 
 

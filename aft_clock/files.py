@@ -6,6 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+# Fields that run_job sets on every result before it writes the entry
+RESULT_FIELDS = ("kind", "usage", "wall_seconds", "deck", "deck_hash")
+
 
 def write_atomic(path, text):
     """Write through a temporary file in the same folder, so that a reader or an interrupted
@@ -28,11 +31,11 @@ def write_json(path, data):
     write_atomic(path, json.dumps(data, indent=1))
 
 
-def read_entry(path):
+def read_entry(path, fields=RESULT_FIELDS):
     """A cache entry's result, or None when there is none.
 
-    An entry that does not read as a result (a truncated file, a list) counts as missing, so its
-    job runs again and overwrites it; a warning names the file."""
+    An entry that does not read as a result (a truncated file, a list, an object without one of
+    `fields`) counts as missing, so its job runs again and overwrites it; a warning names the file."""
     path = Path(path)
     if not path.is_file():
         return None
@@ -41,9 +44,13 @@ def read_entry(path):
     except (OSError, ValueError) as error:
         reason = str(error)
     else:
-        if isinstance(data, dict):
-            return data
-        reason = "it holds a %s, not a result" % type(data).__name__
+        if not isinstance(data, dict):
+            reason = "it holds a %s, not a result" % type(data).__name__
+        else:
+            missing = [field for field in fields if field not in data]
+            if not missing:
+                return data
+            reason = "it has no %s, so it is not a result" % ", ".join(missing)
     print("aft-clock: warning: unreadable cache entry %s (%s); running its job again" % (path, reason),
           file=sys.stderr)
     return None

@@ -4,17 +4,11 @@ import hashlib
 import json
 from pathlib import Path
 
-from aft_clock import bisect, conditions, files, measure, spice
-from aft_clock.benches import clockgate, constraint, core, flop, kinds, latch, states, stimulus
-from aft_clock.equations import model, reader
+from aft_clock import files, spice
+from aft_clock.equations import reader
 
 ROOT = spice.ROOT
-FORMAT = "aft-clock constraint measurements 2"
-
-# the modules that run a trial, place its edges and judge its outcome; the filled deck holds none
-BENCH_MODULES = (bisect, measure, spice, constraint, core, flop, kinds, states, stimulus)
-KIND_MODULES = {"flipflop": (), "latch": (latch,), "clock_gate": (latch, clockgate)}
-CONDITION_MODULES = (conditions, model, reader)
+FORMAT = "aft-clock constraint measurements 3"
 
 # kept from a constraint job's result; the per-trial log stays in build/
 KEPT = ("check", "kind", "pin", "related_pin", "timing_type", "edge", "when", "sdf_cond", "index_1", "index_2",
@@ -24,13 +18,16 @@ KEPT = ("check", "kind", "pin", "related_pin", "timing_type", "edge", "when", "s
 # every input that can change a record's result, with what a difference means
 PARTS = {
     "deck_hash": "the filled deck changed",
-    "bench_code": "the bench code changed",
-    "condition_code": "the condition or equation code changed",
+    "code": "the code that plans, runs or judges the bench changed",
+    "plan": "the planned bench changed",
     "equation_file": "the equation file changed",
     "spiceinit": "the ngspice start-up settings changed",
     "kit": "the kit's grid, loads or thresholds changed",
 }
 BETWEEN_PREFIX = "between_"
+
+# fields of a kept result that must agree with the table it is filed under
+IDENTITY = ("kind", "check", "pin", "related_pin", "timing_type", "edge")
 
 
 class MeasurementError(RuntimeError):
@@ -59,19 +56,17 @@ def kit_hash(values):
     return _text_hash(json.dumps(values, sort_keys=True))
 
 
-def fingerprint(deck_text, folder, equation_file, kit_values, bench_kind):
+def fingerprint(deck_text, folder, equation_file, kit_values, code, plan):
     """Every input that can change a constraint result, each hashed on its own, and the files
     that the deck includes by name. Paths enter by content only, so any checkout gives the
-    same hashes. The bench code holds the modules of the element's own bench kind, so an edit
-    of the latch bench leaves a flip-flop's records standing."""
-    if bench_kind not in KIND_MODULES:
-        raise MeasurementError("no bench modules are known for a %s" % bench_kind)
+    same hashes. `code` is the hash of the job's code, and `plan` holds every planned field
+    that reaches the bench or its judgement (judged nodes, refinement, states, edges, criteria),
+    kept whole so that a stale record names the field."""
     includes = [{"path": _shown(path), "sha256": spice.file_hash(path)}
                 for path in spice.included_files(deck_text, folder)]
-    condition_code = spice.code_hash(*CONDITION_MODULES) + spice.file_hash(reader.GRAMMAR)
     return {"deck_hash": spice.deck_hash(deck_text, base=folder),
-            "bench_code": spice.code_hash(*(BENCH_MODULES + KIND_MODULES[bench_kind])),
-            "condition_code": _text_hash(condition_code),
+            "code": _text_hash(code + spice.file_hash(reader.GRAMMAR)),
+            "plan": plan,
             "equation_file": spice.file_hash(equation_file),
             "spiceinit": _text_hash(spice.SPICEINIT),
             "kit": kit_hash(kit_values),
@@ -161,6 +156,13 @@ def stale(item, current, recorded):
     for part, meaning in PARTS.items():
         if part == "deck_hash" or stamped[part] == current[part]:
             continue
+        if part == "plan" and isinstance(stamped[part], dict) and isinstance(current[part], dict):
+            changed = sorted(key for key in set(stamped[part]) | set(current[part])
+                             if stamped[part].get(key) != current[part].get(key))
+            reasons.append("%s (%s)" % (meaning, ", ".join("%s %s, now %s" % (key, stamped[part].get(key),
+                                                                               current[part].get(key))
+                                                            for key in changed)))
+            continue
         reasons.append(meaning)
     if stamped["deck_hash"] != current["deck_hash"]:
         found = []
@@ -184,6 +186,9 @@ def disagreements(item, planned):
     reasons = []
     if values_hash(result) != item["values_hash"]:
         reasons.append("its values do not match their hash")
+    for key in IDENTITY:
+        if result[key] != planned[key]:
+            reasons.append("its result is of %s %r, the table's is %r" % (key, result[key], planned[key]))
     if result["when"] != planned["when"]:
         reasons.append("measured with when %r, generated now %r" % (result["when"], planned["when"]))
     if result["states"] != planned["states"]:
@@ -197,7 +202,7 @@ def disagreements(item, planned):
 def check(path, cell, corner, expected):
     """Results of the committed records, after each expected deck is filled and compared;
     `expected` maps table name to (fingerprint, plan) of the deck filled now, where a plan
-    holds the grid (ns), the `when` and the state labels.
+    holds the grid (ns), the `when`, the state labels and the check that the table names.
 
     A missing, extra, stale or edited record is an error, never a warning.
     """

@@ -1,5 +1,6 @@
 """ngspice sessions and run folders"""
 
+import functools
 import hashlib
 import json
 import os
@@ -153,10 +154,13 @@ class Session:
         env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder))
 
         # ngspice gets its own process group, because Ctrl-C at the terminal would otherwise
-        # pause its analysis and let it write a truncated waveform as if the run were whole
+        # pause its analysis and let it write a truncated waveform as if the run were whole.
+        # The kernel kills it when the thread that opened the session ends, so a session must
+        # stay in the thread that opened it.
         self.process = subprocess.Popen(
             [find_ngspice(), "-p", name], cwd=self.folder, env=env, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, process_group=0)
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, process_group=0,
+            preexec_fn=functools.partial(registry.ngspice_start, os.getpid()))
         self.registration = registry.register(self.process)
         self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=9"])
 

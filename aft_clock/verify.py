@@ -455,7 +455,8 @@ def run_experiment(job):
 def run_jobs(jobs, workers):
     """Run the experiments in parallel; a job that crashes leaves its error in its result.
 
-    On Ctrl-C the ngspice processes that the run's workers started are killed by their ids."""
+    On Ctrl-C or SIGTERM the ngspice processes that the run's workers started are killed by
+    their ids."""
     results = {}
     done = 0
     run = registry.Run()

@@ -8,7 +8,8 @@ from a second reading of the plan and the specification, cases P1 to P23 were fo
 building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
 and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
 E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
-the latch dlxtp_1, and cases G1 to G7 while adding the clock gate dlclkp_4. "Not
+the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, and cases T1 to T6
+from the third review of the built project. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -678,3 +679,63 @@ it open. "The CI run" is the run that doc/results.md describes.
      - low
      - None yet. The surrogate's bias gate and the unseen-point study judge the arc on its own.
      - Not covered.
+   * - T1
+     - Two edits of the constraint planning in ``characterize.py`` passed the committed
+       measurement check of dfbbp_1: the judged storage node moved from Q's output-stage gate
+       to Q_N's (``a_2136_47`` to ``a_1429_21``), and pulse-width refinement switched off. The
+       fingerprint's code list left out the planning code and the stage finder, which the cache
+       key held.
+     - high
+     - Fixed. Constraint planning lives in ``aft_clock/planning.py``, whose plan of a job (the
+       check and edge, ``when``, states, grids, judged output and storage node, load, fast
+       slew, refinement, planner and timeline, outcome class and criteria) enters the
+       fingerprint whole, so a stale record names the field. One table of modules
+       (``CONSTRAINT_CODE`` and the bench kind's) gives the code hash of both the cache key and
+       the fingerprint, and a test fails when a module of the package is in neither a job's
+       code nor the list of modules that run no job. dfbbp_1 and dlclkp_4 were recorded again.
+     - ``tests/test_measurements.py`` (both edits in a copy), ``tests/test_planning.py`` (each
+       plan attribute, criterion and job field), ``tests/test_cache_key.py``.
+   * - T2
+     - The results of ``setup_rising_D_CLK_rise`` and ``hold_rising_D_CLK_fall`` swapped with
+       their value hashes passed the check.
+     - high
+     - Fixed. Each result's job kind, check number, pin, related pin, timing type and edge are
+       compared with the table it is filed under.
+     - ``tests/test_measurements.py`` (the swap in a copy, and each field in turn).
+   * - T3
+     - SIGTERM on ``aft-clock characterize --jobs 2`` ended the parent in 0.14 s with no
+       message and left its workers and their ngspice processes running. A run killed with
+       SIGKILL left its ``/tmp/aft-clock-run.*`` folder.
+     - high
+     - Fixed. SIGTERM stops the run's ngspice processes by their ids as Ctrl-C does, prints one
+       line and exits with 143. Workers and ngspice ask the kernel to kill them when their
+       parent ends. Each run notes its owner, and the next run removes folders whose owner no
+       longer runs. A folder with no owner note is kept, so a folder of an older version stays.
+     - ``tests/test_interrupt.py`` (real runs ended by SIGTERM, by ``timeout`` and by SIGKILL,
+       each checking that no process of the run is left).
+   * - T4
+     - A cache entry holding ``{}`` stopped ``characterize`` with ``'kind'``, naming no file.
+     - medium
+     - Fixed. An entry without the five fields of every result counts as missing, with the
+       warning that a truncated entry gets, and its job runs again.
+     - ``tests/test_cache_key.py`` (``{}`` and each field missing in turn).
+   * - T5
+     - A waveform in millivolts reached the solver and failed with no file, line or unit, and
+       a waveform that stopped at 60% of VDD was solved without a word.
+     - medium
+     - Fixed. A voltage more than the tables' margin (0.25 V) past a rail is refused with the
+       file, line and unit. A warning names the file when the last sample lies more than 2% of
+       VDD from both rails.
+     - ``tests/test_predict.py`` (mV, each margin just inside and just past, 1.9% and 2.1%).
+   * - T6
+     - ``FLOOR_PS`` could be 0.0 or 0.6 ps and the bisection resolution any value with every
+       test passing. ``surrogate_grid``, the plain or extracted bound of the constraint study and
+       two solver messages had no test of their own. Writing those tests found that an empty
+       netlist name was taken as extracted, and that ``surrogate_grid`` wrote a prediction that
+       is not a number, or empty tables for an empty grid, without error.
+     - low
+     - Fixed. Tests with literal values just inside and just past 0.5 ps for both limits, 25 and
+       50 ps for the bounds, and the solver's literal messages. The three faults found now stop
+       with an error.
+     - ``tests/test_constraint_study.py``, ``tests/test_constraint.py``,
+       ``tests/test_surrogate_grid.py``, ``tests/test_solver.py``.

@@ -322,7 +322,10 @@ given as lines of time in seconds and voltage in volts, with ``#`` starting a co
 ``doc/examples/`` holds a 100 ps ramp (``clock_ramp.txt``) and an exponential tail with a 100 ps
 time constant (``clock_exponential.txt``), both written by ``doc/examples/make_waveforms.py``.
 Times must increase from line to line, and a time beyond 1 us is refused, because such a file is
-almost always written in ns or ps. A bad file stops with its name and line. ``--state`` picks a
+almost always written in ns or ps. A voltage more than 0.25 V past either rail, the span of the
+model's tables, is refused with its line, because such a file is almost always written in mV. A
+warning names the file when its last sample lies more than 2% of VDD from both rails, because
+the input then never completes its edge. A bad file stops with its name and line. ``--state`` picks a
 side state by its label, and an unknown label lists those that the arc has.
 
 Accuracy gates

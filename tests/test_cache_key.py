@@ -1,12 +1,13 @@
 """Cache key of a characterisation job"""
 
 import copy
+import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from aft_clock import characterize
+from aft_clock import characterize, files
 from aft_clock.characterize import Context, Job, cache_key
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,22 +84,60 @@ def test_key_follows_the_netlist(context, job, tmp_path):
 
 
 def test_key_follows_the_code(context, job, monkeypatch, tmp_path):
+    from aft_clock import measure
     first = cache_key(job, context)
     edited = tmp_path / "measure.py"
-    edited.write_text(Path(characterize.measure.__file__).read_text() + "\n# edited\n")
-    monkeypatch.setattr(characterize.measure, "__file__", str(edited))
+    edited.write_text(Path(measure.__file__).read_text() + "\n# edited\n")
+    monkeypatch.setattr(measure, "__file__", str(edited))
     print("cache key: measure.py, which reads every result, edited")
     assert cache_key(job, context) != first
 
 
-def test_code_list_holds_every_bench_and_reader_module():
-    names = {module.__name__ for module in characterize.CODE_MODULES}
-    for name in ("aft_clock.measure", "aft_clock.spice", "aft_clock.bisect", "aft_clock.kit", "aft_clock.conditions",
-                 "aft_clock.benches.constraint", "aft_clock.benches.direct", "aft_clock.benches.flop",
-                 "aft_clock.benches.pincap", "aft_clock.benches.states", "aft_clock.benches.stimulus",
-                 "aft_clock.benches.core", "aft_clock.equations.model", "aft_clock.equations.reader",
-                 "aft_clock.surrogate.session", "aft_clock.surrogate.stages", "aft_clock.characterize"):
-        assert name in names
+# modules that run no job: the command line, the writers, the studies and the process control
+RUN_NO_JOB = {"aft_clock", "aft_clock.cli", "aft_clock.liberty", "aft_clock.report", "aft_clock.files",
+              "aft_clock.registry", "aft_clock.left_out", "aft_clock.histograms", "aft_clock.cases",
+              "aft_clock.dominance", "aft_clock.verify", "aft_clock.studies", "aft_clock.studies.constraints",
+              "aft_clock.studies.unseen", "aft_clock.equations", "aft_clock.benches", "aft_clock.surrogate",
+              "aft_clock.surrogate.model", "aft_clock.surrogate.solver", "aft_clock.surrogate.predict",
+              "aft_clock.surrogate.interpolate"}
+
+
+def package_modules():
+    import pkgutil
+
+    import aft_clock
+    found = {"aft_clock"}
+    for info in pkgutil.walk_packages(aft_clock.__path__, "aft_clock."):
+        found.add(info.name)
+    return found
+
+
+def test_code_table_names_every_module():
+    """A new module must either join a job's code or be named as running no job, so that the
+    cache key and the fingerprint cannot miss it."""
+    from aft_clock import planning
+    listed = set()
+    for module in planning.CONSTRAINT_CODE + characterize.OTHER_CODE:
+        listed.add(module.__name__)
+    for group in planning.KIND_CODE.values():
+        listed.update(module.__name__ for module in group)
+    for name in ("aft_clock.planning", "aft_clock.characterize", "aft_clock.surrogate.stages",
+                 "aft_clock.benches.constraint", "aft_clock.benches.latch", "aft_clock.benches.clockgate"):
+        assert name in listed
+    unplaced = sorted(package_modules() - listed - RUN_NO_JOB)
+    print("modules in no job's code and not named as running none:", unplaced)
+    assert not unplaced
+
+
+def test_constraint_key_and_fingerprint_share_their_code():
+    from aft_clock import planning
+    for kind in planning.KIND_CODE:
+        assert characterize.code_hash("constraint", kind) == planning.constraint_code_hash(kind)
+        assert characterize.code_hash("between", kind) == planning.constraint_code_hash(kind)
+    assert planning.constraint_code_hash("flipflop") != planning.constraint_code_hash("latch")
+    assert characterize.code_hash("direct", "flipflop") != planning.constraint_code_hash("flipflop")
+    with pytest.raises(planning.CharacterizeError, match="no bench code is known for a nokind"):
+        planning.constraint_code_hash("nokind")
 
 
 # Unreadable cache entries and atomic writes
@@ -162,6 +201,45 @@ def test_whole_entry_is_taken_without_a_warning(pincap_job, fake_pincap, tmp_pat
     capsys.readouterr()
     assert characterize.run_job(pincap_job, str(cache))["cached"] is True
     assert len(fake_pincap) == 1 and capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("missing", [files.RESULT_FIELDS] + [(field,) for field in files.RESULT_FIELDS],
+                         ids=["{}"] + ["without %s" % field for field in files.RESULT_FIELDS])
+def test_entry_without_result_fields_is_named_and_its_job_runs(pincap_job, fake_pincap, tmp_path, capsys, missing):
+    cache = tmp_path / "cache"
+    characterize.run_job(pincap_job, str(cache))
+    entry = entry_of(pincap_job, cache)
+    data = json.loads(entry.read_text())
+    for field in missing:
+        del data[field]
+    entry.write_text(json.dumps(data))
+    capsys.readouterr()
+
+    again = characterize.run_job(pincap_job, str(cache))
+    warning = capsys.readouterr().err
+    print("cache:", warning.strip())
+    assert "unreadable cache entry %s (it has no %s," % (entry, ", ".join(missing)) in warning
+    assert again["cached"] is False and len(fake_pincap) == 2
+    assert characterize.run_job(pincap_job, str(cache))["cached"] is True and len(fake_pincap) == 2
+
+
+def test_written_entry_holds_every_result_field(pincap_job, fake_pincap, tmp_path, capsys):
+    cache = tmp_path / "cache"
+    first = characterize.run_job(pincap_job, str(cache))
+    entry = entry_of(pincap_job, cache)
+    data = json.loads(entry.read_text())
+    print("cache: entry fields %s" % sorted(data))
+    assert set(files.RESULT_FIELDS) <= set(data)
+    assert data["kind"] == "pincap" and data["deck_hash"] == entry.stem
+
+    # the whole entry is the result, as written
+    capsys.readouterr()
+    assert files.read_entry(entry) == data
+    assert capsys.readouterr().err == ""
+    again = characterize.run_job(pincap_job, str(cache))
+    assert again["cached"] is True and len(fake_pincap) == 1
+    assert {key: value for key, value in again.items() if key != "cached"} == \
+        {key: value for key, value in first.items() if key != "cached"}
 
 
 def test_interrupted_cache_write_keeps_the_old_entry(pincap_job, fake_pincap, tmp_path, monkeypatch):

@@ -591,6 +591,40 @@ def test_run_table_removal_that_never_holds_fails(monkeypatch, tmp_path):
     assert sessions[0].closed
 
 
+# Bisection resolution
+
+# A setup window of 64.3 ps off every bisection midpoint. The first point's scan brackets it
+# between 53.3 and 106.7 ps, which seven halvings bring to 0.417 ps, and a 0.4 ps resolution
+# would halve once more. The second point brackets it one 33.3 ps step either side of the first
+# value, which eight halvings bring to 0.260 ps, and a 0.6 ps resolution would stop at 0.521 ps.
+RESOLVED_SETUP = 64.3 * PS
+
+
+def test_run_table_bisects_to_half_a_picosecond(monkeypatch, tmp_path):
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, "setup", "D")
+    states = data_states(cell, element, check, "rise")
+    assert len(states) == 1
+    install(monkeypatch, FakeFlop(bench, element, lambda levels: (RESOLVED_SETUP, 35 * PS)))
+    table = Table(check, "rise", states, RELATED, CONSTRAINED)
+    values, trials, log, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
+    label = states[0].label()
+    assert trials == {(RELATED[0], CONSTRAINED[0], label): 13, (RELATED[1], CONSTRAINED[0], label): 11}
+
+    # final bracket from the logged trials, ps
+    for related in RELATED:
+        rows = [row for row in log if row[0] == pytest.approx(related / NS)]
+        passing = min(row[3] for row in rows if row[4])
+        failing = max(row[3] for row in rows if not row[4])
+        width = passing - failing
+        print("run_table: related %.0f ps, %d trials, bracket %.3f to %.3f ps, %.3f ps wide"
+              % (related / PS, len(rows), failing, passing, width))
+        assert failing < RESOLVED_SETUP / PS <= passing
+        assert 0.25 < width <= 0.5
+        assert values[(related, CONSTRAINED[0])][0] / PS == pytest.approx(passing, abs=1e-3)
+
+
 # Pulse-width axis refinement
 
 def floored_width(real, slew_span=0.6):

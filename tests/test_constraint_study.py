@@ -10,7 +10,8 @@ from aft_clock.left_out import Entry
 from aft_clock.studies.constraints import (KIT_BOUND_PS, Key, StudyError, Table, against_kit, between_failures,
                                            between_points, check_class, classes_without_between, floored,
                                            interpolate, kit_failures, kit_medians, kit_tables, left_out_figures,
-                                           own_tables, sequential_kind, unmatched_kit_tables, worst_between)
+                                           netlist_bound, own_tables, sequential_kind, unmatched_kit_tables,
+                                           worst_between)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfrtp_4"
@@ -91,6 +92,16 @@ def test_floor_is_left_out_only_when_both_libraries_hold_it():
     assert medians["pulse width"]["floored"] == 1 and medians["pulse width"]["count"] == 2
 
 
+# A related transition of 0.6 ns over a slew span of 0.6 puts the full ramp at exactly 1.0 ns
+@pytest.mark.parametrize("width_ns, is_floored", [
+    (1.0, True), (1.00049, True), (0.99951, True), (1.00051, False), (0.99949, False),
+], ids=["on the ramp", "+0.49ps", "-0.49ps", "+0.51ps", "-0.51ps"])
+def test_pulse_width_just_inside_and_past_half_a_picosecond_from_the_full_ramp(width_ns, is_floored):
+    print("constraints: a pulse width %+.2f ps from the 1.0 ns full ramp is %s"
+          % ((width_ns - 1.0) * 1000, "floored" if is_floored else "kept"))
+    assert floored(WIDTH, 0.6, width_ns, 0.6) is is_floored
+
+
 def test_median_and_worst_in_both_orders():
     rows = [point("setup", 10, 0), point("setup", 0, 30), point("setup", 5, 0)]
     for order in (rows, rows[::-1]):
@@ -129,6 +140,36 @@ def test_extracted_bound_is_tighter_than_the_plain_one():
     medians = kit_medians([point("hold", 30.0, 0.0)])
     assert "hold" in kit_failures(medians, KIT_BOUND_PS["extracted"])
     assert kit_failures(medians, KIT_BOUND_PS["plain"]) == {}
+
+
+EXTRACTED = "extracted/sky130_fd_sc_hd__dfrtp_4.spice"
+
+
+@pytest.mark.parametrize("netlist, name, bound", [("plain", "plain", 50.0), (EXTRACTED, "extracted", 25.0)],
+                         ids=["plain", "extracted"])
+def test_netlist_of_the_measurement_file_picks_the_bound(netlist, name, bound):
+    print("constraints: a cell measured on %s is held to %.0f ps" % (netlist, bound))
+    assert netlist_bound(netlist) == (name, bound)
+
+
+@pytest.mark.parametrize("netlist, median, passes", [
+    (EXTRACTED, 30.0, False), ("plain", 30.0, True), (EXTRACTED, 24.9, True), (EXTRACTED, 25.1, False),
+    ("plain", 49.9, True), ("plain", 50.1, False),
+], ids=["extracted 30ps", "plain 30ps", "extracted 24.9ps", "extracted 25.1ps", "plain 49.9ps", "plain 50.1ps"])
+def test_class_median_against_the_bound_of_its_netlist(netlist, median, passes):
+    print("constraints: median %.1f ps on %s %s" % (median, netlist, "passes" if passes else "fails"))
+    _, bound = netlist_bound(netlist)
+    missed = kit_failures(kit_medians([point("setup", 100.0 + median, 100.0)]), bound)
+    assert ("setup" not in missed) is passes
+
+
+# The measurement file names "plain" or the path of an extracted netlist; an empty or null name
+# would send the study to the kit's plain netlist while it applies the extracted bound
+@pytest.mark.parametrize("netlist", ["", None], ids=["empty", "null"])
+def test_empty_or_null_netlist_name_fails(netlist):
+    print("constraints: a measurement file whose netlist is %r" % (netlist,))
+    with pytest.raises(StudyError):
+        netlist_bound(netlist)
 
 
 def test_only_the_classes_past_the_bound_fail():

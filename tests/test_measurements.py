@@ -18,10 +18,15 @@ FIXTURE = ROOT / "tests" / "fixtures" / (CELL + ".extracted.spice")
 COMMITTED = ROOT / "liberty" / "meas" / "tt" / (CELL + ".json")
 
 
-def result(index_2=(0.01, 0.5)):
+IDENTITY = {"kind": "constraint", "check": 0, "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+            "edge": "rise"}
+
+
+def result(index_2=(0.01, 0.5), **identity):
     values = {key: None for key in measurements.KEPT}
     values.update({"index_1": [0.01, 0.5], "index_2": list(index_2), "values": [[0.1, 0.2], [0.3, 0.4]],
                    "when": "D&SET_B", "states": ["D=1 stored 0 captures 1"]})
+    values.update(IDENTITY, **identity)
     return values
 
 
@@ -42,12 +47,16 @@ def included(tmp_path):
 KIT = {"constraint_transitions": [0.01, 0.5, 1.5], "thresholds": [0.2, 0.5, 0.8]}
 
 
-def stamp_of(folder, included, kit=None):
-    return measurements.fingerprint(deck(folder, included[:2]), folder, included[2], kit or KIT, "flipflop")
+PLANNED = {"judged": ["Q", "a_2136_47"], "refine": True, "load_pf": 0.0005}
 
 
-def plan(grid=([0.01, 0.5], [0.01, 0.5]), when="D&SET_B", states=("D=1 stored 0 captures 1",)):
-    return {"grid": grid, "when": when, "states": list(states)}
+def stamp_of(folder, included, kit=None, planned=None):
+    return measurements.fingerprint(deck(folder, included[:2]), folder, included[2], kit or KIT, "c0de",
+                                    planned or PLANNED)
+
+
+def plan(grid=([0.01, 0.5], [0.01, 0.5]), when="D&SET_B", states=("D=1 stored 0 captures 1",), **identity):
+    return dict(IDENTITY, grid=grid, when=when, states=list(states), **identity)
 
 
 def write_file(path, records, stamp, cell=CELL, corner="tt"):
@@ -80,8 +89,8 @@ def test_changed_include_is_stale_and_named(tmp_path, included):
 
 
 @pytest.mark.parametrize("part, meaning", [
-    ("bench_code", "the bench code changed"),
-    ("condition_code", "the condition or equation code changed"),
+    ("code", "the code that plans, runs or judges the bench changed"),
+    ("plan", "the planned bench changed"),
     ("equation_file", "the equation file changed"),
     ("spiceinit", "the ngspice start-up settings changed"),
     ("kit", "the kit's grid, loads or thresholds changed"),
@@ -133,8 +142,28 @@ def test_every_reason_of_a_record_is_given(tmp_path, included):
     assert "generated now 'D'" in str(error.value)
 
 
+def test_each_changed_plan_field_is_named(tmp_path, included):
+    path, _ = written(tmp_path, included)
+    for field, value in (("judged", ["Q", "a_1429_21"]), ("refine", False), ("load_pf", 0.001)):
+        current = stamp_of(tmp_path, included, planned=dict(PLANNED, **{field: value}))
+        print("planning the bench with another", field)
+        with pytest.raises(MeasurementError) as error:
+            measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (current, plan())})
+        assert "the planned bench changed (%s %s, now %s)" % (field, PLANNED[field], value) in str(error.value)
+
+
+@pytest.mark.parametrize("field, value", [("kind", "between"), ("check", 1), ("pin", "SCD"), ("related_pin", "GATE"),
+                                          ("timing_type", "hold_rising"), ("edge", "fall")])
+def test_result_filed_under_another_table_fails(tmp_path, included, field, value):
+    path, stamp = written(tmp_path, included, [("setup_rising_D_CLK_rise", result(**{field: value}))])
+    print("a result whose %s is %r filed under setup_rising_D_CLK_rise" % (field, value))
+    with pytest.raises(MeasurementError, match="its result is of %s %r, the table's is %r"
+                       % (field, value, IDENTITY[field])):
+        measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan())})
+
+
 def test_missing_and_extra_records_fail(tmp_path, included):
-    path, stamp = written(tmp_path, included, [("hold_rising_D_CLK_rise", result())])
+    path, stamp = written(tmp_path, included, [("hold_rising_D_CLK_rise", result(timing_type="hold_rising"))])
     with pytest.raises(MeasurementError) as error:
         measurements.check(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, plan())})
     assert "setup_rising_D_CLK_rise: not recorded" in str(error.value)
@@ -148,13 +177,16 @@ def test_grid_change_fails(tmp_path, included):
 
 
 def test_pulse_width_axis_may_hold_refined_points(tmp_path, included):
-    pulse = dict(result(), index_1=[0.01, 0.255, 0.5], index_2=None, values=[0.2, 0.3, 0.4])
+    width = {"pin": "CLK", "timing_type": "min_pulse_width", "edge": "high", "check": 5}
+    pulse = dict(result(**width), index_1=[0.01, 0.255, 0.5], index_2=None, values=[0.2, 0.3, 0.4])
     path, stamp = written(tmp_path, included, [("min_pulse_width_CLK_CLK_high", pulse)])
-    found = measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 0.5], None)))})
+    found = measurements.check(path, CELL, "tt",
+                               {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 0.5], None), **width))})
     assert found["min_pulse_width_CLK_CLK_high"]["values"] == [0.2, 0.3, 0.4]
     with pytest.raises(MeasurementError, match="grid is now"):
-        measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 1.0], None)))})
-    exact = dict(plan(([0.01, 0.5], None)), exact=True)
+        measurements.check(path, CELL, "tt",
+                           {"min_pulse_width_CLK_CLK_high": (stamp, plan(([0.01, 1.0], None), **width))})
+    exact = dict(plan(([0.01, 0.5], None), **width), exact=True)
     with pytest.raises(MeasurementError, match="grid is now"):
         measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, exact)})
 
@@ -306,7 +338,7 @@ def test_dropped_reset_term_fault_fails_the_check(project_copy, tmp_path):
                              cwd=folder, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     print("checking the committed records with dropped_reset_term.patch applied")
-    failed_check(folder, "the condition or equation code changed", "generated now 'SET_B'")
+    failed_check(folder, "the code that plans, runs or judges the bench changed", "generated now 'SET_B'")
 
 
 def test_swapped_dominance_in_the_equation_file_fails_the_check(project_copy, tmp_path):
@@ -363,3 +395,51 @@ def test_edited_between_record_fails_the_check(project_copy, tmp_path):
     edit_record(folder, "between_hold_rising_D_CLK_rise", raise_value)
     print("checking the committed records with a between-points value 20 ps higher")
     failed_check(folder, "between_hold_rising_D_CLK_rise: its values do not match their hash")
+
+
+# the probes of the third review, each in a copy: planning code and records filed under the
+# wrong table
+
+def edit_source(folder, name, old, new):
+    source = folder / "aft_clock" / name
+    text = source.read_text()
+    assert text.count(old) == 1, "%s holds %r %d times" % (source, old, text.count(old))
+    source.write_text(text.replace(old, new))
+
+
+def test_judged_node_of_the_complement_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "judged")
+    edit_source(folder, "planning.py", "stage_finder.output_stage_gate(subckt, self.observed)",
+                "stage_finder.output_stage_gate(subckt, self.element.complement or self.observed)")
+    print("checking the committed records with Q_N's output-stage gate judged")
+    failed_check(folder, "the planned bench changed (", "a_1429_21")
+
+
+def test_refinement_switched_off_fails_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "refine")
+    edit_source(folder, "planning.py", 'refine=job.kind == "constraint"', "refine=False")
+    print("checking the committed records with pulse-width refinement switched off")
+    failed_check(folder, "the planned bench changed (", "refine True, now False")
+
+
+def test_records_swapped_between_tables_fail_the_check(project_copy, tmp_path):
+    folder = copy_project(tmp_path / "swapped")
+    path = folder / "liberty" / "meas" / "tt" / (CELL + ".json")
+    found = {}
+    for line in path.read_text().splitlines():
+        for table in ("setup_rising_D_CLK_rise", "hold_rising_D_CLK_fall"):
+            if '"table": "%s"' % table in line:
+                found[table] = json.loads(line.rstrip(","))
+    assert len(found) == 2
+
+    def take(other):
+        def change(item):
+            item["result"], item["values_hash"] = other["result"], other["values_hash"]
+        return change
+
+    edit_record(folder, "setup_rising_D_CLK_rise", take(found["hold_rising_D_CLK_fall"]))
+    edit_record(folder, "hold_rising_D_CLK_fall", take(found["setup_rising_D_CLK_rise"]))
+    print("checking the committed records with the results of two tables swapped")
+    stderr = failed_check(folder, "its result is of timing_type 'hold_rising', the table's is 'setup_rising'",
+                          "its result is of timing_type 'setup_rising', the table's is 'hold_rising'")
+    assert "setup_rising_D_CLK_rise: its result is of" in stderr and "hold_rising_D_CLK_fall: its result is of" in stderr

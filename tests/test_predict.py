@@ -1,6 +1,7 @@
 """Predictor input waveforms, state labels and the input stage's solutions"""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,9 @@ import pytest
 
 from aft_clock.report import count_lines
 from aft_clock.surrogate.model import FORMAT, ModelError
-from aft_clock.surrogate.predict import LONGEST_TIME, PredictError, Predictor, read_waveform
+from aft_clock.surrogate import predict
+from aft_clock.surrogate.predict import (LONGEST_TIME, RAIL_DISTANCE, PredictError, Predictor, predict_file,
+                                         read_waveform, table_span)
 from aft_clock.surrogate.solver import Ramp
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,6 +149,95 @@ def counted(predictor):
 
     predictor._v1 = wrapper
     return calls
+
+
+# Waveform voltages against a model
+
+def written_model(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(made_up_model()))
+    return path
+
+
+def written_waveform(tmp_path, samples):
+    path = tmp_path / "clock.txt"
+    path.write_text("# s V\n" + "".join("%r %r\n" % sample for sample in samples))
+    return path
+
+
+@pytest.mark.parametrize("dc, ac, span", [([-0.25, 0.5, 1.2, 2.05], [-0.2, 0.5, 1.2, 2.0], (-0.2, 2.0)),
+                                          ([-0.2, 0.5, 1.2, 2.0], [-0.25, 0.5, 1.2, 2.05], (-0.2, 2.0)),
+                                          ([-0.25, 0.5, 1.2, 2.0], [-0.2, 0.5, 1.2, 2.05], (-0.2, 2.0))],
+                         ids=["DC wider", "AC wider", "each wider at one end"])
+def test_table_span_is_what_every_table_covers(dc, ac, span):
+    assert table_span({"dc_axis": dc, "ac_axis": ac}) == span
+
+
+def test_made_up_model_spans_a_quarter_volt_past_each_rail():
+    assert table_span(made_up_model()) == (-0.25, 2.05)
+
+
+def test_waveform_in_millivolts_fails_naming_file_line_and_unit(tmp_path, capsys):
+    path = written_waveform(tmp_path, [(0.0, 0.0), (2e-10, 0.0), (3e-10, 553.5), (1e-9, 1800.0)])
+    with pytest.raises(PredictError) as caught:
+        predict_file(written_model(tmp_path), "CLK_Q_rise", path, [0.01])
+    message = str(caught.value)
+    print(message)
+    assert message.startswith("%s:4: voltage 553.5 lies outside -0.25 to 2.05 V" % path)
+    assert "the file must hold voltages in volts and times in seconds (553.5 mV is 0.5535 V)" in message
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("volt, passes", [(2.05, True), (2.049, True), (2.051, False),
+                                          (-0.25, True), (-0.249, True), (-0.251, False)],
+                         ids=["at the top", "just inside the top", "just past the top",
+                              "at the bottom", "just inside the bottom", "just past the bottom"])
+def test_voltage_limit_is_the_table_span(tmp_path, volt, passes):
+    path = written_waveform(tmp_path, [(0.0, 0.0), (1e-10, volt), (2e-10, 0.0), (3e-10, VDD)])
+    model = made_up_model()
+    if passes:
+        times, volts = read_waveform(path, model)
+        print("%g V read" % volt)
+        assert volts.tolist() == [0.0, volt, 0.0, VDD]
+    else:
+        with pytest.raises(PredictError) as caught:
+            read_waveform(path, model)
+        print(caught.value)
+        assert str(caught.value).startswith("%s:3: voltage %g lies outside -0.25 to 2.05 V" % (path, volt))
+
+
+def test_input_that_stops_at_60_percent_is_warned_of(tmp_path, capsys, monkeypatch):
+    path = written_waveform(tmp_path, [(0.0, 0.0), (2e-10, 0.0), (3e-10, 0.6 * VDD), (1e-9, 0.6 * VDD)])
+
+    # the made-up model's tables drive no output, so the solve is replaced by fixed results
+    def solved(self, times, volts, loads_pf, state=None):
+        return np.full(len(loads_pf), 50 * PS), np.full(len(loads_pf), 30 * PS)
+
+    monkeypatch.setattr(predict.Predictor, "waveform", solved)
+    rows = predict_file(written_model(tmp_path), "CLK_Q_rise", path, [0.01])
+    warning = capsys.readouterr().err
+    print(warning.strip())
+    assert rows == [(0.01, 50 * PS, 30 * PS)]
+    assert warning.startswith("aft-clock: warning: %s:5: the input ends at 1.08 V, 0.72 V from the nearer rail" % path)
+
+
+@pytest.mark.parametrize("end, warned", [(VDD * (1 - 0.019), False), (VDD * (1 - 0.021), True),
+                                         (VDD * 0.019, False), (VDD * 0.021, True),
+                                         (VDD * 1.019, False), (VDD * 1.021, True), (VDD, False), (0.0, False)],
+                         ids=["1.9% below VDD", "2.1% below VDD", "1.9% above 0", "2.1% above 0",
+                              "1.9% above VDD", "2.1% above VDD", "at VDD", "at 0"])
+def test_end_further_than_2_percent_from_a_rail_is_warned_of(tmp_path, capsys, end, warned):
+    assert RAIL_DISTANCE == 0.02
+    start = VDD if end < 0.5 * VDD else 0.0
+    path = written_waveform(tmp_path, [(0.0, start), (2e-10, start), (3e-10, end), (1e-9, end)])
+    read_waveform(path, made_up_model())
+    warning = capsys.readouterr().err
+    print("ends at %.4f V: %s" % (end, warning.strip() or "no warning"))
+    if warned:
+        assert warning.startswith("aft-clock: warning: %s:5: the input ends at %g V" % (path, end))
+        assert "more than 2% of the 1.8 V supply" in warning
+    else:
+        assert warning == ""
 
 
 # State labels

@@ -393,7 +393,7 @@ def test_update_limit_and_iteration_limit(error, converges):
         v = operating_point(system, 0.0, [0.9 + error])
         assert abs(v[0, 0] - 0.9) < 1e-6
     else:
-        with pytest.raises(NoConvergence, match="20 iterations"):
+        with pytest.raises(NoConvergence, match=r"did not converge in 20 iterations: point 0 at \(0\.9"):
             operating_point(system, 0.0, [0.9 + error])
 
 
@@ -405,7 +405,7 @@ def test_residual_limit(error, converges):
     if converges:
         operating_point(system, 0.0, [0.9 + error])
     else:
-        with pytest.raises(NoConvergence, match=r"0\.9"):
+        with pytest.raises(NoConvergence, match=r"did not converge in 20 iterations: point 0 at \(0\.9"):
             operating_point(system, 0.0, [0.9 + error])
 
 
@@ -453,7 +453,7 @@ def test_discontinuous_current_raises_no_convergence():
         transient(system, [0.0], 3 * arrival)
     message = str(caught.value)
     print(message)
-    assert caught.value.halvings == 30
+    assert caught.value.halvings == 30 and " ps after 30 halvings " in message
     started = float(message.split("step from t = ")[1].split(" ps")[0]) * PS
     assert abs(started - arrival) < 1e-3 * arrival
     assert "point 0 at (0.9" in message or "point 0 at (0.8999" in message
@@ -524,7 +524,7 @@ def test_halving_limit(needed):
     shortest = min(system.failed)
     print("%s; shortest step tried %.4g ps, %g halvings below the first" % (caught.value, shortest / PS,
                                                                           math.log2(first / shortest)))
-    assert caught.value.halvings == needed - 1
+    assert caught.value.halvings == 30 and " ps after 30 halvings " in str(caught.value)
     assert math.log2(first / shortest) == caught.value.halvings
 
 

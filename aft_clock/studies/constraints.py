@@ -273,6 +273,15 @@ def kit_medians(points):
     return result
 
 
+def netlist_bound(netlist):
+    """Class of the netlist that a measurement file names ("plain", or the path of an extracted
+    netlist) and its bound on a class median against the kit, ps."""
+    if not isinstance(netlist, str) or not netlist.strip():
+        raise StudyError("a measurement file names no netlist (%r), so its bound is unknown" % (netlist,))
+    name = "plain" if netlist == "plain" else "extracted"
+    return name, KIT_BOUND_PS[name]
+
+
 def kit_failures(medians, bound):
     """Classes whose median absolute difference from the kit lies past the bound, with why."""
     return {name: "%s median %.1f ps against the kit, past %.0f ps" % (name, row["median_ps"], bound)
@@ -314,7 +323,7 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         if not measurement.is_file():
             raise StudyError("no measurement file %s" % measurement)
         data = json.loads(measurement.read_text())
-        netlist = "plain" if data["netlist"] == "plain" else "extracted"
+        netlist, bound = netlist_bound(data["netlist"])
         context = Context(path, corner, "" if netlist == "plain" else data["netlist"])
         own = own_tables(library_path(build, corner), cell)
         kit = kit_tables(cell, corner)
@@ -326,7 +335,6 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         points = against_kit(cell, corner, own, kit, context.bench.slew_span, kind)
         figures["kit"] += points
         medians = kit_medians(points)
-        bound = KIT_BOUND_PS[netlist]
         missed = kit_failures(medians, bound)
         for name, row in sorted(medians.items()):
             print("constraints: %-26s %-20s median %6.1f ps, worst %6.1f ps over %d points (%d floored in both "

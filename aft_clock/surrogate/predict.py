@@ -1,5 +1,7 @@
 """Surrogate predictions of delay and transition"""
 
+import sys
+
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
@@ -26,6 +28,10 @@ SETTLE_PER_PF = 9e-9
 # grid (1.5 ns). The same file written in ns or ps has times 1e9 or 1e12 times larger than in
 # seconds, so its edge lands past the limit and the file is refused instead of being solved.
 LONGEST_TIME = 1e-6
+
+# A waveform file whose last sample lies further than this fraction of VDD from both rails gets a
+# warning, because its prediction is of an input edge that stops short of the rail
+RAIL_DISTANCE = 0.02
 
 
 class PredictError(SurrogateError):
@@ -298,8 +304,17 @@ def table(predictor, transitions, loads_pf, state=None):
     return delay.reshape(shape), transition.reshape(shape)
 
 
-def read_waveform(path):
-    """Time (s) and voltage (V) columns of a waveform file; '#' starts a comment."""
+def table_span(model):
+    """Lowest and highest voltage (V) that every table of a model covers."""
+    dc, ac = model["dc_axis"], model["ac_axis"]
+    return max(dc[0], ac[0]), min(dc[-1], ac[-1])
+
+
+def read_waveform(path, model=None):
+    """Time (s) and voltage (V) columns of a waveform file; '#' starts a comment.
+
+    With a model, a voltage outside the span of its tables fails, and a warning names the file
+    when the last sample lies further than RAIL_DISTANCE of VDD from both rails."""
     from pathlib import Path
 
     path = Path(path)
@@ -309,6 +324,8 @@ def read_waveform(path):
         lines = path.read_text().splitlines()
     except UnicodeDecodeError:
         raise PredictError("%s is not a text file" % path) from None
+    if model is not None:
+        span = table_span(model)
     times, volts, numbers = [], [], []
     for number, line in enumerate(lines, 1):
         words = line.split("#")[0].replace(",", " ").split()
@@ -326,6 +343,11 @@ def read_waveform(path):
                                "seconds; write times in seconds (%g ns is %g s, %g ps is %g s)"
                                % (path, number, time_value, LONGEST_TIME, time_value, time_value * 1e-9, time_value,
                                   time_value * 1e-12))
+        if model is not None and not span[0] <= volt_value <= span[1]:
+            raise PredictError("%s:%d: voltage %g lies outside %g to %g V, the span of the model's tables for its %g V "
+                               "supply; the file must hold voltages in volts and times in seconds (%g mV is %g V)"
+                               % (path, number, volt_value, span[0], span[1], model["vdd"], volt_value,
+                                  volt_value * 1e-3))
         if times and time_value <= times[-1]:
             raise PredictError("%s:%d: time %g s does not increase on %g s at line %d"
                                % (path, number, time_value, times[-1], numbers[-1]))
@@ -337,6 +359,15 @@ def read_waveform(path):
                            % (path, max(len(lines), 1)))
     if len(times) < 2:
         raise PredictError("%s:%d: the only sample of the file; a waveform needs two or more" % (path, numbers[0]))
+
+    # warn of an input that stops short of a rail
+    if model is not None:
+        vdd = model["vdd"]
+        distance = min(abs(volts[-1]), abs(volts[-1] - vdd))
+        if distance > RAIL_DISTANCE * vdd:
+            print("aft-clock: warning: %s:%d: the input ends at %g V, %.3g V from the nearer rail, which is more "
+                  "than %g%% of the %g V supply, so the prediction is of an input edge that stops short"
+                  % (path, numbers[-1], volts[-1], distance, RAIL_DISTANCE * 100, vdd), file=sys.stderr)
     return np.array(times), np.array(volts)
 
 
@@ -345,7 +376,7 @@ def predict_file(model_file, arc, waveform_file, loads_pf, state=None):
     from aft_clock.surrogate.model import read
 
     model = read(model_file)
-    times, volts = read_waveform(waveform_file)
+    times, volts = read_waveform(waveform_file, model)
     predictor = Predictor(model, arc)
     delay, transition = predictor.waveform(times, volts, loads_pf, state)
     return list(zip(loads_pf, delay, transition))

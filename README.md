@@ -78,8 +78,10 @@ netlist and stops `make lib` with the cell's name, and runs
 With `--committed`, aft-clock fills every constraint and between-points deck of such a cell without
 running it and stops when a record no longer matches today's inputs. `make measurements` is the
 full run: it bisects those tables and their between points afresh and rewrites the measurement
-file, which you then commit. Ctrl-C stops the ngspice processes that the run started and ends
-the run with one line.
+file, which you then commit. Ctrl-C or SIGTERM (as `timeout` and CI cancellation send) stops
+the ngspice processes that the run started and ends the run with one line and status 130 or 143.
+The workers and their ngspice processes end with the run even when it is killed with SIGKILL,
+and the next run removes the folder under `/tmp` that such a run leaves.
 
 The library goes to `build/lib/tt/aftclock_tt.lib`, the measurement files to `build/meas/tt/`,
 the surrogate model to `build/surrogate/CELL_tt.json`, and each ngspice run keeps its deck, its
