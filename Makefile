@@ -5,10 +5,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt
 JOBS ?=
-RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
-SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dlxtp_1
-# cells whose constraint tables come from liberty/meas, made by make measurements
-COMMITTED_CELLS := sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dlclkp_4
+RELEASE_CELLS := sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__sdfxtp_1 \
+    sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
+SAMPLE_CELLS := sky130_fd_sc_hd__dfrtp_4
+# cells whose constraint tables come from liberty/meas, made by make measurements; dlxtp_1 joined
+# them when a 2-core CI run with six cells was projected past 45 minutes
+COMMITTED_CELLS := sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+    sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_4
 EQUATIONS := $(patsubst %,cells/%.eqn,$(RELEASE_CELLS))
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 EXTRACTED_FLAGS := $(patsubst %,--extracted %,$(RELEASE_CELLS))

@@ -287,7 +287,7 @@ CONSTRAINT_TABLE = {"rise": "rise_constraint", "high": "rise_constraint",
 
 def cell_record(context, results):
     """Liberty-ready record of one cell from its job results."""
-    from aft_clock.liberty import expression, sequential_groups
+    from aft_clock.liberty import expression, scan_test_cell, sequential_groups
 
     cell, element, info = context.cell, context.element, context.info
     pincaps = [r for r in results if r["kind"] == "pincap"]
@@ -347,6 +347,9 @@ def cell_record(context, results):
 
     record = {"cell": cell.name, "area": info.area, "pg_pins": info.pg_pins, "sequential": groups,
               "pins": pins, "arcs": list(arcs.values()), "checks": [checks[k] for k in sorted(checks)]}
+    test_cell = scan_test_cell(cell, groups, pins)
+    if test_cell is not None:
+        record["test_cell"] = test_cell
     if context.kind.name == "clock_gate":
         # a latch open while the clock is low, ANDed with the clock
         record["clock_gating_integrated_cell"] = "latch_posedge"

@@ -112,6 +112,14 @@ def build_parser():
                          help="output load in pF; give it once for each load")
     predict.add_argument("--state", default=None, help="side state label (default: the arc's first)")
 
+    pushout = commands.add_parser("pushout", help="a constraint table's states, its trials at one point and the "
+                                                  "kit's value there")
+    pushout.add_argument("measurements", help="a measurement file of a characterisation, build/meas/CORNER/CELL.json")
+    pushout.add_argument("table", help="timing type, pin, related pin and edge, such as setup_rising_D_CLK_fall")
+    pushout.add_argument("--at", nargs="+", type=float, default=None, metavar="NS",
+                         help="related and constrained transitions of the point (default: the first)")
+    pushout.add_argument("--corner", default="tt", help=CORNER_HELP)
+
     studies = commands.add_parser("studies", help="check that no built accuracy study stands on the pending list")
     studies.add_argument("pending", help="the pending list, signoff/pending")
 
@@ -192,6 +200,13 @@ def main(argv=None):
             for load, delay, transition in predict_file(args.model, args.arc, args.waveform, args.load, args.state):
                 print("%s load %.6g pF: delay %.2f ps, transition %.2f ps" % (args.arc, load, delay * 1e12,
                                                                            transition * 1e12))
+        elif args.command == "pushout":
+            from aft_clock.pushout import PushoutError, report
+            point = args.at or []
+            if len(point) > 2:
+                raise PushoutError("--at takes a related and a constrained transition, not %d values" % len(point))
+            point += [None] * (2 - len(point))
+            print("\n".join(report(args.measurements, args.table, point[0], point[1], args.corner)))
         elif args.command == "studies":
             from aft_clock.studies import check_pending
             for key in check_pending(args.pending):

@@ -226,8 +226,11 @@ def _element_checks(cell: Cell, element: Element) -> list[tuple]:
             for kind in ("non_seq_setup", "non_seq_hold"):
                 found.append((kind, item.pin, related.pin, f"{kind}_{related_edge}", (item.release_edge,), sympy.true))
 
-    # Clock pulses
-    found.append(("min_pulse_width", clock, clock, "min_pulse_width", clock_pulses, inactive))
+    # Clock pulses apply where a pulse can change the stored value, the stored value being the
+    # sensitising choice: DE for an enable flop, whose mux otherwise feeds the stored value back
+    changes = sympy.Xor(next_state, sympy.Symbol(element.output))
+    sensitised = _cofactor(changes, element.output, False) | _cofactor(changes, element.output, True)
+    found.append(("min_pulse_width", clock, clock, "min_pulse_width", clock_pulses, inactive & sensitised))
     return found
 
 

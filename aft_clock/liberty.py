@@ -1,6 +1,9 @@
 """Liberty writer"""
 
+from typing import NamedTuple
+
 import sympy
+from sympy.logic.boolalg import simplify_logic
 
 from aft_clock.benches.constraint import PUSHOUT, REACH, HOLD, RESOLUTION
 
@@ -76,6 +79,68 @@ def sequential_groups(cell):
                        "attributes": attributes, "output": element.output,
                        "complement": element.complement})
     return groups
+
+
+class ScanMux(NamedTuple):
+    data: str
+    scan_in: str
+    enable: str
+
+
+def scan_mux(cell):
+    """Data, scan input and scan enable of a mux-scan flip-flop, None for any other cell."""
+    if len(cell.elements) != 1 or cell.elements[0].kind != "flipflop":
+        return None
+    element = cell.elements[0]
+
+    # Hold the asynchronous inputs inactive
+    inactive = {}
+    for reference in (element.set_reference, element.reset_reference):
+        if reference is not None:
+            inactive[sympy.Symbol(reference.pin)] = sympy.true if reference.inverted else sympy.false
+    next_state = simplify_logic(element.next_state().xreplace(inactive))
+
+    symbols = next_state.free_symbols
+    if len(symbols) != 3 or not all(str(symbol) in cell.inputs for symbol in symbols):
+        return None
+
+    # A mux reads the same with its select inverted and its legs swapped, so the logic cannot show
+    # an active-low scan enable. The leg passed while the select is high is taken as the scan input.
+    for select in sorted(symbols, key=str):
+        high = simplify_logic(next_state.xreplace({select: sympy.true}))
+        low = simplify_logic(next_state.xreplace({select: sympy.false}))
+        if isinstance(high, sympy.Symbol) and isinstance(low, sympy.Symbol) and high != low:
+            return ScanMux(str(low), str(high), str(select))
+    return None
+
+
+SCAN_SIGNAL_TYPES = ("test_scan_in", "test_scan_enable", "test_scan_out", "test_scan_out_inverted")
+
+
+def scan_test_cell(cell, groups, pins):
+    """test_cell data of a mux-scan flip-flop: its flip-flop with the scan enable inactive and its
+    signal pins with their scan roles; None for any other cell."""
+    scan = scan_mux(cell)
+    if scan is None:
+        return None
+    group = groups[0]
+    next_state = cell.elements[0].next_state().xreplace({sympy.Symbol(scan.enable): sympy.false})
+    rename = {cell.elements[0].output: group["variable1"]}
+    attributes = [(name, expression(simplify_logic(next_state), rename) if name == "next_state" else value)
+                  for name, value in group["attributes"]]
+    roles = {scan.scan_in: "test_scan_in", scan.enable: "test_scan_enable",
+             group["variable1"]: "test_scan_out", group["variable2"]: "test_scan_out_inverted"}
+
+    test_pins = []
+    for pin in pins:
+        entry = {"name": pin["name"], "direction": pin["direction"]}
+        if pin["direction"] == "output":
+            entry["function"] = pin["function"]
+        role = roles.get(entry.get("function", pin["name"]))
+        if role:
+            entry["signal_type"] = role
+        test_pins.append(entry)
+    return {"sequential": [dict(group, attributes=attributes)], "pins": test_pins}
 
 
 def number(value):
@@ -216,13 +281,33 @@ def write_cell(out, cell, shapes):
         out.attribute("voltage_name", pin)
         out.attribute("pg_type", pg_type, quote=False)
         out.close()
-    for group in cell["sequential"]:
+    write_sequential(out, cell["sequential"])
+    for pin in cell["pins"]:
+        write_pin(out, cell, pin, shapes)
+    if cell.get("test_cell"):
+        write_test_cell(out, cell["test_cell"])
+    out.close()
+
+
+def write_sequential(out, groups):
+    for group in groups:
         out.open('%s ("%s", "%s")' % (group["kind"], group["variable1"], group["variable2"]))
         for name, value in group["attributes"]:
             out.attribute(name, value)
         out.close()
-    for pin in cell["pins"]:
-        write_pin(out, cell, pin, shapes)
+
+
+def write_test_cell(out, test_cell):
+    out.open("test_cell ()")
+    write_sequential(out, test_cell["sequential"])
+    for pin in test_cell["pins"]:
+        out.open('pin ("%s")' % pin["name"])
+        out.attribute("direction", pin["direction"], quote=False)
+        if "function" in pin:
+            out.attribute("function", pin["function"])
+        if "signal_type" in pin:
+            out.attribute("signal_type", pin["signal_type"], quote=False)
+        out.close()
     out.close()
 
 
@@ -346,6 +431,33 @@ def check_record(cell):
             wanted = (len(index_1), len(index_2) if index_2 is not None else 0, True)
             if _shape(check[table]) != wanted:
                 raise RecordError("%s: %s has the wrong size" % (where, table))
+    if cell.get("test_cell") is not None:
+        check_test_cell(cell)
+
+
+def check_test_cell(cell):
+    """Refuse a test_cell without one flip-flop, with other pins than its cell or with a scan
+    role missing, doubled or unknown."""
+    name = cell.get("cell", "?")
+    test_cell = cell["test_cell"]
+    groups = test_cell.get("sequential") or []
+    if len(groups) != 1 or groups[0].get("kind") != "ff":
+        raise RecordError("%s: the test_cell holds %d sequential groups, not one ff" % (name, len(groups)))
+    if "next_state" not in dict(groups[0].get("attributes", ())):
+        raise RecordError("%s: the test_cell ff has no next_state" % name)
+    names = [pin.get("name") for pin in test_cell.get("pins", ())]
+    if names != [pin["name"] for pin in cell["pins"]]:
+        raise RecordError("%s: the test_cell pins %s are not the cell's pins" % (name, " ".join(map(str, names))))
+
+    roles = [pin["signal_type"] for pin in test_cell["pins"] if "signal_type" in pin]
+    unknown = sorted(set(roles) - set(SCAN_SIGNAL_TYPES))
+    if unknown:
+        raise RecordError("%s: unknown signal_type %s in the test_cell" % (name, ", ".join(unknown)))
+    for role in ("test_scan_in", "test_scan_enable"):
+        if roles.count(role) != 1:
+            raise RecordError("%s: the test_cell has %d %s pins, not one" % (name, roles.count(role), role))
+    if not {"test_scan_out", "test_scan_out_inverted"} & set(roles):
+        raise RecordError("%s: the test_cell has no scan output" % name)
 
 
 def library_text(library, corner, kit_cell, cells, command, left_out=()):

@@ -8,8 +8,9 @@ from a second reading of the plan and the specification, cases P1 to P23 were fo
 building and repairing the first cell, cases S1 to S8 while building the surrogate, cases C1
 and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
 E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
-the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, and cases T1 to T6
-from the third review of the built project. "Not
+the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
+from the third review of the built project, and cases M1 to M6 while adding the scan flop
+sdfxtp_1 and the enable flop edfxtp_1. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -739,3 +740,59 @@ it open. "The CI run" is the run that doc/results.md describes.
        with an error.
      - ``tests/test_constraint_study.py``, ``tests/test_constraint.py``,
        ``tests/test_surrogate_grid.py``, ``tests/test_solver.py``.
+   * - M1
+     - The verifier rejected edfxtp_1's clock pulse width in the states D=0 DE=0 and D=1 DE=0,
+       where the mux feeds the stored value back and a pulse of any width changes nothing.
+     - high
+     - Fixed. A clock pulse width applies where N XOR the stored value can be 1 with the stored
+       value free, which gives ``when : "DE"`` and ``sdf_cond`` ``DE == 1'b1`` for edfxtp_1 and
+       leaves every other release cell unchanged.
+     - ``tests/test_conditions.py`` (edfxtp_1, and a made-up toggle flop whose condition is T);
+       the verifier on every condition of both cells in CI.
+   * - M2
+     - Eight constraint groups of sdfxtp_1 and edfxtp_1 miss the kit comparison (setup of D, SCD
+       and SCE and hold of SCE of sdfxtp_1, setup and hold of D, setup of DE and the clock pulse
+       widths of edfxtp_1), with medians from 26.6 to 68.6 ps against the 25 ps bound.
+     - medium
+     - No bench fault found. Each table's state is the sensitised one that its condition names,
+       the relaxed trial gives the expected outcome, the pushout curve rises smoothly through the
+       10% point, and a hand-written five-skew deck gives 348.5 ps where the bisection gives
+       348.3 ps for edfxtp_1's DE setup at 10 ps edges. At 10 ps edges the kit lies between the
+       kit's plain netlist and the extracted one in six of the eight groups (edfxtp_1's D setup
+       falling: 169.2 ps plain, 243.7 ps kit, 313.8 ps extracted), because the extracted mux and
+       master nodes switch more slowly. With a 1.5 ns clock both netlists stay above the kit
+       (sdfxtp_1's D setup rising: 73.7 and 52.7 against 5.9 ps). The groups are left out and
+       stand on ``signoff/pending`` with their figures.
+     - The constraint study measures the left-out groups in every CI run;
+       ``tests/test_scan_enable_benches.py`` (the five-skew deck); ``aft-clock pushout``.
+   * - M3
+     - The writer had no ``test_cell`` group, so a DFT tool could not see sdfxtp_1 as a scan flop.
+     - medium
+     - Fixed. A flip-flop whose next state is a 2:1 mux of two input pins chosen by a third is
+       written with a ``test_cell`` that names the scan input, the scan enable and the scan
+       output. An active-low scan enable cannot be told from the logic alone, because a mux with
+       its select inverted and its legs swapped is the same function, so such a cell would be
+       written with an active-high enable. No release cell has one.
+     - ``tests/test_scan_cell.py`` (listed miss for the active-low enable), ``tests/test_liberty.py``
+       (OpenSTA reads the scan roles with no warning).
+   * - M4
+     - edfxtp_1's two-node surrogate holds the keeper node ``a_791_264`` fixed while the slave
+       node flips, so its CLK to Q rise never crosses 50% and its fall starts outside the tables.
+     - medium
+     - None yet. Both arcs come from the direct sweep and stand on ``signoff/pending``. The
+       storage loop is the same fault as dfrtp_4's RESET_B to Q.
+     - The direct sweep in every CI run; ``spec:surrogate:output_arcs``.
+   * - M5
+     - With six cells, a 2-core CI run was projected past the 45 minutes at which the
+       architecture moves dlxtp_1's constraints out of CI.
+     - medium
+     - dlxtp_1's constraint tables come from a committed measurement file, and dfrtp_4 alone is
+       the CI sample.
+     - The CI run in doc/results.md.
+   * - M6
+     - The bisection log held no relaxed trial, so a pushout curve could not be read back against
+       its reference delay.
+     - low
+     - Fixed. The relaxed trial is logged first, and ``aft-clock pushout`` prints a table's
+       states, its value at a point with its state, the kit's value and each state's trials.
+     - ``tests/test_pushout.py``.

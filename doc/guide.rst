@@ -41,6 +41,27 @@ a sequential element goes into ``TEMP`` signals, as in the mux-scan flop::
     M = (D * !SCE) + (SCD * SCE);
     Q = FLIPFLOP(DATA = M, CLOCK = CLK);
 
+The equation file has no scan field, so aft-clock recognises a mux-scan flop from its logic. A
+cell with one flip-flop is a scan flop when its next state, with the asynchronous inputs inactive,
+is a 2:1 mux of two different input pins selected by a third input pin. The pin that the mux
+passes while the select is 1 is the scan input, and the select is the scan enable. The library
+then gives the cell a ``test_cell`` group, which holds the flip-flop with the scan enable inactive
+(``next_state : "D"`` for sdfxtp_1) and marks the pins with their ``signal_type``.
+
+==========================  ==========================================
+Pin                         ``signal_type``
+==========================  ==========================================
+Scan input                  ``test_scan_in``
+Scan enable                 ``test_scan_enable``
+Output of the flip-flop     ``test_scan_out``
+Complement output           ``test_scan_out_inverted``
+==========================  ==========================================
+
+The enable flop edfxtp_1 is no scan flop, because one leg of its mux is the stored value. A mux
+reads the same with its select inverted and its legs swapped, so the logic cannot show an
+active-low scan enable. Such a cell would be written with its data pin as the scan input, and
+``test_scan_enable_inverted`` is never written.
+
 ``SET_RESET_ACTIVE`` gives the output and its complement while both asynchronous inputs are
 active (``10`` means set dominates). A single digit gives the output alone. Every error names
 the file, line and column and stops the run. An undeclared signal, a signal driven twice, a
@@ -56,8 +77,11 @@ Constraint conditions
 A check of pin P against the clock of an element with next-state function N is needed only where
 P can change the stored value, so its condition is the Boolean difference of N by P with the
 asynchronous inputs inactive. Recovery and removal apply when the captured value differs from
-the forced one, and pulse widths apply when the other asynchronous input is inactive. Each
-condition is written three ways.
+the forced one, and pulse widths apply when the other asynchronous input is inactive. A clock
+pulse width applies where a pulse can change the stored value, which is N XOR the stored value
+with the stored value free. That is ``DE`` for edfxtp_1, because with DE low its mux feeds the
+stored value back and a short pulse changes nothing, and always true for the other release cells.
+Each condition is written three ways.
 
 ==================  =========================  ===========================
 View                dfrtp_4 D setup            Form
@@ -150,6 +174,19 @@ RESET_B, released last, to leave Q at 0. The hold is the least skew by which SET
 released after RESET_B for SET_B to win. Each point is bisected with CLK and D at every level,
 and the worst state is written.
 
+To see why a table has the value it has, print its pushout curve from a measurement file that
+a characterisation wrote::
+
+    .venv/bin/aft-clock pushout build/meas/tt/sky130_fd_sc_hd__edfxtp_1.json setup_rising_D_CLK_fall \
+        --at 0.01 0.01
+
+The command gives the states that the table was bisected in, the written value at the point and
+the state it came from, the kit's value there, and for each state the relaxed trial followed by
+every trial from the largest offset down, with its outcome and its delay over the relaxed one. For
+a check whose output must hold, the figure is the largest move of the held nodes as a share of the
+swing. The committed files under ``liberty/meas`` keep no trials, so run ``make measurements``
+first. Points and their default, the first point of the table, are in ns.
+
 Latch benches
 ~~~~~~~~~~~~~
 
@@ -229,8 +266,8 @@ Committed constraint measurements
 
 The constraint tables of some cells take too long to bisect in every CI run, so they come from
 a measurement file under ``liberty/meas/CORNER/CELL.json``. The Makefile's ``COMMITTED_CELLS``
-names these cells (dfbbp_1 and dlclkp_4 at present). ``make measurements`` runs the full characterisation with
-``--record CELL`` and rewrites the file. It holds one record per constraint table, and one per
+names these cells (every release cell but dfrtp_4 at present). ``make measurements`` runs the
+full characterisation with ``--record CELL`` and rewrites the file. It holds one record per constraint table, and one per
 table bisected between grid points (``between_`` before the table's name), which the constraint
 study compares with the written table.
 
@@ -241,9 +278,12 @@ its result.
 Part                        What it hashes
 ==========================  ========================================================================
 ``deck_hash``               the filled deck and the content of every file that it includes
-``bench_code``              the modules that run a trial, place its edges and judge its outcome, with
-                            those of the cell's own bench kind (the latch and clock-gate modules)
-``condition_code``          the condition generator, the cell model, the equation reader and grammar
+``code``                    the modules that plan a constraint job, fill its deck, run its trials and
+                            judge them (``planning.CONSTRAINT_CODE``, which the cache key uses too),
+                            with those of the cell's own bench kind and the equation grammar
+``plan``                    the job's plan, kept whole: check and edge, ``when``, states, grids,
+                            judged output and storage node, load, fast slew, refinement, planner
+                            and timeline, outcome class and the criteria's constants
 ``equation_file``           the cell's equation file
 ``spiceinit``               the ngspice start-up settings written into every run folder
 ``kit``                     the kit's transition and load grids, thresholds and supply
@@ -254,7 +294,8 @@ Part                        What it hashes
 ``make lib`` passes ``--committed CELL``. aft-clock then fills every deck of the cell without
 running it and plans each check as it would now. A record fails when a part of its fingerprint
 differs, when its ``when`` or its bench states differ from those generated now, when its values
-no longer match their hash, or when its grid differs. A missing record and a record of a table
+no longer match their hash, when its result names another check, pin, edge or timing type than
+its table, or when its grid differs. A changed plan names the fields that changed. A missing record and a record of a table
 that is no longer generated fail too. The run stops with every failing table and its reasons,
 and names a changed included file where it can. You can run the same comparison alone::
 

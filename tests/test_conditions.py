@@ -77,7 +77,7 @@ EXPECTED = {
         ("SCE", "CLK", "hold_rising", ("rise", "fall"), "!D&SCD|D&!SCD"),
     ],
     "edfxtp_1": [
-        ("CLK", "CLK", "min_pulse_width", ("high", "low"), None),
+        ("CLK", "CLK", "min_pulse_width", ("high", "low"), "DE"),
         ("D", "CLK", "setup_rising", ("rise", "fall"), "DE"),
         ("D", "CLK", "hold_rising", ("rise", "fall"), "DE"),
         ("DE", "CLK", "setup_rising", ("rise", "fall"), "!D&Q|D&!Q"),
@@ -367,3 +367,20 @@ def test_inverted_temp_clock_resolves_to_pin():
         "NAME = t;\nINORDER = CLK D;\nOUTORDER = Q;\nTEMP = C;\nEQUATION\n"
         "C = !CLK;\nQ = FLIPFLOP(DATA = D, CLOCK = C);\nENDEQUATION;\n", "t.eqn")
     assert {c.timing_type for c in checks(cell) if c.pin == "D"} == {"setup_falling", "hold_falling"}
+
+
+def test_clock_pulse_applies_where_a_pulse_can_change_the_stored_value(tmp_path):
+    """With DE low the enable flop's mux feeds Q back, so a clock pulse changes nothing; a flop
+    whose next state ignores the stored value needs its pulses everywhere."""
+    cell = release("edfxtp_1")
+    check = find(cell, "CLK", "min_pulse_width")
+    print("edfxtp_1 clock pulse width when", check.when, "sdf_cond", check.sdf_cond)
+    assert check.when == "DE" and check.sdf_cond == "DE == 1'b1" and check.wire == "cond_mpw_CLK"
+    assert find(release("sdfxtp_1"), "CLK", "min_pulse_width").when is None
+
+    # the stored value fed back in either sense: DE low keeps Q, DE high inverts it
+    path = tmp_path / "toggle.eqn"
+    path.write_text("NAME = nokit_toggle;\nINORDER = CLK T;\nOUTORDER = Q;\nTEMP = M;\nEQUATION\n"
+                    "M = (T * !Q) + (!T * Q);\nQ = FLIPFLOP(DATA = M, CLOCK = CLK);\nENDEQUATION;\n")
+    toggle = read_cell(path)
+    assert find(toggle, "CLK", "min_pulse_width").when == "T"

@@ -232,9 +232,14 @@ def test_kit_values_reach_no_written_library():
 
 
 def test_only_the_study_reads_kit_values():
-    readers = [path.relative_to(ROOT) for path in (ROOT / "aft_clock").rglob("*.py")
-               if re.search(r"\bkit_tables\b", path.read_text())]
-    assert readers == [Path("aft_clock/studies/constraints.py")]
+    """The study and the pushout printout read the kit's tables, and only the command line
+    imports the printout, so no kit value can reach a written library."""
+    readers = sorted(path.relative_to(ROOT) for path in (ROOT / "aft_clock").rglob("*.py")
+                     if re.search(r"\bkit_tables\b", path.read_text()))
+    assert readers == [Path("aft_clock/pushout.py"), Path("aft_clock/studies/constraints.py")]
+    importers = sorted(path.relative_to(ROOT) for path in (ROOT / "aft_clock").rglob("*.py")
+                       if re.search(r"aft_clock\.pushout\b|from aft_clock import [^\n]*\bpushout\b", path.read_text()))
+    assert importers == [Path("aft_clock/cli.py")]
 
 
 def test_missing_or_garbled_library_fails(tmp_path):

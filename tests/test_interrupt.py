@@ -18,7 +18,8 @@ from aft_clock.spice import Session
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL_PATH = ROOT / "cells" / "sky130_fd_sc_hd__dfrtp_4.eqn"
-CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4")
+CELLS = ("sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1",
+         "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4")
 
 SMALL_DECK = """* aft-clock interrupt test deck
 va a 0 pwl(0 0 1e-9 1)

@@ -281,21 +281,26 @@ def test_clear_arc(library):
 
 # Readers
 
-def sta_pins(library_file, cell):
-    """Pins of a cell as OpenSTA lists them after read_liberty, with no warning or error."""
+def sta_read(library_file, commands=""):
+    """OpenSTA's output after read_liberty and the given Tcl commands, and its warning and error lines."""
     sta = shutil.which("sta")
     assert sta is not None, "OpenSTA (sta) is not on the PATH"
     script = library_file.parent / "read.tcl"
-    script.write_text("read_liberty %s\n"
-                      "foreach pin [get_lib_pins %s/%s/*] { puts \"pin [get_full_name $pin]\" }\n"
-                      % (library_file, LIBRARY, cell))
+    script.write_text("read_liberty %s\n%s" % (library_file, commands))
     print("liberty: OpenSTA read_liberty %s" % library_file)
     run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     problems = [line for line in output.splitlines() if re.search(r"(?i)\b(warning|error)\b", line)]
+    return output, problems
+
+
+def sta_pins(library_file, cell):
+    """Pins of a cell as OpenSTA lists them after read_liberty, with no warning or error."""
+    listing = "foreach pin [get_lib_pins %s/%s/*] { puts \"pin [get_full_name $pin]\" }\n" % (LIBRARY, cell)
+    output, problems = sta_read(library_file, listing)
     assert problems == []
-    return set(re.findall(r"(?m)^pin (\S+)$", run.stdout)), output
+    return set(re.findall(r"(?m)^pin (\S+)$", output)), output
 
 
 def yosys_reads(library_file):
@@ -565,6 +570,119 @@ def test_opensta_reports_no_clock_gating_without_the_attributes(context, record,
     print("liberty: OpenSTA endpoints without the attributes %s" % endpoints)
     assert len(endpoints) == 2
     assert "clock gating" not in output
+
+
+# Scan and enable flops
+
+SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE_CELL = "sky130_fd_sc_hd__edfxtp_1"
+
+# Test cell and scan role of each signal port, as OpenSTA's reader stores them
+SCAN_ROLES = """foreach name {%s %s} {
+  set cell [get_lib_cell %s/$name]
+  set test_cell [$cell test_cell]
+  if {$test_cell == "NULL"} {
+    puts "$name test_cell none"
+    continue
+  }
+  puts "$name test_cell read"
+  set ports [$test_cell liberty_port_iterator]
+  while {[$ports has_next]} {
+    set port [$ports next]
+    puts "$name port [get_name $port] [$port scan_signal_type]"
+  }
+  $ports finish
+}
+""" % (SCAN_CELL, ENABLE_CELL, LIBRARY)
+
+
+@pytest.fixture(scope="module")
+def scan_records():
+    records = []
+    for name in (SCAN_CELL, ENABLE_CELL):
+        scan_context = Context(ROOT / "cells" / ("%s.eqn" % name), "tt")
+        records.append(cell_record(scan_context, job_results(scan_context)))
+    return records
+
+
+@pytest.fixture(scope="module")
+def scan_library_file(context, scan_records, tmp_path_factory):
+    path = write_library(context, scan_records, tmp_path_factory.mktemp("scan") / "aftclock_tt.lib")
+    print("liberty: wrote %s" % path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def scan_library(scan_library_file):
+    return parse_liberty(scan_library_file.read_text())
+
+
+def test_scan_flop_ff_and_test_cell(scan_library):
+    cell = named(scan_library.get_groups("cell"), SCAN_CELL)
+    ff = cell.get_groups("ff")
+    assert len(ff) == 1 and [text(arg) for arg in ff[0].args] == ["IQ", "IQ_N"]
+    assert attributes(ff[0]) == {"clocked_on": "CLK", "next_state": "(D&!SCE)|(SCD&SCE)"}
+
+    test_cells = cell.get_groups("test_cell")
+    assert len(test_cells) == 1
+    test_ff = test_cells[0].get_groups("ff")
+    assert len(test_ff) == 1 and [text(arg) for arg in test_ff[0].args] == ["IQ", "IQ_N"]
+    assert attributes(test_ff[0]) == {"clocked_on": "CLK", "next_state": "D"}
+    pins = {text(group.args[0]): attributes(group) for group in test_cells[0].get_groups("pin")}
+    print("liberty: test_cell pins %s" % pins)
+    assert pins == {"CLK": {"direction": "input"}, "D": {"direction": "input"},
+                    "SCD": {"direction": "input", "signal_type": "test_scan_in"},
+                    "SCE": {"direction": "input", "signal_type": "test_scan_enable"},
+                    "Q": {"direction": "output", "function": "IQ", "signal_type": "test_scan_out"}}
+
+
+def test_enable_flop_ff_without_test_cell(scan_library):
+    cell = named(scan_library.get_groups("cell"), ENABLE_CELL)
+    ff = cell.get_groups("ff")
+    assert len(ff) == 1
+    assert attributes(ff[0]) == {"clocked_on": "CLK", "next_state": "(D&DE)|(IQ&!DE)"}
+    assert cell.get_groups("test_cell") == []
+    enable = named(cell.get_groups("pin"), "DE").get_groups("timing")
+    setup = [group for group in enable if attributes(group)["timing_type"] == "setup_rising"]
+    assert len(setup) == 1 and attributes(setup[0])["when"] == "!D&Q|D&!Q"
+
+
+def test_scan_records_write_the_same_after_a_json_round_trip(context, scan_records):
+    """Measurement files hold the record as JSON, which turns the attribute pairs into lists."""
+    again = json.loads(json.dumps(scan_records))
+    assert (library_text(LIBRARY, context.corner, context.info, again, COMMAND)
+            == library_text(LIBRARY, context.corner, context.info, scan_records, COMMAND))
+
+
+def test_plain_flop_has_no_test_cell(record, library):
+    assert "test_cell" not in record
+    assert cell_group(library).get_groups("test_cell") == []
+
+
+def test_opensta_reads_the_scan_and_enable_flops(scan_library_file):
+    output, problems = sta_read(scan_library_file, SCAN_ROLES)
+    print(output)
+    assert problems == [], output
+    assert "%s test_cell read" % SCAN_CELL in output
+    assert "%s test_cell none" % ENABLE_CELL in output
+    roles = dict(re.findall(r"(?m)^%s port (\S+) (\S+)$" % SCAN_CELL, output))
+    assert {pin: roles.get(pin) for pin in ("CLK", "D", "SCD", "SCE", "Q")} == {
+        "CLK": "none", "D": "none", "SCD": "input", "SCE": "enable", "Q": "output"}
+
+
+@pytest.mark.parametrize("before, after, warning", [
+    ("signal_type : test_scan_in;", "signal_type : test_scan_bogus;", "unknown signal_type test_scan_bogus"),
+    ('when : "!D&Q|D&!Q";', 'when : "!D&QX|D&!QX";', "when references unknown port QX"),
+], ids=["signal_type", "when"])
+def test_opensta_warns_on_a_changed_scan_or_enable_library(scan_library_file, tmp_path, before, after, warning):
+    """The libraries above with one attribute broken, so the checks for no warning can fail."""
+    written = scan_library_file.read_text()
+    assert before in written
+    changed = tmp_path / "aftclock_tt.lib"
+    changed.write_text(written.replace(before, after))
+    output, problems = sta_read(changed, SCAN_ROLES)
+    print("liberty: OpenSTA on %s: %s" % (after, problems))
+    assert problems and all(warning in line for line in problems), output
 
 
 # Garbled records

@@ -9,6 +9,7 @@ import pytest
 from aft_clock.studies import unseen
 from aft_clock.studies.unseen import (BOUND_SECONDS, Comparison, Point, StudyError, bias_verdicts, biases,
                                       check_signoff, read_points, signoff_points, unseen_check, worst)
+from aft_clock.surrogate import SurrogateError
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
@@ -41,7 +42,9 @@ def test_project_point_list_reads():
         ("sky130_fd_sc_hd__dfrtp_4", "RESET_B_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "D_Q_rise"),
         ("sky130_fd_sc_hd__dlxtp_1", "D_Q_fall"), ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_rise"),
         ("sky130_fd_sc_hd__dlxtp_1", "GATE_Q_fall"), ("sky130_fd_sc_hd__dlclkp_4", "CLK_GCLK_rise"),
-        ("sky130_fd_sc_hd__dlclkp_4", "CLK_GCLK_fall")}
+        ("sky130_fd_sc_hd__dlclkp_4", "CLK_GCLK_fall"), ("sky130_fd_sc_hd__sdfxtp_1", "CLK_Q_rise"),
+        ("sky130_fd_sc_hd__sdfxtp_1", "CLK_Q_fall"), ("sky130_fd_sc_hd__edfxtp_1", "CLK_Q_rise"),
+        ("sky130_fd_sc_hd__edfxtp_1", "CLK_Q_fall")}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -279,7 +282,7 @@ def fake_jobs(jobs, cache, workers):
                               "transition": [50 * PS] * len(job.points)}]} for job in jobs}
 
 
-def study_run(tmp_path, monkeypatch, order, shares):
+def study_run(tmp_path, monkeypatch, order, shares, pending_rows=""):
     """unseen.run over the cells in `order`; `shares` maps (cell, arc, transition ns) to the
     surrogate's delay error."""
     class FakePredictor:
@@ -288,6 +291,8 @@ def study_run(tmp_path, monkeypatch, order, shares):
             self.arc = arc
 
         def points(self, transitions, loads, state):
+            if any(shares[(self.cell, self.arc, round(t * 1e9, 6))] is None for t in transitions):
+                raise SurrogateError("no rising 50% crossing after the given time at point 0")
             delays = [100 * PS * (1 + shares[(self.cell, self.arc, round(t * 1e9, 6))]) for t in transitions]
             return delays, [50 * PS] * len(transitions)
 
@@ -299,7 +304,7 @@ def study_run(tmp_path, monkeypatch, order, shares):
                             'origin = "unseen"\n' % (cell, arc, transition, load))
     points = points_file(tmp_path, "\n".join(rows))
     pending = tmp_path / "pending"
-    pending.write_text("")
+    pending.write_text(pending_rows)
     monkeypatch.setattr(unseen, "Context", FakeContext)
     monkeypatch.setattr(unseen, "run_jobs", fake_jobs)
     monkeypatch.setattr(unseen, "Predictor", FakePredictor)
@@ -357,3 +362,26 @@ def test_arc_classes_by_timing_type():
     assert unseen.arc_class({"timing_type": "combinational"}) == "data to output"
     with pytest.raises(unseen.StudyError, match="no class"):
         unseen.arc_class({"timing_type": "three_state_enable"})
+
+
+def test_direct_arc_whose_surrogate_gives_no_answer_is_reported(tmp_path, monkeypatch):
+    print("unseen: study run where a direct arc's candidate model finds no crossing")
+    monkeypatch.setattr(FakeContext, "surrogate_arcs",
+                        lambda self: [arc for arc in sorted(MODELS[self.cell]["arcs"]) if arc != "B_Q_fall"])
+    shares = per_point({key: 0.0 for key in ARC_SHARES})
+    shares[("aft_second", "B_Q_fall", 1.0)] = None
+    figures = study_run(tmp_path, monkeypatch, ["aft_first", "aft_second"], shares,
+                        "spec:surrogate:aft_second/B_Q_fall    written from the direct sweep\n")
+    print("unseen: no answer:", figures["no_answer"])
+    assert figures["failures"] == []
+    assert figures["no_answer"] == {"aft_second/B_Q_fall": "stored 0: no rising 50% crossing after the given "
+                                                           "time at point 0"}
+
+
+def test_written_arc_whose_surrogate_gives_no_answer_fails(tmp_path, monkeypatch):
+    print("unseen: study run where a written arc's model finds no crossing")
+    shares = per_point({key: 0.0 for key in ARC_SHARES})
+    shares[("aft_second", "B_Q_fall", 1.0)] = None
+    with pytest.raises(StudyError, match="aft_second B_Q_fall \\(stored 0\\): the surrogate gives no answer: "
+                                         "no rising 50% crossing"):
+        study_run(tmp_path, monkeypatch, ["aft_first", "aft_second"], shares)

@@ -289,6 +289,9 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
                                      % (session.deck, relaxed, table.name(), state.label()))
                 if state_outcome == CHANGES:
                     judge.reference_delay = reference
+                log.append([related * 1e9, None if constrained is None else constrained * 1e9, state.label(),
+                            round(relaxed * 1e12, 3), True,
+                            None if reference is None else round(float(reference) * (1e12 if state_outcome == CHANGES else 1), 3)])
 
                 def trial(offset):
                     point = planner.point(table, state, related, constrained, offset)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from aft_clock.characterize import CharacterizeError, Context, Job, model_path, run_jobs
 from aft_clock.studies import read_pending
+from aft_clock.surrogate import SurrogateError
 from aft_clock.surrogate import model as surrogate_model
 from aft_clock.surrogate.predict import Predictor
 
@@ -204,6 +205,7 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
     cell_paths = {Path(path).stem: path for path in (cells or [])}
 
     comparisons = []
+    unanswered = {}
     models = {}
     usage_by_cell = {}
     misses = []
@@ -237,8 +239,11 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
             predictor = Predictor(model, job.arc, bench.slew_span, thresholds)
             arc_points = [p for p in cell_points if p.arc == job.arc]
             for state in result["states"]:
-                delay, transition = predictor.points([p.transition_ns * 1e-9 for p in arc_points],
-                                                     [p.load_pf for p in arc_points], state["state"])
+                predicted = candidate(predictor, arc_points, state["state"], job.arc in written)
+                if isinstance(predicted, str):
+                    unanswered.setdefault((cell, job.arc), "%s: %s" % (state["state"], predicted))
+                    continue
+                delay, transition = predicted
                 for k, point in enumerate(arc_points):
                     for figure, measured, predicted in (("delay", state["delay"][k], delay[k]),
                                                         ("transition", state["transition"][k], transition[k])):
@@ -270,7 +275,11 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
         print("unseen: %s %s is written from the direct sweep; its surrogate misses by up to %+.1f%% (%s, %s at "
               "%.4g ns, %.4g pF)" % (cell, arc, 100 * far.share, far.state, far.figure, far.point.transition_ns,
                                     far.point.load_pf))
+    for (cell, arc), message in sorted(unanswered.items()):
+        print("unseen: %s %s is written from the direct sweep; its surrogate gives no answer (%s)"
+              % (cell, arc, message))
     figures = {"comparisons": len(comparisons), "gated": len(gated), "usage_by_cell": usage_by_cell,
+               "no_answer": {"%s/%s" % key: message for key, message in sorted(unanswered.items())},
                "worst": None if not gated else _describe(worst(gated)),
                "biases": {"%s %s" % key: value for key, (value, _) in verdicts.items()},
                "direct_arcs": {"%s/%s" % (cell, arc): _describe(worst([c for c in comparisons
@@ -285,6 +294,19 @@ def run(points_path, corner, build="build", pending="signoff/pending", workers=N
     print("unseen: %d points of %d surrogate arcs within 5%% or 2 ps; figures in %s"
           % (len(gated), len({(c.point.cell, c.point.arc) for c in gated}), target))
     return figures
+
+
+def candidate(predictor, points, state, written):
+    """The surrogate's delays and transitions at the points, or, for an arc written from the
+    direct sweep, the solver's message where its model gives no answer; for an arc that the
+    surrogate writes, no answer is a failure."""
+    try:
+        return predictor.points([p.transition_ns * 1e-9 for p in points], [p.load_pf for p in points], state)
+    except SurrogateError as error:
+        if written:
+            raise StudyError("%s %s (%s): the surrogate gives no answer: %s"
+                             % (points[0].cell, points[0].arc, state, error)) from None
+        return str(error)
 
 
 def _describe(comparison):

@@ -6,17 +6,21 @@ the constraint conditions, drives ngspice benches on the kit's transistor netlis
 that those conditions name, and writes a Liberty library that OpenSTA and Yosys read.
 Every number in the library comes from the project's own ngspice runs.
 
-The library holds `sky130_fd_sc_hd__dfrtp_4`, `sky130_fd_sc_hd__dfbbp_1`, the transparent
-latch `sky130_fd_sc_hd__dlxtp_1` and the integrated clock gate `sky130_fd_sc_hd__dlclkp_4` at
-the tt corner, each characterised from its Magic-extracted netlist. dfrtp_4's CLK to Q arcs, all
-four arcs of dlxtp_1 (D to Q while GATE is high, and GATE to Q) and dlclkp_4's CLK to GCLK come
-from a current-source surrogate, which a few DC sweeps, AC capacitances and recorded transients
-fit and the project's own solver integrates. dfrtp_4's RESET_B to Q arc and every arc of dfbbp_1
-come from a direct ngspice sweep of every side state, split into one arc per group of agreeing
-states. The setup, hold, recovery, removal, non-sequential and pulse-width tables come from
-bisection. The constraint tables of dfbbp_1 and dlclkp_4 are not bisected in every CI run, which
-keeps CI within its hour, so they come from the committed measurement files in `liberty/meas/tt/`. CI fills every deck of those
-files again and compares each record's fingerprint, condition, states and values with today's.
+The library holds `sky130_fd_sc_hd__dfrtp_4`, `sky130_fd_sc_hd__dfbbp_1`, the mux-scan flop
+`sky130_fd_sc_hd__sdfxtp_1`, the enable flop `sky130_fd_sc_hd__edfxtp_1`, the transparent latch
+`sky130_fd_sc_hd__dlxtp_1` and the integrated clock gate `sky130_fd_sc_hd__dlclkp_4` at the tt
+corner, each characterised from its Magic-extracted netlist. The CLK to Q arcs of dfrtp_4 and
+sdfxtp_1, all four arcs of dlxtp_1 (D to Q while GATE is high, and GATE to Q) and dlclkp_4's
+CLK to GCLK come from a current-source surrogate, which a few DC sweeps, AC capacitances and
+recorded transients fit and the project's own solver integrates. dfrtp_4's RESET_B to Q arc,
+every arc of dfbbp_1 and edfxtp_1's CLK to Q come from a direct ngspice sweep of every side state,
+split into one arc per group of agreeing states. The setup, hold, recovery, removal,
+non-sequential and pulse-width tables come from bisection. dfrtp_4's constraint tables are
+bisected in every CI run. Those of the other five cells are not, which keeps CI within its hour,
+so they come from the committed measurement files in `liberty/meas/tt/`. CI fills every deck of
+those files again and compares each record's fingerprint, condition, states and values with
+today's. sdfxtp_1 carries a `test_cell` group that names SCD, SCE and Q as its scan input, scan
+enable and scan output.
 Some groups miss the kit comparison and are left out of the library, as `liberty/left_out.toml`
 and `signoff/pending` list.
 
@@ -34,6 +38,10 @@ met.
 | dlxtp_1 `hold_falling` of D against GATE | D's min path ends at the latch as unconstrained, so a hold violation at the latch is not reported |
 | dlclkp_4 `setup_rising` and `hold_rising` of GATE against CLK | GATE is no clock-gating check end point, and both its max and min paths end there as unconstrained |
 | dlclkp_4 `min_pulse_width` of CLK | no pulse-width check on CLK at the clock gate |
+| sdfxtp_1 `setup_rising` of D, SCD and SCE against CLK | no max path ends at D, SCD or SCE ("No paths found") |
+| sdfxtp_1 `hold_rising` of SCE against CLK | no min path ends at SCE, so a hold violation on the scan enable is not reported |
+| edfxtp_1 `setup_rising` and `hold_rising` of D, `setup_rising` of DE against CLK | D has neither a max nor a min path, and DE no max path |
+| edfxtp_1 `min_pulse_width` of CLK | no pulse-width check on CLK at the flop |
 
 OpenSTA 3.1.0 gave these results on small designs read with the library of `make lib`
 (`report_checks -path_delay max -to r/D` found no path, `-unconstrained` showed the path with
@@ -42,9 +50,13 @@ For dlxtp_1, a dfrtp_4 driving D with both cells on one clock gave the same for
 `report_checks -path_delay min -to l/D`, while the max path to the latch was timed with time
 borrowing against the written setup. A dfrtp_4 driving GATE of dlclkp_4 gave "No paths found"
 for `report_checks -to g/GATE` at max and at min, and "Path is unconstrained" with
-`-unconstrained`. Until these groups return, sign off a design that uses dfbbp_1 with your own
-margin on D setup and SET_B recovery, one that uses dlxtp_1 with your own margin on D hold, and
-one that uses dlclkp_4 with your own clock-gating checks on GATE, or use other cells.
+`-unconstrained`. For sdfxtp_1 and edfxtp_1, each driven on every data pin by a dfrtp_4 on the
+same clock, `report_checks -to` gave "No paths found" for every left-out group, while the hold of
+sdfxtp_1's D and SCD and of edfxtp_1's DE was timed, and `report_check_types -min_pulse_width`
+listed sdfxtp_1's CLK and not edfxtp_1's. Until these groups return, sign off a design that uses
+dfbbp_1 with your own margin on D setup and SET_B recovery, one that uses dlxtp_1 with your own
+margin on D hold, one that uses dlclkp_4 with your own clock-gating checks on GATE, and one that
+uses sdfxtp_1 or edfxtp_1 with your own margins on the groups above, or use other cells.
 
 ## Setting up and running
 
@@ -69,10 +81,15 @@ release cell with `signoff extract signoff/aftclock.toml CELL`, which writes
 `build/extracted/CELL.spice` through a scratch folder, so a failed extraction keeps the earlier
 netlist and stops `make lib` with the cell's name, and runs
 
-    aft-clock characterize --corner tt --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 \
+    aft-clock characterize --corner tt \
+        --extracted sky130_fd_sc_hd__dfrtp_4 --extracted sky130_fd_sc_hd__dfbbp_1 \
+        --extracted sky130_fd_sc_hd__sdfxtp_1 --extracted sky130_fd_sc_hd__edfxtp_1 \
         --extracted sky130_fd_sc_hd__dlxtp_1 --extracted sky130_fd_sc_hd__dlclkp_4 \
-        --committed sky130_fd_sc_hd__dfbbp_1 --committed sky130_fd_sc_hd__dlclkp_4 \
+        --committed sky130_fd_sc_hd__dfbbp_1 --committed sky130_fd_sc_hd__sdfxtp_1 \
+        --committed sky130_fd_sc_hd__edfxtp_1 --committed sky130_fd_sc_hd__dlxtp_1 \
+        --committed sky130_fd_sc_hd__dlclkp_4 \
         cells/sky130_fd_sc_hd__dfrtp_4.eqn cells/sky130_fd_sc_hd__dfbbp_1.eqn \
+        cells/sky130_fd_sc_hd__sdfxtp_1.eqn cells/sky130_fd_sc_hd__edfxtp_1.eqn \
         cells/sky130_fd_sc_hd__dlxtp_1.eqn cells/sky130_fd_sc_hd__dlclkp_4.eqn
 
 With `--committed`, aft-clock fills every constraint and between-points deck of such a cell without
@@ -101,7 +118,8 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
 | `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
-| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4 and dlxtp_1) and from the measurement files for dfbbp_1 and dlclkp_4, with the setup and hold of a latch and of a clock gate as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
+| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4) and from the measurement files for the other five cells, with the setup and hold of a latch and of a clock gate as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
+| `aft-clock pushout` | prints a constraint table's states, the written value at one point with its state, the kit's value there and each state's trials from the relaxed one down, from a measurement file of `build/meas` |
 | `aft-clock histograms` | the error of every table point against the kit per arc class, as PNG plots in `build/report/` and a markdown table |
 | `aft-clock report` | writes `build/report/tt.md` |
 
