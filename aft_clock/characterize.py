@@ -13,7 +13,7 @@ import numpy as np
 import sympy
 from tqdm import tqdm
 
-from aft_clock import conditions, files, measurements, planning, registry, spice
+from aft_clock import conditions, files, measurements, overrides, planning, registry, spice
 from aft_clock.benches import core, direct, pincap
 from aft_clock.equations import read_cell, reader
 from aft_clock.kit import Kit
@@ -533,6 +533,13 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
     contexts = {}
     results = {}
     names = {read_cell(path).name: path for path in cell_paths}
+
+    # the library reads override files from one folder, so check before any ngspice run
+    folders = sorted({str(Path(path).parent) for path in cell_paths})
+    beside = [str(overrides.override_path(path)) for path in cell_paths if overrides.override_path(path).is_file()]
+    if len(folders) > 1 and beside:
+        raise CharacterizeError("override files (%s) are read from one folder, but the equation files lie in %s"
+                                % (", ".join(beside), ", ".join(folders)))
     for name in set(committed) | set(record):
         if name not in names:
             raise CharacterizeError("%s is not among the cells characterised" % name)
@@ -578,12 +585,14 @@ def characterize(cell_paths, corner, build="build", netlists=None, workers=None,
         files.write_json(target, measurement)
     print("aft-clock: characterisation took %.0f s on %d cores" % (time.time() - started, workers or cores()),
           file=sys.stderr)
-    return write_library(corner, [read_cell(p).name for p in cell_paths], build, command)
+    return write_library(corner, [read_cell(p).name for p in cell_paths], build, command,
+                         cell_folder=folders[0] if len(folders) == 1 else None)
 
 
-def write_library(corner, cells, build="build", command="", left_out_list=None, pending=None):
+def write_library(corner, cells, build="build", command="", left_out_list=None, pending=None, cell_folder="cells"):
     """Library of a corner from the cells' measurement files alone, without the groups that
-    the left-out list names, each of which must stand on the pending list."""
+    the left-out list names, each of which must stand on the pending list, and with the tables
+    that an override file CELL.tim in cell_folder replaces (None reads no override file)."""
     from aft_clock import left_out
     from aft_clock.liberty import library_text
     from aft_clock.studies import read_pending
@@ -592,6 +601,7 @@ def write_library(corner, cells, build="build", command="", left_out_list=None, 
     left_out.check_rows(entries, read_pending(pending or spice.ROOT / "signoff" / "pending"))
     records = []
     left = []
+    replaced = []
     kit_cell = None
     for name in cells:
         path = measurement_path(build, corner, name)
@@ -604,13 +614,20 @@ def write_library(corner, cells, build="build", command="", left_out_list=None, 
         record, dropped = left_out.apply(measurement["record"], entries)
         for entry in dropped:
             print("aft-clock: %s is left out of the library (%s)" % (entry.label(), entry.row), file=sys.stderr)
+        own = []
+        if cell_folder is not None:
+            record, own = overrides.apply_beside(record, Path(cell_folder) / (name + ".eqn"), dropped)
+        for replacement in own:
+            print("aft-clock: %s is replaced by line %d of %s" % (replacement.label(), replacement.override.line,
+                                                                   replacement.path), file=sys.stderr)
         records.append(record)
         left += dropped
+        replaced += own
         if kit_cell is None:
             kit = Kit()
             kit_cell = kit.cell(name, corner)
             corner_info = kit.corner(corner)
-    text = library_text("aftclock_%s" % corner, corner_info, kit_cell, records, command, left)
+    text = library_text("aftclock_%s" % corner, corner_info, kit_cell, records, command, left, replaced)
     target = library_path(build, corner)
     files.write_atomic(target, text)
     print("aft-clock: wrote %s" % target, file=sys.stderr)

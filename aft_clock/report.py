@@ -3,8 +3,8 @@
 import json
 from pathlib import Path
 
-from aft_clock import left_out
-from aft_clock.characterize import CharacterizeError, measurement_path
+from aft_clock import left_out, overrides
+from aft_clock.characterize import CONSTRAINT_TABLE, CharacterizeError, measurement_path
 from aft_clock.dominance import VERILOG, applicable, describe
 from aft_clock.equations import read_cell
 from aft_clock.liberty import CRITERION
@@ -213,9 +213,40 @@ def dominance_lines(cells, results, source):
     return lines
 
 
+def replacements(measurement, equation_path):
+    """The tables that the override file beside an equation file replaces in the library."""
+    if not overrides.override_path(equation_path).is_file():
+        return []
+    _, dropped = left_out.apply(measurement["record"], left_out.read())
+    return overrides.apply_beside(measurement["record"], equation_path, dropped)[1]
+
+
+def replacement_lines(replaced, cells):
+    lines = ["## Tables replaced by override files", ""]
+    if not replaced:
+        return lines + ["No override file lies beside the equation files of this report, so every constraint "
+                        "table that the library holds for %s comes from aft-clock's own ngspice runs."
+                        % ", ".join(cell.name for cell in cells), ""]
+    lines += ["These tables are written from an override file, not measured by aft-clock. The medians are "
+              "taken over the table's points.", "",
+              "| group | table | override line | measured median (ps) | written median (ps) |",
+              "|---|---|---|---|---|"]
+    for replacement in replaced:
+        group = "%s %s of %s against %s%s" % (replacement.cell, replacement.timing_type, replacement.pin,
+                                             replacement.related_pin,
+                                             " when %s" % replacement.when if replacement.when else "")
+        # escape the OR operator, which would end a cell of the table
+        lines.append("| %s | %s | %s line %d: `%s` | %.1f | %.1f |" % (
+            group.replace("|", "\\|"), replacement.table, replacement.path, replacement.override.line,
+            replacement.override.text().replace("|", "\\|"), overrides.median(replacement.old) * 1000,
+            overrides.median(replacement.new) * 1000))
+    return lines + [""]
+
+
 def write_report(cell_paths, corner, build="build", signoff_report=None):
     measurements = []
     cells = []
+    replaced = []
     for path in cell_paths:
         cells.append(read_cell(path))
         name = cells[-1].name
@@ -223,6 +254,7 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
         if not source.is_file():
             raise CharacterizeError("no measurement file %s" % source)
         measurements.append(json.loads(source.read_text()))
+        replaced += replacements(measurements[-1], path)
 
     lines = ["# aft-clock report, corner %s" % corner, ""]
     lines += ["Made by `aft-clock report` from the measurement files in build/meas/%s and the "
@@ -276,6 +308,16 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
                           % ", ".join("%.4g" % t for t in result["added_transitions"]), ""]
             lines += [table_text(result["index_1"], result["index_2"], result["values"],
                                  "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
+            for replacement in replaced:
+                if replacement.matches(measurement["cell"], result["pin"], result["related_pin"],
+                                       result["timing_type"], result.get("when"), CONSTRAINT_TABLE[result["edge"]]):
+                    lines += ["Replaced in the library by line %d of %s (`%s`), so the library does not hold "
+                              "the measured table above. It holds this one:"
+                              % (replacement.override.line, replacement.path, replacement.override.text()), "",
+                              table_text(result["index_1"], result["index_2"], replacement.new,
+                                         "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
+
+    lines += replacement_lines(replaced, cells)
 
     study = Path(build) / "report" / ("unseen_%s.json" % corner)
     if study.is_file():

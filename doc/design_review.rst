@@ -9,8 +9,8 @@ building and repairing the first cell, cases S1 to S8 while building the surroga
 and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
 E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
-from the third review of the built project, and cases M1 to M6 while adding the scan flop
-sdfxtp_1 and the enable flop edfxtp_1. "Not
+from the third review of the built project, cases M1 to M6 while adding the scan flop
+sdfxtp_1 and the enable flop edfxtp_1, and cases O1 and O2 while adding the override file. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -796,3 +796,17 @@ it open. "The CI run" is the run that doc/results.md describes.
      - Fixed. The relaxed trial is logged first, and ``aft-clock pushout`` prints a table's
        states, its value at a point with its state, the kit's value and each state's trials.
      - ``tests/test_pushout.py``.
+   * - O1
+     - The constraint study reads the written library, so a table replaced by an override file
+       would be compared with the kit as if aft-clock had measured it.
+     - low
+     - None yet. No release cell ships an override file, and a test fails if ``cells/`` holds one.
+       The library's header and the report name every replaced table with the value it replaced.
+     - ``tests/test_overrides.py``.
+   * - O2
+     - The override file's edges other than (01) and (10) and its ``forcetoX`` lists have no
+       view to go to, because the Verilog model is not built yet.
+     - low
+     - They are read and kept with each line. An override with another edge stops the library
+       writer with its line, because only (01) and (10) select a Liberty table.
+     - ``tests/test_overrides.py``; ``spec:view:verilog``.

@@ -304,6 +304,88 @@ and names a changed included file where it can. You can run the same comparison 
 After you change a bench template, a netlist, the bench or condition code, the equation file or
 the ngspice settings, run ``make measurements`` and commit the new file with the library.
 
+Override files
+--------------
+
+A library team sometimes has a constraint figure of its own and needs it in place of the one
+that aft-clock measured, without editing the Liberty by hand. An override file ``CELL.tim``
+beside the cell's equation file does this. Its form is the timing file of VMS: A VHDL Modeling
+System, section 2.8 (Fig. 7): the interface section of the equation file (``NAME``, ``INORDER``,
+``OUTORDER`` and ``IOORDER``), then ``TSU``, ``TH``, ``MPWL`` and ``MPWH`` lines between
+``CONSTRAINTS`` and ``ENDCONSTRAINTS;``. The paper's lines carry conditions and no figures, so
+the project extends Fig. 7 with a figure on every line, placed before the optional ``forcetoX``.
+``value 0.05`` gives one value in ns for the whole table, and ``values (...)`` gives every value
+in ns, row by row. A file for dfrtp_4 reads::
+
+    NAME = sky130_fd_sc_hd__dfrtp_4;
+    INORDER = CLK D RESET_B;
+    OUTORDER = Q;
+    CONSTRAINTS
+    # setup of a rising D, one figure for the table
+    TSU on D(01) before CLK(01) when RESET_B value 0.05, forcetoX (Q);
+    # low pulse width of RESET_B, which has no condition
+    MPWL on RESET_B value 0.35;
+    ENDCONSTRAINTS;
+
+Each line replaces one or two tables of a generated check, as listed below.
+
+==============================  ============================  ================================
+Line                            Liberty group                 Table
+==============================  ============================  ================================
+``TSU on P(e) before C(r)``     ``setup_rising`` or           ``rise_constraint`` for (01),
+                                ``setup_falling`` of P        ``fall_constraint`` for (10),
+                                against C                     both without an edge
+``TH on P(e) after C(r)``       ``hold_rising`` or            as for ``TSU``
+                                ``hold_falling``
+``MPWH on P``                   ``min_pulse_width`` of P      ``rise_constraint``
+``MPWL on P``                   ``min_pulse_width`` of P      ``fall_constraint``
+==============================  ============================  ================================
+
+The reference edge must agree with the timing type: (01) names a ``_rising`` check and (10) a
+``_falling`` one, and a line without a reference edge takes either. The reader accepts every
+edge of Fig. 7, (01), (10), (0), (1), (?0), (?1), (1?) and (0?), and keeps it with the line, as
+it keeps a ``forcetoX`` list, but only (01) and (10) select a table, so another edge stops the
+run at the library. Recovery, removal and non-sequential checks cannot be replaced, because
+``TSU`` and ``TH`` name setup and hold only.
+
+A ``when`` takes the operators of the equation file with their precedence, so ``!`` binds
+tightest and you write ``when !(SET_B & RESET_B)`` to negate a product. The condition is
+compared with the generated one as a Boolean function, so ``RESET_B & 1`` matches ``RESET_B``.
+A line without ``when`` matches only a check whose generated condition is always true (no
+``when`` in the library), never a conditional check. ``aft-clock conditions`` prints the checks
+and conditions of a cell.
+
+A ``values`` list, such as ``values (0.31, 0.33, 0.36)`` for a pulse-width table of three
+related transitions, must hold exactly as many numbers as the generated table, and the rows follow
+``index_1`` (the related pin's transition) with ``index_2`` (the constrained pin's transition)
+across each row. Note that a table may hold grid points that bisection added, so you should
+read its grid from the report before you write its values. A pulse width must be positive.
+
+The override is applied when the library is written, after the left-out list, by ``aft-clock
+characterize`` and ``aft-clock liberty``. ``characterize`` reads ``CELL.tim`` beside the
+equation files that you give it, which must then lie in one folder, and ``liberty`` reads it
+from ``cells/`` in the working folder. The measurement files under ``build/meas`` and
+``liberty/meas`` keep the measured tables. Each of the following stops the run with the file,
+line and column.
+
+* a syntax error: a missing pin, an unknown keyword, an edge that is not one of Fig. 7, a
+  ``when`` that does not parse or a line without a figure
+* an empty file, or a ``CONSTRAINTS`` block without a line
+* a pin that the interface section does not declare, or an interface section that differs from
+  the equation file's
+* a line that names no generated check, whose message lists the cell's checks
+* two lines that replace the same table
+* a ``values`` list of the wrong length
+* a line that replaces a group of the left-out list
+
+The library's header names every replaced table under ``Replaced by cells/CELL.tim, not
+measured by aft-clock:``, with the medians of the measured and the written table, because those
+numbers are not the project's own measurements. ``aft-clock report`` lists the same tables with
+their override lines, and prints the written table under the measured one. Note that the
+constraint study reads the written library, so it compares a replaced table with the kit as if
+aft-clock had measured it. No release cell ships an override file, and a test checks that
+``cells/`` holds none.
+
 Conditions and dominance in ngspice
 -----------------------------------
 

@@ -95,7 +95,8 @@ def test_key_follows_the_code(context, job, monkeypatch, tmp_path):
 
 # modules that run no job: the command line, the writers, the studies and the process control
 RUN_NO_JOB = {"aft_clock", "aft_clock.cli", "aft_clock.liberty", "aft_clock.report", "aft_clock.files",
-              "aft_clock.registry", "aft_clock.left_out", "aft_clock.histograms", "aft_clock.cases", "aft_clock.pushout",
+              "aft_clock.registry", "aft_clock.left_out", "aft_clock.overrides", "aft_clock.histograms",
+              "aft_clock.cases", "aft_clock.pushout",
               "aft_clock.dominance", "aft_clock.verify", "aft_clock.studies", "aft_clock.studies.constraints",
               "aft_clock.studies.unseen", "aft_clock.equations", "aft_clock.benches", "aft_clock.surrogate",
               "aft_clock.surrogate.model", "aft_clock.surrogate.solver", "aft_clock.surrogate.predict",

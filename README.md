@@ -23,6 +23,9 @@ today's. sdfxtp_1 carries a `test_cell` group that names SCD, SCE and Q as its s
 enable and scan output.
 Some groups miss the kit comparison and are left out of the library, as `liberty/left_out.toml`
 and `signoff/pending` list.
+A library team can replace a generated setup, hold or pulse-width table with its own figure through an
+override file `cells/CELL.tim` (the guide's "Override files"), which no release cell ships and which the
+library header and the report list as not measured by aft-clock.
 
 ## Groups left out of the library
 
