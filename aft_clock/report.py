@@ -105,6 +105,26 @@ def surrogate_count(results, study_usage):
             "reference_cached": bool(reference.get("cached"))}
 
 
+def count_section(cell, results, usage):
+    """The count of a cell with a fit session; a cell without a count arc is named as not
+    counted, and a reference sweep without a fit session is an error."""
+    kinds = [r["kind"] for r in results]
+    if "surrogate" not in kinds:
+        if "reference" in kinds:
+            raise CharacterizeError("%s has a reference sweep but no fit session to count it against" % cell)
+        return []
+    if "reference" not in kinds:
+        return uncounted_lines(cell)
+    return count_lines(cell, surrogate_count(results, usage))
+
+
+def uncounted_lines(cell):
+    """A cell whose settings name no count arc runs no direct sweep of a surrogate table."""
+    return ["### Surrogate against the direct sweep", "",
+            "%s is not counted: its settings name no count arc, so no direct sweep of one of its surrogate "
+            "tables ran to compare with its fit session." % cell, ""]
+
+
 def count_lines(cell, count):
     kinds = ("dc", "ac", "tran")
 
@@ -324,9 +344,8 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
         figures = json.loads(study.read_text())
         for measurement in measurements:
             usage = figures["usage_by_cell"].get(measurement["cell"])
-            if usage is None or not any(r["kind"] == "surrogate" for r in measurement["results"]):
-                continue
-            lines += count_lines(measurement["cell"], surrogate_count(measurement["results"], usage))
+            if usage is not None:
+                lines += count_section(measurement["cell"], measurement["results"], usage)
 
     dominance = Path(build) / "report" / ("dominance_%s.json" % corner)
     lines += dominance_lines(cells, read_dominance(dominance, corner), dominance)

@@ -9,7 +9,7 @@ building and repairing the first cell, cases S1 to S8 while building the surroga
 and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1, cases E1 to
 E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
-from the third review of the built project, cases M1 to M6 while adding the scan flop
+from the third review of the built project, cases M1 to M7 while adding the scan flop
 sdfxtp_1 and the enable flop edfxtp_1, and cases O1 and O2 while adding the override file. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
@@ -796,6 +796,14 @@ it open. "The CI run" is the run that doc/results.md describes.
      - Fixed. The relaxed trial is logged first, and ``aft-clock pushout`` prints a table's
        states, its value at a point with its state, the kit's value and each state's trials.
      - ``tests/test_pushout.py``.
+   * - M7
+     - The 2-core CI run of d477715 stopped at its last step, because the report required a
+       reference sweep of every cell with a fit session, and sdfxtp_1 and edfxtp_1 name no count
+       arc.
+     - medium
+     - Fixed. A cell without a count arc is named in the report as not counted, and a reference
+       sweep without a fit session is an error.
+     - ``tests/test_count.py``; the CI run of the next commit.
    * - O1
      - The constraint study reads the written library, so a table replaced by an override file
        would be compared with the kit as if aft-clock had measured it.

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from aft_clock.characterize import CharacterizeError, Context
-from aft_clock.report import surrogate_count
+from aft_clock.report import count_section, surrogate_count
 from aft_clock.surrogate import session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,3 +68,24 @@ def test_session_analyses_of_dfrtp_4_against_a_hand_count():
     context = Context(CELL, "tt")
     plan = session.Plan(context, context.settings)
     assert session.expected_analyses(plan) == {"dc": 4, "ac": 4 * 2 * 49, "tran": 2 * (7 + 2) + 4}
+
+
+def test_cell_without_a_count_arc_is_named_as_not_counted():
+    lines = count_section("nokit_dff", [r for r in results() if r["kind"] != "reference"], usage(0.0))
+    print("\n".join(lines))
+    assert any("nokit_dff is not counted: its settings name no count arc" in line for line in lines)
+
+
+def test_cell_with_its_count_arc_is_counted():
+    lines = count_section("nokit_dff", results(), usage(12.0, tran=20))
+    assert any(line.startswith("| direct sweep of the same tables (scaled) |") for line in lines)
+
+
+def test_cell_without_a_fit_session_has_no_count():
+    assert count_section("nokit_dff", [r for r in results() if r["kind"] not in ("surrogate", "reference")],
+                         usage(0.0)) == []
+
+
+def test_reference_sweep_without_a_fit_session_fails():
+    with pytest.raises(CharacterizeError, match="has a reference sweep but no fit session"):
+        count_section("nokit_dff", [r for r in results() if r["kind"] != "surrogate"], usage(0.0))
