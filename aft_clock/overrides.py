@@ -13,6 +13,7 @@ from lark.exceptions import UnexpectedCharacters, UnexpectedInput, UnexpectedTok
 
 from aft_clock import conditions
 from aft_clock.equations import Binary, Constant, Expr, Not, Signal, read_cell
+from aft_clock.equations.model import EquationError
 from aft_clock.liberty import arc_index
 
 GRAMMAR = Path(__file__).with_name("overrides.lark")
@@ -66,15 +67,8 @@ _TERMINALS = {
 }
 
 
-class OverrideError(Exception):
+class OverrideError(EquationError):
     """Error in an override file, located by file, line and column."""
-
-    def __init__(self, filename, line, column, reason):
-        self.filename = str(filename)
-        self.line = line
-        self.column = column
-        self.reason = reason
-        super().__init__(f"{self.filename}:{line}:{column}: {reason}")
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ and C2 while building the constraint study, cases D1 to D12 while adding dfbbp_1
 E14 from the second review of the built project and its repairs, cases L1 to L7 while adding
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
 from the third review of the built project, cases M1 to M7 while adding the scan flop
-sdfxtp_1 and the enable flop edfxtp_1, and cases O1 and O2 while adding the override file. "Not
+sdfxtp_1 and the enable flop edfxtp_1, and cases O1 to O3 while adding the override file. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -773,8 +773,9 @@ it open. "The CI run" is the run that doc/results.md describes.
        output. An active-low scan enable cannot be told from the logic alone, because a mux with
        its select inverted and its legs swapped is the same function, so such a cell would be
        written with an active-high enable. No release cell has one.
-     - ``tests/test_scan_cell.py`` (listed miss for the active-low enable), ``tests/test_liberty.py``
-       (OpenSTA reads the scan roles with no warning).
+     - ``tests/test_scan_cell.py``, whose ``test_active_low_scan_enable_is_marked_inverted`` is an
+       expected failure (strict) for the active-low enable; ``tests/test_liberty.py`` (OpenSTA
+       reads the scan roles with no warning).
    * - M4
      - edfxtp_1's two-node surrogate holds the keeper node ``a_791_264`` fixed while the slave
        node flips, so its CLK to Q rise never crosses 50% and its fall starts outside the tables.
@@ -818,3 +819,11 @@ it open. "The CI run" is the run that doc/results.md describes.
      - They are read and kept with each line. An override with another edge stops the library
        writer with its line, because only (01) and (10) select a Liberty table.
      - ``tests/test_overrides.py``; ``spec:view:verilog``.
+   * - O3
+     - The override reader repeats the equation reader's syntax-error helpers (position, expected
+       terminals, message), with its own terminal names.
+     - low
+     - None yet. Sharing them means editing the equation reader, which the fingerprint of every
+       committed measurement file holds, so it waits for the next re-recording of those files.
+       The error class is shared already (``OverrideError`` is an ``EquationError``).
+     - ``tests/test_overrides.py`` and ``tests/test_equations.py`` (positions of both readers).
