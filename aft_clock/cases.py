@@ -71,8 +71,8 @@ def judge(errors, vdd, share=HOLD):
 
 
 def pulse_case(case, corner, build="build"):
-    """Every bench state of a pulse-width table at its written width; returns each state's
-    distance of the settled output from its new level, in V."""
+    """Every bench state and history of a pulse-width table at its written width; returns the
+    distance of each one's settled output from its new level, in V."""
     context = Context(case["cell"], corner)
     pin, edge = case["pin"], case["pulse"]
     number = [k for k, check in enumerate(context.checks)
@@ -83,19 +83,21 @@ def pulse_case(case, corner, build="build"):
     width, related = written_width(library_path(build, corner), context.cell.name, pin, edge)
     bench = context.bench
     load = context.loads(context.observed)[0]
-    planner = context.kind.planner(bench, context.cell, context.element, context.fast, load)
+    planner = context.planner(load)
     vector = bench.node(context.observed)
     folder = Path(build) / "cases" / corner / case["name"]
     text = bench.deck("review case %s %s pulse" % (pin, edge), {name: load for name in bench.outputs}, folder)
     errors = []
     with spice.Session(text, folder) as session:
         for state in table.states:
-            point = planner.point(table, state, related, None, width)
-            point.stop += SETTLED
-            bench.apply(session, point.timeline)
-            wave = session.tran(bench.step, point.stop, [vector], "state%d" % (len(errors) + 1))
-            expected = state.captured if context.element.clock_pin == pin else 1 - state.stored
-            errors.append((state.label(), float(abs(wave[vector][-1] - expected * bench.vdd))))
+            for history in planner.histories(table, state):
+                point = planner.point(table, state, related, None, width, history)
+                point.stop += SETTLED
+                bench.apply(session, point.timeline)
+                wave = session.tran(bench.step, point.stop, [vector], "state%d" % (len(errors) + 1))
+                expected = state.captured if context.element.clock_pin == pin else 1 - state.stored
+                label = state.label() if history.plain() else "%s after %s" % (state.label(), history.label())
+                errors.append((label, float(abs(wave[vector][-1] - expected * bench.vdd))))
         session.close()
     return width, related, bench.vdd, errors
 

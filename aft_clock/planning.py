@@ -112,7 +112,12 @@ class Context:
         load = self.loads(self.observed)[0]
         return ConstraintPlan(table=self.table(job.check, job.edge, *job_grid(job)), storage=self.storage,
                               load_pf=load, fast=self.fast, refine=job.kind == "constraint",
-                              planner=self.kind.planner(self.bench, self.cell, self.element, self.fast, load))
+                              planner=self.planner(load))
+
+    def planner(self, load):
+        """Edge planner of the cell's kind, asserting at the grid's fastest and slowest transition."""
+        return self.kind.planner(self.bench, self.cell, self.element, self.fast, load,
+                                 max(self.constraint_transitions))
 
     def table(self, number, edge, related=None, constrained=None):
         """Bench table of a check on the kit's constraint grid, or on given transitions (s)."""
@@ -150,6 +155,8 @@ class ConstraintPlan:
                 "judged": [planner.output, self.storage], "load_pf": self.load_pf,
                 "fast_ns": round(self.fast * 1e9, 6), "refine": self.refine,
                 "planner": [type(planner).__name__, type(planner.flop).__name__],
+                "histories": {state.label(): [history.label() for history in planner.histories(table, state)]
+                              for state in table.states},
                 "outcome": constraint.OUTCOME[check.kind],
                 "criteria": {"pushout": constraint.PUSHOUT, "reach": constraint.REACH, "hold": constraint.HOLD,
                              "resolution_s": constraint.RESOLUTION, "scan_fraction": constraint.SCAN_FRACTION,

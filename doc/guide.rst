@@ -131,10 +131,36 @@ dominance                   Q and Q_N with set and reset both asserted          
 ==========================  ===================================================  ============================
 
 Edges are straight ramps whose 20% to 80% time is the table's transition, as the kit's header
-states. A bench sets its state by earlier clock edges or an asynchronous pulse, never by
-``.ic``, and spaces those set-up edges by the relaxed offset of the constraint benches. Every
-state that a condition allows and that differs in the captured or stored value is bisected, and
-the worst value is written.
+states. A bench sets its state by earlier clock edges and input edges, never by ``.ic``, and
+spaces those set-up edges by the relaxed offset of the constraint benches. Every state that a
+condition allows and that differs in the captured or stored value is bisected, and the worst
+value is written.
+
+The same logic state can be reached by different input sequences, and they do not leave the
+cell's internal nodes alike. A stack node that the final levels leave undriven keeps the charge
+of the edges before it for tens of nanoseconds. On dfrtp_4, the nodes of the master's RESET_B
+stack are charged below ground after a fast RESET_B edge but not when RESET_B is held low from
+the operating point, and the removal boundary moves with that charge. A constraint bench
+therefore reaches each state by every history below, and the worst history is written.
+
+=========================  ==================================================================
+History                    Set-up edges before the measured edges
+=========================  ==================================================================
+plain                      the stored value set by a clock pulse, the side pins moved
+                           together; an asserted pin held from the operating point
+side pins in each order    where two or more side pins change, each moved alone, in every
+                           order that keeps the stored value at each step
+asserted by an edge        recovery, removal and non-sequential checks: 0 or 1 stored, the
+                           side pins moved, then the asynchronous pin asserted by an edge at
+                           the grid's fastest and slowest transition (set and reset one after
+                           the other, in each order)
+=========================  ==================================================================
+
+The plain history is bisected first. Every other history is then tried at that value. A history
+that passes there has a boundary no later and needs no more trials, and one that fails is
+bisected upward from it, so the written value is the latest boundary of every history to the
+bisection's resolution. The pushout curves and the worst state of a point name a history after
+its state, for example ``D=1 stored 0 captures 1 after stores 1, asserts RESET_B in 0.01 ns``.
 
 An output arc is swept in every side state of its other inputs and stored value. States that
 agree within 5% or 2 ps in delay and in transition at every grid point share one arc, which
@@ -192,7 +218,8 @@ Latch benches
 
 A latch (dlxtp_1) is a bench kind of its own. A latch bench starts with the enable active, so
 the operating point stores the data through the open latch, and the enable closes once before
-any measured edge. The checks and arcs of a latch are listed below.
+any measured edge. A latch with side pins would also start from the levels that store the old
+value and move them one at a time, in each order. The checks and arcs of a latch are listed below.
 
 ==================================  ==========================================================
 Group                               Bench

@@ -433,7 +433,9 @@ class FakeFlop:
 
     An input that moves within (setup, hold) of an active clock edge makes the output glitch
     halfway and return. Otherwise the output follows the next-state function 150 ps after the
-    clock, and it keeps the forced value while a set or reset pin is active at the clock.
+    clock, and it keeps the forced value while a set or reset pin is active at the clock. A set
+    or reset edge forces the output 150 ps later; after one, `asserted_windows` replaces
+    `windows` where it is given.
     """
 
     bench: Bench
@@ -441,6 +443,7 @@ class FakeFlop:
     windows: object                 # input levels at the clock edge -> (setup, hold), s
     clock_to_q: float = 150 * PS
     ramp: float = 60 * PS
+    asserted_windows: object = None
 
     def edges(self, points):
         """(50% time, new level) of every ramp of a PWL source."""
@@ -466,22 +469,27 @@ class FakeFlop:
             return value
 
         asynchronous = asynchronous_pins(self.element)
-        for pin, active in asynchronous.items():
-            if any(new == active for _, new in edges[pin]):
-                raise AssertionError("the fake flop does not model %s becoming active" % pin)
         forced = [forced_value(self.element, pin) for pin, active in asynchronous.items()
                   if initial[pin] == active]
         stored = forced[0] if forced else 0
         clock = self.element.clock_pin
         active = 0 if self.element.clock_inverted else 1
+        events = sorted([(time, clock) for time, new in edges[clock] if new == active]
+                        + [(time, pin) for pin, level in asynchronous.items()
+                           for time, new in edges[pin] if new == level])
 
         # output moves as (50% time, share of VDD)
-        start, moves = stored, []
-        for time, new in edges[clock]:
-            if new != active:
+        start, moves, asserted = stored, [], False
+        for time, pin in events:
+            if pin != clock:
+                asserted = True
+                if forced_value(self.element, pin) != stored:
+                    stored = forced_value(self.element, pin)
+                    moves.append((time + self.clock_to_q, stored))
                 continue
             levels = {pin: level_at(pin, time) for pin in pins if pin != clock}
-            setup, hold = self.windows(levels)
+            windows = self.asserted_windows if asserted and self.asserted_windows else self.windows
+            setup, hold = windows(levels)
             if any(time - setup < middle < time + hold for pin in levels for middle, _ in edges[pin]):
                 moves.append((time + self.clock_to_q, 0.5))
                 moves.append((time + self.clock_to_q + 2 * self.ramp, stored))
@@ -562,6 +570,34 @@ def test_run_table_release_of_reset(monkeypatch, tmp_path, kind, side):
     for value, label, by_state in values.values():
         assert_bisected(value, reset_window[side])
         assert label == states[0].label()
+
+
+@pytest.mark.parametrize("asserted_worse", [True, False], ids=["asserted_worse", "plain_worse"])
+@pytest.mark.parametrize("kind, side", [("recovery", 0), ("removal", 1)])
+def test_run_table_writes_the_worst_history(monkeypatch, tmp_path, kind, side, asserted_worse):
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, kind, "RESET_B")
+    states = recovery_states(cell, element, check)
+    held, asserted = (65 * PS, 35 * PS), (80 * PS, 50 * PS)
+    if not asserted_worse:
+        held, asserted = asserted, held
+    print("run_table: %s of RESET_B, window %s ps held from the operating point, %s ps after an edge"
+          % (kind, [round(w / PS) for w in held], [round(w / PS) for w in asserted]))
+    install(monkeypatch, FakeFlop(bench, element, lambda levels: held, asserted_windows=lambda levels: asserted))
+    table = Table(check, "rise", states, RELATED, CONSTRAINED)
+    planner = Planner(bench, cell, element, FAST, LOAD, 4 * FAST)
+    values, trials, log, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE,
+                                       planner=planner)
+    print("run_table: %d trials, labels %s" % (sum(trials.values()), sorted({row[2] for row in log})))
+    assert len({row[2] for row in log}) == 5
+    for value, label, by_state in values.values():
+        assert_bisected(value, max(held[side], asserted[side]))
+        assert by_state[states[0].label()] == value
+        if asserted_worse:
+            assert label.startswith(states[0].label() + " after stores ")
+        else:
+            assert label == states[0].label()
 
 
 def test_run_table_relaxed_end_with_wrong_outcome_fails(monkeypatch, tmp_path):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 TARGET = Path("aft_clock") / "benches" / "constraint.py"
 COPIED = ["aft_clock", "decks", "cells", "pyproject.toml", "tests/test_constraint.py", "tests/fake_session.py"]
-MUTATIONS = ["wrong_side", "pushout", "least_state", "removal_passes"]
+MUTATIONS = ["wrong_side", "pushout", "least_state", "removal_passes", "plain_history"]
 TIME_LIMIT = 300.0          # s, for one pytest run of the copy
 
 # pytest exits with 1 when tests ran and some failed; 2 and above are usage, collection or

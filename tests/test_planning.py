@@ -72,3 +72,13 @@ def test_every_job_field_changes_the_stamp(context, tmp_path):
 def test_only_constraint_jobs_have_a_plan(context, tmp_path):
     with pytest.raises(planning.CharacterizeError, match="is no constraint job"):
         context.plan(setup_job(tmp_path, kind="direct", arc="CLK_Q_rise"))
+
+
+def test_assertion_slews_enter_the_fields(context, tmp_path):
+    removal = [n for n, check in enumerate(context.checks) if check.kind == "removal"][0]
+    plan = context.plan(setup_job(tmp_path, check=removal))
+    first = plan.fields()
+    print("histories", first["histories"])
+    faster = context.kind.planner(context.bench, context.cell, context.element, context.fast, plan.load_pf,
+                                  context.constraint_transitions[-2])
+    assert dataclasses.replace(plan, planner=faster).fields()["histories"] != first["histories"]

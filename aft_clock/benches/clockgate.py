@@ -57,17 +57,17 @@ class ClockGatePlanner(LatchPlanner):
 
     timeline_class = ClockGateTimeline
 
-    def __init__(self, bench, cell, element, fast_slew, load_pf):
-        super().__init__(bench, cell, element, fast_slew, load_pf)
+    def __init__(self, bench, cell, element, fast_slew, load_pf, slow_slew=None):
+        super().__init__(bench, cell, element, fast_slew, load_pf, slow_slew)
         self.output = gated_output(cell, element)
 
-    def _data(self, table, state, related, constrained, offset):
-        point = super()._data(table, state, related, constrained, offset)
+    def _data(self, table, state, related, constrained, offset, history):
+        point = super()._data(table, state, related, constrained, offset, history)
         closing = [edge for edge in point.timeline.edges[self.flop.clock]][-1].time
         return Point(point.timeline, closing, point.reference_start, point.stop)
 
-    def _clock_pulse(self, table, state, related, width):
-        point = super()._clock_pulse(table, state, related, width)
+    def _clock_pulse(self, table, state, related, width, history):
+        point = super()._clock_pulse(table, state, related, width, history)
         ending = point.timeline.edges[self.flop.clock][-1]
         half = point.timeline.ramp(ending.slew) / 2
         return Point(point.timeline, ending.time, ending.time - half, point.stop)

@@ -1,7 +1,9 @@
 """Flip-flop timelines"""
 
+from itertools import permutations
+
 from aft_clock.benches.core import BenchError
-from aft_clock.benches.states import asynchronous_pins, storing_levels
+from aft_clock.benches.states import asynchronous_pins, evaluate, forced_value, next_state, storing_levels
 from aft_clock.benches.stimulus import Timeline
 
 PROLOGUE_EDGE = 0.1e-9     # first clock edge
@@ -60,12 +62,21 @@ class FlopTimeline:
                 timeline.initial[other] = 1 - other_active
         return PROLOGUE_EDGE + self.bench.settle(load_pf)
 
-    def move(self, timeline, levels, start):
-        """Clock first, then the other pins, so that no set-up step captures new data.
+    def move(self, timeline, levels, start, order=()):
+        """Clock first, then the other pins together, so that no set-up step captures new data;
+        with an `order`, each pin that changes moves alone, in that order.
 
         `start` is the earliest start of a ramp; returns the same for the next edge.
         """
         half = timeline.ramp(self.fast) / 2
+        if order:
+            moved = sorted(pin for pin, level in levels.items() if timeline.level(pin) != int(level))
+            if sorted(order) != moved:
+                raise BenchError("order %s does not name the pins that move, %s" % (list(order), moved))
+            for pin in order:
+                timeline.edge(pin, start + half, levels[pin], self.fast)
+                start = self.ready(start + half)
+            return start
         if self.clock in levels and timeline.level(self.clock) != levels[self.clock]:
             timeline.edge(self.clock, start + half, levels[self.clock], self.fast)
             start = self.ready(start + half)
@@ -75,3 +86,50 @@ class FlopTimeline:
                 timeline.edge(pin, start + half, level, self.fast)
                 moved = True
         return self.ready(start + half) if moved else start
+
+    def stored_levels(self, stored, clock_high_after=False):
+        """Input levels after `store`."""
+        levels = storing_levels(self.cell, self.element, stored)
+        clock = self.active if clock_high_after else 1 - self.active
+        return {pin: clock if pin == self.clock else levels.get(pin, 0) for pin in self.cell.inputs}
+
+    def assert_pins(self, timeline, pins, start, slew, load_pf):
+        """Assert asynchronous pins one at a time by edges of `slew`; returns the earliest start of
+        the next ramp, once the output has settled."""
+        active = asynchronous_pins(self.element)
+        half = timeline.ramp(slew) / 2
+        for pin in pins:
+            time = start + half
+            timeline.edge(pin, time, active[pin], slew)
+            start = max(time + half + RELAXED, time + self.bench.settle(load_pf))
+        return start
+
+    def orders(self, levels, target, stored):
+        """Orders in which the pins that differ between `levels` and `target` can move one at a
+        time without changing the stored value at any step; none where fewer than two move."""
+        moved = [pin for pin in target if levels[pin] != int(target[pin])]
+        if len(moved) < 2:
+            return []
+        return [order for order in permutations(moved) if self.keeps(levels, order, target, stored)]
+
+    def keeps(self, levels, order, target, stored):
+        levels = dict(levels)
+        asynchronous = asynchronous_pins(self.element)
+        for pin in order:
+            levels[pin] = int(target[pin])
+            active = [other for other, level in asynchronous.items() if levels[other] == level]
+            if len(active) > 1:
+                return False
+            if active:
+                value = forced_value(self.element, active[0])
+            elif self.samples(pin, levels):
+                value = evaluate(next_state(self.element, stored), levels)
+            else:
+                continue
+            if value != stored:
+                return False
+        return True
+
+    def samples(self, pin, levels):
+        """Whether the step that moved `pin` lets the data into the element: a capturing edge."""
+        return pin == self.clock and levels[self.clock] == self.active

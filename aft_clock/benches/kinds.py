@@ -16,8 +16,8 @@ class FlopKind:
     def timeline(self, bench, cell, element, fast_slew):
         return self.timeline_class(bench, cell, element, fast_slew)
 
-    def planner(self, bench, cell, element, fast_slew, load_pf):
-        return self.planner_class(bench, cell, element, fast_slew, load_pf)
+    def planner(self, bench, cell, element, fast_slew, load_pf, slow_slew=None):
+        return self.planner_class(bench, cell, element, fast_slew, load_pf, slow_slew)
 
     def arcs(self, cell, element, outputs):
         """Output arcs of the element on the driven outputs, one per related edge and output edge."""

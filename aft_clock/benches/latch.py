@@ -30,6 +30,10 @@ class LatchTimeline(FlopTimeline):
         timeline.edge(self.clock, PROLOGUE_EDGE, 1 - self.active, self.fast)
         return max(settled, self.ready(PROLOGUE_EDGE))
 
+    def samples(self, pin, levels):
+        """An open latch passes every step."""
+        return levels[self.clock] == self.active
+
 
 class LatchPlanner(Planner):
     """Setup and hold of a latch's data against its closing edge.
@@ -42,16 +46,29 @@ class LatchPlanner(Planner):
 
     timeline_class = LatchTimeline
 
-    def _data(self, table, state, related, constrained, offset):
+    def reached(self, table, state):
+        if table.check.kind in ("setup", "hold"):
+            new = 1 if table.edge == "rise" else 0
+            start = self.flop.stored_levels(state.stored, clock_high_after=True)
+            return start, dict(state.levels, **{table.check.pin: 1 - new})
+        return super().reached(table, state)
+
+    def _data(self, table, state, related, constrained, offset, history):
         latch, timeline = self.flop, self.flop.new()
         pin = table.check.pin
         new = 1 if table.edge == "rise" else 0
 
-        # open from the start with the old level on the pin
+        # open from the start with the old level on the pin, or with the levels that store it
         levels = dict(state.levels, **{pin: 1 - new})
-        for other in self.cell.inputs:
-            timeline.set(other, levels.get(other, latch.active if other == latch.clock else 0))
-        base = PROLOGUE_EDGE + self.bench.settle(self.load)
+        if history.order:
+            start = latch.stored_levels(state.stored, clock_high_after=True)
+            for other in self.cell.inputs:
+                timeline.set(other, start[other])
+            base = latch.move(timeline, levels, PROLOGUE_EDGE + self.bench.settle(self.load), history.order)
+        else:
+            for other in self.cell.inputs:
+                timeline.set(other, levels.get(other, latch.active if other == latch.clock else 0))
+            base = PROLOGUE_EDGE + self.bench.settle(self.load)
 
         half_related = timeline.ramp(related) / 2
         half_constrained = timeline.ramp(constrained) / 2
