@@ -11,7 +11,8 @@ E14 from the second review of the built project and its repairs, cases L1 to L7 
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
 from the third review of the built project, cases M1 to M7 while adding the scan flop
 sdfxtp_1 and the enable flop edfxtp_1, cases O1 to O3 while adding the override file, and
-case H1 from a repair of the constraint benches' set-up sequences. "Not
+cases H1 and H2 from repairs of the constraint benches' set-up sequences and of the state of the
+pin-capacitance bench. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -829,10 +830,14 @@ it open. "The CI run" is the run that doc/results.md describes.
        The error class is shared already (``OverrideError`` is an ``EquationError``).
      - ``tests/test_overrides.py`` and ``tests/test_equations.py`` (positions of both readers).
    * - H1
-     - Each state was bisected after one set-up sequence, so dfrtp_4's RESET_B removal at
-       1.5/1.5 ns was written 20 ps early against a fast assertion edge, and edfxtp_1's DE hold
-       12 ps early with D moved first.
+     - Each state was bisected after one set-up sequence, so dfrtp_4's removal was written 20 ps
+       early after a fast RESET_B edge.
      - high
-     - Fixed. Every history (side pins one at a time in each order, assertion edges at both grid
-       ends after each stored value) is bisected, and the worst is written.
-     - ``tests/test_histories.py``, ``tests/test_constraint.py``; the CI run.
+     - Fixed. Every history is bisected, and the worst is written.
+     - ``tests/test_histories.py``; the CI run.
+   * - H2
+     - sdfxtp_1's D capacitance was measured with the scan mux passing SCD: 1.29 fF written,
+       1.80 fF with D selected.
+     - medium
+     - Fixed. A data pin is measured where the element takes it.
+     - ``tests/test_pincap.py``; the CI run.

@@ -162,6 +162,13 @@ bisected upward from it, so the written value is the latest boundary of every hi
 bisection's resolution. The pushout curves and the worst state of a point name a history after
 its state, for example ``D=1 stored 0 captures 1 after stores 1, asserts RESET_B in 0.01 ns``.
 
+Pin capacitance is the charge that the driving source delivers over the swing, divided by VDD,
+for one rise and one fall at the grid's fourth transition (0.1225 ns). The clock is measured
+while it captures new data and an asynchronous pin while it forces the stored value. A data pin
+is measured with the clock inactive, in the first state of the clock arc in which the element
+takes that pin, so sdfxtp_1's D is measured with SCE low and SCD with SCE high. A latch's data
+pin is measured while the latch is open.
+
 An output arc is swept in every side state of its other inputs and stored value. States that
 agree within 5% or 2 ps in delay and in transition at every grid point share one arc, which
 carries the slowest state's tables. Each other group of states gets an arc of its own with

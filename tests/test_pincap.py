@@ -7,9 +7,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from liberty.parser import parse_liberty
+
+from aft_clock import planning
 from aft_clock.benches.core import Bench, BenchError
-from aft_clock.benches.pincap import PinPlan, charge, deck_text, measure_pins
+from aft_clock.benches.pincap import PinPlan, charge, deck_text, edge_pair, flop_plans, measure_pins
+from aft_clock.benches.states import arc_states_clock, asynchronous_pins, data_pins
 from aft_clock.benches.stimulus import Timeline
+from aft_clock.characterize import CAPACITANCE_SLEW_INDEX
 
 CASES = Path(__file__).resolve().parent / "cases"
 MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
@@ -94,3 +99,67 @@ def test_known_capacitor_rise_and_fall(tmp_path):
     assert usage["analyses"] == {"tran": 1}
     assert (tmp_path / "pincap" / "deck.sp").is_file()
     assert "tran" in (tmp_path / "pincap" / "commands.txt").read_text()
+
+
+# State in which a data pin is measured
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "tests" / "fixtures"
+LIBRARY = ROOT / "liberty" / "aftclock_tt.lib"
+UNDERSTATED = 0.04          # largest share by which the written value may lie below the measured one
+
+
+def plans_of(short, netlist=""):
+    cell = "sky130_fd_sc_hd__%s" % short
+    context = planning.Context(ROOT / "cells" / ("%s.eqn" % cell), "tt", netlist)
+    load = context.loads(context.bench.outputs[0])[0]
+    slew = context.transitions[CAPACITANCE_SLEW_INDEX]
+    plans = flop_plans(context.bench, context.cell, context.element, slew, context.fast, load)
+    return context, {plan.pin: plan for plan in plans}, slew, load
+
+
+def written_capacitance(cell, pin):
+    library = parse_liberty(LIBRARY.read_text())
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for pin_group in group.get_groups("pin"):
+            if str(pin_group.args[0]).strip('"') == pin:
+                return float(pin_group["rise_capacitance"]), float(pin_group["fall_capacitance"])
+    raise AssertionError("%s has no pin %s in %s" % (cell, pin, LIBRARY))
+
+
+def test_scan_flop_d_against_the_written_value_with_d_selected(tmp_path):
+    """sdfxtp_1's D measured with CLK, SCD and SCE low, where the mux passes D to the master."""
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    context, _, slew, load = plans_of("sdfxtp_1", str(FIXTURES / ("%s.extracted.spice" % cell)))
+    timeline = Timeline(context.bench.vdd, context.bench.slew_span)
+    for pin in context.cell.inputs:
+        timeline.set(pin, 0)
+    windows = edge_pair(timeline, "D", 1, 1.0 * NS, slew)
+    plan = PinPlan("D", timeline, windows, "CLK=0 SCD=0 SCE=0")
+    results, _ = measure_pins(context.bench, [plan], tmp_path / "pincap", load)
+    rise, fall = written_capacitance(cell, "D")
+    print("sdfxtp_1 D with SCE=0: rise %.4f fF, fall %.4f fF; written rise %.4f fF, fall %.4f fF"
+          % (results["D"]["rise"] * 1e3, results["D"]["fall"] * 1e3, rise * 1e3, fall * 1e3))
+    assert rise >= (1 - UNDERSTATED) * results["D"]["rise"]
+    assert fall >= (1 - UNDERSTATED) * results["D"]["fall"]
+
+
+def test_scan_flop_pins_are_measured_where_the_mux_selects_them():
+    _, plans, _, _ = plans_of("sdfxtp_1")
+    states = {pin: plan.state for pin, plan in plans.items()}
+    print("sdfxtp_1 pin states: %s" % states)
+    assert "SCE=0" in states["D"].split()
+    assert "SCE=1" in states["SCD"].split()
+
+
+@pytest.mark.parametrize("short", ["dfrtp_4", "dfbbp_1", "edfxtp_1"])
+def test_a_data_pin_that_the_first_arc_state_selects_stays_there(short):
+    context, plans, _, _ = plans_of(short)
+    first = arc_states_clock(context.cell, context.element, "rise")[0].label()
+    for pin in data_pins(context.cell, context.element):
+        if pin in asynchronous_pins(context.element):
+            continue
+        print("%s %s measured in %s" % (short, pin, plans[pin].state))
+        assert plans[pin].state == first

@@ -7,7 +7,8 @@ import numpy as np
 from aft_clock import spice
 from aft_clock.benches.core import BenchError
 from aft_clock.benches import kinds
-from aft_clock.benches.states import arc_states_asynchronous, arc_states_clock, asynchronous_pins
+from aft_clock.benches.states import (arc_states_asynchronous, arc_states_clock, asynchronous_pins, evaluate,
+                                      next_state)
 
 CHARGE_WINDOW = 0.5e-9      # after an edge's ramp ends
 SPACING = 0.1e-9            # between one charge window and the next ramp
@@ -65,9 +66,22 @@ def edge_pair(timeline, pin, first_level, time, slew):
             name[1 - first_level]: (second - ramp / 2, second + ramp / 2 + CHARGE_WINDOW)}
 
 
+def data_pin_state(kind, cell, element, pin):
+    """State of a data pin: a flip-flop's pin in the first state of the rising clock arc in which
+    it is the data that the element takes, so that a scan flop's D is measured with the mux
+    passing D; a latch's pin as its kind gives it."""
+    if kind.name == "flipflop":
+        for state in arc_states_clock(cell, element, "rise"):
+            flipped = dict(state.levels, **{pin: 1 - state.levels[pin]})
+            if evaluate(next_state(element, state.stored), flipped) != state.captured:
+                return state
+    return kind.pin_state(cell, element, pin)
+
+
 def flop_plans(bench, cell, element, slew, fast_slew, load_pf):
     """Each input in the state that its arcs use: the clock capturing new data, a data pin
-    while the clock is inactive, an asynchronous pin forcing the stored value."""
+    while the clock is inactive and the element takes it, an asynchronous pin forcing the
+    stored value."""
     kind = kinds.of(element)
     flop = kind.timeline(bench, cell, element, fast_slew)
     plans = []
@@ -84,7 +98,7 @@ def flop_plans(bench, cell, element, slew, fast_slew, load_pf):
             time = flop.move(timeline, state.levels, settled)
             windows = edge_pair(timeline, pin, asynchronous_pins(element)[pin], time, slew)
         else:
-            state = kind.pin_state(cell, element, pin)
+            state = data_pin_state(kind, cell, element, pin)
             settled = flop.store(timeline, state.stored, load_pf)
             levels = {p: v for p, v in state.levels.items() if p != pin}
             time = flop.move(timeline, levels, settled)
