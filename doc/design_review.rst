@@ -11,8 +11,8 @@ E14 from the second review of the built project and its repairs, cases L1 to L7 
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
 from the third review of the built project, cases M1 to M7 while adding the scan flop
 sdfxtp_1 and the enable flop edfxtp_1, cases O1 to O3 while adding the override file, and
-cases H1 and H2 from repairs of the constraint benches' set-up sequences and of the state of the
-pin-capacitance bench. "Not
+cases H1 to H3 from repairs of the constraint benches' set-up sequences, of the state of the
+pin-capacitance bench and of the guide's account of asynchronous arcs. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -841,3 +841,9 @@ it open. "The CI run" is the run that doc/results.md describes.
      - medium
      - Fixed. A data pin is measured where the element takes it.
      - ``tests/test_pincap.py``; the CI run.
+   * - H3
+     - The guide said every output arc is swept in every side state, but dfbbp_1 has no arc for
+       SET_B released while RESET_B is asserted.
+     - low
+     - Fixed in the guide, which now says what the library holds.
+     - None; a change to the documents.

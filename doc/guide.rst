@@ -169,7 +169,10 @@ is measured with the clock inactive, in the first state of the clock arc in whic
 takes that pin, so sdfxtp_1's D is measured with SCE low and SCD with SCE high. A latch's data
 pin is measured while the latch is open.
 
-An output arc is swept in every side state of its other inputs and stored value. States that
+An output arc is swept in every side state of its other inputs and stored value. An
+asynchronous arc is swept only while the other asynchronous input is inactive. dfbbp_1 therefore
+has no arc for Q and Q_N when SET_B is released while RESET_B is still asserted, and a timer does
+not time that change. States that
 agree within 5% or 2 ps in delay and in transition at every grid point share one arc, which
 carries the slowest state's tables. Each other group of states gets an arc of its own with
 ``when`` and ``sdf_cond``, so a transition is never taken from another state than its delay.

@@ -13,7 +13,7 @@ corner, each characterised from its Magic-extracted netlist. The CLK to Q arcs o
 sdfxtp_1, all four arcs of dlxtp_1 (D to Q while GATE is high, and GATE to Q) and dlclkp_4's
 CLK to GCLK come from a current-source surrogate, which a few DC sweeps, AC capacitances and
 recorded transients fit and the project's own solver integrates. dfrtp_4's RESET_B to Q arc,
-every arc of dfbbp_1 and edfxtp_1's CLK to Q come from a direct ngspice sweep of every side state,
+every arc of dfbbp_1 and edfxtp_1's CLK to Q come from a direct ngspice sweep of their side states,
 split into one arc per group of agreeing states. The setup, hold, recovery, removal,
 non-sequential and pulse-width tables come from bisection. dfrtp_4's constraint tables are
 bisected in every CI run. Those of the other five cells are not, which keeps CI within its hour,
