@@ -600,6 +600,24 @@ def test_run_table_writes_the_worst_history(monkeypatch, tmp_path, kind, side, a
             assert label == states[0].label()
 
 
+@pytest.mark.parametrize("later_ps, written_ps", [(1.0, 36.0), (-1.0, 35.0)], ids=["just_past", "just_inside"])
+def test_run_table_bisects_a_history_just_past_the_plain_value(monkeypatch, tmp_path, later_ps, written_ps):
+    cell, element = cell_of("dfrtp_4")
+    bench = bench_of(cell)
+    check = find(cell, "removal", "RESET_B")
+    states = recovery_states(cell, element, check)
+    held, asserted = (65 * PS, 35 * PS), (65 * PS, (35 + later_ps) * PS)
+    print("run_table: removal of RESET_B, %.1f ps held from the operating point, %.1f ps after an edge"
+          % (held[1] / PS, asserted[1] / PS))
+    install(monkeypatch, FakeFlop(bench, element, lambda levels: held, asserted_windows=lambda levels: asserted))
+    table = Table(check, "rise", states, RELATED[:1], CONSTRAINED)
+    planner = Planner(bench, cell, element, FAST, LOAD)
+    values, _, _, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE, planner=planner)
+    for value, label, _ in values.values():
+        print("run_table: written %.2f ps from %s" % (value / PS, label))
+        assert_bisected(value, written_ps * PS)
+
+
 def test_run_table_relaxed_end_with_wrong_outcome_fails(monkeypatch, tmp_path):
     print("run_table: a flop that fails at the relaxed offset stops the table")
     cell, element = cell_of("edfxtp_1")

@@ -1,45 +1,42 @@
 # Results
 
-The figures below come from one CI run of commit d477715 on a clean clone, started with
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, while the machine's other cores ran a
-helper's Python tests and no ngspice for most of the run. That run extracted the six release
-cells with `signoff extract`, characterised them with the command that the README gives,
-ran the condition verifier, the dominance check, the tests, the review cases,
-`signoff run signoff/aftclock.toml`, the unseen-point study, the constraint study and the
-histograms. Its last step, `aft-clock report`, stopped because sdfxtp_1 and edfxtp_1 name no
-count arc, so the run ended with status 2 after 3368 s. The report was then written from the same
-build folder with the repaired report code of the next commit, which names such a cell as not
-counted. The constraint tables and between-point bisections of every cell but dfrtp_4 came from
-their files in `liberty/meas/tt/`, whose 100 records all matched the inputs of the commit. Those
-files hold the results of one run of `make measurements` on the same code with 6 ngspice
-processes at a time.
+The figures below come from one CI run of commit a24c248 on a clean clone, started with
+`HOME=$(mktemp -d) CI=true bash .ci/run` on 8 cores while the machine ran nothing else. That
+run extracted the six release cells with `signoff extract`, characterised them with the command
+that the README gives, ran the condition verifier, the dominance check, the tests, the review
+cases, `signoff run signoff/aftclock.toml`, the unseen-point study, the constraint study, the
+histograms and `aft-clock report`, and passed after 1973 s. The constraint tables and
+between-point bisections of every cell but dfrtp_4 came from their files in `liberty/meas/tt/`,
+whose 100 records all matched the inputs of the commit. Those files hold the results of one run
+of `make measurements` on the same constraint code with 8 ngspice processes at a time, which took
+55 minutes.
 
 ## Run
 
 | figure | value |
 |---|---|
-| cores | 2 |
-| whole CI run, to the failed report step | 3368 s |
-| characterisation | 1563 s |
-| tests | 1716 passed, 1 listed miss |
+| cores | 8 |
+| whole CI run | 1973 s |
+| characterisation | 634 s |
+| tests | 1808 passed, 1 listed miss |
 | condition verifier | 37 conditions, 136 states (78 allowed, 58 excluded), 372 transients, 0 failures |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail), faults 3 of 3 caught |
 
-The CI run of c682aee (four cells, dlxtp_1's constraints bisected in CI) took 2468 s on 2 cores.
-The run of 225ede2 took 3054 s on 2 cores while the other 6 cores ran `make measurements`, so
-that time cannot be compared.
+This run was not repeated on 2 cores. The last 2-core runs took 3368 s (d477715, to a failed
+report step) and 2468 s (c682aee, four cells), against the architecture's 45-minute mark, and
+every constraint history added since then costs trials in CI's dfrtp_4 tables.
 
 ## ngspice use by bench
 
 | bench | processes | transients | CPU seconds |
 |---|---|---|---|
-| constraint bisection, dfrtp_4 (5 by 5 tables) | 6 | 1922 | 833 |
-| pulse-width bisection, dfrtp_4 | 3 | 521 | 215 |
-| direct sweeps (dfrtp_4 RESET_B to Q, the 8 arcs of dfbbp_1 and the 2 of edfxtp_1) | 11 | 1900 | 1303 |
-| reference sweeps of the three count arcs (49 points each) | 3 | 147 | 109 |
-| surrogate fit sessions of five cells | 5 | 138 | 413 |
-| pin capacitance | 6 | 18 | 61 |
-| constraint and pulse-width tables of five cells, from the committed files | (50) | (20791) | (9759) |
+| constraint bisection, dfrtp_4 (5 by 5 tables) | 6 | 2705 | 1560 |
+| pulse-width bisection, dfrtp_4 | 3 | 521 | 264 |
+| direct sweeps (dfrtp_4 RESET_B to Q, the 8 arcs of dfbbp_1 and the 2 of edfxtp_1) | 11 | 1900 | 1494 |
+| reference sweeps of the three count arcs (49 points each) | 3 | 147 | 113 |
+| surrogate fit sessions of five cells | 5 | 138 | 427 |
+| pin capacitance | 6 | 18 | 65 |
+| constraint and pulse-width tables of five cells, from the committed files | (50) | (33424) | (16859) |
 
 The committed files' figures are those of the run that made them and cost nothing in CI.
 
@@ -65,16 +62,16 @@ netlist, and a group that misses it is left out of the library and stands on `si
 | class | dfrtp_4 | dfbbp_1 | sdfxtp_1 | edfxtp_1 | dlxtp_1 | dlclkp_4 |
 |---|---|---|---|---|---|---|
 | setup | 16.4 / 64.4 ps | left out (D 30.4 / 104.7 ps) | left out (D 34.3 / 69.6, SCD 26.6 / 69.2, SCE 28.8 / 126.8 ps) | left out (D 49.9 / 166.8, DE 54.1 / 113.6 ps) | | |
-| hold | 10.7 / 39.5 ps | 22.5 / 73.2 ps | 16.8 / 97.3 ps (D and SCD; SCE left out, 31.2 / 103.5 ps) | 23.6 / 97.7 ps (DE; D left out, 33.5 / 123.5 ps) | | |
+| hold | 10.7 / 39.5 ps | 22.5 / 73.2 ps | 16.8 / 97.3 ps (D and SCD; SCE left out, 31.2 / 103.5 ps) | 23.6 / 110.4 ps (DE; D left out, 33.5 / 123.5 ps) | | |
 | latch setup | | | | | 19.1 / 62.6 ps | |
 | latch hold | | | | | left out (44.8 / 122.4 ps) | |
 | clock-gating setup | | | | | | left out (55.9 / 326.9 ps) |
 | clock-gating hold | | | | | | left out (27.5 / 91.8 ps) |
-| recovery | 11.1 / 46.5 ps | 14.1 / 47.0 ps (RESET_B only) | | | | |
-| removal | 13.0 / 45.9 ps | 7.5 / 38.6 ps | | | | |
+| recovery | 11.9 / 46.4 ps | 14.1 / 47.0 ps (RESET_B only) | | | | |
+| removal | 12.3 / 31.7 ps | 12.7 / 46.3 ps | | | | |
 | pulse width | 22.8 / 23.7 ps | 11.1 / 52.8 ps | 15.0 / 22.8 ps | left out (68.6 / 74.5 ps) | 0.9 / 0.9 ps | left out (104.3 ps) |
-| non-sequential setup | | 16.3 / 48.3 ps | | | | |
-| non-sequential hold | | 16.2 / 48.2 ps | | | | |
+| non-sequential setup | | 12.3 / 41.6 ps | | | | |
+| non-sequential hold | | 12.2 / 41.6 ps | | | | |
 
 Pulse-width points at the full-ramp floor in both libraries are not counted. For the groups of
 sdfxtp_1 and edfxtp_1 that miss, the benches chose the sensitised states that their conditions
@@ -103,12 +100,18 @@ edfxtp_1's DE setup at 348.5 ps (`tests/test_scan_enable_benches.py`).
 
 The written table, interpolated as OpenSTA does, is compared with bisection at 0.206 and 1.1 ns.
 dfrtp_4 is bisected afresh in every run, and the bisections of the other cells come from their
-committed files. The worst point per class is within 10 ps: setup +4.6 ps, latch setup +4.1 ps,
-hold -4.2 ps (sdfxtp_1 D), recovery +5.5 ps, removal +5.2 ps, pulse width +4.6 ps,
-non-sequential setup +4.2 ps and hold +4.1 ps. Left-out groups are compared with their recorded
+committed files. Every table and its bisections reach each state by every history that the guide
+lists, and the worst history is written. The worst point per class is within 10 ps: setup
++4.6 ps, latch setup +4.1 ps, hold -4.2 ps (sdfxtp_1 D), recovery +5.3 ps, removal +5.4 ps (both
+dfrtp_4), pulse width +4.6 ps, non-sequential setup +4.2 ps and hold +4.1 ps. Left-out groups are compared with their recorded
 tables and not gated.
 
 ## Surrogate
+
+The worst point of each arc below is that of the CI run of d477715. The surrogate's code and
+settings have not changed since, and this run's study gave the same worst point of all
+(dlclkp_4 CLK to GCLK fall, +2.61%) and the same signed medians, but it keeps no worst point per
+arc.
 
 | arc | worst unseen or sign-off point |
 |---|---|
@@ -130,9 +133,9 @@ the direct sweep too, because their two-node model gives no answer at all (desig
 
 | cell | surrogate CPU s (session and qualifying runs) | direct CPU s (reference scaled) | direct over surrogate | solver against ngspice |
 |---|---|---|---|---|
-| dfrtp_4 | 120.6 | 68.7 | 0.57 | 48 times |
-| dlxtp_1 | 86.5 | 95.4 | 1.10 | 30 times |
-| dlclkp_4 | 46.9 | 102.1 | 2.18 | 79 times |
+| dfrtp_4 | 132.4 | 72.8 | 0.55 | 45 times |
+| dlxtp_1 | 98.0 | 102.4 | 1.05 | 29 times |
+| dlclkp_4 | 56.6 | 101.6 | 1.80 | 109 times |
 
 sdfxtp_1 and edfxtp_1 name no count arc, so they are not counted. The cost ratio must reach 5 and
 the solver factor 100 on every cell, so `spec:surrogate:cost` and `spec:surrogate:solver_speed`
@@ -152,13 +155,13 @@ errors own - kit. All cells are binned together, and left-out groups are not bin
 | data to output delay (dlxtp_1 D to Q, dlclkp_4 CLK to GCLK) | 203 | +1.41% | 8.91% | +12.47% |
 | data to output transition | 203 | -0.51% | 13.58% | +14.28% |
 | setup | 18 | +16.37 ps | 43.19 ps | +64.41 ps |
-| hold | 90 | -9.65 ps | 50.18 ps | +97.67 ps |
+| hold | 90 | -8.98 ps | 50.30 ps | +110.41 ps |
 | latch setup | 18 | -13.98 ps | 50.14 ps | -62.60 ps |
-| recovery | 18 | +1.30 ps | 40.30 ps | -47.03 ps |
-| removal | 27 | -7.16 ps | 35.27 ps | -45.90 ps |
+| recovery | 18 | +1.73 ps | 40.26 ps | -47.03 ps |
+| removal | 27 | +3.19 ps | 27.56 ps | +46.32 ps |
 | pulse width (20 floored left out) | 10 | +11.10 ps | 26.64 ps | +52.75 ps |
-| non-sequential setup | 18 | -6.44 ps | 43.14 ps | -48.25 ps |
-| non-sequential hold | 18 | -6.37 ps | 43.04 ps | -48.17 ps |
+| non-sequential setup | 18 | -1.50 ps | 37.86 ps | +41.59 ps |
+| non-sequential hold | 18 | -1.58 ps | 37.63 ps | +41.57 ps |
 
 The latch hold and both clock-gating classes have no written points, because their groups are
 left out. The kit medians of `signoff` reference are the gate for delays, and they pass.
