@@ -11,8 +11,9 @@ E14 from the second review of the built project and its repairs, cases L1 to L7 
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
 from the third review of the built project, cases M1 to M7 while adding the scan flop
 sdfxtp_1 and the enable flop edfxtp_1, cases O1 to O3 while adding the override file, and
-cases H1 to H3 from repairs of the constraint benches' set-up sequences, of the state of the
-pin-capacitance bench and of the guide's account of asynchronous arcs. "Not
+cases H1 to H4 from repairs of the constraint benches' set-up sequences, of the state of the
+pin-capacitance bench and of the guide's account of asynchronous arcs, and from the 2-core CI run
+that followed them. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -847,3 +848,9 @@ it open. "The CI run" is the run that doc/results.md describes.
      - low
      - Fixed in the guide, which now says what the library holds.
      - None; a change to the documents.
+   * - H4
+     - CI on 2 cores took 4168 s, past the 60-minute budget, because the histories doubled
+       dfrtp_4's bisection time.
+     - high
+     - None yet. More output arcs from the surrogate would cut the direct sweeps' 1494 CPU s.
+     - The 2-core run in doc/results.md.

@@ -16,8 +16,8 @@ recorded transients fit and the project's own solver integrates. dfrtp_4's RESET
 every arc of dfbbp_1 and edfxtp_1's CLK to Q come from a direct ngspice sweep of their side states,
 split into one arc per group of agreeing states. The setup, hold, recovery, removal,
 non-sequential and pulse-width tables come from bisection. dfrtp_4's constraint tables are
-bisected in every CI run. Those of the other five cells are not, which keeps CI within its hour,
-so they come from the committed measurement files in `liberty/meas/tt/`. CI fills every deck of
+bisected in every CI run. Those of the other five cells come from the committed measurement
+files in `liberty/meas/tt/`, which keeps them out of CI's time. CI fills every deck of
 those files again and compares each record's fingerprint, condition, states and values with
 today's. sdfxtp_1 carries a `test_cell` group that names SCD, SCE and Q as its scan input, scan
 enable and scan output.

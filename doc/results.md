@@ -22,9 +22,11 @@ of `make measurements` on the same constraint code with 8 ngspice processes at a
 | condition verifier | 37 conditions, 136 states (78 allowed, 58 excluded), 372 transients, 0 failures |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail), faults 3 of 3 caught |
 
-This run was not repeated on 2 cores. The last 2-core runs took 3368 s (d477715, to a failed
-report step) and 2468 s (c682aee, four cells), against the architecture's 45-minute mark, and
-every constraint history added since then costs trials in CI's dfrtp_4 tables.
+The same CI on 2 cores (`taskset -c 0,1`, commit d948c24, which changes only this file and two
+tests) passed every step in 4168 s, past the architecture's 60-minute budget. Its
+characterisation took 2052 s, the tests 478 s and the verifier 218 s. The 2-core run of d477715
+took 3368 s to a failed report step. Most of the rise is CI's dfrtp_4 constraint bisection, whose
+histories doubled its ngspice CPU time (833 to 1560 s).
 
 ## ngspice use by bench
 
