@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 
 from aft_clock import spice
-from aft_clock.benches.constraint import HOLD, Planner
+from aft_clock.benches.constraint import HOLD, Planner, pair_label
 from aft_clock.characterize import Context, library_path
 
 SETTLED = 2.0e-9         # window after the pulse's last edge
@@ -96,7 +96,7 @@ def pulse_case(case, corner, build="build"):
                 bench.apply(session, point.timeline)
                 wave = session.tran(bench.step, point.stop, [vector], "state%d" % (len(errors) + 1))
                 expected = state.captured if context.element.clock_pin == pin else 1 - state.stored
-                label = state.label() if history.plain() else "%s after %s" % (state.label(), history.label())
+                label = pair_label(state, history)
                 errors.append((label, float(abs(wave[vector][-1] - expected * bench.vdd))))
         session.close()
     return width, related, bench.vdd, errors

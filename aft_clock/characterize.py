@@ -483,11 +483,37 @@ def expected_tables(context, jobs):
     return expected
 
 
+def refined_grids(path, cell, corner, expected):
+    """A constraint table's plan takes its recorded grid where that holds every generated point
+    of both axes, so that the check admits the points that refinement added to a two-dimensional
+    table. measurements._same_grid admits them on a pulse-width axis only, and it is left so
+    until the committed files are recorded again, because their fingerprints hold that module.
+    A between-points plan stays exact, and a file that cannot be read is left to the check."""
+    try:
+        records, _ = measurements.read(path, cell, corner)
+    except measurements.MeasurementError:
+        return expected
+    for name, (_, plan) in expected.items():
+        result = records.get(name, {}).get("result")
+        if plan["exact"] or plan["grid"][1] is None or not isinstance(result, dict):
+            continue
+        written = (result.get("index_1"), result.get("index_2"))
+        try:
+            holds = all({round(t, 6) for t in generated} <= {round(t, 6) for t in axis}
+                        for generated, axis in zip(plan["grid"], written))
+        except TypeError:
+            continue
+        if holds:
+            plan["grid"] = (list(written[0]), list(written[1]))
+    return expected
+
+
 def committed_results(context, jobs, corner, root=COMMITTED):
     """Constraint and between-points results of a cell from its committed measurement file, by
     job, after every deck is filled and compared with its record."""
     path = committed_path(corner, context.cell.name, root)
-    found = measurements.check(path, context.cell.name, corner, expected_tables(context, jobs))
+    expected = refined_grids(path, context.cell.name, corner, expected_tables(context, jobs))
+    found = measurements.check(path, context.cell.name, corner, expected)
     return {job: found[measurements.table_name(context.checks[job.check], job.edge, job.kind)] for job in jobs}
 
 

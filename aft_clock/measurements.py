@@ -8,11 +8,11 @@ from aft_clock import files, spice
 from aft_clock.equations import reader
 
 ROOT = spice.ROOT
-FORMAT = "aft-clock constraint measurements 3"
+FORMAT = "aft-clock constraint measurements 4"
 
 # kept from a constraint job's result; the per-trial log stays in build/
 KEPT = ("check", "kind", "pin", "related_pin", "timing_type", "edge", "when", "sdf_cond", "index_1", "index_2",
-        "added_transitions", "values", "worst_state", "by_state", "trials", "load_pf", "states", "usage",
+        "added_transitions", "added_constrained", "middles", "values", "worst_state", "by_state", "trials", "load_pf", "states", "usage",
         "wall_seconds")
 
 # every input that can change a record's result, with what a difference means

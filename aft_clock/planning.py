@@ -161,7 +161,7 @@ class ConstraintPlan:
                 "criteria": {"pushout": constraint.PUSHOUT, "reach": constraint.REACH, "hold": constraint.HOLD,
                              "resolution_s": constraint.RESOLUTION, "scan_fraction": constraint.SCAN_FRACTION,
                              "after_s": constraint.AFTER, "refine_levels": constraint.REFINE_LEVELS,
-                             "refine_s": constraint.REFINE_SECONDS}}
+                             "refine_s": constraint.REFINE_SECONDS, "grid_refine_s": constraint.GRID_REFINE_SECONDS}}
 
 
 def constraint_code_hash(bench_kind):
@@ -195,12 +195,15 @@ def run_constraint(job, context, folder):
     check = table.check
     columns = table.constrained or [None]
     added = sorted(set(table.related) - set(context.constraint_transitions))
+    across = sorted(set(table.constrained or ()) - set(context.constraint_transitions))
     grid = [[values[(r, c)][0] * 1e9 for c in columns] for r in table.related]
     result = {"check": job.check, "kind": check.kind, "pin": check.pin, "related_pin": check.related_pin,
               "timing_type": check.timing_type, "edge": job.edge, "when": check.when,
               "sdf_cond": check.sdf_cond, "index_1": [t * 1e9 for t in table.related],
               "index_2": None if table.constrained is None else [t * 1e9 for t in table.constrained],
-              "added_transitions": [t * 1e9 for t in added],
+              "added_transitions": [t * 1e9 for t in added], "added_constrained": [t * 1e9 for t in across],
+              "middles": [bracket.record(*point) for point, bracket in sorted(table.middles.items(),
+                                                                              key=lambda item: _order(item[0]))],
               "values": grid if table.constrained else [row[0] for row in grid],
               "worst_state": [[values[(r, c)][1] for c in columns] for r in table.related],
               "by_state": [[{k: v * 1e9 for k, v in values[(r, c)][2].items()} for c in columns]
@@ -208,6 +211,11 @@ def run_constraint(job, context, folder):
               "trials": sum(trials.values()), "load_pf": load, "log": log,
               "states": [state.label() for state in table.states], "fingerprint": stamp}
     return result, usage
+
+
+def _order(point):
+    related, constrained = point
+    return related, -1.0 if constrained is None else constrained
 
 
 def with_middles(grid):

@@ -326,6 +326,9 @@ def write_report(cell_paths, corner, build="build", signoff_report=None):
             if result.get("added_transitions"):
                 lines += ["Grid points added to the kit's related transitions: %s ns."
                           % ", ".join("%.4g" % t for t in result["added_transitions"]), ""]
+            if result.get("added_constrained"):
+                lines += ["Grid points added to the kit's constrained transitions: %s ns."
+                          % ", ".join("%.4g" % t for t in result["added_constrained"]), ""]
             lines += [table_text(result["index_1"], result["index_2"], result["values"],
                                  "%s (ns) \\ %s (ns)" % (result["related_pin"], result["pin"])), ""]
             for replacement in replaced:

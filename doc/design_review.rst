@@ -11,9 +11,9 @@ E14 from the second review of the built project and its repairs, cases L1 to L7 
 the latch dlxtp_1, cases G1 to G7 while adding the clock gate dlclkp_4, cases T1 to T6
 from the third review of the built project, cases M1 to M7 while adding the scan flop
 sdfxtp_1 and the enable flop edfxtp_1, cases O1 to O3 while adding the override file, and
-cases H1 to H4 from repairs of the constraint benches' set-up sequences, of the state of the
-pin-capacitance bench and of the guide's account of asynchronous arcs, and from the 2-core CI run
-that followed them. "Not
+cases H1 to H5 from repairs of the constraint benches' set-up sequences, of the state of the
+pin-capacitance bench, of the guide's account of asynchronous arcs and of the check between grid
+points, and from the 2-core CI run that followed the first three. "Not
 built yet" names the part that will carry the fix and the row of ``signoff/pending`` that holds
 it open. "The CI run" is the run that doc/results.md describes.
 
@@ -854,3 +854,9 @@ it open. "The CI run" is the run that doc/results.md describes.
      - high
      - None yet. More output arcs from the surrogate would cut the direct sweeps' 1494 CPU s.
      - The 2-core run in doc/results.md.
+   * - H5
+     - dfrtp_4's removal lay 14.6 ps and edfxtp_1's DE hold 11.0 ps above bisection, at middles
+       that the study did not sample.
+     - high
+     - Fixed. Every interval and cell middle is bracketed, and a miss adds grid points.
+     - ``tests/test_between_middles.py``; ``make measurements``.

@@ -284,12 +284,25 @@ groups are left out of the library, as the README lists, OpenSTA does not time G
 Table grid
 ~~~~~~~~~~
 
-A constraint table holds the kit's three transitions on each axis and the middle of each
+A constraint table starts from the kit's three transitions on each axis and the middle of each
 interval (0.01, 0.255, 0.5, 1.0 and 1.5 ns at tt), because the kit's three points alone leave up to
-31 ps between points. A pulse-width table is also bisected at the middle of each interval, and a
-middle that linear interpolation misses by more than 5 ps joins the table, at most three levels
-deep, because the full-ramp floor puts a kink between the points. The report lists the points
-added.
+31 ps between points. After the grid, aft-clock checks the table at the middle of every interval
+of both axes, with the other axis on each grid point, and at the middle of every cell, against
+the table interpolated linearly in each index as OpenSTA does. Every state and history is run
+9.5 ps above the interpolated value, where all of them must pass, and 9.5 ps below it, where
+one must fail. That is the 10 ps bound between points less the bisection resolution. A middle
+outside this bracket joins the table. The middle of an interval adds its transition to that
+axis, and the middle of a cell adds both of its transitions unless a row or column through it
+joins from an interval. The new grid points are bisected, and the middles of the new intervals
+and cells are checked in turn, at most three levels deep. A middle that still misses at the
+last level is bisected. The measurement file keeps the bracket of every middle of the final
+grid, and the constraint study compares it with the written table.
+
+A pulse-width table is bisected at the middle of each interval, and a middle that linear
+interpolation misses by more than 5 ps joins the table, at most three levels deep, because the
+full-ramp floor puts a kink between the points. The middles of the deepest level are bisected
+too, and the measurement file keeps the bisected middle of every interval. The report lists the
+points added to either axis.
 
 The relaxed offset leaves 1 ns between the edges. A table's first point scans outward from zero
 in steps that start at a tenth of the slower full ramp and double, for at most 14 steps. Later
@@ -504,7 +517,9 @@ surrogate bias                 signed median error per arc class 1%         ``af
 constraints against the kit    median absolute difference per class 25 ps   ``aft-clock constraints``
                                (extracted), 50 ps (plain)
 constraints between points     worst point per class 10 ps against          ``aft-clock constraints``
-                               bisection
+                               bisection at 0.206 and 1.1 ns, and against
+                               the bracket at the middle of every interval
+                               and cell
 =============================  ===========================================  ==========================
 
 The unseen-point study runs direct ngspice at the points of ``studies/unseen/points.toml``: for
@@ -520,7 +535,10 @@ the same cell, check, pin, related pin and edge at the kit's grid points. A puls
 where both libraries hold the full ramp of the edges is left out of the median and counted. For
 the CI sample, each table is also bisected at 0.206 and 1.1 ns, inside the first and the last
 interval of each axis, and compared with the written table interpolated linearly in each index,
-as OpenSTA does. ``aft-clock histograms`` then bins the error of every point against the kit per
+as OpenSTA does. The committed cells' bisections at those points come from their measurement
+files. The study also reads the bracket of every middle that a constraint job checked, and a
+class fails when the table at a middle may lie more than 10 ps from the boundary, or when a
+written table has no middle checked. ``aft-clock histograms`` then bins the error of every point against the kit per
 arc class, from ``signoff``'s ``models/reference.tt.csv`` and the constraint study's
 ``build/report/constraints_tt.json``, and writes one PNG per class to ``build/report/``. The
 kit's constraint values are read by the study alone and never reach a written library.

@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-from aft_clock import planning
+import pytest
+
+from aft_clock import measurements, planning
 from aft_clock.benches import constraint
 from aft_clock.studies.constraints import interpolate, own_tables
 
@@ -10,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 FIXTURES = ROOT / "tests" / "fixtures"
 LIBRARY = ROOT / "liberty" / "aftclock_tt.lib"
+MEASUREMENTS = ROOT / "liberty" / "meas" / "tt"
 
 NS = 1e-9
 PS = 1e-12
@@ -50,3 +53,18 @@ def test_removal_in_the_middle_of_the_first_constrained_interval(tmp_path):
 def test_de_hold_in_the_middle_of_a_cell(tmp_path):
     value, written = bisected("edfxtp_1", "hold", "DE", "rise", 0.75, 0.75, tmp_path)
     assert abs(written - value) <= BOUND_PS
+
+
+def test_recorded_bracket_holds_a_second_bisection(tmp_path):
+    """The bracket that make measurements kept at a middle, against the same point bisected
+    again here."""
+    cell = "sky130_fd_sc_hd__edfxtp_1"
+    records, _ = measurements.read(MEASUREMENTS / ("%s.json" % cell), cell, "tt")
+    result = records["hold_rising_DE_CLK_rise"]["result"]
+    found = [middle for middle in result["middles"]
+             if middle["at_ns"][0] == pytest.approx(0.75) and middle["at_ns"][1] == pytest.approx(0.75)]
+    assert len(found) == 1, "no middle at 0.75/0.75 ns in the record"
+    value, _ = bisected("edfxtp_1", "hold", "DE", "rise", 0.75, 0.75, tmp_path)
+    low, high = found[0]["low_ns"] * 1000, found[0]["high_ns"] * 1000
+    print("recorded bracket %.1f to %.1f ps (%s), bisected %.1f ps" % (low, high, found[0]["label"], value))
+    assert low < value <= high + 0.5

@@ -664,7 +664,9 @@ def test_run_table_bisects_to_half_a_picosecond(monkeypatch, tmp_path):
     table = Table(check, "rise", states, RELATED, CONSTRAINED)
     values, trials, log, _ = run_table(bench, cell, element, table, tmp_path / "run", FAST, LOAD, STORAGE)
     label = states[0].label()
-    assert trials == {(RELATED[0], CONSTRAINED[0], label): 13, (RELATED[1], CONSTRAINED[0], label): 11}
+    middle = 0.5 * (RELATED[0] + RELATED[1])
+    assert trials == {(RELATED[0], CONSTRAINED[0], label): 13, (RELATED[1], CONSTRAINED[0], label): 11,
+                      (middle, CONSTRAINED[0], label, "screened"): 3}
 
     # final bracket from the logged trials, ps
     for related in RELATED:

@@ -191,6 +191,44 @@ def test_pulse_width_axis_may_hold_refined_points(tmp_path, included):
         measurements.check(path, CELL, "tt", {"min_pulse_width_CLK_CLK_high": (stamp, exact)})
 
 
+def refined_check(path, stamp, generated, exact=False):
+    from aft_clock.characterize import refined_grids
+    planned = dict(plan(generated), exact=exact)
+    expected = refined_grids(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, planned)})
+    return measurements.check(path, CELL, "tt", expected)
+
+
+def test_refined_two_dimensional_grid_holds_the_generated_one(tmp_path, included):
+    refined = dict(result(), index_1=[0.01, 0.255, 0.5], index_2=[0.01, 0.1325, 0.5],
+                   values=[[0.1, 0.15, 0.2], [0.2, 0.25, 0.3], [0.3, 0.35, 0.4]])
+    path, stamp = written(tmp_path, included, [("setup_rising_D_CLK_rise", refined)])
+    found = refined_check(path, stamp, ([0.01, 0.5], [0.01, 0.5]))
+    print("refined record taken on", found["setup_rising_D_CLK_rise"]["index_1"],
+          found["setup_rising_D_CLK_rise"]["index_2"])
+    assert found["setup_rising_D_CLK_rise"]["index_2"] == [0.01, 0.1325, 0.5]
+    with pytest.raises(MeasurementError, match="grid is now"):
+        refined_check(path, stamp, ([0.01, 0.5], [0.01, 0.6]))
+    with pytest.raises(MeasurementError, match="grid is now"):
+        refined_check(path, stamp, ([0.01, 1.0], [0.01, 0.5]))
+    with pytest.raises(MeasurementError, match="grid is now"):
+        refined_check(path, stamp, ([0.01, 0.5], [0.01, 0.5]), exact=True)
+
+
+def test_garbled_refined_grid_is_left_to_the_check(tmp_path, included):
+    from aft_clock.characterize import refined_grids
+    garbled = dict(result(), index_2=["a", "b"])
+    path, stamp = written(tmp_path, included, [("setup_rising_D_CLK_rise", garbled)])
+    planned = dict(plan(([0.01, 0.5], [0.01, 0.5])), exact=False)
+    refined_grids(path, CELL, "tt", {"setup_rising_D_CLK_rise": (stamp, planned)})
+    assert planned["grid"] == ([0.01, 0.5], [0.01, 0.5])
+    # the grid comparison of measurements.py stops on the text with a TypeError (a listed miss:
+    # it names no table)
+    with pytest.raises((MeasurementError, TypeError)):
+        refined_check(path, stamp, ([0.01, 0.5], [0.01, 0.5]))
+    with pytest.raises(MeasurementError, match="no committed measurement file"):
+        refined_check(tmp_path / "missing.json", stamp, ([0.01, 0.5], [0.01, 0.5]))
+
+
 def test_between_records_are_named_apart():
     class Check:
         timing_type, pin, related_pin = "setup_rising", "D", "CLK"

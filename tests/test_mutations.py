@@ -13,8 +13,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 TARGET = Path("aft_clock") / "benches" / "constraint.py"
-COPIED = ["aft_clock", "decks", "cells", "pyproject.toml", "tests/test_constraint.py", "tests/fake_session.py"]
-MUTATIONS = ["wrong_side", "pushout", "least_state", "removal_passes", "plain_history"]
+COPIED = ["aft_clock", "decks", "cells", "pyproject.toml", "tests/test_constraint.py", "tests/test_refine_grid.py",
+          "tests/fake_session.py"]
+TESTS = ["tests/test_constraint.py", "tests/test_refine_grid.py"]
+MUTATIONS = ["wrong_side", "pushout", "least_state", "removal_passes", "plain_history", "middle_screen",
+             "cell_middles"]
 TIME_LIMIT = 300.0          # s, for one pytest run of the copy
 
 # pytest exits with 1 when tests ran and some failed; 2 and above are usage, collection or
@@ -58,8 +61,9 @@ def apply(folder, mutation):
 
 
 def run_tests(folder):
-    """Run the copied constraint tests; returns the pytest result and the failed test ids."""
-    command = [sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider", "tests/test_constraint.py"]
+    """Run the copied constraint and grid-refinement tests; returns the pytest result and the
+    failed test ids."""
+    command = [sys.executable, "-m", "pytest", "-q", "-rf", "-p", "no:cacheprovider"] + TESTS
     started = time.time()
     result = subprocess.run(command, cwd=folder, env=environment(folder), capture_output=True, text=True,
                             timeout=TIME_LIMIT)

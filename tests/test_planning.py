@@ -43,7 +43,7 @@ def test_every_plan_attribute_enters_its_fields(context, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["PUSHOUT", "REACH", "HOLD", "RESOLUTION", "SCAN_FRACTION", "AFTER",
-                                  "REFINE_LEVELS", "REFINE_SECONDS"])
+                                  "REFINE_LEVELS", "REFINE_SECONDS", "GRID_REFINE_SECONDS"])
 def test_every_criterion_enters_the_fields(context, tmp_path, monkeypatch, name):
     plan = context.plan(setup_job(tmp_path))
     first = plan.fields()

@@ -33,6 +33,7 @@ class Table:
     related: list                  # related-pin transitions, s
     constrained: list = None       # constrained-pin transitions, s (None for a pulse width)
     results: list = field(default_factory=list)
+    middles: dict = field(default_factory=dict)     # (related, constrained) to Bracket, after refinement
 
     def name(self):
         return "%s_%s_%s_%s" % (self.check.kind, self.check.pin, self.check.related_pin, self.edge)
@@ -319,9 +320,12 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
     per point.
 
     Values are keyed by (related, constrained) transition, constrained None for a pulse width.
-    With `refine`, a pulse-width table is bisected at the middle of each interval as well, and
-    a middle that linear interpolation misses by more than REFINE_SECONDS joins the grid, at most
-    REFINE_LEVELS deep, because the full-ramp floor puts a kink between the kit's points.
+    With `refine`, the middle of every interval is checked against linear interpolation, at
+    most REFINE_LEVELS deep. A pulse width is bisected there, and a middle missed by more than
+    REFINE_SECONDS joins the grid, because the full-ramp floor puts a kink between the kit's
+    points. A constraint table is bracketed there (refine_grid), and a middle missed by more
+    than GRID_REFINE_SECONDS adds its row, its column or both. The middles of the final grid
+    are kept in `table.middles`.
     The `planner` places the edges of the element's kind, a flip-flop's by default.
     """
     planner = planner or Planner(bench, cell, element, fast_slew, load_pf)
@@ -348,18 +352,16 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
                 for history in planner.histories(table, state):
                     found = bisect_history(related, constrained, state, history, guess, value)
                     if found is not None:
-                        value = found
-                        label = state.label() if history.plain() else "%s after %s" % (state.label(), history.label())
+                        value, label = found, pair_label(state, history)
                 by_state[state.label()] = value
                 if worst_value is None or value > worst_value[0]:
                     worst_value = (value, label)
             values[(related, constrained)] = (worst_value[0], worst_value[1], by_state)
             return worst_value[0]
 
-        def bisect_history(related, constrained, state, history, guess, known):
-            """Boundary of one history, bisected; with a `known` value of an earlier history, a
-            history that passes there is not bisected further (None), because only the largest
-            boundary is written, and one that fails is bisected from it upward."""
+        def judged(related, constrained, state, history, relaxed_trial):
+            """Judge and label of one state and history at one point. A delay check takes its
+            reference from a trial at the relaxed offset, and so does any with `relaxed_trial`."""
             state_outcome = HOLDS if state.holds else outcome
             if state.level is not None:
                 expected = state.level
@@ -373,9 +375,11 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
                 expected = forced_value(element, table.check.pin)
             else:
                 expected = state.captured
-            label = state.label() if history.plain() else "%s after %s" % (state.label(), history.label())
+            label = pair_label(state, history)
             judge = Judge(bench, output, storage, expected, state_outcome)
             relaxed = planner.relaxed(table, related, constrained)
+            if not (relaxed_trial or state_outcome == CHANGES):
+                return judge, label, relaxed
             point = planner.point(table, state, related, constrained, relaxed, history)
             wave = simulate(point)
             passed, reference = judge.judge(wave, point)
@@ -388,14 +392,24 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
             log.append([related * 1e9, None if constrained is None else constrained * 1e9, label,
                         round(relaxed * 1e12, 3), True,
                         None if reference is None else round(float(reference) * (1e12 if state_outcome == CHANGES else 1), 3)])
+            return judge, label, relaxed
+
+        def attempt(related, constrained, state, history, judge, label, offset):
+            point = planner.point(table, state, related, constrained, offset, history)
+            passed, figure = judge.judge(simulate(point), point)
+            log.append([related * 1e9, None if constrained is None else constrained * 1e9, label,
+                        round(offset * 1e12, 3), bool(passed),
+                        None if figure is None else round(float(figure) * (1e12 if judge.outcome == CHANGES else 1), 3)])
+            return passed
+
+        def bisect_history(related, constrained, state, history, guess, known):
+            """Boundary of one history, bisected; with a `known` value of an earlier history, a
+            history that passes there is not bisected further (None), because only the largest
+            boundary is written, and one that fails is bisected from it upward."""
+            judge, label, relaxed = judged(related, constrained, state, history, True)
 
             def trial(offset):
-                point = planner.point(table, state, related, constrained, offset, history)
-                passed, figure = judge.judge(simulate(point), point)
-                log.append([related * 1e9, None if constrained is None else constrained * 1e9, label,
-                            round(offset * 1e12, 3), bool(passed),
-                            None if figure is None else round(float(figure) * (1e12 if state_outcome == CHANGES else 1), 3)])
-                return passed
+                return attempt(related, constrained, state, history, judge, label, offset)
 
             ramp = planner.flop.new().ramp(max(related, constrained or related))
             step = SCAN_FRACTION * ramp
@@ -421,6 +435,44 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
             trials[(related, constrained, label)] = len(tried) + 1
             return value
 
+        judges = {}
+
+        def screen(related, constrained, estimate, bracket):
+            """Bracket of the latest boundary of every state and history at a middle, from
+            trials at the estimate plus and minus GRID_REFINE_SECONDS. Every state and history must
+            pass at the upper offset, and one that fails at the lower offset is enough, so the
+            worst ones of the neighbouring grid points are tried first."""
+            bracket = bracket or Bracket()
+            upper, lower = estimate + GRID_REFINE_SECONDS, estimate - GRID_REFINE_SECONDS
+            near = {values[key][1] for key in _corners(table, related, constrained)}
+            pairs = [(state, history) for state in table.states for history in planner.histories(table, state)]
+            pairs.sort(key=lambda pair: pair_label(*pair) not in near)
+
+            def passes(state, history, offset):
+                key = (related, constrained, pair_label(state, history))
+                counted = key + ("screened",)
+                if key not in judges:
+                    judges[key] = judged(related, constrained, state, history, False)
+                    trials[counted] = trials.get(counted, 0) + (judges[key][0].outcome == CHANGES)
+                judge, label, _ = judges[key]
+                trials[counted] = trials.get(counted, 0) + 1
+                return attempt(related, constrained, state, history, judge, label, offset)
+
+            def first_failure(offset):
+                return next((pair for pair in pairs if not passes(*pair, offset)), None)
+
+            if not bracket.confirms_high(upper):
+                failed = first_failure(upper)
+                if failed:
+                    return bracket.fails(upper, pair_label(*failed))
+                bracket = bracket.passes(upper)
+            if not bracket.confirms_low(lower):
+                failed = first_failure(lower)
+                if failed:
+                    return bracket.fails(lower, pair_label(*failed))
+                bracket = bracket.passes(lower)
+            return bracket
+
         grid = [(i, j) for i in range(len(table.related))
                 for j in range(len(table.constrained) if table.constrained else 1)]
         guess = None
@@ -428,39 +480,180 @@ def run_table(bench, cell, element, table, folder, fast_slew, load_pf, storage, 
             guess = measure(table.related[i], table.constrained[j] if table.constrained else None, guess)
 
         if refine and table.constrained is None:
-            table.related = refine_axis(lambda x, guess: measure(x, None, guess),
-                                        {x: values[(x, None)][0] for x in table.related}, table.related)
+            known = {x: values[(x, None)][0] for x in table.related}
+            table.related = refine_axis(lambda x, guess: measure(x, None, guess), known, table.related)
+            table.middles = {(0.5 * (low + high), None): Bracket.bisected(known[0.5 * (low + high)])
+                             for low, high in zip(table.related, table.related[1:])}
             for key in [key for key in values if key[0] not in table.related]:
                 del values[key]
+        elif refine:
+            known = {key: found[0] for key, found in values.items()}
+            table.related, table.constrained, table.middles = refine_grid(
+                lambda x, y, guess: measure(x, y, guess), screen, known, table.related, table.constrained)
         session.close()
     return values, trials, log, session.usage()
 
 
+def pair_label(state, history):
+    return state.label() if history.plain() else "%s after %s" % (state.label(), history.label())
+
+
+def _corners(table, related, constrained):
+    """Grid points of the interval or cell that holds a point."""
+    def enclosing(axis, x):
+        if x in axis:
+            return [x]
+        return [max(v for v in axis if v < x), min(v for v in axis if v > x)]
+
+    return [(x, y) for x in enclosing(table.related, related) for y in enclosing(table.constrained, constrained)]
+
+
+@dataclass(frozen=True)
+class Bracket:
+    """Where the latest boundary of a point lies: above `low`, where `label` fails, and at or
+    below `high`, where every state and history passes."""
+
+    low: float = None
+    high: float = None
+    label: str = None
+    exact: bool = False             # bisected to RESOLUTION
+
+    @classmethod
+    def bisected(cls, value):
+        return cls(value - RESOLUTION, value, None, True)
+
+    def confirms_high(self, offset):
+        return self.high is not None and self.high <= offset
+
+    def confirms_low(self, offset):
+        return self.low is not None and self.low >= offset
+
+    def fails(self, offset, label):
+        if self.low is not None and self.low >= offset:
+            return self
+        return Bracket(offset, self.high, label, False)
+
+    def passes(self, offset):
+        if self.high is not None and self.high <= offset:
+            return self
+        return Bracket(self.low, offset, self.label, False)
+
+    def within(self, estimate, tolerance):
+        return self.confirms_low(estimate - tolerance - 1e-18) and self.confirms_high(estimate + tolerance + 1e-18)
+
+    def record(self, related, constrained):
+        """The bracket in ns, as a measurement file keeps it."""
+        return {"at_ns": [related * 1e9] + ([] if constrained is None else [constrained * 1e9]),
+                "low_ns": None if self.low is None else self.low * 1e9,
+                "high_ns": None if self.high is None else self.high * 1e9,
+                "label": self.label, "bisected": self.exact}
+
+
 REFINE_LEVELS = 3
 REFINE_SECONDS = 5e-12          # half the 10 ps bound between points
+# the bound less the bisection resolution, so a bracketed middle stays inside the bound once the
+# library rounds the table
+GRID_REFINE_SECONDS = 9.5e-12
 
 
 def refine_axis(measure, known, axis, levels=REFINE_LEVELS, tolerance=REFINE_SECONDS):
     """An axis with the middle of each interval added where linear interpolation misses the
     value measured there by more than `tolerance`, recursing into the halves `levels` deep.
+    The halves of the deepest level are measured too and not added, so every interval of the
+    axis has its middle in `known`.
 
     `measure(x, guess)` returns the value at x; `known` holds the values at the axis points.
     """
     axis = sorted(axis)
     pending = list(zip(axis, axis[1:]))
-    for _ in range(levels):
+    for level in range(levels + 1):
         needed = []
         for low, high in pending:
             middle = 0.5 * (low + high)
             estimate = 0.5 * (known[low] + known[high])
             known[middle] = measure(middle, estimate)
-            if abs(known[middle] - estimate) > tolerance:
+            if abs(known[middle] - estimate) > tolerance and level < levels:
                 needed.append((low, high))
                 axis.append(middle)
         pending = [pair for low, high in needed for pair in ((low, 0.5 * (low + high)), (0.5 * (low + high), high))]
         if not pending:
             break
     return sorted(axis)
+
+
+def middles(related, constrained):
+    """Middles of a grid: of each related interval on each constrained point, of each
+    constrained interval on each related point, and of each cell."""
+    between = [0.5 * (low + high) for low, high in zip(related, related[1:])]
+    across = [0.5 * (low + high) for low, high in zip(constrained, constrained[1:])]
+    return ([(x, y) for x in between for y in constrained] + [(x, y) for x in related for y in across]
+            + [(x, y) for x in between for y in across])
+
+
+def bilinear(known, related, constrained, x, y):
+    """Value of a grid at a point inside it, linear in each axis; an axis of one point is
+    constant."""
+    def locate(axis, value):
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        k = max(i for i in range(len(axis) - 1) if axis[i] <= value) if value < axis[-1] else len(axis) - 2
+        return k, k + 1, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+    i, i1, u = locate(related, x)
+    j, j1, v = locate(constrained, y)
+    return ((1 - u) * (1 - v) * known[(related[i], constrained[j])] + u * (1 - v) * known[(related[i1], constrained[j])]
+            + (1 - u) * v * known[(related[i], constrained[j1])] + u * v * known[(related[i1], constrained[j1])])
+
+
+def refine_grid(measure, screen, known, related, constrained, levels=REFINE_LEVELS, tolerance=GRID_REFINE_SECONDS):
+    """Axes of a two-dimensional table with middles added where bilinear interpolation misses
+    the boundary there by more than `tolerance`, at most `levels` deep, and the bracket of
+    every middle of the final grid.
+
+    `screen(x, y, estimate, bracket)` narrows a Bracket with trials at the estimate plus and
+    minus `tolerance`; `measure(x, y, guess)` bisects a point. A middle of an interval that
+    misses adds its transition to that axis. A middle of a cell that misses adds both of its
+    transitions, unless a row or column through it joins from an interval. Every new grid
+    point is bisected.
+    A middle of the final grid that still misses at the last level is bisected, so its figure
+    is exact. `known` holds the values of the grid points and gains the new ones.
+    """
+    related, constrained = sorted(related), sorted(constrained)
+    brackets = {}
+    for level in range(levels + 1):
+        new_related, new_constrained, guesses, cells = set(), set(), {}, []
+        for x, y in middles(related, constrained):
+            estimate = bilinear(known, related, constrained, x, y)
+            bracket = brackets[(x, y)] = screen(x, y, estimate, brackets.get((x, y)))
+            if bracket.within(estimate, tolerance):
+                continue
+            if level == levels:
+                brackets[(x, y)] = Bracket.bisected(measure(x, y, estimate))
+                continue
+            guesses[(x, y)] = estimate
+            if x in related:
+                new_constrained.add(y)
+            elif y in constrained:
+                new_related.add(x)
+            else:
+                cells.append((x, y))
+
+        # a missed cell middle whose row or column joins already is checked again at the next level
+        for x, y in cells:
+            if x not in new_related and y not in new_constrained:
+                new_related.add(x)
+                new_constrained.add(y)
+        if not (new_related or new_constrained):
+            break
+        old = (related, constrained)
+        related = sorted(set(related) | new_related)
+        constrained = sorted(set(constrained) | new_constrained)
+        for x in related:
+            for y in constrained:
+                if (x, y) not in known:
+                    guess = guesses.get((x, y), bilinear(known, old[0], old[1], x, y))
+                    known[(x, y)] = measure(x, y, guess)
+    return related, constrained, {point: brackets[point] for point in middles(related, constrained)}
 
 
 def _snake(grid):

@@ -298,6 +298,82 @@ def between_failures(worst, bound=BETWEEN_BOUND_PS):
     return failed
 
 
+def bracket_text(point):
+    low = "open" if point["low_ps"] is None else "%.1f" % point["low_ps"]
+    high = "open" if point["high_ps"] is None else "%.1f" % point["high_ps"]
+    return "%s to %s ps, table %.1f ps" % (low, high, point["interpolated_ps"])
+
+
+def middle_bound(interpolated, low, high):
+    """Largest distance from the table to a boundary that lies above `low` and at or below
+    `high`, ps; infinite where an end is open."""
+    if low is None or high is None:
+        return float("inf")
+    if not high >= low:
+        raise StudyError("bracket %.4g to %.4g ps is reversed" % (low, high))
+    return max(interpolated - low, high - interpolated)
+
+
+def middle_points(cell, results, own, record, entries, kind):
+    """The bracket of every middle that a constraint job checked against the written table
+    interpolated as OpenSTA does; a left-out group is compared with its recorded table."""
+    points, aside = [], []
+    for result in results:
+        if "middles" not in result:
+            raise StudyError("the result of %s %s of %s lacks its middles" % (cell, result["timing_type"],
+                                                                               result["pin"]))
+        table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
+        key = Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
+        group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
+        matched = [entry for entry in entries if entry.matches(cell, group)]
+        if key in own:
+            written, target = own[key], points
+        elif matched:
+            written, target = recorded_tables(record, matched[0])[key], aside
+        else:
+            raise StudyError("the library lacks %s" % key.label())
+        for middle in result["middles"]:
+            at = middle["at_ns"]
+            interpolated = interpolate(written, *at) * 1000
+            low = None if middle["low_ns"] is None else middle["low_ns"] * 1000
+            high = None if middle["high_ns"] is None else middle["high_ns"] * 1000
+            target.append({"cell": cell, "class": check_class(key.timing_type, kind), "pin": key.pin,
+                           "related_pin": key.related_pin, "timing_type": key.timing_type, "table": key.table,
+                           "at_ns": at, "low_ps": low, "high_ps": high, "interpolated_ps": interpolated,
+                           "bound_ps": middle_bound(interpolated, low, high), "bisected": middle["bisected"]})
+    return points, aside
+
+
+def tables_without_middles(cell, own, results, kind):
+    """Written tables of more than one point whose constraint job checked no middle."""
+    checked = set()
+    for result in results:
+        if result.get("middles"):
+            table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
+            checked.add(Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name))
+    return ["%s (%s) is written with no middle checked" % (key.label(), check_class(key.timing_type, kind))
+            for key, table in sorted(own.items(), key=lambda item: item[0].label())
+            if key not in checked and len(table.index_1) > 1]
+
+
+def worst_middles(points):
+    """The middle of each class with the widest bound, ps."""
+    classes = {}
+    for point in points:
+        best = classes.get(point["class"])
+        if best is None or point["bound_ps"] > best["bound_ps"]:
+            classes[point["class"]] = point
+    return classes
+
+
+def middle_failures(worst, bound=BETWEEN_BOUND_PS):
+    """Classes with a middle whose boundary may lie past the bound from the table, with why."""
+    return {name: "%s middle at %s ns of %s %s of %s: boundary within %.1f ps of the table, past %.0f ps"
+            % (name, "/".join("%g" % t for t in point["at_ns"]), point["cell"], point["timing_type"], point["pin"],
+               point["bound_ps"], bound)
+            for name, point in worst.items() if not point["bound_ps"] <= bound}
+
+
 def worst_between(points):
     """The point of each class furthest from its bisected value, ps."""
     classes = {}
@@ -314,7 +390,8 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
     the sample, read from the committed measurement file for the committed cells."""
     started = time.time()
     failures = []
-    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}, "left_out": [], "left_out_between": []}
+    figures = {"kit": [], "between": [], "medians": {}, "worst_between": {}, "left_out": [], "left_out_between": [],
+               "middles": [], "worst_middles": {}, "left_out_middles": []}
     entries = left_out.read()
     usage = {"processes": 0, "tran": 0, "cpu_seconds": 0.0}
     for path in cell_paths:
@@ -369,6 +446,15 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
         for text in unmeasured:
             print("constraints: FAIL %s" % text)
         failures += unmeasured
+        constraint_results = [result for result in data["results"] if result["kind"] == "constraint"]
+        found, aside = middle_points(cell, constraint_results, own, data["record"], own_entries, kind)
+        print("constraints: %s middles of grid intervals and cells, %d bracketed" % (cell, len(found)))
+        figures["middles"] += found
+        figures["left_out_middles"] += aside
+        unchecked = tables_without_middles(cell, own, constraint_results, kind)
+        for text in unchecked:
+            print("constraints: FAIL %s" % text)
+        failures += unchecked
     worst = worst_between(figures["between"])
     missed = between_failures(worst)
     for name, point in sorted(worst.items()):
@@ -382,6 +468,22 @@ def run(cell_paths, corner, build="build", sample=(), workers=None, committed=()
               "table %+.1f ps from bisection" % (point["cell"], point["timing_type"], point["pin"], point["table"],
                                                 "/".join("%g" % t for t in point["at_ns"]),
                                                 point["interpolated_ps"] - point["bisected_ps"]))
+    failures += list(missed.values())
+    worst = worst_middles(figures["middles"])
+    missed = middle_failures(worst)
+    for name, point in sorted(worst.items()):
+        print("constraints: middles, %-20s the boundary within %.1f ps of the table (%s %s of %s, %s at %s ns, "
+              "bracket %s), bound %.0f ps %s"
+              % (name, point["bound_ps"], point["cell"], point["timing_type"], point["pin"], point["table"],
+                 "/".join("%g" % t for t in point["at_ns"]), bracket_text(point), BETWEEN_BOUND_PS,
+                 "FAIL" if name in missed else "pass"))
+        figures["worst_middles"][name] = point
+    for point in figures["left_out_middles"]:
+        if not point["bound_ps"] <= BETWEEN_BOUND_PS:
+            print("constraints: middle of a left-out group, not gated: %s %s of %s, %s at %s ns, boundary within "
+                  "%.1f ps of the recorded table" % (point["cell"], point["timing_type"], point["pin"],
+                                                     point["table"], "/".join("%g" % t for t in point["at_ns"]),
+                                                     point["bound_ps"]))
     failures += list(missed.values())
     figures["usage"] = usage
     figures["failures"] = failures

@@ -121,7 +121,7 @@ decks, netlists, grids and code takes its results from `build/cache/`.
 | `aft-clock cases studies/review_cases.toml` | applies each review case's pulse at its written width in every bench state and fails unless the output settles at its new level |
 | `signoff run signoff/aftclock.toml` | the sign-off, on what `make lib` wrote |
 | `aft-clock unseen` | the surrogate against direct ngspice at the points of `studies/unseen/points.toml`, and a check that they hold every grid point that the sign-off simulated |
-| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4) and from the measurement files for the other five cells, with the setup and hold of a latch and of a clock gate as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure |
+| `aft-clock constraints` | every constraint table against the kit's (median absolute difference per class), and bisection between grid points against the written table, afresh for the CI sample (dfrtp_4) and from the measurement files for the other five cells, with the setup and hold of a latch and of a clock gate as classes of their own; a kit table that the library lacks and the left-out list does not name fails, and so does a written class with no between-point figure; the bracket that each constraint job keeps at the middle of every grid interval and cell is compared with the written table, and a middle that may lie more than 10 ps from it fails |
 | `aft-clock pushout` | prints a constraint table's states, the written value at one point with its state, the kit's value there and each state's trials from the relaxed one down, from a measurement file of `build/meas` |
 | `aft-clock histograms` | the error of every table point against the kit per arc class, as PNG plots in `build/report/` and a markdown table |
 | `aft-clock report` | writes `build/report/tt.md` |
