@@ -1,24 +1,24 @@
 # Results
 
-The figures below come from one CI run of commit a24c248 on a clean clone, started with
+The figures below come from one CI run of commit 1b0c608 on a clean clone, started with
 `HOME=$(mktemp -d) CI=true bash .ci/run` on 8 cores while the machine ran nothing else. That
 run extracted the six release cells with `signoff extract`, characterised them with the command
 that the README gives, ran the condition verifier, the dominance check, the tests, the review
 cases, `signoff run signoff/aftclock.toml`, the unseen-point study, the constraint study, the
-histograms and `aft-clock report`, and passed after 1973 s. The constraint tables and
+histograms and `aft-clock report`, and passed after 1645 s. The constraint tables and
 between-point bisections of every cell but dfrtp_4 came from their files in `liberty/meas/tt/`,
 whose 100 records all matched the inputs of the commit. Those files hold the results of one run
 of `make measurements` on the same constraint code with 8 ngspice processes at a time, which took
-55 minutes.
+5085 s.
 
 ## Run
 
 | figure | value |
 |---|---|
 | cores | 8 |
-| whole CI run | 1973 s |
-| characterisation | 634 s |
-| tests | 1808 passed, 1 listed miss |
+| whole CI run | 1645 s |
+| characterisation | 607 s |
+| tests | 1857 passed, 1 listed miss |
 | condition verifier | 37 conditions, 136 states (78 allowed, 58 excluded), 372 transients, 0 failures |
 | sign-off verdict | SIGNOFF OPEN (only rows of `signoff/pending` fail), faults 3 of 3 caught |
 
@@ -26,19 +26,21 @@ The same CI on 2 cores (`taskset -c 0,1`, commit d948c24, which changes only thi
 tests) passed every step in 4168 s, past the architecture's 60-minute budget. Its
 characterisation took 2052 s, the tests 478 s and the verifier 218 s. The 2-core run of d477715
 took 3368 s to a failed report step. Most of the rise is CI's dfrtp_4 constraint bisection, whose
-histories doubled its ngspice CPU time (833 to 1560 s).
+histories doubled its ngspice CPU time (833 to 1560 s). The 2-core run was not repeated for
+1b0c608, whose checks at the middles of every grid interval and cell raise that bisection to
+1647 CPU s and 4737 transients.
 
 ## ngspice use by bench
 
 | bench | processes | transients | CPU seconds |
 |---|---|---|---|
-| constraint bisection, dfrtp_4 (5 by 5 tables) | 6 | 2705 | 1560 |
-| pulse-width bisection, dfrtp_4 | 3 | 521 | 264 |
-| direct sweeps (dfrtp_4 RESET_B to Q, the 8 arcs of dfbbp_1 and the 2 of edfxtp_1) | 11 | 1900 | 1494 |
-| reference sweeps of the three count arcs (49 points each) | 3 | 147 | 113 |
-| surrogate fit sessions of five cells | 5 | 138 | 427 |
-| pin capacitance | 6 | 18 | 65 |
-| constraint and pulse-width tables of five cells, from the committed files | (50) | (33424) | (16859) |
+| constraint bisection, dfrtp_4 (5 by 5 tables and their middles) | 6 | 4737 | 1647 |
+| pulse-width bisection, dfrtp_4 | 3 | 571 | 195 |
+| direct sweeps (dfrtp_4 RESET_B to Q, the 8 arcs of dfbbp_1 and the 2 of edfxtp_1) | 11 | 1900 | 863 |
+| reference sweeps of the three count arcs (49 points each) | 3 | 147 | 80 |
+| surrogate fit sessions of five cells | 5 | 138 | 248 |
+| pin capacitance | 6 | 18 | 40 |
+| constraint and pulse-width tables of five cells, from the committed files | (50) | (64647) | (28546) |
 
 The committed files' figures are those of the run that made them and cost nothing in CI.
 
@@ -100,13 +102,36 @@ edfxtp_1's DE setup at 348.5 ps (`tests/test_scan_enable_benches.py`).
 
 ## Constraints between grid points
 
-The written table, interpolated as OpenSTA does, is compared with bisection at 0.206 and 1.1 ns.
-dfrtp_4 is bisected afresh in every run, and the bisections of the other cells come from their
-committed files. Every table and its bisections reach each state by every history that the guide
-lists, and the worst history is written. The worst point per class is within 10 ps: setup
-+4.6 ps, latch setup +4.1 ps, hold -4.2 ps (sdfxtp_1 D), recovery +5.3 ps, removal +5.4 ps (both
-dfrtp_4), pulse width +4.6 ps, non-sequential setup +4.2 ps and hold +4.1 ps. Left-out groups are compared with their recorded
-tables and not gated.
+Each constraint table is checked at the middle of every interval of both axes and of every cell
+while it is measured, as the guide's section on the table grid describes, and grows where the
+table misses there. The study compares the kept bracket of every middle with the written table,
+interpolated as OpenSTA does. It also bisects each table at 0.206 and 1.1 ns. dfrtp_4 is measured
+and bisected afresh in every run, and the brackets and bisections of the other cells come from
+their committed files.
+
+| class | middles | widest bracket | worst bisected point at 0.206 or 1.1 ns |
+|---|---|---|---|
+| setup | 125 | 9.5 ps | +3.8 ps (dfrtp_4 D, falling) |
+| hold | 618 | 9.5 ps | -4.2 ps (sdfxtp_1 D, falling) |
+| latch setup | 125 | 9.5 ps | -3.3 ps (dlxtp_1 D) |
+| recovery | 112 | 9.5 ps | +5.3 ps (dfrtp_4 RESET_B) |
+| removal | 181 | 9.5 ps | -4.4 ps (dfrtp_4 RESET_B) |
+| pulse width | 72 | 8.8 ps (dfrtp_4 CLK high, bisected) | +4.6 ps (dfbbp_1 CLK low) |
+| non-sequential setup | 138 | 9.5 ps | -2.4 ps (dfbbp_1 SET_B) |
+| non-sequential hold | 138 | 9.5 ps | -2.3 ps (dfbbp_1 RESET_B) |
+
+A two-dimensional middle is bracketed, not bisected, so its figure is the bracket's half-width
+of 9.5 ps in every class, and no middle was still outside it at the last level. A pulse-width
+middle is bisected. All figures lie within the 10 ps bound. The check added points to 22 tables.
+0.1325 ns joined the related axis of the setup tables of dfrtp_4 (D, rising), dfbbp_1 (D),
+edfxtp_1 (D, and DE rising), sdfxtp_1 (D, SCD and SCE, rising, and SCE, falling), dlxtp_1 (D,
+rising) and dlclkp_4 (GATE, rising), and of dfbbp_1's recovery on SET_B and non-sequential
+checks on SET_B. 0.1325 ns joined the constrained axis of dfrtp_4's removal, dfbbp_1's
+non-sequential checks on RESET_B and sdfxtp_1's SCE hold, rising. 0.75 ns joined one or both axes
+of edfxtp_1's DE setup, falling, and its DE hold, and of sdfxtp_1's SCE setup and hold, rising.
+1.25 ns joined the constrained axis of dfbbp_1's SET_B recovery and edfxtp_1's DE hold, falling.
+Left-out groups are checked in the same way against their recorded tables and not gated; none of
+their 1556 middles lies outside 10 ps.
 
 ## Surrogate
 
@@ -135,9 +160,9 @@ the direct sweep too, because their two-node model gives no answer at all (desig
 
 | cell | surrogate CPU s (session and qualifying runs) | direct CPU s (reference scaled) | direct over surrogate | solver against ngspice |
 |---|---|---|---|---|
-| dfrtp_4 | 132.4 | 72.8 | 0.55 | 45 times |
-| dlxtp_1 | 98.0 | 102.4 | 1.05 | 29 times |
-| dlclkp_4 | 56.6 | 101.6 | 1.80 | 109 times |
+| dfrtp_4 | 86.8 | 51.5 | 0.59 | 64 times |
+| dlxtp_1 | 58.9 | 68.7 | 1.17 | 37 times |
+| dlclkp_4 | 33.7 | 73.7 | 2.19 | 118 times |
 
 sdfxtp_1 and edfxtp_1 name no count arc, so they are not counted. The cost ratio must reach 5 and
 the solver factor 100 on every cell, so `spec:surrogate:cost` and `spec:surrogate:solver_speed`
