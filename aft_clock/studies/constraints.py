@@ -314,6 +314,25 @@ def middle_bound(interpolated, low, high):
     return max(interpolated - low, high - interpolated)
 
 
+def result_key(cell, result):
+    """Key of the library table that a constraint or between-points result belongs to."""
+    table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
+    return Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
+
+
+def compared_table(cell, result, own, record, entries):
+    """Key and table that a result is compared with, and whether the comparison is gated: the
+    written table, or the recorded one of a left-out group, which is not gated."""
+    key = result_key(cell, result)
+    group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
+    matched = [entry for entry in entries if entry.matches(cell, group)]
+    if key in own:
+        return key, own[key], True
+    if matched:
+        return key, recorded_tables(record, matched[0])[key], False
+    raise StudyError("the library lacks %s" % key.label())
+
+
 def middle_points(cell, results, own, record, entries, kind):
     """The bracket of every middle that a constraint job checked against the written table
     interpolated as OpenSTA does; a left-out group is compared with its recorded table."""
@@ -322,16 +341,8 @@ def middle_points(cell, results, own, record, entries, kind):
         if "middles" not in result:
             raise StudyError("the result of %s %s of %s lacks its middles" % (cell, result["timing_type"],
                                                                                result["pin"]))
-        table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
-        key = Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
-        group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
-        matched = [entry for entry in entries if entry.matches(cell, group)]
-        if key in own:
-            written, target = own[key], points
-        elif matched:
-            written, target = recorded_tables(record, matched[0])[key], aside
-        else:
-            raise StudyError("the library lacks %s" % key.label())
+        key, written, gated = compared_table(cell, result, own, record, entries)
+        target = points if gated else aside
         for middle in result["middles"]:
             at = middle["at_ns"]
             interpolated = interpolate(written, *at) * 1000
@@ -349,8 +360,7 @@ def tables_without_middles(cell, own, results, kind):
     checked = set()
     for result in results:
         if result.get("middles"):
-            table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
-            checked.add(Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name))
+            checked.add(result_key(cell, result))
     return ["%s (%s) is written with no middle checked" % (key.label(), check_class(key.timing_type, kind))
             for key, table in sorted(own.items(), key=lambda item: item[0].label())
             if key not in checked and len(table.index_1) > 1]
@@ -540,16 +550,8 @@ def between_points(cell, results, own, record, entries, kind):
     does; a left-out group is compared with its recorded table and kept apart."""
     points, aside = [], []
     for result in results:
-        table_name = "rise_constraint" if result["edge"] in EDGE_OF_TABLE["rise_constraint"] else "fall_constraint"
-        key = Key(cell, result["pin"], result["related_pin"], result["timing_type"], table_name)
-        group = {"pin": key.pin, "related_pin": key.related_pin, "timing_type": key.timing_type}
-        matched = [entry for entry in entries if entry.matches(cell, group)]
-        if key in own:
-            written, target = own[key], points
-        elif matched:
-            written, target = recorded_tables(record, matched[0])[key], aside
-        else:
-            raise StudyError("the library lacks %s" % key.label())
+        key, written, gated = compared_table(cell, result, own, record, entries)
+        target = points if gated else aside
         values = result["values"]
         for i, x in enumerate(result["index_1"]):
             columns = [None] if result["index_2"] is None else result["index_2"]
